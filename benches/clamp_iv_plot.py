@@ -3,7 +3,7 @@
 
 Runs the clampiv bench at every corner through signoff (which supplies models, temperature and
 the cell), collects the curve that the deck writes with wrdata, writes build/clamp_iv.csv and
-draws docs/clamp_iv.png with the clamp's three budgets marked (ROBEH architecture, Blocks and
+draws doc/clamp_iv.png with the clamp's three budgets marked (ROBEH architecture, Blocks and
 ports: >= 150 uA at 1.85 V slow_cold, <= 10 nA at 1.0 V typ, <= 1 uA at 1.2 V fast_hot).
 
 Usage, from the project's root:  python3 benches/clamp_iv_plot.py
@@ -23,7 +23,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["typ", "slow_cold", "fast_hot"]
 RUNS = ROOT / "build/signoff/robeh.sim.clampiv/spec/clampiv"
 CSV = ROOT / "build/clamp_iv.csv"
-PNG = ROOT / "docs/clamp_iv.png"
+PNG = ROOT / "doc/clamp_iv.png"
 # (corner, VOUT, current in A, bound) for the marks
 BUDGETS = [("slow_cold", 1.85, 150e-6, "min"), ("typ", 1.0, 10e-9, "max"), ("fast_hot", 1.2, 1e-6, "max")]
 COLOURS = {"typ": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}

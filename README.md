@@ -30,7 +30,7 @@ next (see signoff/pending).
 Verdict of the sign-off run: **SIGNOFF OPEN** (everything that failed is on the pending list;
 not signed off). The table is signoff's spec/table.md of that run: `signoff run
 signoff/robeh.toml -j 8` on the sources of commit 9a1c228, 2026-12-24, 8 cores, 17 min
-(rows 787 s, planted faults 236 s, about 100 CPU-min; each bench's share in docs/review.md, DR9).
+(rows 787 s, planted faults 236 s, about 100 CPU-min; each bench's share in doc/review.md, DR9).
 Every figure is of the schematic: the multiplier's layout is the next issue. "Worst" is the figure
 at the corner named in "Where"; mismatch rows give mean +/- 3 sigma of 30 samples a corner.
 
@@ -101,6 +101,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 - `design/`: the design script (`make design`): the steady-state model of the two papers, the
   extraction of the diode from ngspice runs, and the sizing; `tests/`: pytest and the planted faults.
 - `signoff/`: the sign-off configuration, the locked limits' copy, the pending list.
-- `docs/`: the review table (review.md), the design failures with cause and fix (failures.md),
+- `doc/`: the review table (review.md), the design failures with cause and fix (failures.md),
   and the clamp's DC I-V at the three corners (clamp_iv.png, made by `python3
   benches/clamp_iv_plot.py`).

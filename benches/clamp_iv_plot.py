@@ -3,8 +3,8 @@
 
 Runs the clampiv bench at every corner through signoff (which supplies models, temperature and
 the cell), collects the curve that the deck writes with wrdata, writes build/clamp_iv.csv and
-draws doc/clamp_iv.png with the clamp's three budgets marked (ROBEH architecture, Blocks and
-ports: >= 150 uA at 1.85 V slow_cold, <= 10 nA at 1.0 V typ, <= 1 uA at 1.2 V fast_hot).
+draws doc/clamp_iv.png with the clamp's three budgets marked (>= 150 uA at 1.85 V slow_cold,
+<= 10 nA at 1.0 V typ, <= 1 uA at 1.2 V fast_hot).
 
 Usage, from the project's root:  python3 benches/clamp_iv_plot.py
 Exits non-zero when a corner's run or curve is missing.

@@ -1,5 +1,5 @@
-* clampstep: release of the shunt clamp when the available power drops from 0 dBm to -14 dBm
-* (ROBEH design review, second review case 1). Block level: robeh_clamp, 10 pF of storage, a
+* clampstep: release of the shunt clamp when the available power drops from 0 dBm to -14 dBm.
+* Block level: robeh_clamp, 10 pF of storage, a
 * source standing in for the multiplier, and the 1 uA load on VOUT from t = 0.
 *   0 dBm (t < 2 us): an ideal 150 uA whose compliance ends at 1.95 V (tanh roll-off, about
 *     150 uA at 1.85 V and 0 at 1.95 V).
@@ -23,7 +23,7 @@ B0dbm 0 VOUT I = 150u*v(SEL)*tanh((1.95-v(VOUT))/0.03)
 B14dbm 0 VOUT I = (1-v(SEL))*(1.25-v(VOUT))/100k
 
 .ic v(VOUT)=1.6
-.save v(VOUT) v(xdut.gate) v(xdut.ref) v(xdut.bias)
+.save v(VOUT) v(xdut.gate) v(xdut.xsense.ref) v(xdut.xsense.bias)
 .control
 tran 2n 8u
 meas tran vpk max v(VOUT) from=0.5u to=2u
@@ -39,21 +39,21 @@ let nmax = vecmax(v(VOUT))
 if vecmax(v(xdut.gate)) > nmax
   let nmax = vecmax(v(xdut.gate))
 end
-if vecmax(v(xdut.ref)) > nmax
-  let nmax = vecmax(v(xdut.ref))
+if vecmax(v(xdut.xsense.ref)) > nmax
+  let nmax = vecmax(v(xdut.xsense.ref))
 end
-if vecmax(v(xdut.bias)) > nmax
-  let nmax = vecmax(v(xdut.bias))
+if vecmax(v(xdut.xsense.bias)) > nmax
+  let nmax = vecmax(v(xdut.xsense.bias))
 end
 let nmin = 0
 if vecmin(v(xdut.gate)) < nmin
   let nmin = vecmin(v(xdut.gate))
 end
-if vecmin(v(xdut.ref)) < nmin
-  let nmin = vecmin(v(xdut.ref))
+if vecmin(v(xdut.xsense.ref)) < nmin
+  let nmin = vecmin(v(xdut.xsense.ref))
 end
-if vecmin(v(xdut.bias)) < nmin
-  let nmin = vecmin(v(xdut.bias))
+if vecmin(v(xdut.xsense.bias)) < nmin
+  let nmin = vecmin(v(xdut.xsense.bias))
 end
 let vdev_max = nmax - nmin
 echo "vout_pk = $&vout_pk"

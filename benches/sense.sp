@@ -1,15 +1,18 @@
 sense: the chain at {pav_dbm} dBm into {iload} A behind the switch with C_L = 1 pF
-* ROBEH architecture, Benches (sense); design review DR4, DR9. The switch starts latched closed
-* with VOUT below the end state and above the 0.9 V open threshold. Two 2 us passes at a 20 ps
-* step estimate the end state (Aitken's extrapolation of three 100 ns means), each from the last
-* one's estimate; the run proper starts 8 mV below the second estimate (never below 0.92 V) and
-* lasts 4 us at a 10 ps step. vload is the mean of the last 1 us, or the word unsettled when the
-* means of its first and last 100 ns differ by more than 1 mV; settled = 1 or 0 says which.
+* The switch starts latched closed with VOUT below the end state and above the 0.9 V open
+* threshold. Two 2 us passes at a 20 ps step estimate the end state (lib/settle.spice); the run
+* proper starts 8 mV below the second estimate (never below 0.92 V) and lasts 4 us at 10 ps.
+* vload: the mean of the last 1 us, or the word unsettled when the means of its first and last
+* 100 ns differ by more than 1 mV (lib/drift.spice); settled = 1 or 0 says which.
 * When the chain has lost the load at the end (VOUT below the 0.9 V open threshold, where the
 * detector must open the switch, or the switch already open: VLOAD below half of VOUT, both as
 * means of the last 100 ns), load_lost = 1 and vload is the mean of VLOAD over those 100 ns.
 * s11_db: the fundamental of the reflected wave b = v(ANT) - v(SRC)/2 over the last 100 ns
 * (90 cycles), against the incident wave v(SRC)/2.
+* p_in_uw, v_a, r_in_kohm: the power into the core at RF (v(RF) times the current through the
+* inductor's series resistor), the amplitude of v(RF)'s fundamental and V_A^2/(2 P_in), over the
+* last 1 us (900 cycles; lib/pin.spice).
+* A figure whose measure failed is printed as a word (lib/figure.spice).
 .include lib/robeh_bench.spice
 .include ../cells/robeh_core.spice
 .param vst = 0.95
@@ -24,44 +27,98 @@ xload VLOAD 0 robeh_iload i={iload}
 Bbc BC 0 V = (v(ANT)-0.5*v(SRC))*cos(2*3.141592653589793*f_rf*time)
 Bbs BS 0 V = (v(ANT)-0.5*v(SRC))*sin(2*3.141592653589793*f_rf*time)
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6
-.save v(VOUT) v(VLOAD) v(BC) v(BS) v(ENV)
+.save v(VOUT) v(VLOAD) v(BC) v(BS) v(ENV) v(RF) @r.xant.rlm[i]
 .control
 .include lib/settle.spice
 tran 10p 4u 0 10p
-meas tran vavg avg v(VLOAD) from=3u to=4u
-meas tran va avg v(VLOAD) from=3u to=3.1u
-meas tran vb avg v(VLOAD) from=3.9u to=4u
-meas tran vo avg v(VOUT) from=3u to=4u
-meas tran ic integ v(BC) from=3.9u to=4u
-meas tran is integ v(BS) from=3.9u to=4u
-meas tran ve avg v(ENV) from=3.9u to=4u
-let drift = vb - va
-let drift_mv = 1000*drift
-let bmag = 2/100e-9*sqrt(ic*ic + is*is)
-let s11 = 20*log10(bmag/(0.5*ve))
-echo "vout = $&vo"
-echo "drift_mv = $&drift_mv"
-meas tran voe avg v(VOUT) from=3.9u to=4u
+* the drift rule on VLOAD over the last 1 us
+let dr_v = v(VLOAD)
+let dr_t2 = 4e-6
+.include lib/drift.spice
+let mn_v = v(VOUT)
+let mn_t1 = 3e-6
+let mn_t2 = 4e-6
+.include lib/mean.spice
+set fig_name = vout
+let fig_val = mn_val
+let fig_ok = mn_ok
+.include lib/figure.spice
+let mn_v = v(VOUT)
+let mn_t1 = 3.9e-6
+let mn_t2 = 4e-6
+.include lib/mean.spice
+let voe = mn_val
+let voe_ok = mn_ok
+* a lost load: the switch open (VLOAD below half of VOUT) or VOUT below the open threshold
 let lost = 0
-if vb < 0.5*voe
-  let lost = 1
-end
-if voe < 0.9
-  let lost = 1
-end
-echo "load_lost = $&lost"
-if lost > 0
-  echo "settled = 1"
-  echo "vload = $&vb"
-else
-  if abs(drift) > 1e-3
-    echo "settled = 0"
-    echo "vload = unsettled"
-  else
-    echo "settled = 1"
-    echo "vload = $&vavg"
+let lost_ok = dr_ok and voe_ok
+if lost_ok
+  if dr_b lt 0.5*voe
+    let lost = 1
+  end
+  if voe lt 0.9
+    let lost = 1
   end
 end
-echo "s11_db = $&s11"
+set fig_name = load_lost
+let fig_val = lost
+let fig_ok = lost_ok
+.include lib/figure.spice
+if lost
+  set fig_name = settled
+  let fig_val = 1
+  let fig_ok = lost_ok
+  .include lib/figure.spice
+  set fig_name = vload
+  let fig_val = dr_b
+  let fig_ok = lost_ok
+  .include lib/figure.spice
+else
+  set fig_name = settled
+  let fig_val = dr_settled
+  let fig_ok = lost_ok
+  .include lib/figure.spice
+  set fig_name = vload
+  let fig_val = dr_mean
+  let fig_ok = lost_ok and dr_settled
+  if lost_ok
+    set fig_word = unsettled
+  end
+  .include lib/figure.spice
+end
+* s11 from the fundamental of b over the last 100 ns: |b| = 2 sqrt(mean(BC)^2 + mean(BS)^2)
+let mn_v = v(BC)
+let mn_t1 = 3.9e-6
+let mn_t2 = 4e-6
+.include lib/mean.spice
+let bc = mn_val
+let s11_ok = mn_ok
+let mn_v = v(BS)
+let mn_t1 = 3.9e-6
+let mn_t2 = 4e-6
+.include lib/mean.spice
+let bs = mn_val
+let s11_ok = s11_ok and mn_ok
+let mn_v = v(ENV)
+let mn_t1 = 3.9e-6
+let mn_t2 = 4e-6
+.include lib/mean.spice
+let ve = mn_val
+let s11_ok = s11_ok and mn_ok and (ve gt 0)
+let s11 = 0
+if s11_ok
+  let s11 = 20*log10(2*sqrt(bc*bc + bs*bs)/(0.5*ve))
+end
+set fig_name = s11_db
+let fig_val = s11
+let fig_ok = s11_ok
+.include lib/figure.spice
+* input power at RF over the last 1 us (900 cycles)
+let pin_v = v(RF)
+let pin_i = @r.xant.rlm[i]
+let pin_f = 900e6
+let pin_t2 = 4e-6
+let pin_n = 900
+.include lib/pin.spice
 .endc
 .end

@@ -1,9 +1,7 @@
-* robeh_core: the level above the leaf cells (ROBEH architecture, Block diagram).
-* .included by the chain decks; not a listed cell (a listed parent would hide its children).
+* robeh_core: the leaf cells joined; .included by the chain decks, not a listed cell.
 * RF: after the off-core series inductor. VOUT: stored output. VLOAD: switched output.
 * VREF: the 0.5 V bench reference (through 10 kohm). VSS: substrate, the only ground.
 .subckt robeh_core RF VOUT VLOAD VREF VSS
-* the leaf cells as the block diagram joins them (sizes and reasons in each cell's file)
 xmatch RF VSS robeh_match
 xmult  RF VOUT VSS robeh_mult
 xstore VOUT VSS robeh_store

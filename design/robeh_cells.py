@@ -160,8 +160,82 @@ def read_multiplier(root=ROOT):
             continue        # between VSS and VOUT: across the store, no part of the RF network
         other = (nodes - set(stage)).pop()
         node_loads[index(stage[0])].append((name, other, c))
-    return dict(n=n, diode=first, cc=dict(w=cc_w, l=cc_l), node_loads=node_loads,
-                rf_loads=rf_loads)
+    drawn = not caps
+    out = dict(n=n, diode=first, cc=dict(w=cc_w, l=cc_l), node_loads=node_loads,
+               rf_loads=rf_loads, drawn=drawn, geometry=None, cc_extra=0.0)
+    if drawn:
+        out["geometry"] = read_geometry(root)
+        pex = read_extracted_loads(n, root)
+        if pex is not None:
+            out["node_loads"], out["rf_loads"], out["cc_extra"] = pex
+    return out
+
+
+GEOMETRY = os.path.join("build", "layout", "robeh_mult.geom")
+EXTRACTED = os.path.join("build", "layout", "robeh_mult.pex.spice")
+
+
+def read_extracted_loads(n, root=ROOT):
+    """The drawn tile's wiring from its extraction (build/layout/robeh_mult.pex.spice, `make
+    layout`): the capacitors that Magic found, less the pockets (Cpw_*, which the script takes
+    from the kit's junction itself). Returns (node_loads, rf_loads, cc_extra): each stage node's
+    capacitors to VSS or VOUT, or to a neighbouring stage node (counted to VSS: the model's
+    network holds VSS, VOUT and the even nodes at AC ground); RF's capacitors to VSS, VOUT and the
+    even nodes; and the mean metal-over-plate capacitance from RF to the odd nodes, which lies in
+    parallel with the coupling MIMs. None where the layout is not built."""
+    path = os.path.join(root, EXTRACTED)
+    if not os.path.exists(path):
+        return None
+    node_loads = {j: [] for j in range(1, n)}
+    rf_loads, rf_odd = [], []
+
+    def index(node):
+        mt = re.fullmatch(r"N(\d+)", node)
+        return int(mt.group(1)) if mt and 0 < int(mt.group(1)) < n else None
+
+    for line in _lines(path):
+        w = line.split()
+        if not w[0].upper().startswith("C") or w[0].lower().startswith("cpw"):
+            continue
+        a, b, c = w[1].upper(), w[2].upper(), spice_number(w[3])
+        nodes = {a, b}
+        if "RF" in nodes:
+            other = (nodes - {"RF"}).pop()
+            j = index(other)
+            if j is not None and j % 2:
+                rf_odd.append(c)
+            else:
+                rf_loads.append((w[0], c))
+            continue
+        stage = [x for x in (a, b) if index(x) is not None]
+        if not stage:
+            continue            # VOUT to VSS: across the store
+        for x in stage:
+            other = b if x == a else a
+            node_loads[index(x)].append((w[0], "VSS" if index(other) is not None else other, c))
+    cc_extra = sum(rf_odd) / max(1, (n // 2)) if rf_odd else 0.0
+    return node_loads, rf_loads, cc_extra
+
+
+def read_geometry(root=ROOT):
+    """The drawn multiplier's pocket and rail, as `make layout` measures them from the GDS
+    (layout/robeh_mult_pockets.py writes build/layout/robeh_mult.geom: "name = value" lines:
+    pocket_area_um2, pocket_perim_um, rail_len_um); None where the layout is not built."""
+    path = os.path.join(root, GEOMETRY)
+    if not os.path.exists(path):
+        return None
+    out = {}
+    with open(path) as f:
+        for line in f:
+            line = line.split("#")[0].strip()
+            if not line:
+                continue
+            k, _, v = line.partition("=")
+            out[k.strip()] = float(v)
+    for k in ("pocket_area_um2", "pocket_perim_um", "rail_len_um"):
+        if k not in out:
+            raise CellError(f"{GEOMETRY}: no {k}")
+    return out
 
 
 def read_match(root=ROOT):

@@ -81,6 +81,10 @@ class Design:
                             # 1 centres the tank nearer slow_cold, whose MIMs and junctions are
                             # 10-17 % larger
     is_source: str = ""     # "optimum (16)" or "width limit"
+    pocket_node: str = "VOUT"   # the deep n-well's tie: "VOUT" (the stage node sees the p-well
+                            # to deep n-well junction) or "anode" (the deep n-well on the p-well's
+                            # own node: that junction carries no signal and the node sees the deep
+                            # n-well to substrate junction of the larger outline instead)
     cell: dict = None       # a built cell (robeh_cells.read_all): its MIM plates and wire loads
                             # replace the estimates above; None for the script's own designs
 
@@ -95,7 +99,8 @@ def mim_for(kit, corner, c_target):
 
 def coupling_cap(kit, corner, d):
     if d.cell:
-        return kit.mim_cap_wl(corner, d.cell["cc"]["w"], d.cell["cc"]["l"])
+        return (kit.mim_cap_wl(corner, d.cell["cc"]["w"], d.cell["cc"]["l"])
+                + d.cell.get("cc_extra", 0.0))
     return kit.mim_cap(corner, d.cc_side, d.cc_count)
 
 
@@ -116,18 +121,56 @@ def node_loads(kit, corner, d, v_l):
     if d.cell is None:
         geo = ex.diode_geometry(d.w, d.l_d)
         cc = coupling_cap(kit, corner, d)
-        pocket = [kit.pocket_cap(corner, geo["pocket_area"], geo["pocket_perim"],
-                                 v_l * (1.0 - j / n)) for j in range(n)]
+        if d.pocket_node == "anode":
+            dx, dy = geo["pocket_x"] + 2 * DNW_ENCL, geo["pocket_y"] + 2 * DNW_ENCL
+            pocket = [kit.dnw_cap(corner, dx * dy, 2 * (dx + dy), v_l * j / n)
+                      for j in range(n)]
+        else:
+            pocket = [kit.pocket_cap(corner, geo["pocket_area"], geo["pocket_perim"],
+                                     v_l * (1.0 - j / n)) for j in range(n)]
         other = [C_WIRE_NODE + (BOTTOM_PLATE * cc if j % 2 else 0.0) for j in range(n)]
         return pocket, other
     loads = d.cell["node_loads"]
     pocket = [0.0] + [sum(c for _, o, c in loads[j] if o == "VOUT") for j in range(1, n)]
     other = [0.0] + [sum(c for _, o, c in loads[j] if o == "VSS") for j in range(1, n)]
-    if d.cell.get("pocket") == "kit":
-        geo = ex.diode_geometry(d.w, d.l_d, d.cell["diode"]["nf"])
-        pocket = [kit.pocket_cap(corner, geo["pocket_area"], geo["pocket_perim"],
-                                 v_l * (1.0 - j / n)) for j in range(n)]
+    if d.cell.get("drawn"):
+        if d.cell.get("geometry") is None:
+            # drawn but not built here: the script's estimates stand in
+            cc = coupling_cap(kit, corner, d)
+            other = [0.0] + [C_WIRE_NODE + (BOTTOM_PLATE * cc if j % 2 else 0.0)
+                             for j in range(1, n)]
+        else:
+            # the tile's own extracted wiring, to VSS and VOUT alike (both AC ground here)
+            other = [0.0] + [sum(c for _, _, c in loads[j]) for j in range(1, n)]
+    if d.cell.get("pocket") == "kit" or d.cell.get("drawn"):
+        area, perim = pocket_geometry(d)
+        pocket = [kit.pocket_cap(corner, area, perim, v_l * (1.0 - j / n)) for j in range(n)]
     return pocket, other
+
+
+def pocket_geometry(d):
+    """Area (um2) and perimeter (um) of one diode's p-well pocket: as drawn where the layout is
+    built (build/layout/robeh_mult.geom), else by the rule of robeh_extract.diode_geometry."""
+    geo = d.cell.get("geometry") if d.cell else None
+    if geo:
+        return geo["pocket_area_um2"], geo["pocket_perim_um"]
+    g = ex.diode_geometry(d.w, d.l_d, d.cell["diode"]["nf"] if d.cell else None)
+    return g["pocket_area"], g["pocket_perim"]
+
+
+def drawn_rf_loads(kit, corner, d):
+    """RF-side loads of a drawn cell by the script's estimates: the top plates of the RF-side
+    MIMs and the RF rail (its drawn length where measured)."""
+    cc = coupling_cap(kit, corner, d)
+    geo = d.cell.get("geometry") or {}
+    rail = geo.get("rail_len_um")
+    if rail is None:
+        g = ex.diode_geometry(d.w, d.l_d, d.cell["diode"]["nf"])
+        pitch = max(max(g["pocket_x"], g["pocket_y"]) + 2 * DNW_ENCL + DNW_SPACE,
+                    d.cell["cc"]["w"] + MIM_SPACE)
+        rail = d.n * pitch
+    return {"top plates of the RF-side MIMs": (d.n // 2) * TOP_PLATE * cc,
+            "RF rail": C_RAIL_PER_UM * rail}
 
 
 def stage_network(kit, corner, d, v_l, amp):
@@ -181,10 +224,14 @@ def stage_network(kit, corner, d, v_l, amp):
         terms = {
             "N C_D": n * cd,
             "pockets on RF-coupled nodes": sum(pocket[j] for j in odd),
-            "cell loads to VSS on RF-coupled nodes": sum(other[j] for j in odd),
+            "cell loads on RF-coupled nodes": sum(other[j] for j in odd),
         }
         terms["series reduction through C_c (alpha < 1)"] = c_in - sum(terms.values())
         terms["cell loads on RF"] = sum(c for _, c in d.cell["rf_loads"])
+        if d.cell.get("drawn"):
+            if d.cell.get("geometry") is None:
+                terms["cell loads on RF"] += sum(drawn_rf_loads(kit, corner, d).values())
+            terms["cell loads on RF"] += C_WIRE_RF
     c_fixed = sum(terms.values())
     c_match = match_cap(kit, corner, d)
     terms["robeh_match (C_match)"] = c_match
@@ -305,14 +352,16 @@ def optimum_width(kit, n, l_d):
     return w
 
 
-def width_limit(kit, n, l_d, l_match, alpha_target, tune, v_l=V_SIZING, amp=0.5):
+def width_limit(kit, n, l_d, l_match, alpha_target, tune, v_l=V_SIZING, amp=0.5,
+                pocket_node="VOUT"):
     """Largest W whose RF-node capacitance at typ, with its coupling MIMs and C_MATCH_MIN, still
     fits `tune` times the node capacitance that peaks V_A with this inductor; 0 if none fits."""
     c_peak = tune * m.node_capacitance_for_peak(l_match, Q_L, R_ANT, F_RF)
     c_min = C_MATCH_MIN
 
     def spare(w):
-        d = size_coupling(kit, Design(n, w, l_d, l_match, alpha_target, 1.0, 1), alpha_target,
+        d = size_coupling(kit, Design(n, w, l_d, l_match, alpha_target, 1.0, 1,
+                                      pocket_node=pocket_node), alpha_target,
                           v_l, amp)
         return c_peak - c_min - stage_network(kit, "typ", d, v_l, amp)["c_fixed"]
     w_lo = 0.42 * 2
@@ -337,19 +386,19 @@ def trim_match(kit, d):
     return d
 
 
-def build_design(kit, n, l_d, l_match, alpha_target, tune=1.0):
+def build_design(kit, n, l_d, l_match, alpha_target, tune=1.0, pocket_node="VOUT"):
     """The rule of ROBEH architecture, Sizing step 2: W from the optimum (16) at 85 C, or the
     largest width the capacitance allows where the optimum needs more."""
     w_opt = optimum_width(kit, n, l_d)
-    w_cap = width_limit(kit, n, l_d, l_match, alpha_target, tune)
+    w_cap = width_limit(kit, n, l_d, l_match, alpha_target, tune, pocket_node=pocket_node)
     if w_cap <= 0:
         return None
     # refine the limit at the bias and swing of the real operating point
     d0 = size_coupling(kit, Design(n, min(w_opt, w_cap), l_d, l_match, alpha_target, 1.0, 1,
-                                   tune=tune), alpha_target)
+                                   tune=tune, pocket_node=pocket_node), alpha_target)
     op = sense_point(kit, d0, "typ")
     w_cap = width_limit(kit, n, l_d, l_match, alpha_target, tune, op["v_out"],
-                        float(np.mean(op["alphas"])) * op["v_a"])
+                        float(np.mean(op["alphas"])) * op["v_a"], pocket_node)
     if w_cap <= 0:
         return None
     source = "optimum (16)" if w_opt <= w_cap else "width limit"
@@ -359,7 +408,8 @@ def build_design(kit, n, l_d, l_match, alpha_target, tune=1.0):
     if w < 0.42 * nf:
         return None
     d = size_coupling(kit, Design(n, float(w), l_d, l_match, alpha_target, 1.0, 1,
-                                  is_source=source, tune=tune), alpha_target,
+                                  is_source=source, tune=tune, pocket_node=pocket_node),
+                      alpha_target,
                       op["v_out"], float(np.mean(op["alphas"])) * op["v_a"])
     return trim_match(kit, d)
 
@@ -377,22 +427,36 @@ def margins(kit, d):
     return per_corner, ops
 
 
+POCKET_NODES = ("VOUT", "anode")
+
+
 def _search_one(args):
+    """One N and L_d over the inductor, coupling target, tuning and pocket node: the best
+    worst-corner margin of both points, the best at typ alone, and the feasibility map's two
+    figures, each maximised on its own: the worst-corner V_L at -14 dBm into 1 uA and the
+    worst-corner PCE at -10 dBm into 100 kohm (with the design that gives each)."""
     kit, n, l_d = args
     best, best_typ = None, None
-    for l_match in L_MATCH_GRID:
-        for a_t in ALPHA_TARGETS:
-            for tune in TUNE_GRID:
-                d = build_design(kit, n, l_d, l_match, a_t, tune)
-                if d is None:
-                    continue
-                mc, _ = margins(kit, d)
-                mg = min(mc.values())
-                if best is None or mg > best[0]:
-                    best = (mg, d, mc)
-                if best_typ is None or mc["typ"] > best_typ[2]["typ"]:
-                    best_typ = (mg, d, mc)
-    return n, best, best_typ
+    fmap = {}
+    for pocket_node in POCKET_NODES:
+        for l_match in L_MATCH_GRID:
+            for a_t in ALPHA_TARGETS:
+                for tune in TUNE_GRID:
+                    d = build_design(kit, n, l_d, l_match, a_t, tune, pocket_node)
+                    if d is None:
+                        continue
+                    mc, ops = margins(kit, d)
+                    mg = min(mc.values())
+                    if best is None or mg > best[0]:
+                        best = (mg, d, mc)
+                    if best_typ is None or mc["typ"] > best_typ[2]["typ"]:
+                        best_typ = (mg, d, mc)
+                    for key, fig in (("sense", "v_l"), ("pce", "pce")):
+                        worst = min(ops[(key, c)][fig] for c in CORNER_ORDER)
+                        k = (key, pocket_node)
+                        if k not in fmap or worst > fmap[k][0]:
+                            fmap[k] = (worst, d)
+    return n, best, best_typ, fmap
 
 
 def search(kit, log=print, workers=2):
@@ -403,7 +467,11 @@ def search(kit, log=print, workers=2):
     with get_context("fork").Pool(workers) as pool:
         results = pool.map(_search_one, jobs)
     per_n, best_typ = {}, None
-    for n, res, res_typ in results:
+    fmaps = {}
+    for n, res, res_typ, fmap in results:
+        for k, v in fmap.items():
+            if (n, *k) not in fmaps or v[0] > fmaps[(n, *k)][0]:
+                fmaps[(n, *k)] = v
         if res is not None and (n not in per_n or res[0] > per_n[n][0]):
             per_n[n] = res
         if res_typ is not None and (best_typ is None or
@@ -417,7 +485,53 @@ def search(kit, log=print, workers=2):
                 best = per_n[n]
         else:
             log(f"  N = {n:2d}: no width fits the RF node")
-    return best, per_n, best_typ
+    return best, per_n, best_typ, fmaps
+
+
+# Transistor figures of chains that were built, for the model's error (sign-off runs named).
+RECORDED = (
+    dict(chain=dict(n=6, w=15.0, l_d=0.15, cc=15.8, l_match=185e-9, pockets="fixed 16.5 fF"),
+         run="signoff run signoff/robeh.toml on commit 9a1c228 (schematic with wire loads)",
+         sense=dict(typ=1.1905, slow_cold=0.9537, fast_hot=1.139),
+         model=dict(typ=1.250, slow_cold=0.935, fast_hot=1.176)),
+)
+
+
+def report_map(fmaps, log=print):
+    """The feasibility map: for each N, the best worst-corner figure of each binding row over
+    W (optimum or width limit), L_d, the coupling MIMs, the pocket node, the inductor and the
+    shunt MIM (tuning), each row maximised on its own; then the model's recorded error."""
+    log("\nFEASIBILITY MAP (model): best worst-corner figure of each binding row, each maximised"
+        " on its own over W, L_d, C_c, the pocket node, L and C_match")
+    log("  sensitivity: V_L after the switch at -14 dBm into 1 uA (row >= 1.0 V, budget 1.03 V);"
+        " pce: -10 dBm into 100 kohm (row >= 12 %)")
+    log(f"   N  pocket  | sense worst V_L   design (L, W, L_d)        | pce worst   design (L, W, "
+        "L_d)")
+    out = {}
+    for n in N_GRID:
+        for pn in POCKET_NODES:
+            s_ = fmaps.get((n, "sense", pn))
+            p_ = fmaps.get((n, "pce", pn))
+            if s_ is None or p_ is None:
+                log(f"  {n:2d}  {pn:6s}  | no width fits the RF node")
+                continue
+            fmt = lambda d: f"{d.l_match * 1e9:3.0f} nH, {d.w:5.1f} um, {d.l_d:.2f} um"
+            log(f"  {n:2d}  {pn:6s}  |   {s_[0]:7.3f} V        {fmt(s_[1]):26s}|  {p_[0] * 100:6.2f} %"
+                f"   {fmt(p_[1])}")
+            out[f"{n}_{pn}"] = dict(sense_v=s_[0], pce=p_[0], sense_design=asdict(s_[1]),
+                                    pce_design=asdict(p_[1]))
+    best_s = max((v[0] for k, v in fmaps.items() if k[1] == "sense"), default=float("nan"))
+    best_p = max((v[0] for k, v in fmaps.items() if k[1] == "pce"), default=float("nan"))
+    log(f"  best over the map: sensitivity {best_s:.3f} V ({'reachable' if best_s >= 1.0 else 'BEYOND REACH'}"
+        f" in the model), pce {best_p * 100:.2f} % ({'reachable' if best_p >= 0.12 else 'BEYOND REACH'}"
+        " in the model)")
+    log("  the model's error against transistor runs of built chains (V_L at -14 dBm, 1 uA):")
+    for r in RECORDED:
+        errs = ", ".join(f"{c} {1e3 * (r['model'][c] - r['sense'][c]):+.0f} mV"
+                         for c in CORNER_ORDER)
+        log(f"    {r['chain']}: model - transistors {errs} ({r['run']})")
+    out["best_sense_v"], out["best_pce"] = best_s, best_p
+    return out
 
 
 # ---- transistor check of the chosen design (--verify) ---------------------------------------
@@ -688,7 +802,7 @@ TERM_ROWS = (   # (row, terms of the script's design, terms of the built cell)
      ("pockets on RF-coupled nodes",)),
     ("bottom plates + wiring on RF-coupled nodes",
      ("bottom plates on RF-coupled nodes", "wiring of RF-coupled nodes"),
-     ("cell loads to VSS on RF-coupled nodes",)),
+     ("cell loads on RF-coupled nodes",)),
     ("series reduction through C_c (alpha < 1)", ("series reduction through C_c (alpha < 1)",),
      ("series reduction through C_c (alpha < 1)",)),
     ("RF-side loads (top plates, rail, port)",
@@ -759,9 +873,16 @@ def report_as_built(kit, kit_cell, cell, chosen=None, chosen_points=None, log=pr
         f"{cell['q_l']:g}; V_A-peaking node capacitance {c_peak * 1e15:.1f} fF")
     names = lambda other: " ".join(nm for j in range(1, d.n, 2)
                                    for nm, o, _ in cell["node_loads"][j] if o == other)
-    log(f"         wire loads of the cell on the RF-coupled nodes: pockets {names('VOUT')} (to "
-        f"VOUT), {names('VSS')} (to VSS); on RF "
-        + " ".join(nm for nm, _ in cell["rf_loads"]))
+    if cell.get("drawn"):
+        geo_d = cell.get("geometry")
+        log("         drawn (layout/robeh_mult.tcl): " + (
+            f"pockets of {geo_d['pocket_area_um2']:.2f} um2 and {geo_d['pocket_perim_um']:.2f} um "
+            f"as drawn, with the kit's pw2dn at each corner; wiring from {cells.EXTRACTED}"
+            if geo_d else "layout not built: pockets by rule, wiring by the estimates above"))
+    else:
+        log(f"         wire loads of the cell on the RF-coupled nodes: pockets {names('VOUT')} (to "
+            f"VOUT), {names('VSS')} (to VSS); on RF "
+            + " ".join(nm for nm, _ in cell["rf_loads"]))
     if chosen is not None:
         log(f"  chosen by the script (not built): N = {chosen.n}, W = {chosen.w:.2f} um, L_d = "
             f"{chosen.l_d} um, C_c {chosen.cc_count} x {chosen.cc_side:.2f} um, C_match "
@@ -838,7 +959,9 @@ def report_as_built(kit, kit_cell, cell, chosen=None, chosen_points=None, log=pr
         " -14 dBm, 1 uA):")
     steps = [("the script's parasitic estimates, diode from the width grid",
               kit, replace(built_design(cell), cell=None)),
-             ("the cell's wire loads in place of the estimates", kit, built_design(cell)),
+             ("the drawn tile's pockets and extracted wiring in place of the estimates"
+              if cell.get("drawn") else "the cell's wire loads in place of the estimates",
+              kit, built_design(cell)),
              ("and the cell's diode as drawn (nf = %g, its junctions): BUILT" % dev["nf"],
               kit_cell, built_design(cell))]
     steps_out = []
@@ -859,23 +982,30 @@ def report_as_built(kit, kit_cell, cell, chosen=None, chosen_points=None, log=pr
     log("  V_L per +1 fF on the RF node: " + ", ".join(
         f"{c} {sens[c] * 1e3:+.0f} mV" for c in ex.SIGNOFF_CORNERS)
         + " (positive: the node is below the V_A-peaking capacitance)")
-    dk = built_design(cell, pocket="kit")
-    kit_pts = {c: sense_point(kit_cell, dk, c) for c in ex.SIGNOFF_CORNERS}
-    pk = node_loads(kit_cell, "typ", dk, kit_pts["typ"]["v_out"])[0]
-    cell_pk = [sum(c for _, o, c in cell["node_loads"][j] if o == "VOUT") for j in range(1, d.n)]
-    span = lambda v: (f"{min(v) * 1e15:.1f}" if max(v) - min(v) < 0.05e-15 else
-                      f"{min(v) * 1e15:.1f}-{max(v) * 1e15:.1f}")
-    log(f"  with the kit's pw2dn junction for the pockets (rule of robeh_extract.diode_geometry: "
-        f"{geo['pocket_x']:.2f} x {geo['pocket_y']:.2f} um, perimeter {geo['pocket_perim']:.1f} "
-        f"um; {span(pk[1:])} fF at typ against the cell's {span(cell_pk)} fF):")
-    log("    " + ", ".join(f"{c}: RF node {kit_pts[c]['c_node'] * 1e15:.1f} fF, V_A "
-                           f"{kit_pts[c]['v_a']:.3f} V, V_L {kit_pts[c]['v_l']:.3f} V"
-                           for c in ex.SIGNOFF_CORNERS))
-    pa = float(np.interp(0.5, ex.V_REV, kit.data["typ"]["pocket_area"]))
-    pp = float(np.interp(0.5, ex.V_REV, kit.data["typ"]["pocket_perim"]))
-    log(f"  (the kit's pw2dn at typ, 0.5 V reverse: {pa * 1e15:.3f} fF/um2 and "
-        f"{pp * 1e15:.3f} fF/um of perimeter; the cell's pocket loads are fixed capacitors, which follow neither the"
-        " corner nor the bias. A negative V_L: the chain cannot carry the load current there.)")
+    if cell.get("drawn"):
+        log("  (the cell is drawn: its pockets are already the kit's junction over the drawn area"
+            " and perimeter at each corner. A negative V_L: the chain cannot carry the load"
+            " current there.)")
+        dk, kit_pts = None, {}
+    else:
+        dk = built_design(cell, pocket="kit")
+        kit_pts = {c: sense_point(kit_cell, dk, c) for c in ex.SIGNOFF_CORNERS}
+    if not cell.get("drawn"):
+        pk = node_loads(kit_cell, "typ", dk, kit_pts["typ"]["v_out"])[0]
+        cell_pk = [sum(c for _, o, c in cell["node_loads"][j] if o == "VOUT") for j in range(1, d.n)]
+        span = lambda v: (f"{min(v) * 1e15:.1f}" if max(v) - min(v) < 0.05e-15 else
+                          f"{min(v) * 1e15:.1f}-{max(v) * 1e15:.1f}")
+        log(f"  with the kit's pw2dn junction for the pockets (rule of robeh_extract.diode_geometry: "
+            f"{geo['pocket_x']:.2f} x {geo['pocket_y']:.2f} um, perimeter {geo['pocket_perim']:.1f} "
+            f"um; {span(pk[1:])} fF at typ against the cell's {span(cell_pk)} fF):")
+        log("    " + ", ".join(f"{c}: RF node {kit_pts[c]['c_node'] * 1e15:.1f} fF, V_A "
+                               f"{kit_pts[c]['v_a']:.3f} V, V_L {kit_pts[c]['v_l']:.3f} V"
+                               for c in ex.SIGNOFF_CORNERS))
+        pa = float(np.interp(0.5, ex.V_REV, kit.data["typ"]["pocket_area"]))
+        pp = float(np.interp(0.5, ex.V_REV, kit.data["typ"]["pocket_perim"]))
+        log(f"  (the kit's pw2dn at typ, 0.5 V reverse: {pa * 1e15:.3f} fF/um2 and "
+            f"{pp * 1e15:.3f} fF/um of perimeter; the cell's pocket loads are fixed capacitors, which follow neither the"
+            " corner nor the bias. A negative V_L: the chain cannot carry the load current there.)")
     log("  --verify also compares the model with transistor runs of the built multiplier (the cell"
         " itself, ideal RF source, VOUT held).")
     for name, corner, v, vmin in fails:
@@ -974,12 +1104,52 @@ def verify_built(kit_cell, cell, log=print, workers=2):
     return out
 
 
+def rf_node_sum(kit_cell, cell, corner):
+    """The multiplier alone, term by term: its RF node's small-signal capacitance at 900 MHz with
+    VOUT held at 1.0 V and RF at 0 V DC (every diode reverse biased by 1/N V, pocket k by
+    1 - k/N V), the condition of the multiplier's own bench (benches/multcap). The port wiring
+    to robeh_match and the inductor is outside the cell and left out."""
+    d = built_design(cell, pocket="kit")
+    net = stage_network(kit_cell, corner, d, 1.0, 1e-4)
+    terms = dict(net["terms"])
+    terms.pop("robeh_match (C_match)", None)
+    if cell.get("drawn"):
+        terms["cell loads on RF"] -= C_WIRE_RF
+    return sum(terms.values()), terms
+
+
+def main_rf_node_sum(corner):
+    """--rf-node-sum CORNER: print rf_node_sum_ff for the multiplier as built."""
+    if corner not in ex.SIGNOFF_CORNERS:
+        print(f"rf_node_sum: unknown corner {corner!r}")
+        return 2
+    cell, why = read_cells()
+    if cell is None:
+        print(f"rf_node_sum: the cells cannot be read ({why})")
+        return 1
+    kit = ex.Kit(ex.extract_corner_runs(workers=1, extra={"cell": cell["diode"]},
+                                        corners=[corner], kinds=("ac",)))
+    total, terms = rf_node_sum(kit.exact("cell", cell["diode"]), cell, corner)
+    src = ("pocket and rail as drawn (" + cells.GEOMETRY + ")" if cell.get("geometry") else
+           "pocket by the rule of robeh_extract.diode_geometry (layout not built)")
+    print(f"RF node of robeh_mult at {corner}, VOUT 1.0 V, RF 0 V DC, 900 MHz; {src}:")
+    for k, v in terms.items():
+        print(f"  {k:44s} {v * 1e15:8.2f} fF")
+    print(f"rf_node_sum_ff = {total * 1e15:.3f}")
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--verify", action="store_true",
                     help="simulate the chosen design and the built multiplier with transistors at"
                          " each corner")
+    ap.add_argument("--rf-node-sum", metavar="CORNER",
+                    help="print only the multiplier's RF-node capacitance sum at CORNER (VOUT "
+                         "1.0 V, RF 0 V DC), for the multiplier's own configuration")
     args = ap.parse_args(argv)
+    if args.rf_node_sum:
+        return main_rf_node_sum(args.rf_node_sum)
     os.makedirs(ex.BUILD, exist_ok=True)
     failures = []           # every design failure, printed again at the end
     cell, why = read_cells()
@@ -991,8 +1161,9 @@ def main(argv=None):
                                         extra={"cell": cell["diode"]} if cell else None))
     print(f"Sizing over N {N_GRID}, L_d {ex.L_GRID} um, L {L_MATCH_GRID[0] * 1e9:.0f}-"
           f"{L_MATCH_GRID[-1] * 1e9:.0f} nH, alpha targets {ALPHA_TARGETS} ...")
-    best, per_n, best_typ = search(kit)
-    out, points, d = {}, None, None
+    best, per_n, best_typ, fmaps = search(kit)
+    out_map = report_map(fmaps)
+    out, points, d = {"feasibility_map": out_map}, None, None
     if best is None:
         print("DESIGN FAILURE: no design fits the RF node")
         failures.append("script's choice: no design fits the RF node")

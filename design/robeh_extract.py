@@ -156,6 +156,14 @@ def ac_deck(corner, extra=None):
             lines.append(f"X{n} 0 n{n} sky130_fd_pr__model__parasitic__diode_pw2dn "
                          f"area={area:g} perim={perim:g}")
             names.append(n)
+    # deep n-well to substrate (the kit's ps2dn), for a deep n-well tied to the stage node
+    for j, vr in enumerate(V_REV):
+        for tag, area, perim in (("sa", 100.0, 40.0), ("sb", 100.0, 400.0)):
+            n = f"{tag}_{j}"
+            lines.append(f"V{n} n{n} 0 dc {vr} ac 1")
+            lines.append(f"X{n} 0 n{n} sky130_fd_pr__model__parasitic__diode_ps2dn "
+                         f"area={area:g} perim={perim:g}")
+            names.append(n)
     for side in (10, 30):
         n = f"mim{side}"
         lines.append(f"V{n} n{n} 0 dc 0 ac 1")
@@ -184,15 +192,17 @@ def _run(corner, kind, text):
     return folder, res.stdout
 
 
-def extract_corner_runs(workers=2, extra=None):
+def extract_corner_runs(workers=2, extra=None, corners=None, kinds=("dc", "ac")):
     """Run every deck, at most `workers` ngspice processes at once (one thread each). extra:
-    {name: dev} of diodes as a cell draws them, extracted beside the grid (Kit.exact)."""
+    {name: dev} of diodes as a cell draws them, extracted beside the grid (Kit.exact); corners
+    and kinds: a part of the runs (all corners, both decks by default)."""
     extra = dict(extra or {})
+    corners = list(corners or CORNERS)
     jobs = [(c, k, dc_deck(c, extra) if k == "dc" else ac_deck(c, extra))
-            for c in CORNERS for k in ("dc", "ac")]
+            for c in corners for k in kinds]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         outs = list(pool.map(lambda j: _run(*j), jobs))
-    data = {c: {} for c in CORNERS}
+    data = {c: {} for c in corners}
     for (corner, kind, _), (folder, stdout) in zip(jobs, outs):
         if kind == "dc":
             raw = np.loadtxt(os.path.join(folder, "dc.dat"))
@@ -219,6 +229,10 @@ def extract_corner_runs(workers=2, extra=None):
             c_area = (ca - 40.0 * c_perim) / 100.0        # F per um2
             data[corner]["pocket_area"] = c_area
             data[corner]["pocket_perim"] = c_perim
+            sa = np.array([vals[f"sa_{j}"] for j in range(len(V_REV))])
+            sb = np.array([vals[f"sb_{j}"] for j in range(len(V_REV))])
+            data[corner]["dnw_perim"] = (sb - sa) / 360.0
+            data[corner]["dnw_area"] = (sa - 40.0 * data[corner]["dnw_perim"]) / 100.0
             s10, s30 = np.sqrt(vals["mim10"]), np.sqrt(vals["mim30"])
             k_lin = (s30 - s10) / 20.0                    # sqrt(C) = sqrt(ca) (side + dw)
             data[corner]["mim_ca"] = k_lin ** 2           # F per um2
@@ -294,6 +308,12 @@ class Kit:
         d = self.data[corner]
         return float(area * np.interp(v_rev, V_REV, d["pocket_area"])
                      + perim * np.interp(v_rev, V_REV, d["pocket_perim"]))
+
+    def dnw_cap(self, corner, area, perim, v_rev):
+        """Deep n-well to substrate (ps2dn) of a well of this area and perimeter at v_rev."""
+        d = self.data[corner]
+        return float(area * np.interp(v_rev, V_REV, d["dnw_area"])
+                     + perim * np.interp(v_rev, V_REV, d["dnw_perim"]))
 
     def mim_cap(self, corner, side, count=1):
         d = self.data[corner]

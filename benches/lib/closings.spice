@@ -1,4 +1,4 @@
-* closings: counts the switch's closings, for the chain benches (design review DR5: n_close).
+* closings: counts the switch's closings, for the chain benches (n_close).
 * CL is 1 while VLOAD stands above half of VOUT (and above 0.2 V), 0 otherwise; CLF is CL through
 * a 20 ns low-pass, so the 900 MHz ripple on VOUT cannot make one slow crossing count many times;
 * CNT integrates CLF's rising edges into a 1 F capacitor, so v(CNT) is the number of closings.

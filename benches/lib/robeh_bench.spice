@@ -1,4 +1,4 @@
-* robeh_bench: what the chain benches share (ROBEH architecture, Benches): the antenna source, the
+* robeh_bench: what the chain benches share: the antenna source, the
 * off-core L-match inductor, the reference and the loads. Included by the decks in benches/.
 
 * Peak antenna voltage for an available power p (dBm) from R_ant = 50 ohm: P_av = V_ant^2/(8 R_ant).
@@ -26,7 +26,7 @@ Vref VR VSS {vref}
 Rref VR VREF 10k
 .ends robeh_vref
 
-* Current load behind the switch with its capacitance C_L = 1 pF (design review DR5). The sink
+* Current load behind the switch with its capacitance C_L = 1 pF. The sink
 * is i at any VLOAD above about 50 mV and goes smoothly to zero at 0 V, so an open switch leaves
 * VLOAD at ground instead of driving it negative.
 .subckt robeh_iload VLOAD VSS i=1u

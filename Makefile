@@ -39,6 +39,7 @@ crossings: layout
 	@mkdir -p build/crossings
 	-$(SIGNOFF) run crossings/robeh_crossings.toml -v | tee build/crossings/blocks.txt
 	crossings/inductor_edges.sh slow_cold | tee build/crossings/inductor.txt
+	crossings/inductor_edges.sh typ | tee -a build/crossings/inductor.txt
 
 test: pytest signoff
 

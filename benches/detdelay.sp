@@ -1,4 +1,4 @@
-* detdelay: detector delay for 100 mV of overdrive (ROBEH architecture, Detector)
+* detdelay: detector delay for 100 mV of overdrive
 * VOUT rests at 1.0 V (open), steps to 1.15 V (100 mV past the 1.05 V close threshold), rests,
 * returns to 1.0 V (closed), then steps to 0.8 V (100 mV past the 0.90 V open threshold).
 * dly_close_us, dly_open_us: from each step to GATE crossing VOUT/2 (budget <= 1 us at slow_cold).

@@ -1,27 +1,87 @@
 startup: the chain from empty at {pav_dbm} dBm into {iload} A behind the switch with C_L = 1 pF
-* ROBEH architecture, Benches (startup); design review DR5. Every node starts at 0 V (uic), the
-* RF source is on from t = 0, the run lasts 30 us. t_up_us: the time after which VLOAD stays
-* above 0.9 V to the end of the run (1000 if VLOAD ends below it); n_close: the number of times
-* the switch closed (VLOAD rising through half of VOUT). Step 25 ps, 44 points a cycle, so that
-* the 30 us run stays within 10 CPU-min (a 20 ps step took 11.7 min).
+* Every node starts at 0 V (uic), the RF source is on from t = 0. Step 25 ps, 44 points a cycle, so that the
+* 30 us run stays within 10 CPU-min (a 20 ps step took 11.7 min).
+* Run length: 30 us below -5 dBm (the -14 dBm start-up reaches 0.9 V after about 4 us); 4 us at
+* -5 dBm and above (at 0 dBm VOUT passes 0.9 V after about 0.2 us and the switch first
+* conducts within about 1.2 us at every corner). A first 50 ps run reads pav_dbm from the node PAV to choose it.
+* t_up_us: the time after which VLOAD stays above 0.9 V to the end of the run (1000 if VLOAD
+* ends below it); n_close: the number of times the switch closed (VLOAD rising through half of
+* VOUT, lib/closings.spice).
+* v_close_first: VOUT where the switch first conducts: its current (the 0 V source Vsw between
+* the switch and the load, less the replica's below, through a 2 ns low-pass) above 100 nA, or
+* VOUT - GATE above 50 mV, whichever comes first; the highest VOUT of the run if neither
+* happens. A latch LAT turns on at the first such instant and the node VH tracks the running
+* maximum of VOUT until then, so v(VH) at the end is the figure. v_first_i and v_first_vsg give
+* VOUT at each condition's own first instant (the highest VOUT where it never happens).
 .include lib/robeh_bench.spice
 .include ../cells/robeh_core.spice
 Venv ENV 0 {vant(pav_dbm)}
 xant ANT RF ENV SRC 0 robeh_antenna
 xcore RF VOUT VLOAD VREF 0 robeh_core
 xref VREF 0 robeh_vref
-xload VLOAD 0 robeh_iload i={iload}
+Vsw VLOAD VL 0
+xload VL 0 robeh_iload i={iload}
+* closings: lib/closings.spice reads VLOAD, the switch's side of Vsw (the same node within 0 V)
 .include lib/closings.spice
+Bpav PAV 0 V = {pav_dbm}
+* The off switch passes a displacement current (its junction and gate capacitances under the
+* rising VOUT, about 200 nA at 0 dBm) that is not conduction: a replica of the switch held off
+* (gate on source) between copies of VOUT and VL carries it, and its current is subtracted.
+Ecv VC 0 VOUT 0 1
+Ecl VR0 0 VL 0 1
+Vrep VR VR0 0
+xrep VC VC VR robeh_switch
+* switch current less the replica's, through a 2 ns low-pass
+Bisw ISW 0 V = i(Vsw) - i(Vrep)
+Risf ISW ISF 1k
+Cisf ISF 0 2p
+* the two conduction conditions, each 0 to 1 with a narrow transition
+Bci CI 0 V = 0.5*(1 + tanh((v(ISF) - 100n)/2n))
+Bcv CV 0 V = 0.5*(1 + tanh((v(VOUT) - v(xcore.gate) - 0.05)/0.002))
+* latches (charge to 1 within about 1 ns of a condition, never discharge) and the held maxima
+Blat 0 LAT I = 1e-3*max(v(CI), v(CV))*(1 - v(LAT))
+Clat LAT 0 1p
+Blai 0 LAI I = 1e-3*v(CI)*(1 - v(LAI))
+Clai LAI 0 1p
+Blav 0 LAV I = 1e-3*v(CV)*(1 - v(LAV))
+Clav LAV 0 1p
+Bvh 0 VH I = 1e-3*(1 - v(LAT))*max(v(VOUT) - v(VH), 0)
+Cvh VH 0 1p
+Bvhi 0 VHI I = 1e-3*(1 - v(LAI))*max(v(VOUT) - v(VHI), 0)
+Cvhi VHI 0 1p
+Bvhv 0 VHV I = 1e-3*(1 - v(LAV))*max(v(VOUT) - v(VHV), 0)
+Cvhv VHV 0 1p
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6
-.save v(VOUT) v(VLOAD) v(CNT)
+.save v(VOUT) v(VLOAD) v(CNT) v(PAV) v(VH) v(VHI) v(VHV) v(LAT)
 .control
-tran 25p 30u 0 25p uic
-meas tran vend avg v(VLOAD) from=29.9u to=30u
-meas tran nend find v(CNT) at=30u
-meas tran vomax max v(VOUT) from=0 to=30u
+* the run's length from pav_dbm
+tran 25p 50p 0 25p uic
+meas tran pav find v(PAV) at=50p
+set tstop = 30u
+set tavg = 29.9u
+set run_us = 30
+if pav > -5
+  set tstop = 4u
+  set tavg = 3.9u
+  set run_us = 4
+end
+echo "run_us = $run_us"
+reset
+tran 25p $tstop 0 25p uic
+meas tran vend avg v(VLOAD) from=$tavg to=$tstop
+meas tran nend find v(CNT) at=$tstop
+meas tran vh_end find v(VH) at=$tstop
+meas tran vhi_end find v(VHI) at=$tstop
+meas tran vhv_end find v(VHV) at=$tstop
+let v_close_first = vh_end
+let v_first_i = vhi_end
+let v_first_vsg = vhv_end
 let n_close = floor(nend + 0.5)
 echo "vload_end = $&vend"
 echo "n_close = $&n_close"
+echo "v_close_first = $&v_close_first"
+echo "v_first_i = $&v_first_i"
+echo "v_first_vsg = $&v_first_vsg"
 if vend < 0.9
   echo "t_up_us = 1000"
 else

@@ -1,4 +1,4 @@
-* switchdc: the load switch's drop and leakage at VOUT = 1.0 V (ROBEH architecture, Blocks and ports: robeh_switch)
+* switchdc: the load switch's drop and leakage at VOUT = 1.0 V
 * drop_mv: VOUT - VLOAD with GATE = 0 V and 11 uA drawn from VLOAD (budget <= 20 mV at slow_cold).
 * leak_na: current into VLOAD held at 0 V with GATE = VOUT - 50 mV (budget <= 100 nA at fast_hot).
 * Two copies of the switch, one per condition; plain sources, so a short transient settles at once.

@@ -11,8 +11,8 @@
 *     the load let go;
 *   v_hyst = v_close - v_open; vsg_up, vsg_brown, vsg_end: the largest VOUT - GATE on each
 *     stretch with VOUT below 0.85 V; vsg_dead: the largest of the three;
-*   n_close: the switch's closings over the run (lib/closings.spice), 2 when it closes once on
-*     each rise; more is a detector that chatters at its threshold.
+*   n_close: the switch's closings over the run, 2 when it closes once on each rise; more is a
+*     detector that chatters at its threshold.
 .include lib/robeh_bench.spice
 .include ../cells/robeh_det.spice
 .include ../cells/robeh_switch.spice
@@ -35,9 +35,7 @@ xclamp VOUT 0 robeh_clamp
 * 1 uA with C_L = 1 pF; the sink goes to zero at VLOAD = 0 V (an ideal sink behind the open switch
 * would drive VLOAD to minus kilovolts and pull GATE down through the switch's gate-drain capacitance)
 xload VLOAD 0 robeh_iload i=1u
-.include lib/closings.spice
-
-.save v(VOUT) v(GATE) v(VLOAD) v(CNT)
+.save v(VOUT) v(GATE) v(VLOAD)
 .control
 * all nodes start at 0 V with VOUT (no operating point: the divider's model can find a false one)
 tran 1u 4.4m uic
@@ -118,14 +116,15 @@ set fig_name = vsg_dead
 let fig_val = wo_pick
 let fig_ok = wo_good
 .include lib/figure.spice
-* closings over the run
-let mn_v = v(CNT)
-let mn_t1 = 4.4e-3
-let mn_t2 = 4.4e-3
-.include lib/mean.spice
+* closings over the run: rising edges of "VLOAD above VOUT/2 and above 0.2 V", counted point by
+* point over the simulator's own time points (the 1 us output step is too coarse for the
+* low-pass counter of lib/closings.spice, which undercounts here)
+let cl_on = (v(VLOAD) gt 0.5*v(VOUT)) * (v(VLOAD) gt 0.2)
+let cl_n = length(cl_on)
+let cl_rise = (cl_on[1,cl_n-1] - cl_on[0,cl_n-2]) gt 0.5
 set fig_name = n_close
-let fig_val = floor(mn_val + 0.5)
-let fig_ok = mn_ok
+let fig_val = mean(cl_rise)*length(cl_rise)
+let fig_ok = 1
 .include lib/figure.spice
 .endc
 .end

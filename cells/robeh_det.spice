@@ -1,76 +1,120 @@
-* robeh_det: wake-up detector with ratio thresholds and a keeper (ROBEH architecture, Detector).
+* robeh_det: wake-up detector, ratio thresholds, a bias taken from VREF, a keeper.
 *
-* VOUT is the only supply (it starts at 0 V); VSS is the substrate. VREF (0.5 V through 10 kohm)
-* drives one gate only, so the detector draws no DC current from it.
+* VOUT is the only supply (it starts at 0 V); VSS is the substrate. VREF (0.5 V through 10 kohm,
+* present from t = 0) drives gates only.
 *
-* Divider, all res_xhigh_po_0p35 (about 7.38 Mohm per mm at typical):
-*   VOUT -RA- TAP -RC- NM -RM- VSS, R1 = RA + RC = 36 Mohm (>= 34 Mohm: 27.8 nA at 1.0 V typ).
-*   Switch open (GATE = VOUT): XMS shorts RM, TAP = VOUT*RC/(RA+RC) = VOUT*10/21 -> VREF at 1.05 V.
-*   Switch closed (GATE = 0): RM in series, TAP = VOUT*(RC+RM)/(R1+RM) = VOUT*5/9 -> VREF at 0.90 V.
-*   So the switch state selects the ratio (the lower tap NM is switched to VSS), and the
-*   hysteresis is 150 mV by ratio, not by any device threshold.
-*   XCT compensates the divider: the tap's own capacitance to VSS (the comparator's gate and the
-*   resistors' ends, about 0.3 pF) against about 10 Mohm would lag a 1 V/ms ramp by 3 us; the
-*   MIM from VOUT makes the capacitive ratio about equal to the resistive one.
+* Divider, all res_xhigh_po_0p35 (about 7.38 Mohm per mm at 27 C; each length times xhigh_tc, the
+* resistance factor at the corner's temperature, which the kit's model drops):
+*   VOUT -RA- TAP -RC- NM -RM- VSS, RA + RC = 36 Mohm (>= 34 Mohm: 27.8 nA at 1.0 V typ).
+*   Open (GATE = VOUT): XMS shorts RM, TAP = VOUT*10/21 -> VREF at 1.05 V.
+*   Closed (GATE = 0): TAP = VOUT*0.558 -> VREF at 0.896 V. The hysteresis (154 mV) is set by
+*   ratio; 4 mV above 150 mV for the 3-sigma spread at fast_hot.
+*   XCT makes the capacitive ratio at TAP about the resistive one, so TAP follows fast ramps.
 *
-* Comparator (current-starved, bias from VOUT through RB):
-*   I_B = (VOUT - Vgs(XMNB))/RB, about 8 nA at 1.0 V typ; the tail XMN7 mirrors it (about 29 nA:
-*   width ratio 3, and the narrower XMNB carries less per um). Pair XM1 (VREF) / XM2 (TAP), lvt so
-*   that the tail keeps about 100 mV (5 kT/q) at slow_cold with the pair's gates at 0.5 V; mirror
-*   load XM3/XM4 (lvt pfet: headroom at VOUT = 0.9 V, slow_cold). O1 is high below the threshold,
-*   low above it.
-*   Second stage: an inverter XMP5/XMN5 current-starved by XMN6 (gate NB); it draws current only
-*   while it switches. O2 high = close.
-* Driver: XMPD/XMND, push-pull, so the opening is as fast as the closing.
-* Keeper (works with no comparator, no one-shot, no latch): XCGV ties GATE to VOUT, so that GATE
-*   follows VOUT on a ramp while no transistor conducts (VOUT < about 0.35 V at slow_cold); the hvt
-*   stack XMK1-4 (gates on VSS) pulls GATE to VOUT whenever the driver does not pull it down.
-*   Below the threshold the starved stage holds O2 low (XMN6's gate NB follows VOUT while RB
-*   carries no current), so the driver pulls GATE up too.
+* Bias from VREF: the follower XMF (gate VREF) puts VREF - Vgs (0.1-0.27 V over the corners)
+*   across XRS, about 3 nA at typ; XMPB carries it and mirrors it into the NB leg (XMPN, XMNB);
+*   XMT mirrors NB into the tail, XMN6 into the second stage. Neither end of XRS moves with VOUT
+*   and NB sits at a Vgs, so once up the bias holds on fast rises and falls of VOUT alike.
 *
-* Currents at 1.0 V typ: divider 27.8 nA open / 23.6 nA closed, bias and comparator about 37 nA,
-* keeper against the driver (closed) about 2.4 nA.
-* Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um) (one finger, minimum diffusion).
+* Safe rails while the bias is absent (VOUT low, or NB still charging after a fast rise):
+*   BRB (bias-ready flag) rests on VOUT (XCBR, XMPQ) until NB carries about a thirtieth of its
+*   current; while it is high XMPR cuts the second stage's pull-up and XMNR holds O2 on VSS, so
+*   the driver chain holds X2 on VSS and GATE on VOUT (with XCGV and the keeper). NB rests on VSS
+*   (tail off). When the flag clears, the mirror (NA, 18 um2 of gate) may still be settling and
+*   O1 floating half-way: XMP5 is weak (W/L 1/4) against XMN5 (W/L 3) and XMN6, so O2 stays on
+*   VSS. With bias, below the threshold the pair steers the tail to XM1 and the mirror holds O1
+*   at VOUT, so the same rails hold at any VOUT.
+*
+* Snap: X2 is high while closed. XCK steps TAP by about 0.1 V when the switch changes state, in
+*   the direction of the new ratio, and XCKO steps O2 the same way, so the comparator and the
+*   driver regenerate through the transition instead of waiting for TAP to settle through
+*   10 Mohm (about 2 us); the divider then holds the state. XCK also raises the capacitive ratio
+*   at TAP while closed, so TAP lags less on a fast fall.
+*
+* Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um) (one finger).
 .subckt robeh_det VOUT VREF GATE VSS
-* divider: each segment its own instance (its own mismatch draw); sigma of the closing ratio
-* about 0.12 % (3 sigma: 3.7 mV at 1.05 V)
-XRA VOUT TAP VSS sky130_fd_pr__res_xhigh_po_0p35 l=2557
-XRC TAP NM VSS sky130_fd_pr__res_xhigh_po_0p35 l=2324.6
-XRM NM VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=871.8
-* RM short: on-resistance about 2.4 kohm at slow_cold (RM is 6.4 Mohm); small gate, little load on GATE
+* --- divider: each segment its own instance (its own mismatch draw)
+XRA VOUT TAP VSS sky130_fd_pr__res_xhigh_po_0p35 l={2557*xhigh_tc}
+XRC TAP NM VSS sky130_fd_pr__res_xhigh_po_0p35 l={2324.6*xhigh_tc}
+XRM NM VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l={905*xhigh_tc}
+* RM short: about 2.4 kohm on at slow_cold against 6.7 Mohm; small gate on GATE
 XMS NM GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* divider compensation, 12 x 12 um MIM (about 0.3 pF), bottom plate on VOUT
-XCT TAP VOUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* bias: 84 Mohm; XMNB long (L = 8 um) for a mirror that does not depend on VOUT
-XRB VOUT NB VSS sky130_fd_pr__res_xhigh_po_0p35 l=11390
-XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail: 3 x XMNB's width, about 29 nA at 1.0 V typ (speed: <= 1 us at slow_cold, 100 mV overdrive)
-XMN7 NT NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* input pair, separate instances: 32 um2 each, 1 mV sigma of Vgs each in weak inversion
-XM1 NA VREF NT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2 O1 TAP NT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* mirror load: 32 um2 each (the pfet_01v8_lvt's mismatch is about twice the nfet's per area)
-XM3 NA NA VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4 O1 NA VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* second stage: XMP5 small (its gate is most of O1's capacitance), L = 2 um keeps its leakage at
-* fast_hot below XMN6's current while O1 rests just under VOUT
-XMP5 O2 O1 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN5 O2 O1 N6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* starving source: 4 x XMNB's width (about 30 nA while O2 falls, none at rest); at 1.5 x this
-* width XMP5 can no longer lift O2 at slow_cold (no closing at 1.15 V)
-XMN6 N6 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* driver: GATE carries the switch's gate and XCGV (about 0.9 pF). XMPD lvt W/L = 4 gives
-* 3 uA at slow_cold with VOUT = 0.8 V; L = 1 um keeps its leakage at fast_hot near 6 nA.
-XMPD GATE O2 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMND GATE O2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* keeper: four hvt pfets of 1 x 8 um in series, gates on VSS: 2.4 nA at 1.0 V typ against the
-* driver (closed), 0 A while GATE = VOUT (W >= 0.55 um: the narrow hvt bins fail their model check
-* at slow_cold)
+* divider compensation, 7.5 x 7.5 um MIM (112 fF), bottom plate on VOUT: with the tap's own
+* capacitance (mostly XM2's gate) TAP follows a 10 ns step of VOUT within a few percent
+XCT TAP VOUT sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+* kick, 4 x 4 um MIM (32 fF) from X2 (bottom plate) to TAP: about 0.1 V at TAP, more than the
+* closing's own dip of VOUT (C_L, XCGV and the switch's gate charged from the store, about
+* 0.17 V) brings through XCT; with 12.5 fF the switch chattered at the threshold (fast_hot)
+XCK TAP X2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* --- bias
+* follower: wide and short, so that it runs in weak inversion and leaves most of VREF across XRS
+XMF NBP VREF S VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 66 Mohm at 27 C: about 3 nA at typ, 1.5 nA at slow_cold, 6 nA at fast_hot
+XRS S VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l={9000*xhigh_tc}
+* pfet diode and its mirror into the NB leg, L = 4 um for output resistance
+XMPB NBP NBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPN NB NBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NB diode and tail: short L keeps NB's gate area (and its charging time at 3 nA) small
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* tail: 10 x the NB leg, about 30 nA at typ, 14 nA at slow_cold (its slew sets the delay)
+XMT NT NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* --- bias-ready flag BRB: high (not ready) until NB carries about a thirtieth of its current.
+* XMPQ (1/4 of XMPB, about 0.7 nA) pulls it up as soon as XMF conducts; XMNQ (8 x the NB leg)
+* pulls it down once NB is up. XCBR (2 x 2 um, 8 fF) holds it near VOUT while nothing conducts.
+XMPQ BRB NBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMNQ BRB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBR BRB VOUT sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* --- comparator, first stage: pair XM1 (VREF) / XM2 (TAP), lvt so that the tail keeps about
+* 100 mV at slow_cold with the gates at 0.5 V; 16 um2 each for about 1.4 mV sigma of Vgs
+XM1 NA VREF NT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 O1 TAP NT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror load, lvt for headroom at VOUT = 0.9 V, slow_cold; O1 high below the threshold;
+* 9 um2 each: small enough that NA settles within a microsecond of the tail
+XM3 NA NA VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM4 O1 NA VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* --- second stage, O2 high = close: XMP5/XMN5 inverter, pull-down starved by XMN6 (32 x the NB
+* leg, current only while O2 falls). Not ready: XMPR cuts the pull-up and XMNR holds O2 on VSS.
+XMPR N5 BRB VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMP5 lvt 0.5 x 2 um: weak, trips at O1 about 0.4 V below VOUT; XMN5 lvt 1 x 0.35 um conducts
+* from O1 of about 0.4 V, so an opening starts early at slow_cold; both gates small on O1
+XMP5 O2 O1 N5 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMN5 O2 O1 N6 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN6 N6 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNR O2 BRB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- driver: O2 -> X1 -> X2 -> GATE, three inverters growing towards GATE, so that O2 (the
+* starved node) carries two small gates only. X2 is high while closed; it also drives XCK and XCKO.
+* X1: lvt (it works at VOUT = 0.6 V, slow_cold), L = 0.5 um against leakage at fast_hot; the
+* pfet 3 x the nfet's width, so that X1 rises as soon as O2 falls below about half of VOUT
+XMPA X1 O2 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMNA X1 O2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* X2: lvt, 2 x the first
+XMPB2 X2 X1 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB2 X2 X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* GATE carries the switch's gate (about 0.3 pF) and XCGV (0.58 pF): lvt pfet 6 x 0.5 um, a few
+* uA at slow_cold for the opening (it leaks about 50 nA at fast_hot while closed; 4 x 0.35 um
+* leaked about 0.5 uA); standard nfet 1 x 0.15 um for the closing
+XMPD GATE X2 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMND GATE X2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* X2 to O2, 2 x 2 um MIM (8 fF): once X2 moves, O2 is pushed the same way (regeneration)
+XCKO O2 X2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* --- keeper: four hvt pfets of 1 x 8 um in series, gates on VSS: a few nA against the driver
+* (closed), 0 A while GATE = VOUT (W >= 0.55 um: narrower hvt bins fail at slow_cold)
 XMK1 K1 VSS VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK2 K2 VSS K1 VOUT sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK3 K3 VSS K2 VOUT sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK4 GATE VSS K3 VOUT sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* GATE to VOUT coupling, 14 x 14 um MIM (about 0.4 pF), bottom plate on VOUT: with the switch's
-* own gate-source capacitance it keeps GATE within 4 % of VOUT on a ramp from 0 V
-XCGV GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* GATE to VOUT, 17 x 17 um MIM (0.58 pF), bottom plate on VOUT: GATE follows a rise of VOUT
+* while no transistor conducts; at 0 dBm (4 V/us) 14 x 14 um left VOUT - GATE at 46 mV (typ)
+XCGV GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* --- estimated wire loads (until drawn): GATE's route to the 240 um switch, the tap, the bias
+* nodes and the stage outputs
+CWG GATE VSS 20f
+CWT TAP VSS 3f
+CWNB NB VSS 2f
+CWNP NBP VSS 2f
+CWO1 O1 VSS 2f
+CWO2 O2 VSS 2f
+CWBR BRB VSS 2f
+CWX1 X1 VSS 2f
+CWX2 X2 VSS 2f
 .ends robeh_det

@@ -1,6 +1,5 @@
 * robeh_switch: PMOS load switch, source and bulk on VOUT; off when GATE = VOUT
-* (ROBEH architecture, Blocks and ports: <= 20 mV drop at 11 uA, slow_cold; <= 100 nA at
-* Vsg = 50 mV, fast_hot).
+* Budgets: <= 20 mV drop at 11 uA, slow_cold; <= 100 nA at Vsg = 50 mV, fast_hot.
 * pfet_01v8_hvt: the leakage budget rules out the standard pfet (about 9 nA per um at
 * Vsg = 50 mV, fast_hot, so 11 um at most, far too narrow for the drop). The hvt leaks about
 * 8 pA per um there; its on-resistance at slow_cold (Vsg = 1.0 V) is about 37 kohm x um, so

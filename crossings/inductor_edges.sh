@@ -15,11 +15,15 @@ for edge in 0.98 1.02; do
   [ -d build/layout ] && mkdir -p "$dir/build" && cp -r build/layout "$dir/build/"
   value=$(python3 -c "print(round($base*$edge, 3))")
   sed -i "s/^\.param l_match = .*/.param l_match = ${value}n/" "$dir/benches/lib/robeh_bench.spice"
-  (cd "$dir" && signoff sim signoff/robeh.toml sense --corner "$corner" --at pav_dbm=-14 --at iload=1e-6 --out build/sense > sense.txt 2>&1; \
-   signoff sim signoff/robeh.toml pce --corner "$corner" --at pav_dbm=-10 --at rload=100e3 --out build/pce > pce.txt 2>&1) &
+  # signoff sim exits non-zero when a row is missed; the figures are read below either way
+  (cd "$dir" || exit 1
+   signoff sim signoff/robeh.toml sense --corner "$corner" --at pav_dbm=-14 --at iload=1e-6 --out build/sense > sense.txt 2>&1 || true
+   signoff sim signoff/robeh.toml pce --corner "$corner" --at pav_dbm=-10 --at rload=100e3 --out build/pce > pce.txt 2>&1 || true) &
 done
 wait
 for edge in 0.98 1.02; do
   echo "== inductor x$edge at $corner"
-  grep -h "^sense\|^pce" build/crossings/l_$edge/sense.txt build/crossings/l_$edge/pce.txt || echo "no figure (see build/crossings/l_$edge)"
+  for b in sense pce; do
+    grep -h "^$b" "build/crossings/l_$edge/$b.txt" || echo "$b: no figure (see build/crossings/l_$edge)"
+  done
 done

@@ -39,7 +39,7 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
 7. **The detector closed the switch at 0.6 V during the start-up.** In the first start-up run
    (typ, 30 us from empty) VOUT rose at 0.25 V/us and GATE fell to VSS at VOUT = 0.6 V, far below
    the 1.05 V threshold; the switch reopened at 1.0 V and closed again. The thresh bench ramps at
-   1 V/ms and did not show it. Open: see note 31.
+   1 V/ms and did not show it. Fixed by the redesign of note 42.
 8. **The closing counter counted one closing as three.** The 900 MHz ripple on VOUT made the
    closed-state marker cross its threshold many times during one slow crossing. Fix: the marker
    goes through a 20 ns low-pass before its rising edges are counted.
@@ -148,7 +148,8 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
        pass, and the wider lvt devices leaked the switch closed at fast_hot.
     What a fix needs: a bias that is up before VOUT reaches about 0.5 V and survives falls, or a
     second stage whose unbiased state is "open" without slowing the slow_cold delay past 1 us.
-    Open, listed in signoff/pending with the detramp rows.
+    Fixed on the rise by the redesign of note 42 (a bias from VREF, present from t = 0, and a
+    bias-ready flag); the fall at slow_cold stays open there.
 
 ## Sensitivity at slow_cold (open)
 
@@ -165,3 +166,160 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     Cause, with the design script's analysis (note 23): the V_A that a Q = 10 inductor allows
     against the lvt's forward drop at microamperes at -40 C; the slow corner's MIMs (+11.5 %) also
     move the tank's resonance. Open, in signoff/pending.
+
+## The clamp's loop (robeh_clamp, clampstab; second issue)
+
+33. **The clamp's loop had 16.6 degrees of phase margin (clampstab, first run).** Broken at the
+    shunt's gate with the multiplier's output resistance and the 10 pF store (clampstab, 1 to
+    150 uA): worst 16.6 degrees at slow_cold, 150 uA (23.6 typ, 34.6 fast_hot), crossing at 73 to
+    89 MHz. Cause: the shunt gate is a high-impedance node (the pull-up pfet against the series
+    pull-down) whose pole sits near the crossing that the shunt's transconductance sets on 10 pF.
+    Attempts, each on clampstab and the block's I-V, release and fast-ramp runs at the three
+    corners (scratch copies; the block's fast ramp is 200 uA into 10 pF from 0 V):
+    1. source degeneration of the shunt (poly, about 2 to 7 kohm): 28.9 degrees at best; with the
+       larger values the clamp no longer sank 150 uA at 1.85 V;
+    2. four times the pull-down current (series devices L 1.25 instead of 5 um) and four times the
+       sense pfet's width (8 um), with degeneration: 52.7 degrees, met, but on a fast rise the
+       stronger pull-down held the gate and VOUT reached 3.0 V (0 dBm start-up, chain, slow_cold);
+    3. lag compensation, 76 kohm and 1 pF from the shunt gate to VSS: 56.9 degrees, met, but the
+       1 pF holds the gate up on release: VOUT fell to 0.18 V in clampstep at fast_hot;
+    4. a longer shunt (2/2, 4/2): worse, 16 to 26 degrees (more gate capacitance on the same node);
+    5. a feed-forward MIM from VOUT to the gate (8 and 18 fF): 31 to 46 degrees, worst 31;
+    6. attempt 2 with a small MIM from the PTAT level to VSS (72 fF), which keeps the level from
+       following a fast rise: 31.8 degrees worst, block fast-ramp peak 1.90 V (1.96 V before),
+       clamp_sink 228 uA, leakage 3.9 nA at 1.0 V typ. Kept: it is better than the first cell
+       on both the margin and the overshoot. A larger MIM there (200 fF, 1 pF) lowers the
+       overshoot further but takes the margin back to 14-25 degrees: the level's coupling to VOUT
+       is itself a lead path of the loop.
+    What a fix needs: a gate pole well above the crossing without a slow node that holds the
+    shunt on at release or off at a fast rise. Open, in signoff/pending.
+
+## The drawn multiplier (layout/, signoff/multiplier.toml; second issue)
+
+34. **The kit's pocket junction could not be simulated as shipped.** The kit's pw2dn diode stopped
+    the 1 us transient on "timestep too small" at 39 ns (at 183 ns with gear). Cause: its series
+    resistance, 900e-12 ohm um2, about 40 pohm a pocket. Fix: each pocket is a linear capacitor of
+    the kit's area and sidewall junction over the drawn area and perimeter at its reverse bias
+    (layout/robeh_mult_pockets.py), with the kit's corner factor and temperature coefficients;
+    equal to the kit's diode in .ac within 0.002 % at the three corners, and a sense run at typ
+    with the kit's diode less its series resistance gave 1.2173 V against 1.2201 V (the helper's
+    runs for this issue, build/layout_kitdiode/, not in CI).
+35. **signoff could not read the pocket as an expression.** `signoff extract` stopped on
+    "cannot read the value in 'Cpw_VSS VSS VOUT '21.0700*sw_pw_dnw_cj...", and `extracted` takes
+    no corner in its path. Fix: the value is the junction at 27 C, typical process, and the
+    corner enters through `scale={sw_func_pw_dnw_cj}` and tc1/tc2, which ngspice applies at each
+    corner. signoff's own capacitance figure (pex, wiring_fF) reads the value field only, so it
+    shows the typical figure; the simulated netlist is the corner's.
+36. **The RF-node row missed at slow_cold (-3.7 %) with the script's wiring estimates.** Magic's
+    wiring is the same at every corner, while the script's estimates (2 % bottom plate, 3 fF a
+    node, a rail) followed the MIM's corner. Fix: the design script takes the drawn tile's wiring
+    from its extraction (the capacitors of build/layout/robeh_mult.pex.spice less the pockets,
+    design/robeh_cells.read_extracted_loads) and the pockets from the kit over the drawn area;
+    the row is now -1.1 to -1.4 % at the three corners (signoff run signoff/multiplier.toml).
+    Magic's extraction also puts about 23 fF of metal 4 over metal 3 inside each RF-side MIM in
+    parallel with it, which its top plate shields on silicon; it moves the RF node by 0.5 fF and is
+    left in.
+
+## The rectifier against pce and the cold corner (second issue)
+
+37. **pce: three attempts, each a different design move, all below 12 %.** Each was measured by
+    sense (-14 dBm, 1 uA) and pce (-10 dBm, 100 kohm) at the three corners, in scratch copies of
+    the chain with the multiplier's pockets as the kit's junction over the rule's area and
+    perimeter (4.61 x 8.00 um, as the design script drew it before the layout existed), the
+    inductor retuned to keep the slow corner's tank where the built one had it (L x C at
+    slow_cold held):
+    1. wider diodes, W = 20 um (4 fingers), 153 nH: pce 0 % (typ, load lost), 5.2 % (slow_cold),
+       0 % (fast_hot); sense lost the load at every corner;
+    2. fewer stages, N = 4 with W = 20 um, 215 nH: pce 0 / 6.1 / 0 %; sense lost the load
+       (slow_cold VLOAD 0.85 V);
+    3. smaller couplings (12 x 12 um, 290 fF, less bottom plate) with W = 18 um, 169 nH: pce
+       0 / 4.1 / 0 %; sense lost the load.
+    The feasibility map of the design script (make design) puts the best worst-corner PCE at
+    9.1 % (N = 4, W = 40 um, 100 nH) and 8.0 % for N = 6: the power into the rectifier is capped
+    by the inductor's loss, at most 4 R_ant R_S/(R_ant + R_L + R_S)^2 ("Maximizing the Power Conversion Efficiency
+    of Ultra-Low-Voltage CMOS Multi-Stage Rectifiers", (21)), and
+    the step-up that sensitivity needs leaves R_in at -10 dBm (8-16 kohm) far above the few kohm
+    where the Q = 10 inductor passes most of the power. pce is out of reach in this architecture by
+    the map; it stays in signoff/pending.
+38. **The cold corner lost the load once the multiplier was drawn.** With the extracted
+    multiplier (pockets that follow the corner) the slow corner's tank sits about 9 fF heavier
+    than with the schematic's fixed pocket loads, and at 185 nH the chain lost the load at
+    slow_cold (VOUT 0.86 V). Inductor scan at slow_cold on the drawn tile (sense, 1 uA): 165 nH
+    lost (0.86 V), 170 nH lost (0.88 V), 175 nH 0.905 V and still falling, 180 nH lost (0.87 V),
+    190 nH lost (0.83 V); at 175 nH typ falls to 0.984 V and fast_hot loses the load. The drawn
+    tile redrawn with W = 20 um (make layout with the script's variables) lost the load at
+    slow_cold at 155 and 162 nH. Kept: 185 nH, where typ gives 1.220 V and fast_hot holds; the
+    slow corner stays in signoff/pending with the scan's best figure.
+
+## Measurement code (benches/lib/; second issue)
+
+39. **ngspice's compose read a list as one number.** `compose v values -0.2 -0.5` gave one
+    value, -0.7; the worst-of test caught it. Fix: the includes build lists by index.
+40. **A threshold read at the switch's own dip.** With VOUT fed through a source resistance the
+    closing charges C_L from the store, a dip of about 50 mV at VLOAD = VOUT/2, so a threshold
+    read at that crossing gave v_close 0.98 V. Fix: thresh reads VOUT 2 us before the crossing.
+41. **The detector chatters at its closing with a real source (found by the repaired thresh).**
+    Fed through 100 kohm, the switch closed and reopened 58 to 91 times on the slow ramp at typ
+    (2 with an ideal source). Cause: the closing's dip (C_L from the store, about 96 mV, plus
+    R I_L) against a hysteresis that acts only once the 36 Mohm divider has moved to its open
+    ratio, about 10 us later, while the tap's compensation MIM couples the dip straight into the
+    tap. See the detector's notes below for the fix.
+
+## The detector's start-up and decision (robeh_det; second issue)
+
+42. **The detector redesigned for the start-up ramp: a bias from VREF and a bias-ready flag (robeh_det).**
+    Attempts on detramp, detdelay, thresh and iq at the three corners (scratch copies; the cell
+    kept is the last):
+    1. VREF-referenced bias (follower XMF, XRS), stage-2 pull-up starved by a pfet mirror, an
+       unstarved stage-2 nfet, 18 fF from VOUT on O1, 32 fF kick to TAP, 0.29 pF compensation
+       (the old size): closed at 1.00 V on the 0.3 V/us rise at typ with three closings; delays
+       1.7/1.0 us typ, 3.1/2.9 us slow_cold. Cause: the old 0.29 pF XCT over-compensates the new
+       16 um2 pair (capacitive ratio 0.74 against 0.476, TAP ahead of VOUT on rises); the
+       stage-2 trip lay far from O1's resting levels. Fix: XCT sized to the tap's own capacitance
+       (112 fF), the stage-2 pull-up unstarved again with a bias-ready flag instead.
+    2. Bias-ready flag BRB (XMPQ/XMNQ) cutting the stage-2 pull-up and holding O2 low: delays
+       0.51/1.73 us typ, 1.53/3.80 us slow_cold; the switch stayed closed through the 0.3 V/us
+       fall (capacitive ratio at TAP only 0.38-0.43 while closed: TAP lagged the fall).
+    3. O1's coupling removed, a 32 fF kick, XMN6 8x, tail 7.5x: 0.30/0.53 us typ, 0.51/1.24 us
+       slow_cold; the fall still failed (VOUT - GATE 0.64 V).
+    4. A smaller follower (4 x 0.25 um) against NBP's droop on falls: the bias fell to 1.4 nA at
+       slow_cold (S at 0.10 V), BRB took 8 us to clear and the first closing came after 12 us.
+       Fix: follower 6 x 0.3 um.
+    5. Follower 6 x 0.3 um, 44 Mohm: typ closed at 0.80 V on the rise (two closings). Cause: the
+       flag cleared when NB was up while the mirror node NA (32 um2 of pfet gate) was still
+       settling, so O1 floated at half of VOUT and the unstarved lvt XMP5 lifted O2. Fix: mirror
+       9 um2 each, XMP5 weak (0.5 x 2 um) against an lvt XMN5, XMNR lvt.
+    6. 12.5 fF from VOUT to O1 (hold it high): rise safe, delays 2.1/2.9 us slow_cold (O1's
+       capacitance doubled). Replaced by a MIM from GATE to O1, then removed (attempt 5's fix).
+    7. The -14 dBm start-up passed at every corner (first conduction at 1.19/1.20/1.15 V,
+       n_close = 1) but snap at slow_cold never reopened (n_open = 0): closed, VOUT sat at
+       0.865 V with VLOAD at 0.34 V (the hvt switch at Vsg = 0.86 V, slow_cold, passes 3.4 uA
+       at 0.5 V of drop), only 35 mV below the open threshold, and the 50 fF kick held TAP above
+       VREF for 9 us (it decays through 12 Mohm). Fix: kick 12.5 fF (n_open 2 at slow_cold).
+    8. The driver as a single inverter on O2: slow_cold opening 1.3-1.4 us (O2 carried the
+       driver's 1-1.5 um2 of gate and fell at the starved current). Fix: three inverters
+       O2 -> X1 -> X2 -> GATE; X2 drives the kick.
+    9. Those inverters in lvt at L = 0.35 um and XMPD 4 x 0.35 um: 0.30/0.40 us typ, 0.72/1.04
+       slow_cold, but 0.94 uA at fast_hot (closed) and VOUT - GATE 0.16 V on the slow_cold
+       rise (O2 floated up with XMNR, standard Vt, off at BRB = 0.5 V). Fix: XMNR lvt, inverters
+       at L = 0.5 um, XMPD 6 x 0.5 um (0.16-0.21 uA at fast_hot); standard-Vt inverters instead
+       oscillated at slow_cold (15 closings) and slowed the opening to 3.1 us.
+    10. With the shared thresh bench now feeding VOUT through 100 kohm with the store, the
+        switch chattered at the close threshold (53 closings at fast_hot, nominal): the closing
+        draws about 1.7 pC from the store (C_L, XCGV, the switch's gate), VOUT dips by about
+        0.17 V, XCT brings that dip into TAP and the 12.5 fF kick (40 mV at TAP) did not cover
+        it. Fix: kick 32 fF (about 0.1 V at TAP); two closings and two openings per run at each
+        corner.
+    11. Still with that bench, fast_hot mismatch samples read v_close as low as 1.009 V (the
+        hysteresis row's 3 sigma fell to 0.098 V): near the threshold O2 lingers half-way and
+        the first driver inverter's crowbar current (a few uA for lvt at fast_hot) dips VOUT
+        through 100 kohm, which the bench's early read catches. Starving that inverter's
+        pull-down from NB made it worse (26 closings in one sample, closing delay 1.09 us at
+        slow_cold); a weaker first inverter (0.84/1 and 0.42/1 um) helped but slowed the
+        opening to 1.24 us at slow_cold. Kept: RM 905 um instead of 871.8 (open threshold
+        0.896 V, 154 mV designed), which gives the 3-sigma hysteresis 0.108 V at fast_hot.
+        Open: the crowbar dip itself.
+    Kept: the cell of attempt 11. Met at every corner: detector_startup (first conduction at
+    1.115-1.157 V at -14 dBm, 1.365-1.847 V at 0 dBm), n_close, v_close_fast, n_close_first,
+    the snap rows and the thresholds with 30 samples. Open: det_delay_open at slow_cold
+    (1.054 us) and vsg_dead_fast at slow_cold on the fall (0.81 V), in signoff/pending.

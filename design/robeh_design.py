@@ -1120,7 +1120,7 @@ def rf_node_sum(kit_cell, cell, corner):
 
 def main_rf_node_sum(corner):
     """--rf-node-sum CORNER: print rf_node_sum_ff for the multiplier as built."""
-    if corner not in ex.SIGNOFF_CORNERS:
+    if corner not in ex.SIGNOFF_CORNERS and corner not in ex.CROSSINGS:
         print(f"rf_node_sum: unknown corner {corner!r}")
         return 2
     cell, why = read_cells()

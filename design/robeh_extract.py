@@ -35,6 +35,13 @@ CORNERS = {
     "tt_85c": dict(fet="tt", res="typical", cap="typical", temp=85),
 }
 SIGNOFF_CORNERS = ("typ", "slow_cold", "fast_hot")
+# The crossings outside CI (crossings/robeh_crossings.toml), for the multiplier's RF-node sum only.
+CROSSINGS = {
+    "ss_hot": dict(fet="ss", res="typical", cap="typical", temp=85),
+    "ff_cold": dict(fet="ff", res="typical", cap="typical", temp=-40),
+    "tt_rc_high": dict(fet="tt", res="high", cap="high", temp=27),
+    "tt_rc_low": dict(fet="tt", res="low", cap="low", temp=27),
+}
 
 L_GRID = (0.15, 0.25, 0.35, 0.5, 0.8, 1.2)   # diode lengths tried, um
 W_GRID = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)   # total widths extracted, um
@@ -73,7 +80,7 @@ def diode_geometry(w, l_d, nf=None):
 
 def header(corner, tight=True):
     """Model files of `corner` as signoff lists them; tight: gmin and abstol fit for pA diodes."""
-    c = CORNERS[corner]
+    c = CORNERS[corner] if corner in CORNERS else CROSSINGS[corner]
     res = {"typical": "nom"}.get(c["res"], c["res"])
     cap = {"typical": "nom"}.get(c["cap"], c["cap"])
     files = [f"continuous/parameters_fet_{c['fet']}.spice",

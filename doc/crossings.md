@@ -2,7 +2,7 @@
 
 `make crossings` runs crossings/robeh_crossings.toml (kept outside signoff/, so CI does not run
 it) and crossings/inductor_edges.sh. The figures below are from those runs, on the sources of
-commit CROSS_COMMIT (the blocks) and b737918 (the inductor's edges; the multiplier, match and
+commit 4c43aed (the blocks; 67960ad adds the multiplier's row, with the same cells) and b737918 (the inductor's edges; the multiplier, match and
 bench library are the same in both), 2026-12-24, with other simulations sharing the machine.
 
 Corners: ss_hot (ss, 85 C), ff_cold (ff, -40 C), tt_rc_high (tt, 27 C, resistors and capacitors

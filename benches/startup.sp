@@ -1,9 +1,12 @@
 startup: the chain from empty at {pav_dbm} dBm into {iload} A behind the switch with C_L = 1 pF
-* Every node starts at 0 V (uic), the RF source is on from t = 0. Step 25 ps, 44 points a cycle, so that the
-* 30 us run stays within 10 CPU-min (a 20 ps step took 11.7 min).
-* Run length: 30 us below -5 dBm (the -14 dBm start-up reaches 0.9 V after about 4 us); 4 us at
-* -5 dBm and above (at 0 dBm VOUT passes 0.9 V after about 0.2 us and the switch first
-* conducts within about 1.2 us at every corner). A first 50 ps run reads pav_dbm from the node PAV to choose it.
+* Every node starts at 0 V (uic), the RF source is on from t = 0.
+* Run length and step: 25 us at 31.25 ps (35 points a cycle) below -5 dBm, so that the run stays
+* within 10 CPU-min with the extracted multiplier (30 us at 25 ps took 12.9 min in CI); the
+* -14 dBm start-up is up after about 6 us, and the 10 us past the 15 us limit show it stays up.
+* 4 us at 25 ps at -5 dBm and above (at 0 dBm VOUT passes 0.9 V after about 0.2 us and the
+* switch first conducts within about 1.2 us at every corner). A first 50 ps run reads pav_dbm
+* from the node PAV to choose them. The end-of-run figures are read 1 ns before the end: a
+* "find at" the last time point can fall outside the run by rounding.
 * t_up_us: the time after which VLOAD stays above 0.9 V to the end of the run (1000 if VLOAD
 * ends below it); n_close: the number of times the switch closed (VLOAD rising through half of
 * VOUT, lib/closings.spice).
@@ -57,22 +60,26 @@ Cvhv VHV 0 1p
 * the run's length from pav_dbm
 tran 25p 50p 0 25p uic
 meas tran pav find v(PAV) at=50p
-set tstop = 30u
-set tavg = 29.9u
-set run_us = 30
+set tstop = 25u
+set tend = 24.999u
+set tavg = 24.9u
+set run_us = 25
+set tstep = 31.25p
 if pav > -5
   set tstop = 4u
+  set tend = 3.999u
   set tavg = 3.9u
   set run_us = 4
+  set tstep = 25p
 end
 echo "run_us = $run_us"
 reset
-tran 25p $tstop 0 25p uic
+tran $tstep $tstop 0 $tstep uic
 meas tran vend avg v(VLOAD) from=$tavg to=$tstop
-meas tran nend find v(CNT) at=$tstop
-meas tran vh_end find v(VH) at=$tstop
-meas tran vhi_end find v(VHI) at=$tstop
-meas tran vhv_end find v(VHV) at=$tstop
+meas tran nend find v(CNT) at=$tend
+meas tran vh_end find v(VH) at=$tend
+meas tran vhi_end find v(VHI) at=$tend
+meas tran vhv_end find v(VHV) at=$tend
 let v_close_first = vh_end
 let v_first_i = vhi_end
 let v_first_vsg = vhv_end

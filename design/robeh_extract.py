@@ -155,22 +155,17 @@ def ac_deck(corner, extra=None):
             lines.append(f"V{n} n{n} 0 dc {vb} ac 1")
             lines.append(exact_instance(n, f"n{n}", "0", dev))
             names.append(n)
-    # pocket junction: anode = p-well at 0, cathode = deep n-well at +V_R with the AC drive
-    for j, vr in enumerate(V_REV):
-        for tag, area, perim in (("pa", 100.0, 40.0), ("pb", 100.0, 400.0)):
-            n = f"{tag}_{j}"
-            lines.append(f"V{n} n{n} 0 dc {vr} ac 1")
-            lines.append(f"X{n} 0 n{n} sky130_fd_pr__model__parasitic__diode_pw2dn "
-                         f"area={area:g} perim={perim:g}")
-            names.append(n)
-    # deep n-well to substrate (the kit's ps2dn), for a deep n-well tied to the stage node
-    for j, vr in enumerate(V_REV):
-        for tag, area, perim in (("sa", 100.0, 40.0), ("sb", 100.0, 400.0)):
-            n = f"{tag}_{j}"
-            lines.append(f"V{n} n{n} 0 dc {vr} ac 1")
-            lines.append(f"X{n} 0 n{n} sky130_fd_pr__model__parasitic__diode_ps2dn "
-                         f"area={area:g} perim={perim:g}")
-            names.append(n)
+    # the pocket junction (pw2dn: p-well at 0, deep n-well at +V_R with the AC drive) and the deep
+    # n-well to substrate (ps2dn, for a deep n-well tied to the stage node), each as two devices
+    # of equal area and unequal perimeter, so that area and sidewall come apart
+    for model, tags in (("pw2dn", ("pa", "pb")), ("ps2dn", ("sa", "sb"))):
+        for j, vr in enumerate(V_REV):
+            for tag, perim in zip(tags, (40.0, 400.0)):
+                n = f"{tag}_{j}"
+                lines.append(f"V{n} n{n} 0 dc {vr} ac 1")
+                lines.append(f"X{n} 0 n{n} sky130_fd_pr__model__parasitic__diode_{model} "
+                             f"area=100 perim={perim:g}")
+                names.append(n)
     for side in (10, 30):
         n = f"mim{side}"
         lines.append(f"V{n} n{n} 0 dc 0 ac 1")

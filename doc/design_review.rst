@@ -24,14 +24,14 @@ another run. doc/failures.md holds the attempts behind each open row.
      - A PTAT-referenced pfet sense drives a shunt nfet (robeh_clamp).
      - clamp row (chain, 0 dBm, from empty) at every corner; clamp_sink, clamp_leak,
        clamp_leak_hot (clampiv); doc/clamp_iv.png; planted fault clamp_open.
-     - DR1_RESULT
+     - clamp met: highest VOUT 1.743 V typ, 1.847 V slow_cold, 1.665 V fast_hot. clamp_sink 228 uA at 1.85 V slow_cold (>= 150), clamp_leak 3.9 nA at 1.0 V typ (<= 10), clamp_leak_hot 194 nA at 1.2 V fast_hot (<= 1000). clamp_open caught. The clamp was redrawn in this issue for its loop (R-rows below, note 33).
    * - DR2
      - Conjugate-match sizing misses the cold corner and the pce row.
      - serious
      - Capacitance-limited sizing with a resonant step-up; the design script maps both rows per N
        (feasibility map) and evaluates the built chain.
      - make design (map, built chain at each corner); sense and pce rows at every corner.
-     - DR2_RESULT
+     - Map (make design): the best worst-corner figures over N 2-10 are 0.68 V at -14 dBm into 1 uA and 9.1 % PCE at -10 dBm: both rows beyond reach in the model. Built chain, transistors: sense 1.223 V typ, 1.006 V fast_hot, load lost at slow_cold (0.14 V); pce 0 % typ (load lost), 3.5 % slow_cold, no value at fast_hot (the switch cycles). Three pce attempts and the cold corner's inductor scan in doc/failures.md notes 37-38; both rows open in signoff/pending.
    * - DR3
      - The RF-node budget left out pockets, plates and wiring.
      - serious
@@ -39,33 +39,33 @@ another run. doc/failures.md holds the attempts behind each open row.
        drawn pockets and the tile's extracted wiring.
      - signoff/multiplier.toml, row rf_node_cap (extracted against the script's sum, +/- 3 %),
        every corner.
-     - DR3_RESULT
+     - met: extracted RF node against the script's sum -1.13 to -1.38 % at the three corners, -1.17 to -1.32 % at the four crossings (doc/crossings.md); 137.8 fF at typ.
    * - DR4
      - sense read its end state from above and could pass a failing chain.
      - serious
      - sense and pce start latched closed below the estimated end state; the drift rule (shared
        include benches/lib/drift.spice) prints unsettled when the last microsecond moved > 1 mV.
      - sense_settled row; planted fault sense_short; tests/test_measure.py (drift cases).
-     - DR4_RESULT
+     - sense_settled met at every corner (each run ended settled or with the load visibly lost); sense_short caught (aimed at sense_settled_typ); the drift include's cases pass in pytest. A run whose last microsecond moves prints no value (pce at fast_hot in the named run).
    * - DR5
      - C_L breaks the start-up by charge sharing.
      - serious
      - Every chain bench loads the switch with C_L = 1 pF; own row n_close = 1.
      - startup (n_close) at every corner.
-     - DR5_RESULT
+     - n_close = 1 at every corner (met). The C_L sweep for the datasheet is the next issue (signoff/pending datasheet).
    * - DR6
      - Brown-out re-entry through the detector's dead zone.
      - serious
      - A keeper that works with no comparator; the detector's resting nodes on their safe rails.
      - thresh (vsg_dead, 30 samples a corner), detramp (vsg_dead_fast, v_close_fast,
        n_close_first), brownout at typ, planted fault switch_default_on.
-     - DR6_RESULT
+     - vsg_dead met: worst 9.2 mV (30 samples a corner); brownout 3.50 us at typ (met); switch_default_on caught. detramp: v_close_fast 1.073-1.163 V and n_close_first 1 (met); vsg_dead_fast met on the rise everywhere and on the fall at typ and fast_hot (11-20 mV), missed on the fall at slow_cold (0.81 V, the switch opens late): open in signoff/pending.
    * - DR7
      - Quiescent current measured in one state only.
      - serious
      - iq holds 1.0 V before and after a closing and reports the larger mean.
      - quiescent row (iq, typ).
-     - DR7_RESULT
+     - 68.2 nA at typ (<= 100), the larger of the open and closed holds; VOUT fed through 100 kohm with the store.
    * - DR8
      - The model's DC solution is not unique inside the hysteresis band.
      - serious
@@ -78,14 +78,14 @@ another run. doc/failures.md holds the attempts behind each open row.
      - serious
      - Steady-state benches start near their end state; RF runs within 10 CPU-min.
      - doc/cost.md from the CI run; CI's total in the README.
-     - DR9_RESULT
+     - doc/cost.md from the CI run named in the README: all bench runs 149 CPU-min, CI 28 min on 8 cores. The -14 dBm start-up took 12.9 min a run, over the 10 CPU-min budget; it now runs 25 us at 30 ps (START_COST).
    * - Second round, case 1
      - The clamp lets go too slowly when 0 dBm steps to -14 dBm.
      - serious
      - The sense pfet's source is VOUT, so a fall cuts its drive at once; the pull-down empties the
        shunt gate in tens of ns.
      - release (chain) at every corner, row clamp_release; clampstep (block), row clamp_step.
-     - CASE1_RESULT
+     - clamp_release met: lowest VLOAD after the step 1.125 V (fast_hot); clamp_step met: lowest VOUT 1.145 V (fast_hot).
    * - R1
      - Magic extracts the pocket junction by area only, a third of the kit's; an inductor retuned
        to that extraction fails on silicon.
@@ -96,21 +96,21 @@ another run. doc/failures.md holds the attempts behind each open row.
      - rf_node_cap (signoff/multiplier.toml); a sense run at typ with the kit's junction diode
        (less its series resistance, which stops ngspice), recorded in doc/failures.md note 34;
        the inductor scan of note 38.
-     - R1_RESULT
+     - Done as described: equal to the kit's diode in .ac within 0.002 % at each corner; sense at typ 1.2173 V with the kit's junction diode against 1.2201 V with the linear pockets. With the drawn pockets the slow corner lost the load at every inductor scanned (165-190 nH, note 38): sensitivity at slow_cold open.
    * - R2
      - The inductor's tolerance was outside every row.
      - serious
      - The inductor is a part class of +/- 2 % at Q = 10; sense and pce at the worst corner at both
        edges, outside CI.
      - make crossings (crossings/inductor_edges.sh), recorded in doc/crossings.md.
-     - R2_RESULT
+     - Recorded (doc/crossings.md): at typ 1.168 V (-2 %) and 1.237 V (+2 %), so the typical row holds at both edges; at slow_cold the chain loses the load at both edges (the row is already missed there). pce 0 % at typ at both edges, 4.1 % and 0 % at slow_cold.
    * - R3
      - detector_startup could not see a switch passing less than the load.
      - serious
      - The row's figure is VOUT where the switch first conducts: its current above 100 nA or
        VOUT - GATE above 50 mV.
      - detector_startup (startup.v_close_first) at -14 dBm and 0 dBm, every corner.
-     - R3_RESULT
+     - met at every corner: first conduction at 1.157 / 1.115 / 1.118 V at -14 dBm and 1.736 / 1.847 / 1.365 V at 0 dBm (typ / slow_cold / fast_hot). The detector was redesigned for it (a bias from VREF, a bias-ready flag; doc/failures.md note 42).
    * - R4
      - No row saw the half-open settle.
      - serious
@@ -118,11 +118,11 @@ another run. doc/failures.md holds the attempts behind each open row.
        state below 0.90 V.
      - snap bench, rows snap_mid (<= 1 us mid-way) and snap_open (>= 1 full opening), every
        corner.
-     - R4_RESULT
+     - met at every corner: snap_mid 0.014 / 0.026 / 0.007 us, snap_open 5 / 1 / 6 (typ / slow_cold / fast_hot); thresh_closings = 2 at every corner (no chatter through 100 kohm).
    * - R5
      - The CPU budget did not close on the plan's own numbers.
      - serious
      - Per-bench cost table from CI's run; 0 dBm start-up a few microseconds; faults on short
        benches; the multiplier's row and fault on capacitance and LVS.
      - doc/cost.md; the README's CI time.
-     - R5_RESULT
+     - doc/cost.md; the 0 dBm start-up runs 4 us (1.9 CPU-min); faults on short benches or typical-only rows (clamp_open, switch_default_on, no_hysteresis on block benches; sense_short now on the typical-only row sense_settled_typ; bessel_slip on pytest; FAULT_TIME); the multiplier's row and fault on capacitance and LVS (under 20 s).

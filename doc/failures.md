@@ -323,3 +323,12 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     1.115-1.157 V at -14 dBm, 1.365-1.847 V at 0 dBm), n_close, v_close_fast, n_close_first,
     the snap rows and the thresholds with 30 samples. Open: det_delay_open at slow_cold
     (1.054 us) and vsg_dead_fast at slow_cold on the fall (0.81 V), in signoff/pending.
+
+## Cost (second issue)
+
+43. **The -14 dBm start-up run took 12.9 CPU-min in CI, over the 10 CPU-min budget.** The
+    extracted multiplier and the redesigned detector made the 30 us run at 25 ps dearer (CI run
+    of commit 83c9a01, doc/cost.md of that run). Fix: 25 us at 31.25 ps (about 8.8 CPU-min; the
+    start-up is up after about 6 us, so 10 us past the 15 us limit still show that it stays up).
+    At the new step a "find at" the run's last time point fell outside the run by rounding and
+    voided the figures; the end-of-run figures are now read 1 ns before the end.

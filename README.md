@@ -1,106 +1,161 @@
 # ROBEH: RF-to-DC harvester IP for SKY130
 
 ROBEH turns the 900 MHz field at a batteryless sensor tag's 50 ohm antenna into a switched
-supply: 1.0 V at 1 uA from -14 dBm available, over -40 to 85 C, on SKY130. A Dickson multiplier of six
-diode-connected nfet_01v8_lvt charges 10 pF of MIM storage; the Shockley-Bessel optimum would ask
-millimetres of lvt width for its saturation current, so the width is set by the capacitance that
-the L-match can resonate, and the design script sets the model's prediction beside the
-transistors'. A shunt clamp holds the output below 1.9 V in a strong field; a wake-up detector
-keeps a PMOS load switch open until the output is up (closes at 1.05 V, opens at 0.90 V), with a
-keeper that needs no comparator to hold it open; on a start-up ramp of 0.3 V/us the detector still
-closes the switch early (open, see Results). This is the first cut: the whole chain as hand-written transistor netlists,
-simulated at three corners; the multiplier's layout, the Verilog-A model and the datasheet come
-next (see signoff/pending).
+supply: 1.0 V at 1 uA from -14 dBm available, over -40 to 85 C, on SKY130. A Dickson multiplier
+of six diode-connected nfet_01v8_lvt, each in its own deep-n-well pocket, charges 10 pF of MIM
+storage behind an L-match that steps the antenna voltage up. The Shockley-Bessel optimum would
+ask millimetres of lvt width, so the width is set by the capacitance that the match can
+resonate; the design script maps what each stage count can reach and sets its model beside the
+transistors. A shunt clamp holds the output below 1.9 V in a strong field. A wake-up detector,
+biased from the reference so that it is up before the output, keeps a PMOS load switch open until
+the output is up (closes at 1.05 V, opens at 0.90 V, by divider ratio), with a keeper that needs
+no comparator to hold it open and a driver that regenerates through each transition.
+
+The multiplier is drawn (a Magic Tcl script of the kit's device generators) and the chain's rows
+judge its extraction, with each pocket's junction from the kit at the corner; the other blocks
+are hand-written transistor netlists. At the typical corner the chain meets its main function;
+the cold corner, the efficiency row, the clamp's loop margin and two detector timings are open
+(see Results and signoff/pending); the Verilog-A model and the datasheet are the next issue.
 
 ## Block diagram
 
 ```
  bench (off-core)                  |  robeh_core (SKY130)
  V_ant --50 ohm--L 185 nH (Q=10)-- RF -+-- robeh_match: 20 fF MIM shunt -- VSS
-                                       +-- robeh_mult: 6 lvt diodes, 500 fF MIMs -- VOUT
+                                       +-- robeh_mult (drawn): 6 lvt diodes in DNW pockets,
+                                       |     500 fF MIM couplings -- VOUT
         VOUT +-- robeh_store: 10 pF MIM -- VSS
-             +-- robeh_clamp: PTAT level, pfet sense, shunt nfet -- VSS
-             +-- robeh_det: 36 Mohm two-ratio divider, comparator, keeper -- GATE
+             +-- robeh_clamp: PTAT level, pfet sense, degenerated shunt nfet -- VSS
+             +-- robeh_det: 36 Mohm two-ratio divider, VREF-biased comparator, bias-ready flag,
+             |     regenerating driver, keeper -- GATE
              |       VREF <-- 10 kohm <-- 0.5 V (bench)
              +-- robeh_switch: 240 um hvt PMOS, source and bulk on VOUT -- VLOAD --> load, C_L 1 pF
 ```
 
+![robeh_mult layout](doc/robeh_mult_layout.png)
+
+robeh_mult as drawn by `make layout` (68.4 x 50.3 um; RF-side MIMs above, the six diode tiles
+with their pockets, VSS-side MIMs below).
+
 ## Results
 
-Verdict of the sign-off run: **SIGNOFF OPEN** (everything that failed is on the pending list;
-not signed off). The table is signoff's spec/table.md of that run: `signoff run
-signoff/robeh.toml -j 8` on the sources of commit 9a1c228, 2026-12-24, 8 cores, 17 min
-(rows 787 s, planted faults 236 s, about 100 CPU-min; each bench's share in doc/review.md, DR9).
-Every figure is of the schematic: the multiplier's layout is the next issue. "Worst" is the figure
-at the corner named in "Where"; mismatch rows give mean +/- 3 sigma of 30 samples a corner.
+The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit c151cc7
+(2026-12-24, 8 cores, empty HOME): `signoff run signoff/multiplier.toml` ends **SIGNOFF PASS** (DRC,
+LVS, the RF-node row and the layout fault), and `signoff run signoff/robeh.toml` ends
+**SIGNOFF OPEN** (everything that failed is on the pending list; not signed off). The tables are
+signoff's spec/table.md of those runs. "Worst" is the figure at the corner named in "Where";
+mismatch rows give mean +/- 3 sigma of 30 samples a corner. The multiplier's rows judge its
+extraction (signoff labels every chain row "on the schematic" because the other blocks are
+schematics).
+
+signoff/robeh.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after the switch into 1 uA beyond the IP's own current, -14 dBm available (extracted multiplier) | at least 1 | 0.9537 | V | slow_cold iload=1e-06 pav_dbm=-14 | 0.9537 | 1.1905 | missed on the schematic |
-| DC output power over available power into 100 kohm after the switch, -10 dBm (extracted multiplier) | at least 12 | 0 | % | typ pav_dbm=-10 rload=100000.0 | 0 | 4.5415 | missed on the schematic |
-| Output at which the load switch closes, rising (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.975, at most 1.125 | 1.0702 | V | fast_hot, 3sigma of 30 samples | 1.0382 | 1.0702 | met on the schematic |
-| Close threshold less open threshold (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.1 | 0.1566 | V | fast_hot, 3sigma of 30 samples | 0.1566 | 0.16674 | met on the schematic |
-| From empty storage with 1 uA behind the switch: time after which the switched output stays above 0.9 V | at most 15 | 1000 | us | slow_cold iload=1e-06 pav_dbm=-14 | 6.2935 | 1000 | missed on the schematic |
-| Highest output voltage at 0 dBm available with the load off, from empty storage | at most 1.9 | 1.859 | V | slow_cold pav_dbm=0 | 1.6421 | 1.859 | met on the schematic |
-| Detector plus clamp current at an output held at 1.0 V (schematic, taken from a transient) | at most 100 | 67.725 | nA | typ | 67.725 | 67.725 | met on the schematic |
+| Output after the switch into 1 uA beyond the IP's own current, -14 dBm available (extracted multiplier) | at least 1 | 0.14006 | V | slow_cold iload=1e-06 pav_dbm=-14 | 0.14006 | 1.223 | missed on the schematic |
+| DC output power over available power into 100 kohm after the switch, -10 dBm (extracted multiplier) | at least 12 |  | % |  |  |  | not measured |
+| Output at which the load switch closes, rising (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.975, at most 1.125 | 1.0164 | V | fast_hot, 3sigma of 30 samples | 1.0164 | 1.0807 | met on the schematic |
+| Close threshold less open threshold (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.1 | 0.11503 | V | fast_hot, 3sigma of 30 samples | 0.11503 | 0.17806 | met on the schematic |
+| From empty storage with 1 uA behind the switch: time after which the switched output stays above 0.9 V | at most 15 | 1000 | us | slow_cold iload=1e-06 pav_dbm=-14 | 5.8255 | 1000 | missed on the schematic |
+| Highest output voltage at 0 dBm available with the load off, from empty storage | at most 1.9 | 1.8471 | V | slow_cold pav_dbm=0 | 1.6652 | 1.8471 | met on the schematic |
+| Detector plus clamp current at an output held at 1.0 V (schematic, taken from a transient) | at most 100 | 68.183 | nA | typ | 68.183 | 68.183 | met on the schematic |
 | Verilog-A model against the transistors: output after the switch at -14 dBm, parameters from block simulations at the same corner | at most 40 |  | mV |  |  |  | not measured |
-| Output after the switch into 1 uA at -17 dBm available, typical corner | at least 1 | 8.7616e-06 | V | typ iload=1e-06 pav_dbm=-17 | 8.7616e-06 | 8.7616e-06 | missed on the schematic (stretch) |
-| Input reflection at the antenna port at -14 dBm, typical corner | at most -10 | -5.5697 | dB | typ iload=1e-06 pav_dbm=-14 | -5.5697 | -5.5697 | missed on the schematic (stretch) |
-| Output after the switch into 1 uA at -14 dBm, typical corner (schematic) | at least 1 | 1.1905 | V | typ iload=1e-06 pav_dbm=-14 | 1.1905 | 1.1905 | met on the schematic |
+| Output after the switch into 1 uA at -14 dBm, typical corner | at least 1 | 1.223 | V | typ iload=1e-06 pav_dbm=-14 | 1.223 | 1.223 | met on the schematic |
+| Output at which the switch first conducts in the start-up from empty storage with 1 uA behind it: its current above 100 nA or VOUT - GATE above 50 mV, whichever comes first (the output's highest value where neither happens) | at least 0.975 | 1.113 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.113 | 1.8465 | met on the schematic |
+| Phase margin of the clamp's loop with the 10 pF store and the multiplier's output resistance, worst over the clamping range up to the 0 dBm current | at least 45 | 31.775 | deg | typ | 31.775 | 34.907 | missed on the schematic |
+| Output after the switch into 1 uA at -17 dBm available, typical corner | at least 1 | 8.4494e-06 | V | typ iload=1e-06 pav_dbm=-17 | 8.4494e-06 | 8.4494e-06 | missed on the schematic (stretch) |
+| Input reflection at the antenna port at -14 dBm, typical corner | at most -10 | -6.5398 | dB | typ iload=1e-06 pav_dbm=-14 | -6.5398 | -6.5398 | missed on the schematic (stretch) |
 | The sense run ends settled: its last microsecond moved by at most 1 mV, or the chain had visibly lost the load (design review DR4) | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
-| The switch closes once in the start-up from empty, with C_L = 1 pF beside the 1 uA load (design review DR5) | at least 1, at most 1 | 2 |  | fast_hot iload=1e-06 pav_dbm=-14 | 1 | 2 | missed on the schematic |
-| Largest VOUT - GATE while VOUT is below 0.85 V, on the ramp up from 0 and on each return through 0.3-0.8 V, every corner and every mismatch sample (design review DR6) | at most 0.05 | 0.02347 | V | typ sample 17 | 0.011739 | 0.02347 | met on the schematic |
-| After 40 us without RF, time from the RF's return after which the switched output stays above 0.9 V (the start-up limit) | at most 15 | 3.0739 | us | typ iload=1e-06 pav_dbm=-14 | 3.0739 | 3.0739 | met on the schematic |
-| Settled at 0 dBm with 1 uA behind the closed switch, then stepped to -14 dBm: the switched output stays above 0.9 V (second review, case 1) | at least 0.9 | 1.2263 | V | fast_hot iload=1e-06 pav_dbm=-14 | 1.2263 | 1.2945 | met on the schematic |
-| Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.859 | V | slow_cold pav_dbm=0 | 1.6421 | 1.859 | met on the schematic (stretch) |
-| Clamp current at VOUT = 1.85 V, block alone, DC sweep: 1.5 x the multiplier's 0 dBm current (design review DR1) | at least 150 | 924.07 | uA | slow_cold | 924.07 | 924.07 | met on the schematic |
-| Clamp current at VOUT = 1.0 V, block alone, DC sweep | at most 10 | 2.9243 | nA | typ | 2.9243 | 2.9243 | met on the schematic |
-| Clamp current at VOUT = 1.2 V, block alone, DC sweep | at most 1000 | 94.637 | nA | fast_hot | 94.637 | 94.637 | met on the schematic |
-| Lowest VOUT when 0 dBm (150 uA, shunt clamping) steps to -14 dBm (1.25 V behind 100 kohm) with 1 uA on VOUT and 10 pF: block-level release (second review, case 1) | at least 0.9 | 1.1475 | V | fast_hot | 1.1475 | 1.1512 | met on the schematic |
-| As vsg_dead, for the nominal sample at each corner | at most 0.05 | 0.014838 | V | slow_cold | 0.0022864 | 0.014838 | met on the schematic |
-| As the hysteresis row, for the nominal sample at each corner | at least 0.1 | 0.15906 | V | fast_hot | 0.15906 | 0.16428 | met on the schematic |
-| VOUT - GATE below 0.85 V on 0.3 V/us ramps from 0 V and on a fast return through 0.3 V (design review DR6) | at most 0.05 | 0.84624 | V | typ | 0.8443 | 0.84624 | missed on the schematic |
-| VOUT at the first closing on a 0.3 V/us ramp from 0 V: no closing below the close threshold's lower limit | at least 0.975 | 0.66068 | V | fast_hot | 0.66068 | 1.0863 | missed on the schematic |
+| As sense_settled, typical corner | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
+| The switch closes once in the start-up from empty, with C_L = 1 pF beside the 1 uA load (design review DR5) | at least 1, at most 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
+| Largest VOUT - GATE while VOUT is below 0.85 V, on the ramp up from 0 and on each return through 0.3-0.8 V, every corner and every mismatch sample (design review DR6) | at most 0.05 | 0.0091515 | V | typ sample 17 | 0.005975 | 0.0091515 | met on the schematic |
+| After 40 us without RF, time from the RF's return after which the switched output stays above 0.9 V (the start-up limit) | at most 15 | 3.4991 | us | typ iload=1e-06 pav_dbm=-14 | 3.4991 | 3.4991 | met on the schematic |
+| Settled at 0 dBm with 1 uA behind the closed switch, then stepped to -14 dBm: the switched output stays above 0.9 V (second review, case 1) | at least 0.9 | 1.1249 | V | fast_hot iload=1e-06 pav_dbm=-14 | 1.1249 | 1.2887 | met on the schematic |
+| Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.8471 | V | slow_cold pav_dbm=0 | 1.6652 | 1.8471 | met on the schematic (stretch) |
+| Clamp current at VOUT = 1.85 V, block alone, DC sweep: 1.5 x the multiplier's 0 dBm current (design review DR1) | at least 150 | 228.16 | uA | slow_cold | 228.16 | 228.16 | met on the schematic |
+| Clamp current at VOUT = 1.0 V, block alone, DC sweep | at most 10 | 3.9379 | nA | typ | 3.9379 | 3.9379 | met on the schematic |
+| Clamp current at VOUT = 1.2 V, block alone, DC sweep | at most 1000 | 193.76 | nA | fast_hot | 193.76 | 193.76 | met on the schematic |
+| Lowest VOUT when 0 dBm (150 uA, shunt clamping) steps to -14 dBm (1.25 V behind 100 kohm) with 1 uA on VOUT and 10 pF: block-level release (second review, case 1) | at least 0.9 | 1.1451 | V | fast_hot | 1.1451 | 1.1507 | met on the schematic |
+| As vsg_dead, for the nominal sample at each corner | at most 0.05 | 0.019893 | V | slow_cold | 0.00068742 | 0.019893 | met on the schematic |
+| Closings of the switch on the slow ramp 0 -> 1.4 -> 0.3 -> 1.4 -> 0.6 V fed through 100 kohm with the store: one on each rise, none from chatter at the threshold (nominal sample at each corner) | at least 2, at most 2 | 2 |  | typ | 2 | 2 | met on the schematic |
+| As the hysteresis row, for the nominal sample at each corner | at least 0.1 | 0.1506 | V | fast_hot | 0.1506 | 0.16641 | met on the schematic |
+| VOUT - GATE below 0.85 V on 0.3 V/us ramps from 0 V and on a fast return through 0.3 V (design review DR6) | at most 0.05 | 0.81017 | V | slow_cold | 0.01141 | 0.81017 | missed on the schematic |
+| VOUT at the first closing on a 0.3 V/us ramp from 0 V: no closing below the close threshold's lower limit | at least 0.975 | 1.0731 | V | fast_hot | 1.0731 | 1.1633 | met on the schematic |
 | One closing in the first rising pass at 0.3 V/us and its hold | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
+| Longest single stay of GATE between 0.1 V and VOUT - 0.1 V after the run's first microsecond: the switch never settles half-open as a linear regulator at a threshold | at most 1 | 0.026329 | us | slow_cold pav_dbm=-12 rload=100000.0 | 0.0073903 | 0.026329 | met on the schematic |
+| Full openings of the switch (VOUT - GATE back below 0.1 V after a full closing) in the same run: the closed state below the open threshold ends in an opening | at least 1 | 1 |  | slow_cold pav_dbm=-12 rload=100000.0 | 1 | 6 | met on the schematic |
 | Load switch drop at 11 uA, VOUT = 1.0 V, GATE = 0 V, block alone | at most 20 | 14.171 | mV | slow_cold | 14.171 | 14.171 | met on the schematic |
 | Load switch leakage into VLOAD = 0 V at Vsg = 50 mV, VOUT = 1.0 V, block alone (design review, minor: leakage at the keeper's 50 mV) | at most 100 | 1.0265 | nA | fast_hot | 1.0265 | 1.0265 | met on the schematic |
-| Detector delay, VOUT stepped from 1.0 V to 1.15 V (100 mV past the close threshold) to GATE at VOUT/2 | at most 1 | 0.75159 | us | slow_cold | 0.75159 | 0.75159 | met on the schematic |
-| Detector delay, VOUT stepped from 1.0 V (closed) to 0.8 V (100 mV past the open threshold) to GATE at VOUT/2 | at most 1 | 0.81931 | us | slow_cold | 0.81931 | 0.81931 | met on the schematic |
+| Detector delay, VOUT stepped from 1.0 V to 1.15 V (100 mV past the close threshold) to GATE at VOUT/2 | at most 1 | 0.88456 | us | slow_cold | 0.88456 | 0.88456 | met on the schematic |
+| Detector delay, VOUT stepped from 1.0 V (closed) to 0.8 V (100 mV past the open threshold) to GATE at VOUT/2 | at most 1 | 1.054 | us | slow_cold | 1.054 | 1.054 | missed on the schematic |
 
-In short: at the typical corner the chain delivers 1.19 V after the switch at -14 dBm into 1 uA
-(sensitivity_typ), starts in 6.3 us, clamps at 1.74 V at 0 dBm and draws 68 nA. Open: the cold
-corner's sensitivity (0.954 V), pce at every corner, the cold start-up, the detector's behaviour
-on fast ramps (it closes the switch at 0.66 to 0.86 V on a 0.3 V/us ramp), and the model row;
-signoff/pending gives each one's best figure and reason.
+signoff/multiplier.toml:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RF-node capacitance of the extracted multiplier (.ac at 900 MHz, RF at 0 V DC, VOUT held at 1.0 V, VSS and VOUT at AC ground) against the design script's sum for the same condition | at least -3, at most 3 | -1.38 | % | fast_hot | -1.38 | -1.127 | met |
+
+In short: at the typical corner the chain delivers 1.22 V after the switch at -14 dBm into 1 uA
+with the extracted multiplier (fast_hot 1.006 V, 6 mV over the row and short of the 30 mV
+budget), starts in 6.1 us, clamps at 1.74 V at 0 dBm, draws 68 nA, and its detector closes the
+switch first at 1.11-1.16 V on the start-up ramp and snaps at every corner. Open (signoff/pending,
+each with its best figure and attempts in doc/failures.md): the cold corner's sensitivity and
+start-up (the chain loses the load at -40 C), pce (0 % at typ, 3.5 % at slow_cold, no value at
+fast_hot where the switch cycles; the feasibility map puts the best worst-corner PCE at 9.1 %), the clamp's loop margin (31.8 against 45 degrees), the
+detector's opening at slow_cold (1.054 us, and 0.81 V of VOUT - GATE on a fast fall), and the
+model row. The crossings (doc/crossings.md) add no new miss.
 
 ## Use
 
 Two commands, from the project's root:
 
-    make         # set up (Python packages), run the design script, run the chain at the typical
-                 # corner; prints V_L after the switch at -14 dBm into 1 uA
-    make test    # pytest (the design script's published answers) and the whole sign-off
+    make         # set up (Python packages), run the design script, draw the multiplier, and run
+                 # the chain at the typical corner; prints V_L after the switch at -14 dBm into 1 uA
+    make test    # pytest (the design script's published answers and the measurement code's
+                 # cases), the multiplier's layout, and the sign-off of both configurations
 
-`.ci/run` installs what the tests use and runs `make test` on a clean clone. Its run on a clean
-clone of commit f447d1a (2026-12-24, 8 cores, empty HOME) ended SIGNOFF OPEN and exited 0 in
-17 min 22 s, with 96 CPU-min of user time; on a 2-core machine expect about 50 min.
+`.ci/run` installs what the tests use and runs `make test` on a clean clone with an empty HOME
+(its run on a clean clone of commit c151cc7, 2026-12-24, 8 cores, ended SIGNOFF PASS (multiplier) and SIGNOFF OPEN (robeh) and exited 0 in 21 min 41 s, with 131 CPU-min of user time; doc/cost.md gives each bench's share, and every RF run is within 10 CPU-min (longest: the -14 dBm start-up, 8.2); on a 2-core machine expect about 65 to 70 min).
 
-The project needs `signoff`, the sign-off tool of this machine's set-up, with ngspice 45 and the
-SKY130 kit at `$PDK_ROOT/sky130A`. `signoff run signoff/robeh.toml` judges every row of the
-specification at every corner and prints its verdict on its last line; only the verdict
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
-(`signoff/pending`), which `.ci/run` prints. While working, one bench at one corner:
-`signoff sim signoff/robeh.toml sense --corner typ`.
+Other targets: `make design` (the design script alone, with its feasibility map), `make layout`
+(robeh_mult drawn by layout/robeh_mult.tcl, read back and extracted with capacitance only by
+layout/robeh_mult_pex.tcl, and each pocket's junction put in from the kit's pw2dn over the drawn
+area and perimeter by layout/robeh_mult_pockets.py, into build/layout/), `make crossings` (outside
+CI: each block's shortest bench at ss hot, ff cold and tt with the passives high and low, and sense
+and pce with the inductor at its +/- 2 % edges; doc/crossings.md records them). The layout picture
+is made by `$PYTHON_EXE layout/robeh_mult_png.py`, the clamp's I-V by `python3
+benches/clamp_iv_plot.py`, the cost table by `python3 doc/cost_table.py BUILD/signoff`.
+
+## What it needs
+
+The project needs `signoff`, the sign-off tool of this machine's set-up, with ngspice 45, Magic and
+the SKY130 kit at `$PDK_ROOT/sky130A`. `signoff run signoff/robeh.toml` judges every row of the
+specification at every corner (the multiplier as extracted, the other blocks as schematics);
+`signoff run signoff/multiplier.toml` judges the drawn multiplier alone (DRC in KLayout's deck and
+Magic's full rules, LVS, its RF-node capacitance against the design script, a planted layout
+fault). Each prints its verdict on its last line, and only the verdict SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), which
+`.ci/run` prints. While working, one bench at one corner:
+`signoff sim signoff/robeh.toml sense --corner typ --at pav_dbm=-14 --at iload=1e-6`.
+
+ROBEH has no digital logic, so it has no RTL, logic bench or OpenROAD flow.
 
 ## Files
 
 - `cells/`: one block a file (robeh_match, robeh_mult, robeh_store, robeh_clamp, robeh_det,
   robeh_switch) and robeh_core, the level above, which the chain decks include.
-- `benches/`: plain ngspice decks, one a bench, and `benches/lib/` (antenna source, inductor,
-  reference, loads, the shared settling passes and the closing counter).
+- `layout/`: the multiplier's layout script, its extraction and pocket scripts, its picture.
+- `benches/`: plain ngspice decks, one a bench; `benches/lib/`: the antenna source, inductor,
+  reference and loads (robeh_bench.spice), the settling passes, and the measurement includes
+  (input power at RF, crossings, windows, worst-of picks, the drift rule, figure printing) that
+  the benches and tests/test_measure.py share; `benches/multcap.py`: the multiplier's own bench.
 - `design/`: the design script (`make design`): the steady-state model of the two papers, the
-  extraction of the diode from ngspice runs, and the sizing; `tests/`: pytest and the planted faults.
-- `signoff/`: the sign-off configuration, the locked limits' copy, the pending list.
-- `doc/`: the review table (review.md), the design failures with cause and fix (failures.md),
-  and the clamp's DC I-V at the three corners (clamp_iv.png, made by `python3
-  benches/clamp_iv_plot.py`).
+  extraction of the diode, pocket and MIM from ngspice runs, the sizing search with its
+  feasibility map, and the RF-node sum of the multiplier as built.
+- `tests/`: pytest (design script, measurement includes on the decks of tests/cases/) and the
+  planted faults (tests/faults/).
+- `signoff/`: both configurations, the locked limits' copy, the pending list;
+  `crossings/`: the crossings configuration and the inductor-edge script (not run by CI).
+- `doc/`: the design review table (design_review.rst), the design failures with cause and fix
+  (failures.md), the crossings (crossings.md), the cost of the CI run (cost.md, made by
+  cost_table.py), the clamp's DC I-V (clamp_iv.png) and the layout (robeh_mult_layout.png).

@@ -1,6 +1,6 @@
 # Cost of the sign-off run
 
-Made by `python3 doc/cost_table.py` from the CI run of .ci/run on a clean clone of commit 83c9a01 (2026-12-24, 8 cores, empty HOME; signoff's default parallelism). A run's time is the span of its folder's file times (about its CPU time where as many runs ran as there were cores).
+Made by `python3 doc/cost_table.py` from the CI run of .ci/run on a clean clone of commit c151cc7 (2026-12-24, 8 cores, empty HOME, nothing else running; signoff's default parallelism). A run's time is the span of its folder's file times (about its CPU time where as many runs ran as there were cores).
 
 ## multiplier: verdict PASS
 
@@ -11,7 +11,7 @@ Made by `python3 doc/cost_table.py` from the CI run of .ci/run on a clean clone 
 | lvs | 1 |
 | pex | 1 |
 | lef | 0 |
-| spec | 7 |
+| spec | 6 |
 | rebuilt | 0 |
 | goals | 0 |
 | faults | 3 |
@@ -30,28 +30,28 @@ Made by `python3 doc/cost_table.py` from the CI run of .ci/run on a clean clone 
 | liberty | 0 |
 | arcs | 0 |
 | reference | 0 |
-| spec | 1312 |
+| spec | 1159 |
 | rebuilt | 0 |
 | goals | 0 |
-| faults | 354 |
+| faults | 106 |
 
 | bench | runs | minutes, all runs | minutes, longest run |
 |---|---|---|---|
-| brownout | 1 | 6.1 | 6.1 |
-| clamp | 3 | 21.0 | 7.1 |
+| brownout | 1 | 5.7 | 5.7 |
+| clamp | 3 | 19.3 | 6.5 |
 | clampiv | 3 | 0.0 | 0.0 |
 | clampstab | 3 | 0.1 | 0.0 |
 | clampstep | 3 | 0.0 | 0.0 |
 | detdelay | 1 | 0.0 | 0.0 |
 | detramp | 3 | 0.1 | 0.0 |
 | iq | 1 | 0.0 | 0.0 |
-| pce | 3 | 18.3 | 6.1 |
-| release | 3 | 10.7 | 3.7 |
-| sense | 4 | 23.3 | 6.0 |
-| snap | 3 | 19.6 | 6.6 |
-| startup | 6 | 44.3 | 12.9 |
+| pce | 3 | 17.8 | 6.1 |
+| release | 3 | 9.6 | 3.2 |
+| sense | 4 | 23.0 | 5.9 |
+| snap | 3 | 18.5 | 6.2 |
+| startup | 6 | 29.5 | 8.2 |
 | switchdc | 2 | 0.0 | 0.0 |
-| thresh | 93 | 5.1 | 0.1 |
-| all | 132 | 148.6 | |
+| thresh | 93 | 4.7 | 0.1 |
+| all | 132 | 128.4 | |
 
-All bench runs: 149 minutes (the faults' reruns are in the faults check's seconds above).
+All bench runs: 129 minutes (the faults' reruns are in the faults check's seconds above).

@@ -4,7 +4,7 @@ ROBEH design review: findings, fixes and covering runs
 One row for each finding of the ROBEH design review (DR1 to DR9 of the first round; the case of
 the second round, the clamp's release; R1 to R5 of the review of the revised plan): the failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its
-result. Figures are those of the sign-off run named in the README (`.ci/run` on a clean clone of commit c151cc7, 2026-12-24) unless a row names
+result. Figures are those of the sign-off run named in the README (`.ci/run` on a clean clone of commit 8ff02fc, 2026-12-24) unless a row names
 another run. doc/failures.md holds the attempts behind each open row.
 
 .. list-table::
@@ -59,7 +59,7 @@ another run. doc/failures.md holds the attempts behind each open row.
      - A keeper that works with no comparator; the detector's resting nodes on their safe rails.
      - thresh (vsg_dead, 30 samples a corner), detramp (vsg_dead_fast, v_close_fast,
        n_close_first), brownout at typ, planted fault switch_default_on.
-     - vsg_dead met: worst 9.2 mV (30 samples a corner); brownout 3.50 us at typ (met); switch_default_on caught. detramp: v_close_fast 1.073-1.163 V and n_close_first 1 (met); vsg_dead_fast met on the rise everywhere and on the fall at typ and fast_hot (11-20 mV), missed on the fall at slow_cold (0.81 V, the switch opens late): open in signoff/pending.
+     - vsg_dead met: worst 20.6 mV (slow_cold, 30 samples at each corner); brownout 3.50 us at typ (met); switch_default_on caught. detramp: v_close_fast 1.073-1.163 V and n_close_first 1 (met); vsg_dead_fast met on the rise everywhere and on the fall at typ and fast_hot (11-20 mV), missed on the fall at slow_cold (0.81 V, the switch opens late): open in signoff/pending.
    * - DR7
      - Quiescent current measured in one state only.
      - serious
@@ -78,7 +78,7 @@ another run. doc/failures.md holds the attempts behind each open row.
      - serious
      - Steady-state benches start near their end state; RF runs within 10 CPU-min.
      - doc/cost.md from the CI run; CI's total in the README.
-     - doc/cost.md from the CI run named in the README: all bench runs 129 CPU-min, CI 21.7 min on 8 cores (131 CPU-min). Every RF run is within 10 CPU-min: the -14 dBm start-up took 12.9 min a run in the CI run of commit 83c9a01 and now runs 25 us at 31.25 ps, 8.2 min (doc/failures.md note 43).
+     - doc/cost.md from the CI run named in the README: all bench runs 129 CPU-min, CI 21.5 min on 8 cores (131 CPU-min). Every RF run is within 10 CPU-min: the -14 dBm start-up took 12.9 min a run in the CI run of commit 83c9a01 and now runs 25 us at 31.25 ps, 8.8 min (doc/failures.md note 43).
    * - Second round, case 1
      - The clamp lets go too slowly when 0 dBm steps to -14 dBm.
      - serious
@@ -125,4 +125,4 @@ another run. doc/failures.md holds the attempts behind each open row.
      - Per-bench cost table from CI's run; 0 dBm start-up a few microseconds; faults on short
        benches; the multiplier's row and fault on capacitance and LVS.
      - doc/cost.md; the README's CI time.
-     - doc/cost.md; the 0 dBm start-up runs 4 us (1.9 CPU-min); faults on short benches or typical-only rows (clamp_open, switch_default_on, no_hysteresis on block benches; sense_short now on the typical-only row sense_settled_typ; bessel_slip on pytest; the five faults took 106 s of wall time); the multiplier's row and fault on capacitance and LVS (under 20 s).
+     - doc/cost.md; the 0 dBm start-up runs 4 us (1.9 CPU-min); faults on short benches or typical-only rows (clamp_open, switch_default_on, no_hysteresis on block benches; sense_short now on the typical-only row sense_settled_typ; bessel_slip on pytest; the five faults took 110 s of wall time); the multiplier's row and fault on capacitance and LVS (under 20 s).

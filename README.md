@@ -39,7 +39,7 @@ with their pockets, VSS-side MIMs below).
 
 ## Results
 
-The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit c151cc7
+The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit 8ff02fc
 (2026-12-24, 8 cores, empty HOME): `signoff run signoff/multiplier.toml` ends **SIGNOFF PASS** (DRC,
 LVS, the RF-node row and the layout fault), and `signoff run signoff/robeh.toml` ends
 **SIGNOFF OPEN** (everything that failed is on the pending list; not signed off). The tables are
@@ -68,7 +68,7 @@ signoff/robeh.toml:
 | The sense run ends settled: its last microsecond moved by at most 1 mV, or the chain had visibly lost the load (design review DR4) | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
 | As sense_settled, typical corner | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
 | The switch closes once in the start-up from empty, with C_L = 1 pF beside the 1 uA load (design review DR5) | at least 1, at most 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
-| Largest VOUT - GATE while VOUT is below 0.85 V, on the ramp up from 0 and on each return through 0.3-0.8 V, every corner and every mismatch sample (design review DR6) | at most 0.05 | 0.0091515 | V | typ sample 17 | 0.005975 | 0.0091515 | met on the schematic |
+| Largest VOUT - GATE while VOUT is below 0.85 V, on the ramp up from 0 and on each return through 0.3-0.8 V, every corner and every mismatch sample (design review DR6) | at most 0.05 | 0.020554 | V | slow_cold sample 4 | 0.00032341 | 0.020554 | met on the schematic |
 | After 40 us without RF, time from the RF's return after which the switched output stays above 0.9 V (the start-up limit) | at most 15 | 3.4991 | us | typ iload=1e-06 pav_dbm=-14 | 3.4991 | 3.4991 | met on the schematic |
 | Settled at 0 dBm with 1 uA behind the closed switch, then stepped to -14 dBm: the switched output stays above 0.9 V (second review, case 1) | at least 0.9 | 1.1249 | V | fast_hot iload=1e-06 pav_dbm=-14 | 1.1249 | 1.2887 | met on the schematic |
 | Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.8471 | V | slow_cold pav_dbm=0 | 1.6652 | 1.8471 | met on the schematic (stretch) |
@@ -115,7 +115,7 @@ Two commands, from the project's root:
                  # cases), the multiplier's layout, and the sign-off of both configurations
 
 `.ci/run` installs what the tests use and runs `make test` on a clean clone with an empty HOME
-(its run on a clean clone of commit c151cc7, 2026-12-24, 8 cores, ended SIGNOFF PASS (multiplier) and SIGNOFF OPEN (robeh) and exited 0 in 21 min 41 s, with 131 CPU-min of user time; doc/cost.md gives each bench's share, and every RF run is within 10 CPU-min (longest: the -14 dBm start-up, 8.2); on a 2-core machine expect about 65 to 70 min).
+(its run on a clean clone of commit 8ff02fc, 2026-12-24, 8 cores, ended SIGNOFF PASS (multiplier) and SIGNOFF OPEN (robeh) and exited 0 in 21 min 33 s, with 131 CPU-min of user time; doc/cost.md gives each bench's share, and every RF run is within 10 CPU-min (longest: the -14 dBm start-up, 8.8); on a 2-core machine expect about 65 to 70 min).
 
 Other targets: `make design` (the design script alone, with its feasibility map), `make layout`
 (robeh_mult drawn by layout/robeh_mult.tcl, read back and extracted with capacitance only by

@@ -4,13 +4,16 @@
 #   make test   pytest (the design script's and the measurement code's tests), the multiplier's
 #               layout, and the whole sign-off of both configurations
 #   make layout     the multiplier's layout and extraction, into build/layout/
+#   make model      the Verilog-A model compiled by OpenVAF, build/model/robeh.osdi
+#   make sweep      the model from -20 to 0 dBm and back at the three corners, parameters from
+#                   block runs at each corner (build/sweep/; doc/sweep.md records it)
 #   make crossings  outside CI: each block's shortest bench at the crossings, and the inductor's
 #                   +/- 2 % edges at the worst corner (doc/crossings.md records them)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/robeh.toml
 
-.PHONY: all setup design chain test pytest signoff clean layout crossings
+.PHONY: all setup design chain test pytest signoff clean layout crossings model sweep
 
 all: setup design chain
 
@@ -31,7 +34,7 @@ chain: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	$(SIGNOFF) run signoff/multiplier.toml
 	$(SIGNOFF) run $(CONFIG)
 
@@ -58,5 +61,41 @@ layout:
 	$(PYTHON) layout/robeh_mult_pockets.py build/layout.new
 	rm -rf build/layout && mv build/layout.new build/layout
 
+# The Verilog-A model (model/robeh.va) for ngspice's OSDI; the model and sweep benches load it.
+model: build/model/robeh.osdi
+build/model/robeh.osdi: model/robeh.va
+	@command -v openvaf >/dev/null || { echo "model: openvaf is missing"; exit 1; }
+	@mkdir -p build/model
+	openvaf model/robeh.va -o build/model/robeh.osdi.new
+	mv build/model/robeh.osdi.new build/model/robeh.osdi
+
+# The sweep bench at each corner (parameters from that corner's blocks, at -14 dBm into 1 uA),
+# then doc/sweep.md from the three sweep.csv files (benches/sweep_table.py), with the transistor
+# points of a sign-off run's values.csv (SWEEP_VALUES) and SWEEP_SOURCE naming the runs.
+SWEEP_CORNERS = typ slow_cold fast_hot
+SWEEP_VALUES ?= build/signoff/robeh/spec/values.csv
+SWEEP_SOURCE ?= working tree
+sweep: layout model
+	@mkdir -p build/sweep
+	@for c in $(SWEEP_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) sweep --corner $$c --at pav_dbm=-14 --at iload=1e-6 --out build/sweep/run_$$c > build/sweep/$$c.txt 2>&1 & \
+	done; wait
+	@for c in $(SWEEP_CORNERS); do \
+	  f=$$(ls build/sweep/run_$$c/spec/sweep/*/sweep.csv 2>/dev/null | head -n 1); \
+	  test -n "$$f" || { echo "sweep: no sweep.csv at $$c"; cat build/sweep/$$c.txt; exit 1; }; \
+	  cp $$f build/sweep/$$c.csv; \
+	done
+	$(PYTHON) benches/sweep_table.py build/sweep $(SWEEP_VALUES) --source "$(SWEEP_SOURCE)" > doc/sweep.md.new
+	mv doc/sweep.md.new doc/sweep.md
+
 clean:
 	rm -rf build
+
+# Outside CI: the largest C_L beside the 1 uA load that the switch closes onto once in the
+# start-up from empty at -14 dBm, typ and fast_hot (crossings/loadcap.toml, benches/startup_cl.sp;
+# doc/datasheet.md, "Load capacitance", records the figures). Rows at the C_L values past the
+# largest are expected to miss, so the run's verdict is printed and not taken as make's status.
+.PHONY: loadcap
+loadcap: layout
+	@mkdir -p build/loadcap
+	-$(SIGNOFF) run crossings/loadcap.toml -j 4 -v --out build/signoff/loadcap | tee build/loadcap/loadcap.txt

@@ -56,6 +56,8 @@ Bvhv 0 VHV I = 1e-3*(1 - v(LAV))*max(v(VOUT) - v(VHV), 0)
 Cvhv VHV 0 1p
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6
 .save v(VOUT) v(VLOAD) v(CNT) v(PAV) v(VH) v(VHI) v(VHV) v(LAT)
+* GATE is saved only for the waveform file written at the end (no measure reads it)
+.save v(xcore.gate)
 .control
 * the run's length from pav_dbm
 tran 25p 50p 0 25p uic
@@ -96,5 +98,23 @@ else
   let t_up_us = tup*1e6
   echo "t_up_us = $&t_up_us"
 end
+* Waveforms for the datasheet's curves (doc/datasheet_plots.py reads them): VOUT, VLOAD and GATE
+* interpolated onto 2001 equal steps over the run, written as startup_wave.txt into the run
+* folder (about 150 kB). After every measure, in a plot of its own; no figure is printed.
+set wplot = $curplot
+let wv_out = v(VOUT)
+let wv_load = v(VLOAD)
+let wv_gate = v(xcore.gate)
+let wv_t = vector(2001)*(time[length(time)-1]/2000)
+setplot new
+let time = {$wplot}.wv_t
+setscale time
+let vout = interpolate({$wplot}.wv_out)
+let vload = interpolate({$wplot}.wv_load)
+let gate = interpolate({$wplot}.wv_gate)
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt vout vload gate
+setplot $wplot
 .endc
 .end

@@ -126,5 +126,23 @@ set fig_name = n_close
 let fig_val = mean(cl_rise)*length(cl_rise)
 let fig_ok = 1
 .include lib/figure.spice
+* Waveforms for the datasheet's curves (doc/datasheet_plots.py reads them): VOUT, VLOAD and GATE
+* interpolated onto 2201 equal steps (2 us) over the ramp, written as thresh_wave.txt into the run
+* folder (about 160 kB). After every measure, in a plot of its own; no figure is printed.
+set wplot = $curplot
+let wv_out = v(VOUT)
+let wv_load = v(VLOAD)
+let wv_gate = v(GATE)
+let wv_t = vector(2201)*(time[length(time)-1]/2200)
+setplot new
+let time = {$wplot}.wv_t
+setscale time
+let vout = interpolate({$wplot}.wv_out)
+let vload = interpolate({$wplot}.wv_load)
+let gate = interpolate({$wplot}.wv_gate)
+set wr_singlescale
+set wr_vecnames
+wrdata thresh_wave.txt vout vload gate
+setplot $wplot
 .endc
 .end

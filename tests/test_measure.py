@@ -21,7 +21,7 @@ BENCHES = os.path.join(ROOT, "benches")
 
 # the measurement includes; every one is used by a bench and run by a case
 MEASURES = ["figure.spice", "mean.spice", "pin.spice", "cross.spice", "window.spice",
-            "worst.spice", "drift.spice"]
+            "worst.spice", "drift.spice", "yin.spice"]
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -244,9 +244,10 @@ def test_cases_include_the_bench_library_itself():
     for measure in MEASURES:
         assert measure in used, f"no case runs benches/lib/{measure}"
     in_benches = set()
-    for name in os.listdir(BENCHES):
-        if name.endswith(".sp"):
-            in_benches |= {os.path.basename(p) for p in _includes(os.path.join(BENCHES, name))}
+    for folder in (BENCHES, os.path.join(BENCHES, "model")):
+        for name in os.listdir(folder):
+            if name.endswith(".sp"):
+                in_benches |= {os.path.basename(p) for p in _includes(os.path.join(folder, name))}
     for measure in MEASURES:
         assert measure in in_benches, f"no bench uses benches/lib/{measure}"
     copies = [n for n in os.listdir(os.path.join(ROOT, "tests"))
@@ -268,3 +269,79 @@ def test_benches_measure_with_the_library(bench, needed):
     used = {os.path.basename(p) for p in _includes(os.path.join(BENCHES, bench))}
     for measure in needed:
         assert measure in used, f"benches/{bench} does not use lib/{measure}"
+
+
+# ---- input admittance at the fundamental (yin.spice) ----------------------------------------
+def _yin_divider(v_src, r_src, y):
+    """The node's phasor amplitude behind R_SRC from a V_SRC peak sine, for a load admittance Y."""
+    z = 1 / y
+    return abs(v_src * z / (r_src + z))
+
+
+def test_yin_parallel_rc_at_any_phase():
+    """47 kohm || 150 fF behind 200 ohm, the drive at 37 degrees: 1/G = 47 kohm and C = 150 fF
+    within 1 %, V_A and P from the divider (P = V_A^2 G/2). G is 2.5 % of w C, so a sin taken for
+    a cos, or a sign slip, moves 1/G by far more than 1 %; a factor of 2 moves all by 100 %."""
+    f = run_case("yin_parallel")
+    w = 2 * math.pi * 900e6
+    r_p, c_p = 47e3, 150e-15
+    y = complex(1 / r_p, w * c_p)
+    v_a = _yin_divider(1.0, 200.0, y)
+    assert 1e6 / number(f, "par_g_us") == pytest.approx(r_p, rel=1e-2)
+    assert number(f, "par_c_ff") == pytest.approx(150.0, rel=1e-2)
+    assert number(f, "par_va") == pytest.approx(v_a, rel=1e-2)
+    assert number(f, "par_p_uw") == pytest.approx(1e6 * v_a * v_a / (2 * r_p), rel=1e-2)
+    # the outputs as vectors, without the prefix
+    assert 1 / number(f, "g_s") == pytest.approx(r_p, rel=1e-2)
+    assert number(f, "ok") == 1
+
+
+def test_yin_series_rc_frequency_dependent():
+    """1 kohm in series with 200 fF behind 200 ohm, the drive at -61 degrees: the exact Y =
+    j w C/(1 + j w R C) at 900 MHz (G = 0.561 mS, C_eff = 87.7 fF), within 1 %."""
+    f = run_case("yin_series")
+    w = 2 * math.pi * 900e6
+    r_s, c_s = 1e3, 200e-15
+    y = 1j * w * c_s / (1 + 1j * w * r_s * c_s)
+    v_a = _yin_divider(0.8, 200.0, y)
+    assert number(f, "ser_g_us") == pytest.approx(1e6 * y.real, rel=1e-2)
+    assert number(f, "ser_c_ff") == pytest.approx(1e15 * y.imag / w, rel=1e-2)
+    assert number(f, "ser_va") == pytest.approx(v_a, rel=1e-2)
+    assert number(f, "ser_p_uw") == pytest.approx(1e6 * v_a * v_a * y.real / 2, rel=1e-2)
+
+
+def test_yin_truncated_run_gives_no_figure():
+    """The run stops at 12 ns of the 20 ns that the window needs: yin_ok = 0, every figure a
+    word."""
+    f = run_case("yin_truncated")
+    assert number(f, "ok") == 0
+    for name in ("short_g_us", "short_c_ff", "short_va", "short_p_uw"):
+        word(f, name)
+
+
+def test_yin_diode_keeps_the_fundamental_capacitance():
+    """A diode (IS = 1e-14 A, ideal) across 150 fF, driven straight at 0.2 V + 0.45 V peak: C
+    within 2 % of 150 fF. The diode's fundamental conductance and the mean v*i follow from the
+    pure-sine drive, G = (1/(pi V1)) int i cos(theta) and P = (1/2 pi) int v i over a cycle (i the
+    diode's current; the capacitor takes no power), within 2 %; the diode's peak current shows
+    that the case is far from linear."""
+    f = run_case("yin_diode")
+    v0, v1, i_s = 0.2, 0.45, 1e-14
+    v_t = 1.38064852e-23 * 300.15 / 1.6021766208e-19  # kT/q at ngspice's 27 C
+    n = 4096
+    g_int = 0.0
+    p_int = 0.0
+    for k in range(n):
+        th = 2 * math.pi * k / n
+        v = v0 + v1 * math.cos(th)
+        i = i_s * (math.exp(v / v_t) - 1)
+        g_int += i * math.cos(th)
+        p_int += v * i
+    g = 2 * g_int / n / v1
+    p = p_int / n
+    assert number(f, "dio_c_ff") == pytest.approx(150.0, rel=2e-2)
+    assert number(f, "dio_g_us") == pytest.approx(1e6 * g, rel=2e-2)
+    assert number(f, "dio_p_uw") == pytest.approx(1e6 * p, rel=2e-2)
+    assert number(f, "dio_va") == pytest.approx(v1, rel=1e-2)
+    i_cap_pk = 2 * math.pi * 900e6 * 150e-15 * v1  # the capacitor's peak current, 0.38 mA
+    assert number(f, "id_pk_ua") > 1.5 * 1e6 * i_cap_pk

@@ -1,0 +1,352 @@
+#!/usr/bin/env python3
+"""model: the Verilog-A model against the transistors, one command bench of signoff/robeh.toml.
+
+signoff runs it once a corner from the project's root with $SIGNOFF_DIR (its run folder),
+$SIGNOFF_HEADER (the kit's models at the corner), $SIGNOFF_NETLIST (the cells it lists, the
+multiplier as drawn and extracted) and SIGNOFF_PAV_DBM, SIGNOFF_ILOAD. In that folder it:
+  1. runs the blocks (benches/model/*.sp) through the header and the netlist:
+       diode.sp   one multiplier diode's DC I-V        -> I_S, n phi_t (fit over 0.5-12 I_L)
+       clamp.sp   robeh_clamp's DC I-V                 -> the clamp's leak and shunt
+       store.sp   robeh_store at 1 MHz                 -> c_store
+       det.sp     robeh_det on a 1 V/ms ramp           -> v_close, v_open, its current
+       switch.sp  robeh_switch at 1.0 V, 1 uA          -> r_on
+       rf.sp      robeh_mult + robeh_match at V_A      -> alpha_P, C_in, the node's loss
+     (model/robeh_params.py takes the parameters from their curves);
+  2. runs the model (benches/model/env.sp, build/model/robeh.osdi from `make model`) from empty
+     at the corner's power into iload; runs rf.sp again at the V_A and VOUT where the model ends,
+     refits alpha_P, C_in and the loss there, and runs the model again: vl_model;
+  3. runs its own transistor sense run (benches/sense.sp, the same deck as the sense bench, with
+     the header and the netlist): vl_transistors.
+It prints vl_model, vl_transistors, vl_error_mv = |vl_model - vl_transistors| in mV, the
+parameters, and the model's V_A, R_in, P_in and s11 beside the transistors'. It exits non-zero
+when a simulation fails (ngspice's exit status, an error in its log, or a figure not printed);
+a figure that a run gives as a word (unsettled, load lost) is printed as that word.
+
+With --sweep (the sweep bench, `make sweep`) it runs step 1 and 2 and then the model from -20 to
+0 dBm and back (benches/model/sweep.sp), writing sweep.csv in the run folder; no sense run.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import robeh_params as rp  # noqa: E402
+
+BLOCKS = os.path.join(ROOT, "benches", "model")
+OSDI = os.path.join(ROOT, "build", "model", "robeh.osdi")
+VA_SOURCE = os.path.join(ROOT, "model", "robeh.va")
+N_DIODES = 6          # cells/robeh_mult.spice
+C_COUPLE = 0.5e-12    # its coupling MIMs, 15.8 x 15.8 um (nominal, for c_pump only)
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def flatten(path, run_dir, depth=0):
+    """The deck's text with every .include inlined: a path relative to the including file's
+    folder, or else to the run folder (params.spice, ctl.spice). signoff inlines its plain decks
+    the same way."""
+    if depth > 8:
+        raise BenchError(f"{path}: includes nested too deep")
+    out = []
+    with open(path) as fh:
+        for line in fh:
+            m = INCLUDE.match(line)
+            if m:
+                name = m.group(1).strip("'\"")
+                cand = [name] if os.path.isabs(name) else [
+                    os.path.join(os.path.dirname(path), name), os.path.join(run_dir, name)]
+                hit = next((c for c in cand if os.path.isfile(c)), None)
+                if hit is None:
+                    raise BenchError(f"{path}: include {name} not found")
+                out.append(f"* .include {name}\n")
+                out.append(flatten(hit, run_dir, depth + 1))
+            else:
+                out.append(line)
+    return "".join(out)
+
+
+def run(name, deck, run_dir, kit=True, timeout=1800, may_fail=()):
+    """Write NAME.sp (the title line, then the header and the cells when kit, then the deck's
+    flattened body) into the run folder, run ngspice -b there, and return its figures.
+    Any error line in the log voids the run, but for a failed measure of a name in may_fail:
+    one that an include presets and reports as a word (e.g. cr_t of lib/cross.spice when the
+    crossing never comes)."""
+    body = flatten(deck, run_dir).splitlines(keepends=True)
+    text = [body[0]]
+    if kit:
+        text.append(f".include {os.environ['SIGNOFF_HEADER']}\n")
+        text.append(f".include {os.environ['SIGNOFF_NETLIST']}\n")
+    text += body[1:]
+    sp = os.path.join(run_dir, name + ".sp")
+    with open(sp, "w") as fh:
+        fh.writelines(text)
+    log = os.path.join(run_dir, name + ".log")
+    try:
+        res = subprocess.run(["ngspice", "-b", sp], cwd=run_dir, capture_output=True, text=True,
+                             timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {timeout} s")
+    out = res.stdout + res.stderr
+    with open(log, "w") as fh:
+        fh.write(out)
+    if res.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {res.returncode} (see {log})")
+    allowed = [re.compile(r"^\s*Error: measure\s+" + re.escape(m) + r"\s") for m in may_fail]
+    bad = [l for l in out.splitlines()
+           if re.search(r"\berror\b", l, re.IGNORECASE) and "no error" not in l.lower()
+           and not any(a.match(l) for a in allowed)]
+    if bad:
+        raise BenchError(f"{name}: {bad[0].strip()} (see {log})")
+    figs = {}
+    for line in out.splitlines():
+        m = FIGURE.match(line.strip())
+        if m:
+            figs[m.group(1)] = m.group(2)
+    return figs
+
+
+def number(figs, key, run_name):
+    if key not in figs:
+        raise BenchError(f"{run_name}: {key} not printed")
+    try:
+        x = float(figs[key])
+    except ValueError:
+        raise BenchError(f"{run_name}: {key} = {figs[key]}")
+    if not np.isfinite(x):
+        raise BenchError(f"{run_name}: {key} = {figs[key]}")
+    return x
+
+
+def curve(run_dir, fname, run_name):
+    path = os.path.join(run_dir, fname)
+    try:
+        d = np.loadtxt(path)
+    except (OSError, ValueError) as e:
+        raise BenchError(f"{run_name}: cannot read {fname}: {e}")
+    if d.ndim != 2 or d.shape[1] < 2 or d.shape[0] < 10:
+        raise BenchError(f"{run_name}: {fname} holds no curve")
+    return d[:, 0], d[:, 1]
+
+
+def write(run_dir, name, lines):
+    with open(os.path.join(run_dir, name), "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+def blocks(run_dir, i_l):
+    """Step 1: every block but the RF node; returns the model's parameters so far."""
+    p = {}
+    run("diode", os.path.join(BLOCKS, "diode.sp"), run_dir)
+    v, i = curve(run_dir, "diode_iv.txt", "diode")
+    p["i_s"], p["nphit"] = rp.fit_diode(v, i, i_l)
+
+    run("clamp", os.path.join(BLOCKS, "clamp.sp"), run_dir)
+    v, i = curve(run_dir, "clamp_iv.txt", "clamp")
+    c = rp.fit_clamp(v, i)
+    p.update(cl_a=c["a"], cl_b=c["b"], cl_c=c["c"], cl_vk=c["vk"], cl_vw=c["vw"],
+             cl_v0=c["v0"], cl_r=c["r"])
+    p["_clamp_curve"] = (v, i)
+
+    f = run("store", os.path.join(BLOCKS, "store.sp"), run_dir)
+    p["c_store"] = number(f, "c_store_pf", "store") * 1e-12
+
+    f = run("det", os.path.join(BLOCKS, "det.sp"), run_dir)
+    p["v_close"] = number(f, "v_close", "det")
+    p["v_open"] = number(f, "v_open", "det")
+    p["i_det"] = max(number(f, "i_det_na", "det"), 0.0) * 1e-9
+
+    write(run_dir, "params.spice", [".param vsw=1.0"])
+    f = run("switch", os.path.join(BLOCKS, "switch.sp"), run_dir)
+    p["r_on"] = number(f, "r_on_ohm", "switch")
+    if p["r_on"] <= 0:
+        raise BenchError(f"switch: on-resistance {p['r_on']} ohm")
+    # the multiplier's coupling and stage capacitors charge with VOUT, node k by k/N of it
+    p["c_pump"] = C_COUPLE * sum((k / N_DIODES) ** 2 for k in range(1, N_DIODES))
+    return p
+
+
+def rf_point(run_dir, p, v_o, tag):
+    """rf.sp with VOUT at v_o at the corner's power: alpha_P from the output current at the V_A
+    found there, C_in and the node's loss from the admittance at the fundamental."""
+    write(run_dir, "params.spice", [f".param vo={v_o:.6g}"])
+    name = f"rf_{tag}"
+    f = run(name, os.path.join(BLOCKS, "rf.sp"), run_dir)
+    i_out = number(f, "i_out_na", name) * 1e-9
+    g = number(f, "rf_g_us", name) * 1e-6
+    c = number(f, "rf_c_ff", name) * 1e-15
+    va_meas = number(f, "rf_va", name)
+    alpha = rp.solve_alpha(va_meas, v_o, i_out, N_DIODES, p["nphit"], p["i_s"])
+    g_d = rp.diode_conductance(va_meas, v_o, N_DIODES, p["nphit"], p["i_s"], alpha)
+    r_p, g_p = rp.node_loss(g, g_d)
+    return dict(alpha=alpha, c_in=c, r_p=r_p, _g_excess=g_p, _g=g, _i_out=i_out, _va=va_meas,
+                _vo=v_o)
+
+
+MODEL_KEYS = ("i_s", "nphit", "alpha", "c_in", "r_p", "c_pump", "c_store", "cl_a", "cl_b", "cl_c",
+              "cl_vk", "cl_vw", "cl_v0", "cl_r", "v_close", "v_open", "i_det", "r_on")
+
+
+def model_card(p):
+    vals = " ".join(f"{k}={p[k]:.8g}" for k in MODEL_KEYS)
+    return f".model robeh robeh_model n_d={N_DIODES} {vals}"
+
+
+def prepare_osdi(run_dir):
+    if not os.path.isfile(OSDI):
+        raise BenchError(f"{OSDI} is missing: run `make model`")
+    if os.path.getmtime(OSDI) < os.path.getmtime(VA_SOURCE):
+        raise BenchError(f"{OSDI} is older than model/robeh.va: run `make model`")
+    shutil.copy(OSDI, os.path.join(run_dir, "robeh.osdi"))
+
+
+def run_model(run_dir, p, pav_dbm, i_l, tag, t_end=200e-6):
+    write(run_dir, "params.spice", [model_card(p), f".param pav_dbm={pav_dbm} iload={i_l}"])
+    write(run_dir, "ctl.spice", [f"let t_end = {t_end}", f"let v_open_v = {p['v_open']}"])
+    # cr_t: the state may never pass 0.5 (model_v_close_first is then the word never)
+    return run(f"model_{tag}", os.path.join(BLOCKS, "env.sp"), run_dir, kit=False,
+               may_fail=("cr_t",))
+
+
+def out(name, value, fmt="{:.6g}"):
+    if isinstance(value, str):
+        print(f"{name} = {value}")
+    else:
+        print(f"{name} = " + fmt.format(value))
+
+
+def main(argv):
+    sweep = "--sweep" in argv
+    try:
+        run_dir = os.environ["SIGNOFF_DIR"]
+        for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not os.path.isfile(os.environ.get(k, "")):
+                raise BenchError(f"{k} is not a file")
+        pav = float(os.environ["SIGNOFF_PAV_DBM"])
+        i_l = float(os.environ["SIGNOFF_ILOAD"])
+    except KeyError as e:
+        print(f"model: {e.args[0]} is not set (signoff sets it)", file=sys.stderr)
+        return 1
+    except (BenchError, ValueError) as e:
+        print(f"model: {e}", file=sys.stderr)
+        return 1
+    try:
+        prepare_osdi(run_dir)
+        # one thread a run (ngspice reads .spiceinit from the folder it runs in)
+        write(run_dir, ".spiceinit", ["set num_threads=1"])
+        p = blocks(run_dir, i_l)
+        # pass 1: the RF node with VOUT at a first guess (1.2 V), the model from empty
+        p.update(rp_keep(rf_point(run_dir, p, 1.2, "guess")))
+        f1 = run_model(run_dir, p, pav, i_l, "first")
+        vo1 = min(max(number(f1, "model_vout", "model_first"), 0.3), 1.9)
+        # pass 2: the RF node with VOUT where the model ended, the model again
+        rf = rf_point(run_dir, p, vo1, "end")
+        p.update(rp_keep(rf))
+        f2 = run_model(run_dir, p, pav, i_l, "final")
+        for key in ("model_va", "model_vout", "model_rin_kohm", "model_pin_uw", "model_s11_db"):
+            number(f2, key, "model_final")
+    except (BenchError, rp.FitError) as e:
+        print(f"model: {e}", file=sys.stderr)
+        return 1
+
+    # the parameters and the model's figures
+    out("par_i_s_pa", p["i_s"] * 1e12)
+    out("par_nphit_mv", p["nphit"] * 1e3)
+    out("par_alpha", p["alpha"])
+    out("par_c_in_ff", p["c_in"] * 1e15)
+    out("par_r_p_mohm", p["r_p"] * 1e-6)
+    out("par_rf_va", rf["_va"])
+    out("par_rf_vout", rf["_vo"])
+    out("par_c_store_pf", p["c_store"] * 1e12)
+    out("par_v_close", p["v_close"])
+    out("par_v_open", p["v_open"])
+    out("par_i_det_na", p["i_det"] * 1e9)
+    out("par_r_on_ohm", p["r_on"])
+    v, i = p["_clamp_curve"]
+    for vq, name in ((1.0, "par_clamp_i1v0_na"), (1.2, "par_clamp_i1v2_na")):
+        out(name, float(rp.clamp_current(vq, *[p[k] for k in ("cl_a", "cl_b", "cl_c", "cl_vk",
+                                                                "cl_vw", "cl_v0", "cl_r")])) * 1e9)
+    out("par_clamp_knee", p["cl_vk"])
+    for key in ("model_vout", "model_va", "model_rin_kohm", "model_pin_uw", "model_s11_db",
+                "model_n_close", "model_v_close_first", "model_load_lost", "model_cycles",
+                "model_settled"):
+        out(key, f2.get(key, "failed"))
+    vl_model = f2.get("vl_model", "failed")
+    out("vl_model", vl_model)
+    if sweep:
+        try:
+            return run_sweep(run_dir, p, i_l)
+        except (BenchError, rp.FitError) as e:
+            print(f"model: {e}", file=sys.stderr)
+            return 1
+
+    try:
+        f = run("sense", os.path.join(ROOT, "benches", "sense.sp"), run_dir)
+    except BenchError as e:
+        print(f"model: {e}", file=sys.stderr)
+        return 1
+    for key in ("v_a", "r_in_kohm", "p_in_uw", "s11_db", "load_lost", "vout"):
+        out("sense_" + key, f.get(key, "failed"))
+    vl_tr = f.get("vload", "failed")
+    out("vl_transistors", vl_tr)
+    try:
+        err = abs(float(vl_model) - float(vl_tr)) * 1e3
+        out("vl_error_mv", err)
+    except ValueError:
+        out("vl_error_mv", "failed")
+    return 0
+
+
+SWEEP_COLUMNS = ("pav", "vout", "vload", "va", "st", "rin_kohm", "pin_uw", "s11_db")
+
+
+def run_sweep(run_dir, p, i_l):
+    """The model from -20 to 0 dBm and back (benches/model/sweep.sp); sweep.csv in the run
+    folder, one row a step: dir, pav_dbm, vout, vload, va, rin_kohm, cin_ff, s11_db, pin_uw,
+    pce_pct (VLOAD x iload over the available power), cycling."""
+    levels, dirs, ends, pts = rp.staircase()
+    write(run_dir, "params.spice", [model_card(p), f".param iload={i_l}"])
+    write(run_dir, "pwl.spice", ["Vpav PAV 0 PWL("] + [f"+ {a:.9g} {b:.6g}" for a, b in pts] + ["+ )"])
+    write(run_dir, "ctl.spice", [f"let t_end = {ends[-1]:.9g}"])
+    run("sweep", os.path.join(BLOCKS, "sweep.sp"), run_dir, kit=False)
+    try:
+        d = np.loadtxt(os.path.join(run_dir, "sweep_wave.txt"))
+    except (OSError, ValueError) as e:
+        raise BenchError(f"sweep: cannot read sweep_wave.txt: {e}")
+    if d.ndim != 2 or d.shape[1] != 1 + len(SWEEP_COLUMNS):
+        raise BenchError("sweep: sweep_wave.txt has not the columns written")
+    cols = {k: d[:, j + 1] for j, k in enumerate(SWEEP_COLUMNS)}
+    rows = rp.step_figures(d[:, 0], cols, ends)
+    lines = ["dir,pav_dbm,vout,vload,va,rin_kohm,cin_ff,s11_db,pin_uw,pce_pct,cycling"]
+    for lev, dr, r in zip(levels, dirs, rows):
+        if abs(r["pav"] - lev) > 1e-3:
+            raise BenchError(f"sweep: the step at {lev} dBm reads {r['pav']:.4f} dBm")
+        pce = 100.0 * r["vload"] * i_l / (1e-3 * 10 ** (lev / 10))
+        lines.append(f"{dr},{lev:g},{r['vout']:.5f},{r['vload']:.5f},{r['va']:.5f},"
+                     f"{r['rin_kohm']:.4g},{p['c_in'] * 1e15:.2f},{r['s11_db']:.3f},"
+                     f"{r['pin_uw']:.4g},{pce:.4f},{r['cycling']}")
+    write(run_dir, "sweep.csv", lines)
+    out("sweep_steps", len(rows))
+    out("sweep_cycling_steps", sum(r["cycling"] for r in rows))
+    up = [lev for lev, dr, r in zip(levels, dirs, rows) if dr == "up" and r["vload"] >= 1.0]
+    out("sweep_up_1v0_dbm", min(up) if up else "never")
+    down = [lev for lev, dr, r in zip(levels, dirs, rows) if dr == "down" and r["vload"] >= 1.0]
+    out("sweep_down_1v0_dbm", min(down) if down else "never")
+    return 0
+
+
+def rp_keep(d):
+    """The model's parameters of a dict (keys without a leading underscore)."""
+    return {k: v for k, v in d.items() if not k.startswith("_")}
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -332,3 +332,44 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     start-up is up after about 6 us, so 10 us past the 15 us limit still show that it stays up).
     At the new step a "find at" the run's last time point fell outside the run by rounding and
     voided the figures; the end-of-run figures are now read 1 ns before the end.
+
+## The Verilog-A model (model/robeh.va, benches/model.py; third issue)
+
+44. **The RF node's block run with an ideal sine overstated the multiplier.** Driven by a pure
+    900 MHz sine of the chain's V_A with VOUT held at the chain's output, the drawn multiplier
+    gave 1.42 uA where the chain delivers about 1.15 uA at typ (its load, clamp and detector):
+    in the chain the diodes' peak currents leave harmonics in the tank that flatten the peaks,
+    which a sine of the same fundamental does not have. alpha_P fitted on the sine put the model
+    26 mV above the transistors at typ (model bench, working tree, 2026-12-24). Fix: the block
+    drives the RF node as the chain does, through the antenna's 50 ohm and the Q = 10 inductor at
+    the corner's power, VOUT held; V_A is read there. The same run then gave 15.2 mV at typ and
+    14.1 mV at fast_hot.
+45. **The model's operating point did not converge (tests/test_model.py).** The L-match's
+    implicit equation V_A |1 + Z_s Y(V_A)| = V_ANT, with G growing as I0(z), sent Newton's steps
+    to V_A of 1e20 V from a zero start; the fixed-point form V_A = V_ANT/|1 + Z_s Y| oscillated
+    between 0 and 2 V at -5 and 0 dBm. Fix: the equation as logarithms with V_A through a 1 mV
+    softplus (near linear in V_A, rising for any trial value); the transient from empty was
+    unchanged (V_L to 0.1 mV).
+46. **The model's switch held itself half-open.** With the switch's conductance in proportion to
+    the detector's state, the model's sweep at typ sat at -16 and -15 dBm with VOUT at the close
+    threshold and VLOAD at 4-16 mV: the state's tail (s ~ 1e-4, where the positive feedback is
+    weak) and the load made a regulator, which the transistors do not do (rows snap_mid,
+    snap_open). A conductance centred at s = 0.5 let the dip that C_L makes at the closing
+    (about 95 mV) undo the decision: the state rose to 0.4 and fell back, over and over. Fix: the
+    switch turns on as the state passes 0.9, when the threshold has moved 90 % of the way to the
+    open threshold (the transistor detector decides before its driver moves the gate); the
+    model then cycles at -16 and -15 dBm, marked in the sweep.
+47. **model_agreement at slow_cold: no steady V_L to agree on.** At slow_cold the chain cannot
+    carry the load at -14 dBm (row sensitivity). The transistors' sense run, started with the
+    switch closed, ends as the switch opens (VLOAD 0.103 V, VOUT 0.843 V); the model from empty
+    closes, sags through the open threshold, opens, recharges and closes again, about every 8 us.
+    Attempts (model bench at slow_cold, working tree, 2026-12-24):
+    1. the sense bench's rule alone: the model's last 10 us moved by more than 1 mV, so vl_model
+       was the word unsettled and the row had no figure;
+    2. a cycling switch counted as a lost load, vl_model the mean of VLOAD over the last 10 us
+       (what the load gets): 0.316 V against 0.103 V, 213 mV;
+    3. the detector's time constant from 0.3 us to 1 us and 3 us (the transistors' opening delay
+       at slow_cold is 1.05 us, row det_delay_open): 0.320 V and 0.253 V, 217 and 150 mV; not
+       kept, since the time constant is then not a block figure of the corner.
+    Kept: attempt 2. Open in signoff/pending with the sensitivity row that causes it; typ and
+    fast_hot agree within 16 mV.

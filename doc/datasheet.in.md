@@ -1,0 +1,270 @@
+# ROBEH datasheet: RF-to-DC harvester IP for SKY130
+
+{{GENERATED}}
+
+Figures: the sign-off run {{RUN}}. Min and max are over the corners typ, slow_cold and fast_hot
+(for the mismatch rows: of mean - 3 sigma and mean + 3 sigma of 30 samples a corner); typ is the
+typical corner. Every other figure names the run that made it.
+
+## What it is
+
+ROBEH turns the 900 MHz field at a batteryless sensor tag's 50 ohm antenna into a switched
+supply: 1.0 V at 1 uA from -14 dBm of available power, over -40 to 85 C, on SKY130. An off-core
+series inductor and a 20 fF on-core MIM form an L-match that steps the antenna voltage up; a
+six-diode Dickson multiplier of nfet_01v8_lvt, each diode in its own deep-n-well pocket, charges
+10 pF of MIM storage (VOUT); a shunt clamp holds VOUT below 1.9 V in a strong field; a wake-up
+detector, biased from the 0.5 V reference, keeps a PMOS load switch open until VOUT is up (closes
+at 1.05 V, opens at 0.90 V, by divider ratio), so that the load on VLOAD sees either nothing or a
+supply above the open threshold. It has no digital logic and needs no supply of its own.
+
+## Block diagram
+
+```
+ bench (off-core)                  |  robeh_core (SKY130)
+ V_ant --50 ohm--L 185 nH (Q=10)-- RF -+-- robeh_match: 20 fF MIM shunt -- VSS
+                                       +-- robeh_mult (drawn): 6 lvt diodes in DNW pockets,
+                                       |     500 fF MIM couplings -- VOUT
+        VOUT +-- robeh_store: 10 pF MIM -- VSS
+             +-- robeh_clamp: PTAT level, pfet sense, degenerated shunt nfet -- VSS
+             +-- robeh_det: 36 Mohm two-ratio divider, VREF-biased comparator, bias-ready flag,
+             |     regenerating driver, keeper -- GATE
+             |       VREF <-- 10 kohm <-- 0.5 V (bench)
+             +-- robeh_switch: 240 um hvt PMOS, source and bulk on VOUT -- VLOAD --> load, C_L
+```
+
+## Pins (robeh_core)
+
+| Pin | Direction | Description | Range |
+|---|---|---|---|
+| RF | input | The multiplier's input and the match's shunt MIM; driven from the 50 ohm antenna through the off-core series inductor (see Operating conditions) | 900 MHz; available power at the antenna -20 to 0 dBm (0 dBm is the highest simulated; see Absolute maximum ratings) |
+| VOUT | output (stored supply) | The multiplier's output on the 10 pF store; the clamp, detector and switch take their supply from it. The rated load goes on VLOAD; a load on VOUT would bypass the switch | 0 V (empty) to at most 1.9 V (clamp row, 0 dBm, load off) |
+| VLOAD | output (switched supply) | The load switch's drain: 0 V while VOUT is below the close threshold, VOUT less the switch's drop once it has closed | 1 uA rated (the switch's drop is budgeted to 20 mV at 11 uA); C_L up to the figure of "Load capacitance" |
+| VREF | input | The detector's reference: 0.5 V fed through 10 kohm, present from t = 0, before VOUT rises; it drives gates only (its current is the gate leakage) | 0.5 V (the thresholds scale with it: 1.05 V and 0.90 V at 0.5 V) |
+| VSS | ground | The substrate and the only ground | 0 V |
+
+## Absolute maximum ratings
+
+The SkyWater kit's documentation gives, for each device, the terminal voltages over which its
+SPICE models are valid; ROBEH takes these as its absolute maximum ratings, as the project's row
+vdev_max does. ROBEH uses nfet_01v8_lvt (the multiplier's diodes, the detector), nfet_01v8,
+pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt (the load switch), cap_mim_m3_1, res_xhigh_po and
+res_high_po.
+
+| Device | Rating | Source |
+|---|---|---|
+| nfet_01v8_lvt | V_DS and V_GS 0 to 1.95 V; V_BS +0.3 to -1.95 V | SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET (operating voltages where the SPICE models are valid) |
+| nfet_01v8 | V_DS and V_GS 0 to 1.95 V; V_BS +0.3 to -1.95 V | same documentation, Device details, 1.8V NMOS FET |
+| pfet_01v8_hvt | V_DS and V_GS 0 to -1.95 V; V_BS -0.1 to +1.95 V | same documentation, Device details, 1.8V high-VT PMOS FET |
+| pfet_01v8 | V_DS and V_GS 0 to -1.95 V; V_BS -0.1 to +1.95 V | same documentation, Device details, 1.8V PMOS FET |
+| pfet_01v8_lvt | V_DS and V_GS 0 to -1.95 V; V_BS -0.1 to +1.95 V | same documentation, Device details, 1.8V low-VT PMOS FET |
+| cap_mim_m3_1 | abs(V_c0 - V_c1) 0 to 5.0 V | same documentation, Device details, MiM Capacitor |
+
+For the IP this gives:
+
+| Quantity | Rating | How it is held |
+|---|---|---|
+| VOUT and VLOAD to VSS | at most 1.95 V | the clamp; row clamp (at most 1.9 V at 0 dBm, load off) and row vdev_max (largest voltage across any MOS device at 0 dBm, at most 1.95 V): {{vdev_max.greatest}} V at worst |
+| Available power at the antenna | 0 dBm | the highest power simulated; above it no run was made and nothing is rated |
+| VREF to VSS | 0 to 1.95 V | it drives nfet gates only |
+| Ambient temperature, operating | -40 to 85 C | the corners' temperatures; no run outside them |
+
+Not checked by any run: the body bias of the multiplier's diodes. Each diode has its bulk on its
+gate, so its V_BS equals its forward V_GS while it conducts; the kit's range for the lvt NMOS ends
+at V_BS = +0.3 V, and no row measures the diodes' largest V_GS.
+The poly resistors (res_xhigh_po, res_high_po) carry at most VOUT; their own voltage ratings
+were not looked up, and none is given here.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Frequency | 900 MHz |
+| Source | 50 ohm antenna; available power P_av = V_ant^2 / (8 x 50 ohm) |
+| Available power | -14 dBm for the rated output; characterised from -20 to 0 dBm (model sweep) and at -17, -14, -12, -10 and 0 dBm (transistor runs) |
+| Temperature | -40 to 85 C (corners slow_cold: ss, -40 C, resistors and capacitors high; typ: tt, 27 C; fast_hot: ff, 85 C, resistors and capacitors low) |
+| Load | 1 uA behind the switch (beyond the IP's own current), with C_L = 1 pF; 100 kohm for the efficiency row |
+| Reference | 0.5 V through 10 kohm on VREF, present from t = 0 |
+| Series inductor (off-core) | effective inductance 185 nH at 900 MHz, +/- 2 % (part class), Q = 10 at 900 MHz |
+
+The inductor's edges, from the project's "Crossings: each block's shortest bench outside the
+three sign-off corners", section "The inductor's part class" (runs of crossings/inductor_edges.sh
+on the sources of commit b737918, 2026-12-24), V_L after the switch at -14 dBm into 1 uA:
+
+| Corner | 181.3 nH (-2 %) | 185 nH | 188.7 nH (+2 %) |
+|---|---|---|---|
+| typ | 1.168 V | 1.220 V | 1.237 V |
+| slow_cold | chain lost the load (VLOAD 0.848 V, VOUT 0.870 V) | chain lost the load | chain lost the load (VLOAD 0 V, VOUT 0.844 V) |
+
+At typ the output holds at both edges with 138 mV of margin or more; at slow_cold the row is
+missed at the nominal value already (see Rows not met), so the 30 mV margin that the tolerance
+must keep is not there at the worst corner.
+
+## Electrical characteristics
+
+Over the operating conditions, 900 MHz, -14 dBm, 1 uA and C_L = 1 pF unless stated. Source:
+"extracted" is the chain with the multiplier as drawn and extracted (capacitance, each pocket's
+junction from the kit at the corner) and the other blocks as schematics; "schematic" is the
+blocks as hand-written transistor netlists; "model" is the Verilog-A model.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| V_L after the switch (sensitivity) | -14 dBm, 1 uA | {{sensitivity.least}} | {{sensitivity.typ}} | {{sensitivity.greatest}} | >= 1.0 | V | extracted |
+| V_L after the switch, -17 dBm (sensitivity_m17, stretch) | typ only | | {{sensitivity_m17.typ}} | | >= 1.0 | V | extracted |
+| Power conversion efficiency (pce) | -10 dBm, 100 kohm after the switch | {{pce.least}} | {{pce.typ}} | {{pce.greatest}} | >= 12 | % | extracted |
+| Input reflection at the antenna port (reflection, stretch) | typ only | | {{reflection.typ}} | | <= -10 | dB | extracted |
+| Close threshold, VOUT rising (close_threshold) | untrimmed, mean +/- 3 sigma of 30 samples | {{close_threshold.least}} | {{close_threshold.typ}} | {{close_threshold.greatest}} | 0.975 to 1.125 | V | schematic |
+| Hysteresis, close less open threshold (hysteresis) | as above | {{hysteresis.least}} | {{hysteresis.typ}} | {{hysteresis.greatest}} | >= 0.1 | V | schematic |
+| Start-up time: VLOAD above 0.9 V for good (startup) | from empty storage | {{startup.least}} | {{startup.typ}} | {{startup.greatest}} | <= 15 | us | extracted |
+| VOUT at the switch's first conduction (detector_startup) | from empty, -14 dBm and 0 dBm | {{detector_startup.least}} | {{detector_startup.typ}} | {{detector_startup.greatest}} | >= 0.975 | V | extracted |
+| Closings in the start-up (n_close) | from empty, C_L = 1 pF | {{n_close.least}} | {{n_close.typ}} | {{n_close.greatest}} | 1 | | extracted |
+| Highest VOUT (clamp) | 0 dBm, load off, from empty | {{clamp.least}} | {{clamp.typ}} | {{clamp.greatest}} | <= 1.9 | V | extracted |
+| Largest voltage across a MOS device (vdev_max, stretch) | 0 dBm, load off | {{vdev_max.least}} | {{vdev_max.typ}} | {{vdev_max.greatest}} | <= 1.95 | V | extracted |
+| Detector plus clamp current (quiescent) | VOUT held at 1.0 V, typ only | | {{quiescent.typ}} | | <= 100 | nA | schematic |
+| Clamp loop phase margin (clamp_stability) | 10 pF store, 1 uA to the 0 dBm current | {{clamp_stability.least}} | {{clamp_stability.typ}} | {{clamp_stability.greatest}} | >= 45 | deg | schematic |
+| Clamp current at 1.85 V (clamp_sink) | block alone, slow_cold | {{clamp_sink.least}} | | | >= 150 | uA | schematic |
+| Switch drop (switch_drop) | 11 uA, VOUT 1.0 V, GATE 0 V, slow_cold | | | {{switch_drop.greatest}} | <= 20 | mV | schematic |
+| Switch leakage (switch_leak) | Vsg 50 mV, VOUT 1.0 V, fast_hot | | | {{switch_leak.greatest}} | <= 100 | nA | schematic |
+| Detector delay, closing (det_delay_close) | 100 mV past the threshold, slow_cold | | | {{det_delay_close.greatest}} | <= 1 | us | schematic |
+| Detector delay, opening (det_delay_open) | 100 mV past the threshold, slow_cold | | | {{det_delay_open.greatest}} | <= 1 | us | schematic |
+| Recovery after 40 us without RF (brownout) | typ only | | {{brownout.typ}} | | <= 15 | us | extracted |
+| Lowest VLOAD on a step from 0 dBm to -14 dBm (clamp_release) | 1 uA behind the closed switch | {{clamp_release.least}} | {{clamp_release.typ}} | {{clamp_release.greatest}} | >= 0.9 | V | extracted |
+| Model against transistors, V_L (model_agreement) | -14 dBm, every corner | | | {{model_agreement.greatest}} | <= 40 | mV | model and extracted |
+
+Source of every figure in this table: the sign-off run {{RUN}}. Where a typ cell holds two
+figures they are the row's two conditions at typ, in the order of the conditions column.
+
+## Start-up and brown-out behaviour
+
+From empty storage the multiplier charges the 10 pF store at about 0.3 V/us at -14 dBm and tens
+of V/us at 0 dBm. The detector takes its bias from VREF, which is present before VOUT rises, and
+a bias-ready flag holds the comparator's second stage and the driver on their safe rails until
+the bias current is up; a keeper holds GATE on VOUT, so the switch stays open with no
+comparator decision at all. When VOUT passes the close threshold (VREF over the divider's open
+ratio, 1.05 V by design) the comparator and the driver regenerate, the switch closes, and the
+divider's ratio changes, so the switch opens again only when VOUT falls through the open
+threshold (0.90 V by design). The switch first conducts at VOUT = {{detector_startup.least}} to
+{{detector_startup.greatest}} V over the corners at -14 and 0 dBm (row detector_startup, limit
+>= 0.975 V), and VLOAD stays above 0.9 V after {{startup.typ}} us at typ (row startup).
+
+At the closing the store charges C_L and the switch's gate: VOUT dips (with C_L = 1 pF, from
+1.157 V to 0.994 V at typ in the figure below) and recovers. With a larger C_L the dip goes below
+the open threshold, and the detector's opening delay rides it out up to a point; the switch
+closes once (row n_close) as long as C_L is within the figure of "Load capacitance".
+
+Brown-out: when the field goes, the load empties the store, VOUT falls through the open
+threshold, the switch opens, and the keeper holds it open while VOUT sinks on the IP's own
+current (row vsg_dead: VOUT - GATE at most 50 mV below 0.85 V, on every return through
+0.3-0.8 V, every corner and mismatch sample: {{vsg_dead.greatest}} V at worst). When the field
+returns, the multiplier charges the store again from where it sank and the switch closes at
+the close threshold as in the start-up; after 40 us without RF, VLOAD is back above 0.9 V
+for good after {{brownout.typ}} us at typ (row brownout, typ only).
+
+Not met (see Rows not met): at slow_cold the chain cannot carry the 1 uA load, so the switch
+closes once and then opens for good; on a fast fall at slow_cold the switch opens late
+(vsg_dead_fast).
+
+## Load capacitance
+
+The largest C_L beside the 1 uA load with which the switch closes once in the start-up from
+empty at -14 dBm is **2.5 pF**: at fast_hot, the lower of the two corners run, the switch closes
+once with 2.5 pF and five times with 2.75 pF; typ closes once with 3.5 pF and twice with 5 pF.
+slow_cold was not run: the chain cannot carry the 1 uA load there at any C_L (signoff/pending,
+robeh:spec:startup). Nominal devices only: no mismatch sample and no crossing corner was run
+with C_L above 1 pF.
+
+Runs: `signoff sim crossings/loadcap.toml startup_cl --corner CORNER --at pav_dbm=-14 --at
+iload=1e-6 --at cload=VALUES -j N --out build/helperA/lc_...` (benches/startup_cl.sp: the
+startup bench with C_L as the parameter cload; the multiplier extracted, the other blocks
+schematic), on the working tree of commit 16ac0fc (cells, bench library and configuration as
+committed; benches/startup.sp and benches/thresh.sp changed only by the waveform files they now
+write), 2026-12-24, 8 runs in all (7 of startup_cl and the startup run of the figure below).
+`make loadcap` runs the same values (crossings/loadcap.toml).
+
+| Corner | C_L | n_close | v_close_first (V) | t_up_us | VLOAD at the end (V, mean of the last 0.1 us) | Lowest VOUT after the first closing (V, from the run's waveform file) |
+|---|---|---|---|---|---|---|
+| typ | 1 pF (startup bench, run of the figure below) | 1 | 1.157 | 6.10 | 1.237 | 0.994 |
+| typ | 2.5 pF | 1 | 1.157 | 6.18 | 1.231 | 0.892 |
+| typ | 3.5 pF | 1 | 1.157 | 7.17 | 1.224 | 0.835 |
+| typ | 5 pF | **2** | 1.157 | 10.32 | 1.204 | 0.767 |
+| fast_hot | 2 pF | 1 | 1.120 | 6.53 | 1.036 | 0.868 |
+| fast_hot | 2.5 pF | 1 | 1.120 | 7.50 | 1.035 | 0.835 |
+| fast_hot | 2.75 pF | **5** | 1.120 | 1000 (load lost) | 0.161 | 0.822 |
+| fast_hot | 3 pF | **6** | 1.120 | 1000 (load lost) | 0.117 | 0.807 |
+
+(The lowest VOUT is read from the waveform file's 12.5 ns grid, so it is approximate.)
+
+Reading: charge sharing alone (10 pF at 1.12-1.16 V shared with C_L, against the 0.90 V open
+threshold) would allow about 2.4 pF at fast_hot and 2.9 pF at typ; the detector's opening delay
+lets VOUT dip to about 0.83 V and recover before the switch opens, which gives the figures
+above. Past the limit the outcome differs by corner: at typ with 5 pF the switch opens once and
+closes again, and VLOAD is still up within 15 us; at fast_hot, where the chain has only a few
+mV over the 1 V row at 1 uA (1.006 V in the CI run of 16ac0fc), the switch cycles and the load is
+lost.
+
+## Rows not met
+
+From signoff/pending, with the best figures of the sign-off run {{RUN}}.
+
+| Row | Limit | Best figure (worst corner) | Where it misses |
+|---|---|---|---|
+| sensitivity | V_L >= 1.0 V at -14 dBm, 1 uA | {{sensitivity.least}} V | slow_cold: the chain loses the load at -40 C |
+| pce | >= 12 % at -10 dBm, 100 kohm | {{pce.least}} % | every corner; the feasibility map's best worst-corner figure is 9.1 % |
+| startup | <= 15 us | {{startup.greatest}} us (1000 = never) | slow_cold: the chain cannot carry the load |
+| vsg_dead_fast | <= 50 mV | {{vsg_dead_fast.greatest}} V | slow_cold, on the 0.3 V/us fall |
+| det_delay_open | <= 1 us | {{det_delay_open.greatest}} us | slow_cold |
+| clamp_stability | >= 45 deg | {{clamp_stability.least}} deg | every corner |
+| model_agreement | <= 40 mV | {{model_agreement.greatest}} mV | slow_cold: the chain cannot carry the load, so V_L has no steady value; the transistors' sense run ends with the switch opening, the model's switch cycles (see The model) |
+| sensitivity_m17 (stretch) | V_L >= 1.0 V at -17 dBm | {{sensitivity_m17.typ}} V | typ |
+| reflection (stretch) | <= -10 dB | {{reflection.typ}} dB | typ |
+
+## Curves
+
+Drawn by `build/venv/bin/python doc/datasheet_plots.py RUNDIR [SWEEPDIR]` (doc/datasheet_plots.py);
+each picture names its run in its bottom line.
+
+![Start-up from empty](startup.png)
+
+VOUT, VLOAD and GATE from empty at -14 dBm, 1 uA and 1 pF behind the switch, typ: run
+`signoff sim signoff/robeh.toml startup --corner typ --at pav_dbm=-14 --at iload=1e-6 --out
+build/helperA/startup_typ` on the working tree of commit 16ac0fc (as in "Load capacitance"),
+2026-12-24 (figures: n_close 1, v_close_first 1.157 V, t_up_us 6.10, VLOAD at the end 1.237 V,
+the same as the CI run of 16ac0fc); drawn with `--only startup`.
+
+![Hysteresis](hysteresis.png)
+
+VLOAD and VOUT - GATE against VOUT on the thresh bench's ramp (0 -> 1.4 -> 0.3 V at 1 V/ms through
+100 kohm, store on VOUT, 1 uA behind the switch), typ, nominal sample: run `signoff sim
+signoff/robeh.toml thresh --corner typ --samples 0 --out build/helperA/thresh_typ` on the same
+working tree, 2026-12-24 (v_close 1.0519 V, v_open 0.8964 V, v_hyst 0.1555 V, n_close 2, the same
+as the CI run of 16ac0fc); drawn with `--only hysteresis`. The 100 mV steps of VOUT at the
+transitions are the bench's 100 kohm source carrying the 1 uA load.
+
+![V_L and PCE against available power](vl_pce.png)
+
+V_L and PCE against available power: the model's sweep (`make sweep`: {{SWEEP}}; 1 uA behind
+the switch, up and down, three corners, crosses where the switch cycles) as lines, and the
+transistor figures of the sign-off run {{RUN}} as markers (V_L at -14 and -17 dBm into 1 uA,
+the clamp's highest VOUT at 0 dBm with the load off; the pce row has no figure where the chain
+loses the load). The sweep's table is in "The model's power sweep: -20 to 0 dBm and back, three
+corners" (the project's sweep record).
+
+![The multiplier's layout](robeh_mult_layout.png)
+
+robeh_mult as drawn by `make layout` (68.4 x 50.3 um; RF-side MIMs above, the six diode tiles
+with their pockets, VSS-side MIMs below).
+
+## The model
+
+model/robeh.va is the envelope-domain Verilog-A model of the chain (OpenVAF, loaded by ngspice as
+OSDI; `make model`): the available power and the L-match with its Q = 10 inductor solved with
+R_in(V_A) and C_in, the multiplier's DC output by the Bessel law with alpha_P, the clamp's I-V,
+the store, and a continuous detector whose state has positive feedback (no event, timer or
+delay) driving the switch's on-resistance. Its parameters come from block runs of the cells at
+each corner, inside the model bench (benches/model.py): one diode's DC I-V (I_S, n phi_t fitted over 0.5 to 12 times
+the load current), the drawn multiplier's RF node in its tank at -14 dBm with
+VOUT held (alpha_P, C_in and the node's own loss), the clamp's DC I-V, the store at 1 MHz, the
+detector on a 1 V/ms ramp (thresholds and its current) and the switch at 1.0 V. The bench then
+runs the model from empty at -14 dBm into 1 uA, runs the RF block again where the model ended,
+runs the model again (vl_model), and runs its own transistor sense run (vl_transistors).
+
+{{MODEL_TABLE}}

@@ -4,7 +4,7 @@ ROBEH design review: findings, fixes and covering runs
 One row for each finding of the ROBEH design review (DR1 to DR9 of the first round; the case of
 the second round, the clamp's release; R1 to R5 of the review of the revised plan): the failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its
-result. Figures are those of the sign-off run named in the README (`.ci/run` on a clean clone of commit 8ff02fc, 2026-12-24) unless a row names
+result. Figures are those of the sign-off run named in the README (`.ci/run` on a clean clone of commit d672906, 2026-12-24) unless a row names
 another run. doc/failures.md holds the attempts behind each open row.
 
 .. list-table::
@@ -23,8 +23,9 @@ another run. doc/failures.md holds the attempts behind each open row.
      - serious
      - A PTAT-referenced pfet sense drives a shunt nfet (robeh_clamp).
      - clamp row (chain, 0 dBm, from empty) at every corner; clamp_sink, clamp_leak,
-       clamp_leak_hot (clampiv); doc/clamp_iv.png; planted fault clamp_open.
-     - clamp met: highest VOUT 1.743 V typ, 1.847 V slow_cold, 1.665 V fast_hot. clamp_sink 228 uA at 1.85 V slow_cold (>= 150), clamp_leak 3.9 nA at 1.0 V typ (<= 10), clamp_leak_hot 194 nA at 1.2 V fast_hot (<= 1000). clamp_open caught. The clamp was redrawn in this issue for its loop (R-rows below, note 33).
+       clamp_leak_hot (clampiv); doc/clamp_iv.png; planted faults clamp_open and clamp_sense_width
+       (the latter moves the model's clamp figures).
+     - clamp met: highest VOUT 1.743 V typ, 1.847 V slow_cold, 1.667 V fast_hot. clamp_sink 228 uA at 1.85 V slow_cold (>= 150), clamp_leak 3.9 nA at 1.0 V typ (<= 10), clamp_leak_hot 194 nA at 1.2 V fast_hot (<= 1000). clamp_open and clamp_sense_width caught (faults 6 of 6 in that run). The clamp was redrawn in this issue for its loop (R-rows below, note 33).
    * - DR2
      - Conjugate-match sizing misses the cold corner and the pce row.
      - serious
@@ -52,7 +53,7 @@ another run. doc/failures.md holds the attempts behind each open row.
      - serious
      - Every chain bench loads the switch with C_L = 1 pF; own row n_close = 1.
      - startup (n_close) at every corner.
-     - n_close = 1 at every corner (met). The C_L sweep for the datasheet is the next issue (signoff/pending datasheet).
+     - n_close = 1 at every corner (met). Outside CI, the start-up with a larger C_L (crossings/loadcap.toml, `make loadcap`; datasheet, Load capacitance): one closing up to 2.5 pF at fast_hot (five at 2.75 pF) and up to 3.5 pF at typ (two at 5 pF); nominal devices, slow_cold not run (the chain cannot carry the load there).
    * - DR6
      - Brown-out re-entry through the detector's dead zone.
      - serious
@@ -69,16 +70,17 @@ another run. doc/failures.md holds the attempts behind each open row.
    * - DR8
      - The model's DC solution is not unique inside the hysteresis band.
      - serious
-     - V_L of the model from an envelope transient; up and down sweeps.
-     - model_agreement (next issue).
-     - Not built: the Verilog-A model is the next issue (signoff/pending: model,
-       robeh:spec:model_agreement).
+     - V_L of the model from an envelope transient from empty; the sweep steps up and down and
+       marks the steps where the switch cycles.
+     - model bench (row model_agreement, every corner); `make sweep` (doc/sweep.md);
+       tests/test_model.py (the detector's hysteresis on a ramp, no event function in the source).
+     - model_agreement 15.2 mV at typ and 14.1 mV at fast_hot (met); 212 mV at slow_cold (missed: the chain cannot carry the load there, the transistors' sense run ends as the switch opens and the model's switch cycles; three attempts in doc/failures.md note 47, open in signoff/pending). The sweep (doc/sweep.md, make sweep on d672906) marks the steps where the switch cycles at each corner. tests/test_model.py passes (15 cases).
    * - DR9
      - Simulation cost over its budget.
      - serious
      - Steady-state benches start near their end state; RF runs within 10 CPU-min.
      - doc/cost.md from the CI run; CI's total in the README.
-     - doc/cost.md from the CI run named in the README: all bench runs 129 CPU-min, CI 21.5 min on 8 cores (131 CPU-min). Every RF run is within 10 CPU-min: the -14 dBm start-up took 12.9 min a run in the CI run of commit 83c9a01 and now runs 25 us at 31.25 ps, 8.8 min (doc/failures.md note 43).
+     - doc/cost.md from the CI run named in the README: all bench runs 148 minutes (the model bench adds 18), CI 24.4 min on 8 cores. Every RF run is within 10 CPU-min: the -14 dBm start-up took 12.9 min a run in the CI run of commit 83c9a01 and now runs 25 us at 31.25 ps, 8.8 min (doc/failures.md note 43).
    * - Second round, case 1
      - The clamp lets go too slowly when 0 dBm steps to -14 dBm.
      - serious
@@ -125,4 +127,4 @@ another run. doc/failures.md holds the attempts behind each open row.
      - Per-bench cost table from CI's run; 0 dBm start-up a few microseconds; faults on short
        benches; the multiplier's row and fault on capacitance and LVS.
      - doc/cost.md; the README's CI time.
-     - doc/cost.md; the 0 dBm start-up runs 4 us (1.9 CPU-min); faults on short benches or typical-only rows (clamp_open, switch_default_on, no_hysteresis on block benches; sense_short now on the typical-only row sense_settled_typ; bessel_slip on pytest; the five faults took 110 s of wall time); the multiplier's row and fault on capacitance and LVS (under 20 s).
+     - doc/cost.md; the 0 dBm start-up runs 4 us (1.9 CPU-min); faults on short benches or typical-only rows (clamp_open, switch_default_on, no_hysteresis on block benches; sense_short now on the typical-only row sense_settled_typ; bessel_slip on pytest; clamp_sense_width on clamp_leak; the six faults took 113 s of wall time); the multiplier's row and fault on capacitance and LVS (under 20 s).

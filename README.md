@@ -15,7 +15,9 @@ The multiplier is drawn (a Magic Tcl script of the kit's device generators) and 
 judge its extraction, with each pocket's junction from the kit at the corner; the other blocks
 are hand-written transistor netlists. At the typical corner the chain meets its main function;
 the cold corner, the efficiency row, the clamp's loop margin and two detector timings are open
-(see Results and signoff/pending); the Verilog-A model and the datasheet are the next issue.
+(see Results and signoff/pending). An envelope-domain Verilog-A model (model/robeh.va, OpenVAF),
+whose parameters come from block runs of the cells at each corner, follows the transistors and
+sweeps the available power; the datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -39,14 +41,14 @@ with their pockets, VSS-side MIMs below).
 
 ## Results
 
-The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit 8ff02fc
+The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit d672906
 (2026-12-24, 8 cores, empty HOME): `signoff run signoff/multiplier.toml` ends **SIGNOFF PASS** (DRC,
 LVS, the RF-node row and the layout fault), and `signoff run signoff/robeh.toml` ends
-**SIGNOFF OPEN** (everything that failed is on the pending list; not signed off). The tables are
-signoff's spec/table.md of those runs. "Worst" is the figure at the corner named in "Where";
-mismatch rows give mean +/- 3 sigma of 30 samples a corner. The multiplier's rows judge its
-extraction (signoff labels every chain row "on the schematic" because the other blocks are
-schematics).
+**SIGNOFF OPEN** (everything that failed is on the pending list; not signed off), faults 6 of 6
+caught. The tables are signoff's spec/table.md of those runs. "Worst" is the figure at the corner
+named in "Where"; mismatch rows give mean +/- 3 sigma of 30 samples a corner. The multiplier's
+rows judge its extraction (signoff labels every chain row "on the schematic" because the other
+blocks are schematics). doc/datasheet.md gives the same figures by parameter, with the model's.
 
 signoff/robeh.toml:
 
@@ -56,10 +58,10 @@ signoff/robeh.toml:
 | DC output power over available power into 100 kohm after the switch, -10 dBm (extracted multiplier) | at least 12 |  | % |  |  |  | not measured |
 | Output at which the load switch closes, rising (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.975, at most 1.125 | 1.0164 | V | fast_hot, 3sigma of 30 samples | 1.0164 | 1.0807 | met on the schematic |
 | Close threshold less open threshold (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.1 | 0.11503 | V | fast_hot, 3sigma of 30 samples | 0.11503 | 0.17806 | met on the schematic |
-| From empty storage with 1 uA behind the switch: time after which the switched output stays above 0.9 V | at most 15 | 1000 | us | slow_cold iload=1e-06 pav_dbm=-14 | 5.8255 | 1000 | missed on the schematic |
-| Highest output voltage at 0 dBm available with the load off, from empty storage | at most 1.9 | 1.8471 | V | slow_cold pav_dbm=0 | 1.6652 | 1.8471 | met on the schematic |
+| From empty storage with 1 uA behind the switch: time after which the switched output stays above 0.9 V | at most 15 | 1000 | us | slow_cold iload=1e-06 pav_dbm=-14 | 5.8254 | 1000 | missed on the schematic |
+| Highest output voltage at 0 dBm available with the load off, from empty storage | at most 1.9 | 1.8471 | V | slow_cold pav_dbm=0 | 1.6671 | 1.8471 | met on the schematic |
 | Detector plus clamp current at an output held at 1.0 V (schematic, taken from a transient) | at most 100 | 68.183 | nA | typ | 68.183 | 68.183 | met on the schematic |
-| Verilog-A model against the transistors: output after the switch at -14 dBm, parameters from block simulations at the same corner | at most 40 |  | mV |  |  |  | not measured |
+| Verilog-A model against the transistors: output after the switch at -14 dBm, parameters from block simulations at the same corner | at most 40 | 212.38 | mV | slow_cold iload=1e-06 pav_dbm=-14 | 14.06 | 212.38 | missed on the schematic |
 | Output after the switch into 1 uA at -14 dBm, typical corner | at least 1 | 1.223 | V | typ iload=1e-06 pav_dbm=-14 | 1.223 | 1.223 | met on the schematic |
 | Output at which the switch first conducts in the start-up from empty storage with 1 uA behind it: its current above 100 nA or VOUT - GATE above 50 mV, whichever comes first (the output's highest value where neither happens) | at least 0.975 | 1.113 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.113 | 1.8465 | met on the schematic |
 | Phase margin of the clamp's loop with the 10 pF store and the multiplier's output resistance, worst over the clamping range up to the 0 dBm current | at least 45 | 31.775 | deg | typ | 31.775 | 34.907 | missed on the schematic |
@@ -71,7 +73,7 @@ signoff/robeh.toml:
 | Largest VOUT - GATE while VOUT is below 0.85 V, on the ramp up from 0 and on each return through 0.3-0.8 V, every corner and every mismatch sample (design review DR6) | at most 0.05 | 0.020554 | V | slow_cold sample 4 | 0.00032341 | 0.020554 | met on the schematic |
 | After 40 us without RF, time from the RF's return after which the switched output stays above 0.9 V (the start-up limit) | at most 15 | 3.4991 | us | typ iload=1e-06 pav_dbm=-14 | 3.4991 | 3.4991 | met on the schematic |
 | Settled at 0 dBm with 1 uA behind the closed switch, then stepped to -14 dBm: the switched output stays above 0.9 V (second review, case 1) | at least 0.9 | 1.1249 | V | fast_hot iload=1e-06 pav_dbm=-14 | 1.1249 | 1.2887 | met on the schematic |
-| Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.8471 | V | slow_cold pav_dbm=0 | 1.6652 | 1.8471 | met on the schematic (stretch) |
+| Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.8471 | V | slow_cold pav_dbm=0 | 1.6671 | 1.8471 | met on the schematic (stretch) |
 | Clamp current at VOUT = 1.85 V, block alone, DC sweep: 1.5 x the multiplier's 0 dBm current (design review DR1) | at least 150 | 228.16 | uA | slow_cold | 228.16 | 228.16 | met on the schematic |
 | Clamp current at VOUT = 1.0 V, block alone, DC sweep | at most 10 | 3.9379 | nA | typ | 3.9379 | 3.9379 | met on the schematic |
 | Clamp current at VOUT = 1.2 V, block alone, DC sweep | at most 1000 | 193.76 | nA | fast_hot | 193.76 | 193.76 | met on the schematic |
@@ -82,7 +84,7 @@ signoff/robeh.toml:
 | VOUT - GATE below 0.85 V on 0.3 V/us ramps from 0 V and on a fast return through 0.3 V (design review DR6) | at most 0.05 | 0.81017 | V | slow_cold | 0.01141 | 0.81017 | missed on the schematic |
 | VOUT at the first closing on a 0.3 V/us ramp from 0 V: no closing below the close threshold's lower limit | at least 0.975 | 1.0731 | V | fast_hot | 1.0731 | 1.1633 | met on the schematic |
 | One closing in the first rising pass at 0.3 V/us and its hold | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Longest single stay of GATE between 0.1 V and VOUT - 0.1 V after the run's first microsecond: the switch never settles half-open as a linear regulator at a threshold | at most 1 | 0.026329 | us | slow_cold pav_dbm=-12 rload=100000.0 | 0.0073903 | 0.026329 | met on the schematic |
+| Longest single stay of GATE between 0.1 V and VOUT - 0.1 V after the run's first microsecond: the switch never settles half-open as a linear regulator at a threshold | at most 1 | 0.026302 | us | slow_cold pav_dbm=-12 rload=100000.0 | 0.0073883 | 0.026302 | met on the schematic |
 | Full openings of the switch (VOUT - GATE back below 0.1 V after a full closing) in the same run: the closed state below the open threshold ends in an opening | at least 1 | 1 |  | slow_cold pav_dbm=-12 rload=100000.0 | 1 | 6 | met on the schematic |
 | Load switch drop at 11 uA, VOUT = 1.0 V, GATE = 0 V, block alone | at most 20 | 14.171 | mV | slow_cold | 14.171 | 14.171 | met on the schematic |
 | Load switch leakage into VLOAD = 0 V at Vsg = 50 mV, VOUT = 1.0 V, block alone (design review, minor: leakage at the keeper's 50 mV) | at most 100 | 1.0265 | nA | fast_hot | 1.0265 | 1.0265 | met on the schematic |
@@ -95,6 +97,12 @@ signoff/multiplier.toml:
 |---|---|---|---|---|---|---|---|
 | RF-node capacitance of the extracted multiplier (.ac at 900 MHz, RF at 0 V DC, VOUT held at 1.0 V, VSS and VOUT at AC ground) against the design script's sum for the same condition | at least -3, at most 3 | -1.38 | % | fast_hot | -1.38 | -1.127 | met |
 
+Model agreement (row model_agreement, the model bench's own block runs and sense run at each
+corner, same run): V_L of the Verilog-A model 1.238 V against 1.223 V on the transistors at typ
+(15.2 mV), 1.015 V against 1.001 V at fast_hot (14.1 mV); at slow_cold the chain cannot carry
+the load, the model's switch cycles (mean 0.316 V) while the transistors' sense run ends as the
+switch opens (0.103 V): 212 mV, open in signoff/pending (doc/failures.md, note 47).
+
 In short: at the typical corner the chain delivers 1.22 V after the switch at -14 dBm into 1 uA
 with the extracted multiplier (fast_hot 1.006 V, 6 mV over the row and short of the 30 mV
 budget), starts in 6.1 us, clamps at 1.74 V at 0 dBm, draws 68 nA, and its detector closes the
@@ -103,7 +111,9 @@ each with its best figure and attempts in doc/failures.md): the cold corner's se
 start-up (the chain loses the load at -40 C), pce (0 % at typ, 3.5 % at slow_cold, no value at
 fast_hot where the switch cycles; the feasibility map puts the best worst-corner PCE at 9.1 %), the clamp's loop margin (31.8 against 45 degrees), the
 detector's opening at slow_cold (1.054 us, and 0.81 V of VOUT - GATE on a fast fall), and the
-model row. The crossings (doc/crossings.md) add no new miss.
+model row at slow_cold. The model's sweep (doc/sweep.md) marks where the switch cycles: -16 to
+-15 dBm at typ, -15 dBm at fast_hot, -14 dBm at slow_cold. The crossings (doc/crossings.md) add
+no new miss.
 
 ## Use
 
@@ -115,21 +125,28 @@ Two commands, from the project's root:
                  # cases), the multiplier's layout, and the sign-off of both configurations
 
 `.ci/run` installs what the tests use and runs `make test` on a clean clone with an empty HOME
-(its run on a clean clone of commit 8ff02fc, 2026-12-24, 8 cores, ended SIGNOFF PASS (multiplier) and SIGNOFF OPEN (robeh) and exited 0 in 21 min 33 s, with 131 CPU-min of user time; doc/cost.md gives each bench's share, and every RF run is within 10 CPU-min (longest: the -14 dBm start-up, 8.8); on a 2-core machine expect about 65 to 70 min).
+(its run on a clean clone of commit d672906, 2026-12-24, 8 cores, ended SIGNOFF PASS (multiplier) and SIGNOFF OPEN (robeh) and exited 0 in 24 min 26 s; its user CPU time was not measured; doc/cost.md gives each bench's share: 148 bench-minutes in all, every RF run within 10 CPU-min (longest: the -14 dBm start-up, 8.6); on a 2-core machine expect about 75 to 80 min).
 
-Other targets: `make design` (the design script alone, with its feasibility map), `make layout`
+Other targets: `make model` (model/robeh.va compiled by OpenVAF into build/model/robeh.osdi, which
+the model and sweep benches load; `make test` makes it first), `make sweep` (the model from -20 to
+0 dBm and back at the three corners, each with its own block runs; doc/sweep.md, made by
+benches/sweep_table.py), `make loadcap` (outside CI: the start-up with C_L above 1 pF,
+crossings/loadcap.toml), `make design` (the design script alone, with its feasibility map), `make layout`
 (robeh_mult drawn by layout/robeh_mult.tcl, read back and extracted with capacitance only by
 layout/robeh_mult_pex.tcl, and each pocket's junction put in from the kit's pw2dn over the drawn
 area and perimeter by layout/robeh_mult_pockets.py, into build/layout/), `make crossings` (outside
 CI: each block's shortest bench at ss hot, ff cold and tt with the passives high and low, and sense
 and pce with the inductor at its +/- 2 % edges; doc/crossings.md records them). The layout picture
 is made by `$PYTHON_EXE layout/robeh_mult_png.py`, the clamp's I-V by `python3
-benches/clamp_iv_plot.py`, the cost table by `python3 doc/cost_table.py BUILD/signoff`.
+benches/clamp_iv_plot.py`, the cost table by `python3 doc/cost_table.py BUILD/signoff`, the
+datasheet's curves by `python3 doc/datasheet_plots.py RUNDIR SWEEPDIR` and the datasheet itself by
+`python3 doc/datasheet_fill.py RUNDIR --run TEXT --sweep TEXT` from its template
+doc/datasheet.in.md and a sign-off run.
 
 ## What it needs
 
-The project needs `signoff`, the sign-off tool of this machine's set-up, with ngspice 45, Magic and
-the SKY130 kit at `$PDK_ROOT/sky130A`. `signoff run signoff/robeh.toml` judges every row of the
+The project needs `signoff`, the sign-off tool of this machine's set-up, with ngspice 45, Magic,
+OpenVAF and the SKY130 kit at `$PDK_ROOT/sky130A`. `signoff run signoff/robeh.toml` judges every row of the
 specification at every corner (the multiplier as extracted, the other blocks as schematics);
 `signoff run signoff/multiplier.toml` judges the drawn multiplier alone (DRC in KLayout's deck and
 Magic's full rules, LVS, its RF-node capacitance against the design script, a planted layout
@@ -149,13 +166,18 @@ ROBEH has no digital logic, so it has no RTL, logic bench or OpenROAD flow.
   reference and loads (robeh_bench.spice), the settling passes, and the measurement includes
   (input power at RF, crossings, windows, worst-of picks, the drift rule, figure printing) that
   the benches and tests/test_measure.py share; `benches/multcap.py`: the multiplier's own bench.
+- `model/`: the Verilog-A model (robeh.va) and the code that takes its parameters from the
+  block runs (robeh_params.py); `benches/model.py` and `benches/model/`: the model bench (blocks,
+  the model's envelope runs, its own sense run) and the sweep.
 - `design/`: the design script (`make design`): the steady-state model of the two papers, the
   extraction of the diode, pocket and MIM from ngspice runs, the sizing search with its
   feasibility map, and the RF-node sum of the multiplier as built.
-- `tests/`: pytest (design script, measurement includes on the decks of tests/cases/) and the
-  planted faults (tests/faults/).
+- `tests/`: pytest (design script, measurement includes on the decks of tests/cases/, the model
+  and its parameter fits) and the planted faults (tests/faults/).
 - `signoff/`: both configurations, the locked limits' copy, the pending list;
   `crossings/`: the crossings configuration and the inductor-edge script (not run by CI).
-- `doc/`: the design review table (design_review.rst), the design failures with cause and fix
+- `doc/`: the datasheet (datasheet.md, made by datasheet_fill.py from datasheet.in.md; its curves
+  startup.png, hysteresis.png and vl_pce.png by datasheet_plots.py), the model's sweep (sweep.md),
+  the design review table (design_review.rst), the design failures with cause and fix
   (failures.md), the crossings (crossings.md), the cost of the CI run (cost.md, made by
   cost_table.py), the clamp's DC I-V (clamp_iv.png) and the layout (robeh_mult_layout.png).

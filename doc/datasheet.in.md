@@ -112,8 +112,8 @@ blocks as hand-written transistor netlists; "model" is the Verilog-A model.
 | V_L after the switch, -17 dBm (sensitivity_m17, stretch) | typ only | | {{sensitivity_m17.typ}} | | >= 1.0 | V | extracted |
 | Power conversion efficiency (pce) | -10 dBm, 100 kohm after the switch | {{pce.least}} | {{pce.typ}} | {{pce.greatest}} | >= 12 | % | extracted |
 | Input reflection at the antenna port (reflection, stretch) | typ only | | {{reflection.typ}} | | <= -10 | dB | extracted |
-| Close threshold, VOUT rising (close_threshold) | untrimmed, mean +/- 3 sigma of 30 samples | {{close_threshold.least}} | {{close_threshold.typ}} | {{close_threshold.greatest}} | 0.975 to 1.125 | V | schematic |
-| Hysteresis, close less open threshold (hysteresis) | as above | {{hysteresis.least}} | {{hysteresis.typ}} | {{hysteresis.greatest}} | >= 0.1 | V | schematic |
+| Close threshold, VOUT rising (close_threshold) | untrimmed, 30 mismatch samples a corner; min, max: mean -/+ 3 sigma; typ: mean - 3 sigma / mean + 3 sigma at typ | {{close_threshold.least}} | {{close_threshold.typ}} | {{close_threshold.greatest}} | 0.975 to 1.125 | V | schematic |
+| Hysteresis, close less open threshold (hysteresis) | as the close threshold | {{hysteresis.least}} | {{hysteresis.typ}} | {{hysteresis.greatest}} | >= 0.1 | V | schematic |
 | Start-up time: VLOAD above 0.9 V for good (startup) | from empty storage | {{startup.least}} | {{startup.typ}} | {{startup.greatest}} | <= 15 | us | extracted |
 | VOUT at the switch's first conduction (detector_startup) | from empty, -14 dBm and 0 dBm | {{detector_startup.least}} | {{detector_startup.typ}} | {{detector_startup.greatest}} | >= 0.975 | V | extracted |
 | Closings in the start-up (n_close) | from empty, C_L = 1 pF | {{n_close.least}} | {{n_close.typ}} | {{n_close.greatest}} | 1 | | extracted |
@@ -129,8 +129,10 @@ blocks as hand-written transistor netlists; "model" is the Verilog-A model.
 | Recovery after 40 us without RF (brownout) | typ only | | {{brownout.typ}} | | <= 15 | us | extracted |
 | Lowest VLOAD on a step from 0 dBm to -14 dBm (clamp_release) | 1 uA behind the closed switch | {{clamp_release.least}} | {{clamp_release.typ}} | {{clamp_release.greatest}} | >= 0.9 | V | extracted |
 | Model against transistors, V_L (model_agreement) | -14 dBm, every corner | | | {{model_agreement.greatest}} | <= 40 | mV | model and extracted |
+{{SWEEP_ROWS}}
 
-Source of every figure in this table: the sign-off run {{RUN}}. Where a typ cell holds two
+Source of every figure in this table: the sign-off run {{RUN}}; the rows whose source is the
+model: the sweep ({{SWEEP}}; doc/sweep.md). Where a typ cell holds two
 figures they are the row's two conditions at typ, in the order of the conditions column.
 
 ## Start-up and brown-out behaviour
@@ -147,7 +149,7 @@ threshold (0.90 V by design). The switch first conducts at VOUT = {{detector_sta
 >= 0.975 V), and VLOAD stays above 0.9 V after {{startup.typ}} us at typ (row startup).
 
 At the closing the store charges C_L and the switch's gate: VOUT dips (with C_L = 1 pF, from
-1.157 V to 0.994 V at typ in the figure below) and recovers. With a larger C_L the dip goes below
+1.157 V to 0.994 V at typ, as in the figure of the start-up under Curves) and recovers. With a larger C_L the dip goes below
 the open threshold, and the detector's opening delay rides it out up to a point; the switch
 closes once (row n_close) as long as C_L is within the figure of "Load capacitance".
 
@@ -177,12 +179,13 @@ iload=1e-6 --at cload=VALUES -j N --out build/helperA/lc_...` (benches/startup_c
 startup bench with C_L as the parameter cload; the multiplier extracted, the other blocks
 schematic), on the working tree of commit 16ac0fc (cells, bench library and configuration as
 committed; benches/startup.sp and benches/thresh.sp changed only by the waveform files they now
-write), 2026-12-24, 8 runs in all (7 of startup_cl and the startup run of the figure below).
+write), 2026-12-24, 8 runs in all (7 of startup_cl and one of the startup bench at typ, `--out
+build/helperA/startup_typ`, whose figures equal those of the sign-off run's typical start-up).
 `make loadcap` runs the same values (crossings/loadcap.toml).
 
 | Corner | C_L | n_close | v_close_first (V) | t_up_us | VLOAD at the end (V, mean of the last 0.1 us) | Lowest VOUT after the first closing (V, from the run's waveform file) |
 |---|---|---|---|---|---|---|
-| typ | 1 pF (startup bench, run of the figure below) | 1 | 1.157 | 6.10 | 1.237 | 0.994 |
+| typ | 1 pF (startup bench, build/helperA/startup_typ) | 1 | 1.157 | 6.10 | 1.237 | 0.994 |
 | typ | 2.5 pF | 1 | 1.157 | 6.18 | 1.231 | 0.892 |
 | typ | 3.5 pF | 1 | 1.157 | 7.17 | 1.224 | 0.835 |
 | typ | 5 pF | **2** | 1.157 | 10.32 | 1.204 | 0.767 |
@@ -219,25 +222,22 @@ From signoff/pending, with the best figures of the sign-off run {{RUN}}.
 
 ## Curves
 
-Drawn by `build/venv/bin/python doc/datasheet_plots.py RUNDIR [SWEEPDIR]` (doc/datasheet_plots.py);
-each picture names its run in its bottom line.
+Drawn by `python3 doc/datasheet_plots.py RUNDIR SWEEPDIR` (doc/datasheet_plots.py) from the
+sign-off run {{RUN}} and the sweep ({{SWEEP}}); each picture names its runs in its bottom lines.
 
 ![Start-up from empty](startup.png)
 
-VOUT, VLOAD and GATE from empty at -14 dBm, 1 uA and 1 pF behind the switch, typ: run
-`signoff sim signoff/robeh.toml startup --corner typ --at pav_dbm=-14 --at iload=1e-6 --out
-build/helperA/startup_typ` on the working tree of commit 16ac0fc (as in "Load capacitance"),
-2026-12-24 (figures: n_close 1, v_close_first 1.157 V, t_up_us 6.10, VLOAD at the end 1.237 V,
-the same as the CI run of 16ac0fc); drawn with `--only startup`.
+VOUT, VLOAD and GATE from empty at -14 dBm, 1 uA and 1 pF behind the switch, typ: the startup
+bench's typical-corner run in the sign-off run {{RUN}} (its waveform file; figures of that run:
+n_close 1, v_close_first 1.157 V, t_up_us 6.10, VLOAD at the end 1.237 V).
 
 ![Hysteresis](hysteresis.png)
 
 VLOAD and VOUT - GATE against VOUT on the thresh bench's ramp (0 -> 1.4 -> 0.3 V at 1 V/ms through
-100 kohm, store on VOUT, 1 uA behind the switch), typ, nominal sample: run `signoff sim
-signoff/robeh.toml thresh --corner typ --samples 0 --out build/helperA/thresh_typ` on the same
-working tree, 2026-12-24 (v_close 1.0519 V, v_open 0.8964 V, v_hyst 0.1555 V, n_close 2, the same
-as the CI run of 16ac0fc); drawn with `--only hysteresis`. The 100 mV steps of VOUT at the
-transitions are the bench's 100 kohm source carrying the 1 uA load.
+100 kohm, store on VOUT, 1 uA behind the switch), typ, nominal sample: the thresh bench's
+typical-corner run in the sign-off run {{RUN}} (v_close 1.0519 V, v_open 0.8964 V, v_hyst
+0.1555 V, n_close 2). The 100 mV steps of VOUT at the transitions are the bench's 100 kohm
+source carrying the 1 uA load.
 
 ![V_L and PCE against available power](vl_pce.png)
 
@@ -268,3 +268,15 @@ runs the model from empty at -14 dBm into 1 uA, runs the RF block again where th
 runs the model again (vl_model), and runs its own transistor sense run (vl_transistors).
 
 {{MODEL_TABLE}}
+
+At typ and fast_hot the model holds V_L, V_A, R_in and s11 of the transistors within 16 mV,
+3 mV, 2 % and 0.1 dB. At slow_cold the chain cannot carry the load (row sensitivity): the
+transistors' sense run, which starts with the switch closed, ends as the switch opens, while the
+model from empty closes, sags through the open threshold, opens and recharges over and over; the
+two V_L figures are not the same quantity, and the row stays open with that of sensitivity
+(signoff/pending). Limits of the model, stated and not hidden: C_in and alpha_P are taken at the
+-14 dBm point and held (the transistors' C_in rises from about 163 fF to 220-290 fF as V_A rises
+past 0.9 V towards 0 dBm, and alpha_P falls), so the sweep's R_in, s11 and V_A above about
+-10 dBm are extrapolated; the detector's time constant is a fixed 0.3 us, not a block figure; the
+multiplier's internal nodes are lumped into one output capacitance (sum of C_c (k/N)^2, 0.76 pF),
+which sets the start-up's pace but not V_L.

@@ -1,10 +1,9 @@
 """The multiplier, match and inductor as built, read from the cells and the bench library.
 
-design/robeh_design.py evaluates the built chain with the same model as its own choice (design
-review DR2, DR3), so it reads the sizes here instead of copying them: the diodes, coupling MIMs and
+design/robeh_design.py evaluates the built chain with the same model as its own choice, so it reads the sizes here instead of copying them: the diodes, coupling MIMs and
 wire loads of cells/robeh_mult.spice, the MIMs of cells/robeh_match.spice and the l_match .param
 of benches/lib/robeh_bench.spice. The reader checks that the multiplier is the Dickson the model
-describes (ROBEH architecture, Sizing) and raises CellError where it is not.
+describes and raises CellError where it is not.
 """
 import os
 import re

@@ -1,6 +1,5 @@
 """ROBEH sizing: stage count N, diode width W and length L_d, the coupling MIMs, C_match and the
-inductor L (ROBEH specification, Design script; ROBEH architecture, Sizing; design review DR2,
-DR3).
+inductor L, by the steady-state model of the two papers.
 
 The model is design/robeh_model.py (the Shockley-Bessel equations of "Maximizing the Power
 Conversion Efficiency of Ultra-Low-Voltage CMOS Multi-Stage Rectifiers", [P1], and of "Analysis
@@ -14,8 +13,7 @@ parameters come from ngspice runs made here (design/robeh_extract.py).
 
 The chain that is built (cells/robeh_mult.spice, cells/robeh_match.spice, the inductor of
 benches/lib/robeh_bench.spice) was chosen by transistor runs, not by this script; the script
-reads it from those files and evaluates it with the same model beside its own choice (design
-review DR2, DR3). Every design failure, of either, is printed, and then the script exits 1.
+reads it from those files and evaluates it with the same model beside its own choice. Every design failure, of either, is printed, and then the script exits 1.
 """
 import argparse
 import json
@@ -35,19 +33,19 @@ import robeh_model as m                                     # noqa: E402
 import robeh_extract as ex                                  # noqa: E402
 import robeh_cells as cells                                 # noqa: E402
 
-# ---- conditions (ROBEH specification, Rows; ROBEH architecture, Budgets) ---------------------
+# ---- conditions: the rows and the blocks' budgets ------------------------------------------
 F_RF = ex.F_RF
 R_ANT = 50.0
 Q_L = 10.0                      # series inductor, Q at 900 MHz: R_L = omega L / Q
 P_SENSE_DBM, I_LOAD, V_SENSE_MIN = -14.0, 1e-6, 1.03     # sensitivity budget, after the switch
 P_PCE_DBM, R_LOAD, V_PCE_MIN = -10.0, 100e3, 1.12        # pce budget (12 % needs 1.095 V)
 P_CLAMP_DBM, V_CLAMP = 0.0, 1.85                         # clamp sizing point
-R_SWITCH = 20e-3 / 11e-6        # load switch: <= 20 mV at 11 uA (architecture, robeh_switch)
+R_SWITCH = 20e-3 / 11e-6        # load switch: <= 20 mV at 11 uA (its budget)
 I_OWN = {"typ": 100e-9, "slow_cold": 100e-9, "fast_hot": 400e-9}   # IP's own current budget
 V_SIZING = 1.03                 # V_L in the optimum (16)
 C_MATCH_MIN = 20e-15            # robeh_match keeps at least this for the trim
 
-# ---- parasitics until the multiplier is drawn (ROBEH architecture, Sizing step 3) -----------
+# ---- parasitics until the multiplier is drawn ----------------------------------------------
 BOTTOM_PLATE = 0.02     # MIM bottom plate to substrate, fraction of the MIM, on the stage node
 TOP_PLATE = 0.005       # MIM top plate (shielded by its bottom plate) to substrate, on RF:
                         # edge fringe of met4 per the kit's Magic tech (36.7 aF/um at 2 fF/um2)
@@ -387,7 +385,7 @@ def trim_match(kit, d):
 
 
 def build_design(kit, n, l_d, l_match, alpha_target, tune=1.0, pocket_node="VOUT"):
-    """The rule of ROBEH architecture, Sizing step 2: W from the optimum (16) at 85 C, or the
+    """The sizing rule: W from the optimum (16) at 85 C, or the
     largest width the capacitance allows where the optimum needs more."""
     w_opt = optimum_width(kit, n, l_d)
     w_cap = width_limit(kit, n, l_d, l_match, alpha_target, tune, pocket_node=pocket_node)
@@ -542,8 +540,7 @@ VERIFY_TIME = (6e-6, 1e-6)          # run, then average VOUT over the last part
 def multiplier_netlist(d, pocket, cc):
     """Transistor netlist of the chosen multiplier as the sizing assumed it: the diodes and
     coupling MIMs as devices; the pockets (pw2dn junction at the node's bias), the bottom plates
-    and the wiring as wire-load capacitors, as the undrawn cell carries them (ROBEH architecture,
-    Sizing). The kit's pw2dn model stalls ngspice's time step where the last pockets swing a few
+    and the wiring as wire-load capacitors, as the undrawn cell carries them. The kit's pw2dn model stalls ngspice's time step where the last pockets swing a few
     hundred mV forward of VOUT at the RF peak, so it is not used as a device here."""
     lines = [".subckt robeh_mult_check RF VOUT VSS"]
     name = lambda j: "VSS" if j == 0 else ("VOUT" if j == d.n else f"n{j}")
@@ -789,7 +786,7 @@ def v_a_needed(kit, d, corner):
                   - target, 1e-3, 5.0)
 
 
-# ---- the cells as built (design review DR2, DR3) --------------------------------------------
+# ---- the cells as built ------------------------------------------------------------------
 # The multiplier, match and inductor that the benches simulate were chosen by transistor runs of
 # the sense bench, not by the search above. They are read from the cells and evaluated here with
 # the same model, beside the script's own choice, so that the review can set both beside the
@@ -855,7 +852,7 @@ def report_as_built(kit, kit_cell, cell, chosen=None, chosen_points=None, log=pr
     i_opt = m.optimum_saturation_current(V_SIZING, i_l, d.n, n85)
     rule = "=" * 96
     log("\n" + rule)
-    log("THE CELLS AS BUILT, evaluated with the same model (design review DR2, DR3)")
+    log("THE CELLS AS BUILT, evaluated with the same model")
     log("  BUILT is the chain below, read from " + ", ".join((cells.MULT, cells.MATCH)) +
         f" and the l_match of {cells.BENCH_LIB}. It was chosen by transistor runs of the sense")
     log("  bench, not by this script: the script's own choice above is NOT built. Both are"

@@ -1,8 +1,7 @@
 """Diode, pocket and MIM parameters of SKY130 for the ROBEH sizing, from ngspice runs.
 
 The multiplier's diode is a diode-connected sky130_fd_pr__nfet_01v8_lvt with gate, drain and bulk
-(its own p-well, in deep n-well) on the anode and the source on the cathode (ROBEH architecture,
-Sizing). Per corner this module runs two decks in build/design/extract/CORNER/:
+(its own p-well, in deep n-well) on the anode and the source on the cathode. Per corner this module runs two decks in build/design/extract/CORNER/:
   dc.sp  DC sweep of the diode current, anode -1.2 .. 1.0 V, source at 0, for a grid of widths
          and lengths (the sizing interpolates between widths: the kit's current per um falls
          with total width, by about 2x from 10 um to 200 um at slow_cold);
@@ -27,7 +26,7 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech
 
 F_RF = 900e6
 
-# The signoff corners (ROBEH architecture, Corners) and the specification's sizing point.
+# The signoff corners and the specification's sizing point.
 CORNERS = {
     "typ": dict(fet="tt", res="typical", cap="typical", temp=27),
     "slow_cold": dict(fet="ss", res="high", cap="high", temp=-40),

@@ -45,7 +45,7 @@ DPI = 100
 STARTUP_AT = {"pav_dbm": -14.0, "iload": 1e-6}
 # the sweep's load: `make sweep` runs the sweep bench with --at iload=1e-6 (Makefile, sweep)
 SWEEP_LOAD = "1 uA behind the switch"
-# the detector's thresholds by design (ROBEH architecture, Detector), drawn as guides
+# the detector's thresholds by design, drawn as guides
 V_CLOSE_DESIGN = 1.05
 V_OPEN_DESIGN = 0.90
 

@@ -232,9 +232,9 @@ def test_large_arguments_stay_finite():
 
 
 def test_built_cells_read_as_the_modelled_dickson():
-    """The design script evaluates the built chain from the cells themselves (design review DR2,
-    DR3): design/robeh_cells.py must read cells/robeh_mult.spice as the Dickson of the model
-    (ROBEH architecture, Sizing: N even, diode k from node k-1 to node k with drain = gate = bulk
+    """The design script evaluates the built chain from the cells themselves:
+    design/robeh_cells.py must read cells/robeh_mult.spice as the Dickson of the model
+    (N even, diode k from node k-1 to node k with drain = gate = bulk
     on the anode, one equal MIM on every stage node, odd nodes to RF), the match MIMs and the
     bench's inductor, or raise CellError. Checked here without a simulator: the reader's figures
     against the cell's own lines and the capacitance sums by hand. Tolerance: exact."""

@@ -1,9 +1,9 @@
 # ROBEH: the RF-to-DC harvester IP on SKY130.
 #   make        set up, run the design script, and run the chain at the typical corner
 #               (prints V_L after the switch at -14 dBm into 1 uA)
-#   make test   pytest (the design script's and the measurement code's tests), the multiplier's
-#               layout, and the whole sign-off of both configurations
-#   make layout     the multiplier's layout and extraction, into build/layout/
+#   make test   pytest (the design script's and the measurement code's tests), the layout, and
+#               the whole sign-off of the three configurations
+#   make layout     the multiplier's and the match's layout and extraction, into build/layout/
 #   make model      the Verilog-A model compiled by OpenVAF, build/model/robeh.osdi
 #   make sweep      the model from -20 to 0 dBm and back at the three corners, parameters from
 #                   block runs at each corner (build/sweep/; doc/sweep.md records it)
@@ -36,6 +36,7 @@ pytest:
 
 signoff: layout model
 	$(SIGNOFF) run signoff/multiplier.toml
+	$(SIGNOFF) run signoff/match.toml
 	$(SIGNOFF) run $(CONFIG)
 
 crossings: layout
@@ -47,8 +48,9 @@ crossings: layout
 test: pytest signoff
 
 # The multiplier's layout (Magic and the kit's device generators) and its extraction with the
-# kit's pocket junction, into build/layout/ (built aside, then moved in). Magic exits 0 after a
-# script error, so each step is judged by its log and its output.
+# kit's pocket junction, and the match's layout and its extraction (capacitance only), into
+# build/layout/ (built aside, then moved in). Magic exits 0 after a script error, so each step is
+# judged by its log and its output.
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@test -n "$(PDK_ROOT)" && test -f $(MAGIC_RC) || { echo "layout: no kit Magic set-up at '$(MAGIC_RC)' (PDK_ROOT)"; exit 1; }
@@ -59,6 +61,11 @@ layout:
 	OUT=build/layout.new magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_mult_pex.tcl < /dev/null > build/layout.new/pex.log 2>&1; \
 	  if grep -q "^Error" build/layout.new/pex.log || ! test -s build/layout.new/pex/robeh_mult_flat.spice; then tail -20 build/layout.new/pex.log; exit 1; fi
 	$(PYTHON) layout/robeh_mult_pockets.py build/layout.new
+	OUT=build/layout.new magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_match.tcl < /dev/null > build/layout.new/match_draw.log 2>&1; \
+	  if grep -q "^Error" build/layout.new/match_draw.log || ! test -s build/layout.new/robeh_match.gds; then tail -20 build/layout.new/match_draw.log; exit 1; fi
+	OUT=build/layout.new CELL=robeh_match PORTS="RF VSS" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_mult_pex.tcl < /dev/null > build/layout.new/match_pex.log 2>&1; \
+	  if grep -q "^Error" build/layout.new/match_pex.log || ! test -s build/layout.new/pex/robeh_match_flat.spice; then tail -20 build/layout.new/match_pex.log; exit 1; fi
+	$(PYTHON) layout/pex_ports.py build/layout.new robeh_match RF VSS
 	rm -rf build/layout && mv build/layout.new build/layout
 
 # The Verilog-A model (model/robeh.va) for ngspice's OSDI; the model and sweep benches load it.

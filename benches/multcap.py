@@ -11,6 +11,8 @@ runs `python3 design/robeh_design.py --rf-node-sum CORNER` for the same conditio
 
 and the stage nodes' DC voltages (v_n1 ... v_nN-1). A missing script, a failed run or an unread
 line gives no figure and exit 1.
+
+benches/matchcap.py runs its decks through env(), ac_cap() and spice() here.
 """
 import os
 import re
@@ -18,59 +20,78 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import simrun  # noqa: E402
+
 F_RF = 900e6
 V_OUT = 1.0
 
 
-def fail(msg):
-    print(f"multcap: {msg}")
+def fail(msg, bench="multcap"):
+    print(f"{bench}: {msg}")
     sys.exit(1)
 
 
-def main():
+def env(bench):
+    """signoff's corner, kit header, netlist and run folder for a command bench."""
     corner = os.environ.get("SIGNOFF_CORNER")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     if not (corner and header and netlist):
-        fail("SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it from signoff)")
+        fail("SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it from signoff)", bench)
+    for f in (header, netlist):
+        if not Path(f).is_file():
+            fail(f"{f} is missing", bench)
+    return corner, header, netlist, work
+
+
+def ac_cap(name, source):
+    """ngspice lines: the capacitance in fF that SOURCE (RF side +, 1 V AC) drives at F_RF, after
+    an .ac run at F_RF, printed as NAME."""
+    return f"let {name} = -imag(i({source}))/(2*pi*{F_RF:g})*1e15\nprint {name}"
+
+
+def spice(bench, body, work):
+    """Run a deck (a title line, then BODY) with signoff's kit header and netlist, one thread and
+    signoff's expression rules, in WORK; its printed figures. A failed run exits 1."""
+    deck = work / f"{bench}.deck"
+    deck.write_text(body)
+    (work / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    try:
+        return simrun.run(bench, str(deck), str(work))
+    except simrun.BenchError as e:
+        fail(str(e).removeprefix(f"{bench}: "), bench)
+
+
+def figure(bench, figs, key):
+    try:
+        return simrun.number(figs, key, bench)
+    except simrun.BenchError as e:
+        fail(str(e).removeprefix(f"{bench}: "), bench)
+
+
+def main():
+    corner, header, netlist, work = env("multcap")
     text = Path(netlist).read_text()
     m = re.search(r"^\.subckt\s+robeh_mult\s+(.*)$", text, re.M | re.I)
     if not m:
         fail(f"no subcircuit robeh_mult in {netlist}")
     stages = sorted({int(k) for k in re.findall(r"\bn(\d+)\b", text)})
-    deck = f"""* multcap: RF-node capacitance of robeh_mult at {F_RF / 1e6:g} MHz, RF at 0 V DC, VOUT at {V_OUT} V
-.include {header}
-.include {netlist}
+    figs = spice("multcap", f"""* multcap: RF-node capacitance of robeh_mult at {F_RF / 1e6:g} MHz, RF at 0 V DC, VOUT at {V_OUT} V
 xmult rf vout 0 robeh_mult
 vrf rf 0 dc 0 ac 1
 vout vout 0 dc {V_OUT}
 .control
 op
-{chr(10).join(f"print v(xmult.n{k})" for k in stages)}
+{chr(10).join(f"let v_n{k} = v(xmult.n{k}){chr(10)}print v_n{k}" for k in stages)}
 ac lin 1 {F_RF:g} {F_RF:g}
-let c_rf = -imag(i(vrf))/(2*pi*{F_RF:g})*1e15
-print c_rf
+{ac_cap("c_rf", "vrf")}
 .endc
 .end
-"""
-    (work / "multcap.sp").write_text(deck)
-    # one thread, and the expression rules that signoff's own runs use
-    (work / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    run = subprocess.run(["ngspice", "-b", "multcap.sp"], cwd=work, capture_output=True, text=True)
-    (work / "multcap.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.M | re.I):
-        fail(f"ngspice failed (exit {run.returncode}); see {work / 'multcap.log'}")
-    c = re.search(r"^c_rf\s*=\s*([-+0-9.eE]+)", run.stdout, re.M)
-    if not c:
-        fail("no c_rf in the ngspice output")
-    volts = {}
-    for k in stages:
-        v = re.search(rf"^v\(xmult\.n{k}\)\s*=\s*([-+0-9.eE]+)", run.stdout, re.M | re.I)
-        if not v:
-            fail(f"no DC voltage of n{k} in the ngspice output")
-        volts[k] = float(v.group(1))
-    rf_node = float(c.group(1))
+""", work)
+    volts = {k: figure("multcap", figs, f"v_n{k}") for k in stages}
+    rf_node = figure("multcap", figs, "c_rf")
     if not rf_node > 0:
         fail(f"RF-node capacitance {rf_node} fF is not capacitive")
     for k, v in volts.items():

@@ -32,6 +32,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import robeh_model as m                                     # noqa: E402
 import robeh_extract as ex                                  # noqa: E402
 import robeh_cells as cells                                 # noqa: E402
+import robeh_rect as rr                                     # noqa: E402
 
 # ---- conditions: the rows and the blocks' budgets ------------------------------------------
 F_RF = ex.F_RF
@@ -263,17 +264,17 @@ def size_coupling(kit, d, alpha_target, v_l=V_SIZING, amp=0.5):
 
 
 # ---- operating points -----------------------------------------------------------------------
-def operating_point(kit, d, corner, p_dbm, load, value):
+def operating_point(kit, d, corner, p_dbm, load, value, i_own=None):
     """Solve the multiplier and its match at one corner.
 
-    load "current": I_L = value + own current; "resistor": value after the switch, I_L = V/R +
+    load "current": I_L = value + own current (i_own, else the budget I_OWN); "resistor": value after the switch, I_L = V/R +
     own current; "clamp": V_L held at value, I_L what the multiplier then delivers. IS and
     n phi_t are fitted over the diode's working range at this point, from half the load
     current to the conduction peak, about sqrt(2 pi z) I_L with z = alpha V_A/n phi_t near 20;
     C_D is taken at the point's bias and swing. Three passes settle both."""
     v_ant = m.source_peak_voltage(m.dbm_to_watt(p_dbm), R_ANT)
     q_l = d.cell["q_l"] if d.cell else Q_L
-    i_own = I_OWN[corner]
+    i_own = I_OWN[corner] if i_own is None else i_own
     v_l, v_a = (V_CLAMP if load == "clamp" else 1.05), 0.6
     i_l = {"current": value + i_own, "resistor": 1.1 / value + i_own, "clamp": 1e-4}[load]
     net = stage_network(kit, corner, d, v_l, 0.9 * v_a)
@@ -1136,6 +1137,39 @@ def main_rf_node_sum(corner):
     return 0
 
 
+def main_rect(corner, p_dbm, i_sink):
+    """--rect CORNER --pav DBM --isink A: the rectifier-only prediction for the rect bench, as
+    rect_NAME = value lines: the drawn multiplier and match (design/robeh_rect.py, its diode law
+    from a block run at the corner) behind the antenna and the bench's inductor, into a DC sink
+    of i_sink. The cells must be drawn (make layout): the script predicts the drawn tile."""
+    if corner not in ex.SIGNOFF_CORNERS:
+        print(f"rect: unknown corner {corner!r}")
+        return 2
+    try:
+        ind = cells.read_inductor()
+        kit = ex.Kit(ex.extract_corner_runs(workers=1, corners=[corner], kinds=("ac",)))
+        rect, _ = rr.build(kit, corner, folder=os.path.join(ex.BUILD, "rect", corner))
+        v_ant = m.source_peak_voltage(m.dbm_to_watt(p_dbm), R_ANT)
+        op = rect.operating_point(v_ant, R_ANT, ind["l_match"], ind["q_l"], i_sink)
+    except (cells.CellError, OSError, RuntimeError, ValueError) as err:
+        print(f"rect: no prediction ({err})")
+        return 1
+    print(f"rectifier alone at {corner}, {p_dbm:g} dBm, DC sink {i_sink * 1e6:.4g} uA, "
+          f"L = {ind['l_match'] * 1e9:g} nH, Q = {ind['q_l']:g}:")
+    print("  diode  swing (V)  equivalent (V)  bias (V)   3rd harmonic of the swing (mV)")
+    for k, (a, ae, vb, hk) in enumerate(zip(op["swing"], op["swing_eq"], op["bias"],
+                                           op["harms"]), 1):
+        h3 = hk.get(3, 0j)
+        print(f"  {k:5d}  {a:9.4f}  {ae:14.4f}  {vb:8.4f}   {abs(h3) * 1e3:6.2f}")
+    print(f"rect_vout = {op['v_l']:.6g}")
+    print(f"rect_va = {op['v_a']:.6g}")
+    print(f"rect_p_in_uw = {op['p_in'] * 1e6:.6g}")
+    print(f"rect_r_in_kohm = {op['r_in'] * 1e-3:.6g}")
+    print(f"rect_c_in_ff = {op['c_in'] * 1e15:.6g}")
+    print(f"rect_alpha = {float(np.mean(op['swing'])) / op['v_a']:.6g}")
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--verify", action="store_true",
@@ -1144,7 +1178,15 @@ def main(argv=None):
     ap.add_argument("--rf-node-sum", metavar="CORNER",
                     help="print only the multiplier's RF-node capacitance sum at CORNER (VOUT "
                          "1.0 V, RF 0 V DC), for the multiplier's own configuration")
+    ap.add_argument("--rect", metavar="CORNER",
+                    help="print only the rectifier-only prediction at CORNER for the rect bench"
+                         " (with --pav and --isink)")
+    ap.add_argument("--pav", type=float, default=P_SENSE_DBM, help="available power, dBm (--rect)")
+    ap.add_argument("--isink", type=float, default=I_LOAD + I_OWN["typ"],
+                    help="DC sink at VOUT, A (--rect)")
     args = ap.parse_args(argv)
+    if args.rect:
+        return main_rect(args.rect, args.pav, args.isink)
     if args.rf_node_sum:
         return main_rf_node_sum(args.rf_node_sum)
     os.makedirs(ex.BUILD, exist_ok=True)

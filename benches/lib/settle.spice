@@ -1,12 +1,24 @@
 * settle: the estimating passes shared by the steady-state benches (sense, pce), inside their
 * .control block. The deck defines .param vst (the start of VOUT, in the .ic of VOUT and of the
 * multiplier's stage nodes). Each 2 us pass, at a 20 ps step, estimates the end state of VOUT by
-* Aitken's extrapolation of three 100 ns means and restarts 8 mV below it (never below 0.92 V,
+* Aitken's extrapolation of three 100 ns means and restarts 8 mV below it (never below the floor,
 * never above 1.6 V), so the run proper (at 10 ps, whose end state lies about 5 mV below the
-* 20 ps one) starts a few mV below its end state.
-* two estimating passes of 2 us, each restarted from its own estimate (means by lib/mean.spice)
-repeat 2
-  tran 20p 2u 0 20p
+* 20 ps one) starts a few mV below its end state. The floor is the variable settle_floor where
+* the deck sets it (set settle_floor = 0.3: a run with no switch, whose end state may lie below
+* the open threshold), else 0.92 V; the passes are the variable settle_passes where set, else 2, at the step
+* settle_step where set, else 20 ps.
+if $?settle_passes
+  let st_n = $settle_passes
+else
+  let st_n = 2
+end
+if $?settle_step
+else
+  set settle_step = 20p
+end
+* the estimating passes of 2 us, each restarted from its own estimate (means by lib/mean.spice)
+repeat $&st_n
+  tran $settle_step 2u 0 $settle_step
   let mn_v = v(VOUT)
   let mn_t1 = 0.4e-6
   let mn_t2 = 0.5e-6
@@ -36,8 +48,12 @@ repeat 2
       end
     end
     let vnext = vinf - 0.008
-    if vnext < 0.92
-      let vnext = 0.92
+    let st_lo = 0.92
+    if $?settle_floor
+      let st_lo = $settle_floor
+    end
+    if vnext < st_lo
+      let vnext = st_lo
     end
     if vnext > 1.6
       let vnext = 1.6

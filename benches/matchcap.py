@@ -1,0 +1,90 @@
+"""matchcap: the extracted match's capacitance from RF to VSS against its schematic's, at 900 MHz.
+
+A command bench of signoff/match.toml (cell robeh_match): one ngspice .ac run at 900 MHz holding
+two copies side by side, each with RF at 0 V DC driven by 1 V AC and VSS = 0: the netlist that
+signoff simulates ($SIGNOFF_NETLIST, the extraction) and cells/robeh_match.spice, its subcircuit
+renamed robeh_match_sch in this deck. C = -Im(I_RF)/(2 pi f) for each; it prints
+
+    c_extracted_ff = ...   c_schematic_ff = ...   err_pct = 100 (extracted - schematic)/schematic
+
+and c_rf_parasitic_ff, the sum of the plain capacitors on RF in the extraction (beside the MIM
+device): Magic's capacitance of the RF node to the substrate, which the cell ties to VSS, so it
+is told apart from the MIM but not from a coupling to the bottom plate. A missing file, a failed
+run or an unread line gives no figure and exit 1.
+"""
+import re
+import sys
+from pathlib import Path
+
+from multcap import F_RF, ac_cap, env, fail, figure, spice
+
+BENCH = "matchcap"
+SCHEMATIC = Path("cells/robeh_match.spice")
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+
+
+def value(text):
+    """A SPICE number (1.43f, 2e-15, 3meg) in SI units; None if it is not one."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", text.lower())
+    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0) if m else None
+
+
+def subckt(text, name, where):
+    """Ports and body lines of subcircuit NAME in TEXT (continuation lines joined)."""
+    m = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends\b", text.replace("\n+", " "),
+                  re.M | re.I | re.S)
+    if not m:
+        fail(f"no subcircuit {name} in {where}", BENCH)
+    return m.group(1).split(), m.group(2).splitlines()
+
+
+def main():
+    corner, header, netlist, work = env(BENCH)
+    ports, body = subckt(Path(netlist).read_text(), "robeh_match", netlist)
+    if ports != ["RF", "VSS"]:
+        fail(f"robeh_match in {netlist} has ports {ports}, not RF VSS", BENCH)
+    para = []
+    for line in body:
+        f = line.split()
+        if f and f[0][0] in "cC" and "RF" in f[1:3]:
+            c = value(f[3]) if len(f) > 3 else None
+            if c is None:
+                fail(f"unread capacitor on RF in {netlist}: {line}", BENCH)
+            para.append(c)
+    if not para:
+        fail(f"no parasitic capacitor on RF in {netlist}: not an extraction with capacitance", BENCH)
+    if not SCHEMATIC.is_file():
+        fail(f"{SCHEMATIC} is missing", BENCH)
+    sch = SCHEMATIC.read_text()
+    subckt(sch, "robeh_match", SCHEMATIC)
+    sch, n = re.subn(r"^(\.subckt\s+robeh_match)\b", r"\1_sch", sch, flags=re.M | re.I)
+    sch = re.sub(r"^(\.ends\s+robeh_match)\b", r"\1_sch", sch, flags=re.M | re.I)
+    if n != 1:
+        fail(f"{SCHEMATIC} holds {n} subcircuits robeh_match, not one", BENCH)
+    figs = spice(BENCH, f"""* matchcap: RF-to-VSS capacitance of robeh_match at {F_RF / 1e6:g} MHz, extracted and schematic
+* {SCHEMATIC}, its subcircuit renamed robeh_match_sch
+{sch}
+xext rfe 0 robeh_match
+xsch rfs 0 robeh_match_sch
+vrfe rfe 0 dc 0 ac 1
+vrfs rfs 0 dc 0 ac 1
+.control
+ac lin 1 {F_RF:g} {F_RF:g}
+{ac_cap("c_ext", "vrfe")}
+{ac_cap("c_sch", "vrfs")}
+.endc
+.end
+""", work)
+    c_ext = figure(BENCH, figs, "c_ext")
+    c_sch = figure(BENCH, figs, "c_sch")
+    if not (c_ext > 0 and c_sch > 0):
+        fail(f"not capacitive: extracted {c_ext} fF, schematic {c_sch} fF", BENCH)
+    print(f"c_extracted_ff = {c_ext:.4f}")
+    print(f"c_schematic_ff = {c_sch:.4f}")
+    print(f"c_rf_parasitic_ff = {sum(para) * 1e15:.4f}")
+    print(f"err_pct = {100.0 * (c_ext - c_sch) / c_sch:.3f}")
+
+
+if __name__ == "__main__":
+    main()

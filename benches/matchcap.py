@@ -13,7 +13,6 @@ is told apart from the MIM but not from a coupling to the bottom plate. A missin
 run or an unread line gives no figure and exit 1.
 """
 import re
-import sys
 from pathlib import Path
 
 from multcap import F_RF, ac_cap, env, fail, figure, spice

@@ -13,22 +13,27 @@ multiplier as drawn and extracted) and SIGNOFF_PAV_DBM, SIGNOFF_ILOAD. In that f
        rf.sp      robeh_mult + robeh_match at V_A      -> alpha_P, C_in, the node's loss
      (model/robeh_params.py takes the parameters from their curves);
   2. runs the model (benches/model/env.sp, build/model/robeh.osdi from `make model`) from empty
-     at the corner's power into iload; runs rf.sp again at the V_A and VOUT where the model ends,
-     refits alpha_P, C_in and the loss there, and runs the model again: vl_model;
-  3. runs its own transistor sense run (benches/sense.sp, the same deck as the sense bench, with
-     the header and the netlist): vl_transistors.
-It prints vl_model, vl_transistors, vl_error_mv = |vl_model - vl_transistors| in mV, the
-parameters, and the model's V_A, R_in, P_in and s11 beside the transistors'. It exits non-zero
-when a simulation fails (ngspice's exit status, an error in its log, or a figure not printed);
-a figure that a run gives as a word (unsettled, load lost) is printed as that word.
+     at the corner's power into iload; runs rf.sp again at the V_A and VOUT where the model ends
+     and refits alpha_P, C_in and the loss there;
+  3. runs the model through the sense bench's own procedure (benches/model/latched.sp): the
+     switch latched closed at the start (the detector's state at 1, VOUT and VLOAD at vst), the
+     estimating passes of lib/settle.spice, the 4 us run proper, the drift rule on its last
+     1 us and the sense bench's load-lost rule: vl_model, model_load_lost;
+  4. runs its own transistor sense run (benches/sense.sp, the same deck as the sense bench, with
+     the header and the netlist): vl_transistors, sense_load_lost.
+It prints vl_model, vl_transistors, both load states, the parameters, and the model's V_A, R_in,
+P_in and s11 beside the transistors'. vl_error_mv = |vl_model - vl_transistors| in mV when both
+sides end in the same state (load held, or load lost); the word state_differs when they do not,
+and a side's word (unsettled) when its V_L has no value. It exits non-zero when a simulation
+fails (ngspice's exit status, an error in its log, or a figure not printed); a figure that a run
+gives as a word (unsettled) is printed as that word.
 
-With --sweep (the sweep bench, `make sweep`) it runs step 1 and 2 and then the model from -20 to
-0 dBm and back (benches/model/sweep.sp), writing sweep.csv in the run folder; no sense run.
+With --sweep (the sweep bench, `make sweep`) it runs steps 1 and 2, the model from empty again with
+the refitted parameters (its figures printed as before), and then the model from -20 to 0 dBm and
+back (benches/model/sweep.sp), writing sweep.csv in the run folder; no latched or sense run.
 """
 import os
-import re
 import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -36,112 +41,14 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import robeh_params as rp  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from simrun import BenchError, run, number, curve, write, out  # noqa: E402
 
 BLOCKS = os.path.join(ROOT, "benches", "model")
 OSDI = os.path.join(ROOT, "build", "model", "robeh.osdi")
 VA_SOURCE = os.path.join(ROOT, "model", "robeh.va")
 N_DIODES = 6          # cells/robeh_mult.spice
 C_COUPLE = 0.5e-12    # its coupling MIMs, 15.8 x 15.8 um (nominal, for c_pump only)
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def flatten(path, run_dir, depth=0):
-    """The deck's text with every .include inlined: a path relative to the including file's
-    folder, or else to the run folder (params.spice, ctl.spice). signoff inlines its plain decks
-    the same way."""
-    if depth > 8:
-        raise BenchError(f"{path}: includes nested too deep")
-    out = []
-    with open(path) as fh:
-        for line in fh:
-            m = INCLUDE.match(line)
-            if m:
-                name = m.group(1).strip("'\"")
-                cand = [name] if os.path.isabs(name) else [
-                    os.path.join(os.path.dirname(path), name), os.path.join(run_dir, name)]
-                hit = next((c for c in cand if os.path.isfile(c)), None)
-                if hit is None:
-                    raise BenchError(f"{path}: include {name} not found")
-                out.append(f"* .include {name}\n")
-                out.append(flatten(hit, run_dir, depth + 1))
-            else:
-                out.append(line)
-    return "".join(out)
-
-
-def run(name, deck, run_dir, kit=True, timeout=1800, may_fail=()):
-    """Write NAME.sp (the title line, then the header and the cells when kit, then the deck's
-    flattened body) into the run folder, run ngspice -b there, and return its figures.
-    Any error line in the log voids the run, but for a failed measure of a name in may_fail:
-    one that an include presets and reports as a word (e.g. cr_t of lib/cross.spice when the
-    crossing never comes)."""
-    body = flatten(deck, run_dir).splitlines(keepends=True)
-    text = [body[0]]
-    if kit:
-        text.append(f".include {os.environ['SIGNOFF_HEADER']}\n")
-        text.append(f".include {os.environ['SIGNOFF_NETLIST']}\n")
-    text += body[1:]
-    sp = os.path.join(run_dir, name + ".sp")
-    with open(sp, "w") as fh:
-        fh.writelines(text)
-    log = os.path.join(run_dir, name + ".log")
-    try:
-        res = subprocess.run(["ngspice", "-b", sp], cwd=run_dir, capture_output=True, text=True,
-                             timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {timeout} s")
-    out = res.stdout + res.stderr
-    with open(log, "w") as fh:
-        fh.write(out)
-    if res.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {res.returncode} (see {log})")
-    allowed = [re.compile(r"^\s*Error: measure\s+" + re.escape(m) + r"\s") for m in may_fail]
-    bad = [l for l in out.splitlines()
-           if re.search(r"\berror\b", l, re.IGNORECASE) and "no error" not in l.lower()
-           and not any(a.match(l) for a in allowed)]
-    if bad:
-        raise BenchError(f"{name}: {bad[0].strip()} (see {log})")
-    figs = {}
-    for line in out.splitlines():
-        m = FIGURE.match(line.strip())
-        if m:
-            figs[m.group(1)] = m.group(2)
-    return figs
-
-
-def number(figs, key, run_name):
-    if key not in figs:
-        raise BenchError(f"{run_name}: {key} not printed")
-    try:
-        x = float(figs[key])
-    except ValueError:
-        raise BenchError(f"{run_name}: {key} = {figs[key]}")
-    if not np.isfinite(x):
-        raise BenchError(f"{run_name}: {key} = {figs[key]}")
-    return x
-
-
-def curve(run_dir, fname, run_name):
-    path = os.path.join(run_dir, fname)
-    try:
-        d = np.loadtxt(path)
-    except (OSError, ValueError) as e:
-        raise BenchError(f"{run_name}: cannot read {fname}: {e}")
-    if d.ndim != 2 or d.shape[1] < 2 or d.shape[0] < 10:
-        raise BenchError(f"{run_name}: {fname} holds no curve")
-    return d[:, 0], d[:, 1]
-
-
-def write(run_dir, name, lines):
-    with open(os.path.join(run_dir, name), "w") as fh:
-        fh.write("\n".join(lines) + "\n")
-
-
 def blocks(run_dir, i_l):
     """Step 1: every block but the RF node; returns the model's parameters so far."""
     p = {}
@@ -216,11 +123,10 @@ def run_model(run_dir, p, pav_dbm, i_l, tag, t_end=200e-6):
                may_fail=("cr_t",))
 
 
-def out(name, value, fmt="{:.6g}"):
-    if isinstance(value, str):
-        print(f"{name} = {value}")
-    else:
-        print(f"{name} = " + fmt.format(value))
+def run_latched(run_dir, p, pav_dbm, i_l):
+    """The model through the sense bench's procedure (benches/model/latched.sp)."""
+    write(run_dir, "params.spice", [model_card(p), f".param pav_dbm={pav_dbm} iload={i_l}"])
+    return run("model_latched", os.path.join(BLOCKS, "latched.sp"), run_dir, kit=False)
 
 
 def main(argv):
@@ -247,17 +153,84 @@ def main(argv):
         p.update(rp_keep(rf_point(run_dir, p, 1.2, "guess")))
         f1 = run_model(run_dir, p, pav, i_l, "first")
         vo1 = min(max(number(f1, "model_vout", "model_first"), 0.3), 1.9)
-        # pass 2: the RF node with VOUT where the model ended, the model again
+        # pass 2: the RF node with VOUT where the model ended
         rf = rf_point(run_dir, p, vo1, "end")
         p.update(rp_keep(rf))
-        f2 = run_model(run_dir, p, pav, i_l, "final")
+        if sweep:
+            f2 = run_model(run_dir, p, pav, i_l, "final")
+            name = "model_final"
+        else:
+            f2 = run_latched(run_dir, p, pav, i_l)
+            name = "model_latched"
         for key in ("model_va", "model_vout", "model_rin_kohm", "model_pin_uw", "model_s11_db"):
-            number(f2, key, "model_final")
+            number(f2, key, name)
+        for key in ("vl_model", "model_load_lost", "model_settled", "model_cycles"):
+            if key not in f2:
+                raise BenchError(f"{name}: {key} not printed")
     except (BenchError, rp.FitError) as e:
         print(f"model: {e}", file=sys.stderr)
         return 1
 
-    # the parameters and the model's figures
+    print_params(p, rf)
+    if sweep:
+        for key in ("model_vout", "model_va", "model_rin_kohm", "model_pin_uw", "model_s11_db",
+                    "model_n_close", "model_v_close_first", "model_load_lost", "model_cycles",
+                    "model_settled"):
+            out(key, f2.get(key, "failed"))
+        out("vl_model", f2.get("vl_model", "failed"))
+        try:
+            return run_sweep(run_dir, p, i_l)
+        except (BenchError, rp.FitError) as e:
+            print(f"model: {e}", file=sys.stderr)
+            return 1
+
+    for key in ("model_vout", "model_va", "model_rin_kohm", "model_pin_uw", "model_s11_db",
+                "model_n_close", "model_n_open", "model_cycles", "model_settled", "model_load_lost"):
+        out(key, f2.get(key, "failed"))
+    out("model_drift_mv", f2.get("drift_mv", "failed"))
+    vl_model = f2["vl_model"]
+    out("vl_model", vl_model)
+    try:
+        f = run("sense", os.path.join(ROOT, "benches", "sense.sp"), run_dir)
+    except BenchError as e:
+        print(f"model: {e}", file=sys.stderr)
+        return 1
+    for key in ("v_a", "r_in_kohm", "p_in_uw", "s11_db", "vout", "settled", "load_lost"):
+        out("sense_" + key, f.get(key, "failed"))
+    out("sense_drift_mv", f.get("drift_mv", "failed"))
+    vl_tr = f.get("vload", "failed")
+    out("vl_transistors", vl_tr)
+    out("vl_error_mv", agreement(vl_model, f2["model_load_lost"], vl_tr,
+                                 f.get("load_lost", "failed")))
+    return 0
+
+
+def as_float(text):
+    try:
+        x = float(text)
+    except ValueError:
+        return None
+    return x if np.isfinite(x) else None
+
+
+def agreement(vl_model, lost_model, vl_tr, lost_tr):
+    """|vl_model - vl_transistors| in mV when both sides end in the same state; the word
+    state_differs when one has lost the load and the other holds it; else the word that a side
+    printed for its V_L (unsettled), or failed."""
+    lm, lt = as_float(lost_model), as_float(lost_tr)
+    if lm is None or lt is None or lm not in (0.0, 1.0) or lt not in (0.0, 1.0):
+        return "failed"
+    if lm != lt:
+        return "state_differs"
+    vm, vt = as_float(vl_model), as_float(vl_tr)
+    if vm is None or vt is None:
+        words = [w for w, v in ((vl_model, vm), (vl_tr, vt)) if v is None]
+        return words[0]
+    return abs(vm - vt) * 1e3
+
+
+def print_params(p, rf):
+    """The model's parameters, and the clamp's currents at 1.0 and 1.2 V."""
     out("par_i_s_pa", p["i_s"] * 1e12)
     out("par_nphit_mv", p["nphit"] * 1e3)
     out("par_alpha", p["alpha"])
@@ -270,39 +243,10 @@ def main(argv):
     out("par_v_open", p["v_open"])
     out("par_i_det_na", p["i_det"] * 1e9)
     out("par_r_on_ohm", p["r_on"])
-    v, i = p["_clamp_curve"]
     for vq, name in ((1.0, "par_clamp_i1v0_na"), (1.2, "par_clamp_i1v2_na")):
         out(name, float(rp.clamp_current(vq, *[p[k] for k in ("cl_a", "cl_b", "cl_c", "cl_vk",
                                                                 "cl_vw", "cl_v0", "cl_r")])) * 1e9)
     out("par_clamp_knee", p["cl_vk"])
-    for key in ("model_vout", "model_va", "model_rin_kohm", "model_pin_uw", "model_s11_db",
-                "model_n_close", "model_v_close_first", "model_load_lost", "model_cycles",
-                "model_settled"):
-        out(key, f2.get(key, "failed"))
-    vl_model = f2.get("vl_model", "failed")
-    out("vl_model", vl_model)
-    if sweep:
-        try:
-            return run_sweep(run_dir, p, i_l)
-        except (BenchError, rp.FitError) as e:
-            print(f"model: {e}", file=sys.stderr)
-            return 1
-
-    try:
-        f = run("sense", os.path.join(ROOT, "benches", "sense.sp"), run_dir)
-    except BenchError as e:
-        print(f"model: {e}", file=sys.stderr)
-        return 1
-    for key in ("v_a", "r_in_kohm", "p_in_uw", "s11_db", "load_lost", "vout"):
-        out("sense_" + key, f.get(key, "failed"))
-    vl_tr = f.get("vload", "failed")
-    out("vl_transistors", vl_tr)
-    try:
-        err = abs(float(vl_model) - float(vl_tr)) * 1e3
-        out("vl_error_mv", err)
-    except ValueError:
-        out("vl_error_mv", "failed")
-    return 0
 
 
 SWEEP_COLUMNS = ("pav", "vout", "vload", "va", "st", "rin_kohm", "pin_uw", "s11_db")

@@ -6,6 +6,14 @@ pce: the chain at {pav_dbm} dBm into {rload} ohm behind the switch with C_L = 1 
 * When the chain has lost the load at the end (VOUT below the 0.9 V open threshold, where the
 * detector must open the switch, or the switch already open: VLOAD below half of VOUT, both as
 * means of the last 100 ns), no DC output can be held: load_lost = 1 and pce_pct is 0.
+* When the switch cycles within the run proper (it opens and closes again: VLOAD falls through
+* 0.4 VOUT, then rises through 0.6 VOUT; lib/cycles.spice), the supply is chopped, not DC:
+* cycling = 1 and pce_pct is 0, as for a lost load. pce_cycling_pct is then the mean of
+* V(VLOAD)^2/R over the whole cycles inside the run (first to last closing, or opening where
+* that holds more) over P_av, for the datasheet; where the switch does not cycle it is the word
+* none, and where it cycles without a whole cycle inside the run, the word no_whole_cycle.
+* n_close, n_open: the closings and openings inside the run proper; t_open_us, t_close_us: the
+* first of each (the word none where there is none).
 * p_in_uw, v_a, r_in_kohm: the power into the core at RF, the amplitude of v(RF)'s fundamental
 * and V_A^2/(2 P_in), over the last 1 us (900 cycles; lib/pin.spice).
 * A figure whose measure failed is printed as a word (lib/figure.spice).
@@ -67,20 +75,77 @@ set fig_name = load_lost
 let fig_val = lost
 let fig_ok = lost_ok
 .include lib/figure.spice
-let pce = 0
+* the switch's closings and openings over the run proper, and the output over its whole cycles
+let cy_v = v(VLOAD)
+let cy_hi = 0.6*v(VOUT)
+let cy_lo = 0.4*v(VOUT)
+let cy_p = v(VLOAD)*v(VLOAD)
+let cy_t1 = 0
+let cy_t2 = 4e-6
+.include lib/cycles.spice
+set fig_name = n_close
+let fig_val = cy_nc
+let fig_ok = cy_ok
+.include lib/figure.spice
+set fig_name = n_open
+let fig_val = cy_no
+let fig_ok = cy_ok
+.include lib/figure.spice
+set fig_name = cycling
+let fig_val = cy_cycling
+let fig_ok = cy_ok
+.include lib/figure.spice
+set fig_name = t_open_us
+let fig_val = 1e6*cy_to1
+let fig_ok = cy_ok and (cy_no ge 1)
+if cy_ok
+  set fig_word = none
+end
+.include lib/figure.spice
+set fig_name = t_close_us
+let fig_val = 1e6*cy_tc1
+let fig_ok = cy_ok and (cy_nc ge 1)
+if cy_ok
+  set fig_word = none
+end
+.include lib/figure.spice
+let pav = 1
 if pce_ok
   let pav = ve*ve/(8*50)
+end
+let pce = 0
+if pce_ok
   let pce = 100*dr_mean*dr_mean/rv/pav
 end
 set fig_name = pce_pct
-if lost
+if cy_ok and cy_cycling
   let fig_val = 0
-  let fig_ok = lost_ok
+  let fig_ok = 1
 else
-  let fig_val = pce
-  let fig_ok = lost_ok and pce_ok and dr_settled
-  if lost_ok and pce_ok
-    set fig_word = unsettled
+  if lost
+    let fig_val = 0
+    let fig_ok = lost_ok and cy_ok
+  else
+    let fig_val = pce
+    let fig_ok = lost_ok and pce_ok and dr_settled and cy_ok
+    if lost_ok and pce_ok and cy_ok
+      set fig_word = unsettled
+    end
+  end
+end
+.include lib/figure.spice
+set fig_name = pce_cycling_pct
+let fig_val = 0
+let fig_ok = 0
+if cy_ok
+  if cy_cycling
+    let fig_val = 100*cy_mean/rv/pav
+    let fig_ok = cy_mok and pce_ok
+    if pce_ok
+      set fig_word = no_whole_cycle
+    end
+  else
+    set fig_word = none
   end
 end
 .include lib/figure.spice

@@ -142,7 +142,7 @@ def cal_deck(corner, fingers):
               ".save " + " ".join(f"i(V{j})" for j in range(k)),
               ".control", "set num_threads=1",
               f"tran {CAL_STEP:g} {t_end:.6e} 0 {CAL_STEP:g}",
-              f"linearize", f"wrdata cal.dat " + " ".join(f"i(V{j})" for j in range(k)),
+              "linearize", "wrdata cal.dat " + " ".join(f"i(V{j})" for j in range(k)),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -267,7 +267,8 @@ class DiodeLaw:
         ta = (a - c["amp"][j]) / (c["amp"][j + 1] - c["amp"][j])
         tb = (vb - c["bias"][k]) / (c["bias"][k + 1] - c["bias"][k])
         idc = np.where(c["i_dc"] > 1e-9, c["i_dc"], np.nan)
-        z = c["harm"][h] / idc
+        with np.errstate(invalid="ignore", divide="ignore"):
+            z = c["harm"][h] / idc
         pts = [((1 - ta) * (1 - tb), z[j, k]), (ta * (1 - tb), z[j + 1, k]),
                ((1 - ta) * tb, z[j, k + 1]), (ta * tb, z[j + 1, k + 1])]
         good = [(w, v) for w, v in pts if np.isfinite(v)]
@@ -375,7 +376,11 @@ class Rectifier:
                 other = ca if an == "RF" else an
                 i_rf += yk * (v_a - val(other))
         y_in = i_rf / v_a
+        c = self.law.cal
+        in_law = bool(all(c["amp"][0] <= x <= c["amp"][-1] for x in a_eq + swing)
+                      and all(c["bias"][0] < x < c["bias"][-1] for x in bias))
         return dict(v=v, swing=np.array(swing), swing_eq=np.array(a_eq), bias=np.array(bias),
+                    in_law=in_law,
                     y_diodes=ydi, harms=harms, v_l=float(-np.sum(bias)), y_in=y_in,
                     g_in=y_in.real, c_in=y_in.imag / W_RF)
 

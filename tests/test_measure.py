@@ -21,7 +21,7 @@ BENCHES = os.path.join(ROOT, "benches")
 
 # the measurement includes; every one is used by a bench and run by a case
 MEASURES = ["figure.spice", "mean.spice", "pin.spice", "cross.spice", "window.spice",
-            "worst.spice", "drift.spice", "yin.spice"]
+            "worst.spice", "drift.spice", "yin.spice", "cycles.spice"]
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -216,6 +216,133 @@ def test_drift_truncated_or_missing_gives_no_figure():
     assert [as_number(x) for x in f["drift_mv"][4:]] == [None, None]
 
 
+# ---- the switch's cycles (cycles.spice) -------------------------------------------------------
+# cycles_square's waveforms: VLOAD's stand-ins against VOUT = 1.25 V, 1.2 V closed, 0 V open, edges
+# of 10 ns; a closing rises through 0.6 VOUT, an opening falls through 0.4 VOUT; window 0-4 us.
+CY_VOUT, CY_LEVEL, CY_EDGE = 1.25, 1.2, 0.01e-6
+
+
+def _square(start, toggles, t_end=4e-6):
+    """PWL corners (t, v) of a wave that starts at START and toggles at TOGGLES (s)."""
+    pts, v = [(0.0, start)], start
+    for t in toggles:
+        pts.append((t, v))
+        v = CY_LEVEL if v == 0 else 0.0
+        pts.append((t + CY_EDGE, v))
+    pts.append((t_end, v))
+    return pts
+
+
+def _crossings(pts, level, rising):
+    """Times where the PWL passes LEVEL upwards (rising) or downwards."""
+    out = []
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if (rising and v0 < level <= v1) or (not rising and v0 > level >= v1):
+            out.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    return out
+
+
+def _mean_square(pts, a, b):
+    """The exact mean of v^2 of the PWL over [a, b]."""
+    total = 0.0
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        lo, hi = max(t0, a), min(t1, b)
+        if hi <= lo or t1 <= t0:
+            continue
+        slope = (v1 - v0) / (t1 - t0)
+        u0, u1 = v0 + slope * (lo - t0), v0 + slope * (hi - t0)
+        total += (hi - lo) * (u0 * u0 + u0 * u1 + u1 * u1) / 3
+    return total / (b - a)
+
+
+def _cycle_answer(pts):
+    """Closings, openings, whole cycles (closing to closing, or opening to opening where that
+    holds more), their span, the closed share of it and the mean of v^2 over it."""
+    close = _crossings(pts, 0.6 * CY_VOUT, True)
+    open_ = _crossings(pts, 0.4 * CY_VOUT, False)
+    edges = close if (len(close) >= 2 and len(close) >= len(open_)) else open_
+    ta, tb = edges[0], edges[-1]
+    closed = 0.0
+    for tc in close:
+        to = min([t for t in open_ if t > tc], default=math.inf)
+        closed += max(0.0, min(to, tb) - max(tc, ta))
+    return dict(n_close=len(close), n_open=len(open_), whole=len(edges) - 1, ta=ta, tb=tb,
+                duty=closed / (tb - ta), mean=_mean_square(pts, ta, tb), open1=open_[0],
+                close1=close[0])
+
+
+def test_cycles_square_wave_of_known_duty_and_power():
+    """Period 1 us, closed 0.2-0.9 us of each, window 0-4 us: 4 closings, 4 openings, cycling;
+    3 whole cycles from the first to the last closing, duty 0.6996 and mean of v^2 1.0032 V^2
+    (v^2, not v: 1.2 V closed tells them apart by 20 %). Times within 1 ns, duty within 1e-4,
+    the mean within 0.1 %. The wave with 30 mV of 900 MHz ripple counts the same."""
+    f = run_case("cycles_square")
+    pts = _square(0.0, [k * 1e-6 + d for k in range(4) for d in (0.2e-6, 0.9e-6)])
+    want = _cycle_answer(pts)
+    assert want["whole"] == 3 and want["duty"] == pytest.approx(0.6996, abs=1e-4)
+    for tag, extra in (("even", 0.0), ("ripple", 0.03 ** 2 / 2)):
+        assert number(f, f"{tag}_n_close") == 4
+        assert number(f, f"{tag}_n_open") == 4
+        assert number(f, f"{tag}_cycling") == 1
+        assert number(f, f"{tag}_whole") == 3
+        assert number(f, f"{tag}_ta_us") == pytest.approx(1e6 * want["ta"], abs=1e-3)
+        assert number(f, f"{tag}_tb_us") == pytest.approx(1e6 * want["tb"], abs=1e-3)
+        assert number(f, f"{tag}_duty") == pytest.approx(want["duty"], abs=1e-4)
+        assert number(f, f"{tag}_mean") == pytest.approx(want["mean"] + extra, rel=1e-3)
+        assert number(f, f"{tag}_open1_us") == pytest.approx(1e6 * want["open1"], abs=1e-3)
+        assert number(f, f"{tag}_close1_us") == pytest.approx(1e6 * want["close1"], abs=1e-3)
+
+
+def test_cycles_that_do_not_fit_the_window():
+    """Closed from 0, then a 1.4 us period (open 1 us, closed 0.4 us) from the opening at 1 us:
+    3 openings, 2 closings in 0-4 us; the whole cycles run from the first to the last opening,
+    1.0058-3.8058 us (2 cycles), duty 0.2854 and mean of v^2 0.408 V^2, where the window's mean
+    is 0.647 V^2 and the first-to-last-closing span holds 1 cycle."""
+    f = run_case("cycles_square")
+    pts = _square(CY_LEVEL, [1.0e-6, 2.0e-6, 2.4e-6, 3.4e-6, 3.8e-6])
+    want = _cycle_answer(pts)
+    assert want["whole"] == 2 and want["mean"] == pytest.approx(0.408, abs=1e-3)
+    assert _mean_square(pts, 0.0, 4e-6) == pytest.approx(0.6468, abs=1e-4)
+    assert number(f, "uneven_n_close") == 2
+    assert number(f, "uneven_n_open") == 3
+    assert number(f, "uneven_cycling") == 1
+    assert number(f, "uneven_whole") == 2
+    assert number(f, "uneven_ta_us") == pytest.approx(1e6 * want["ta"], abs=1e-3)
+    assert number(f, "uneven_tb_us") == pytest.approx(1e6 * want["tb"], abs=1e-3)
+    assert number(f, "uneven_duty") == pytest.approx(want["duty"], abs=1e-4)
+    assert number(f, "uneven_mean") == pytest.approx(want["mean"], rel=1e-3)
+
+
+def test_cycles_not_cycling():
+    """Closed throughout, opened once for good, closed once for good, closed then opened: no
+    cycling, and no whole cycle (those figures words). Opened then closed again is cycling, with
+    no whole cycle inside the window. The first opening and closing at their crossings (an
+    edge's crossing lies 5.8 or 6.3 ns into it), a word where there is none."""
+    f = run_case("cycles_square")
+    for tag, n_close, n_open, cycling, close1, open1 in (
+            ("steady", 0, 0, 0, None, None), ("lost", 0, 1, 0, None, 2.00583),
+            ("startup", 1, 0, 0, 1.00625, None), ("closeopen", 1, 1, 0, 1.00625, 3.00583),
+            ("openclose", 1, 1, 1, 3.00625, 1.00583)):
+        assert number(f, f"{tag}_n_close") == n_close, tag
+        assert number(f, f"{tag}_n_open") == n_open, tag
+        assert number(f, f"{tag}_cycling") == cycling, tag
+        for name, t in (("close1_us", close1), ("open1_us", open1)):
+            if t is None:
+                word(f, f"{tag}_{name}")
+            else:
+                assert number(f, f"{tag}_{name}") == pytest.approx(t, abs=1e-4), tag
+        for name in ("whole", "duty", "mean", "ta_us", "tb_us"):
+            word(f, f"{tag}_{name}")
+
+
+def test_cycles_truncated_or_missing_gives_no_figure():
+    f = run_case("cycles_truncated")
+    for tag in ("short", "nonode"):
+        for name in ("n_close", "n_open", "cycling", "whole", "duty", "mean", "ta_us", "tb_us",
+                     "open1_us", "close1_us"):
+            word(f, f"{tag}_{name}")
+
+
 # ---- the cases run the benches' own files ---------------------------------------------------
 def _includes(path):
     """Files that PATH .includes, resolved against PATH's folder, with the nested ones."""
@@ -257,7 +384,7 @@ def test_cases_include_the_bench_library_itself():
 
 @pytest.mark.parametrize("bench,needed", [
     ("sense.sp", ["pin.spice", "drift.spice", "figure.spice"]),
-    ("pce.sp", ["pin.spice", "drift.spice", "figure.spice"]),
+    ("pce.sp", ["pin.spice", "drift.spice", "cycles.spice", "figure.spice"]),
     ("clamp.sp", ["drift.spice", "worst.spice", "window.spice", "figure.spice"]),
     ("thresh.sp", ["cross.spice", "worst.spice", "window.spice", "figure.spice"]),
     ("iq.sp", ["mean.spice", "worst.spice", "figure.spice"]),

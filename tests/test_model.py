@@ -205,3 +205,86 @@ meas tran n2 when v(ST)=0.5 rise=2
     code = "\n".join(l.split("//")[0] for l in src.splitlines())
     for word in ("cross", "timer", "transition", "idtmod", "absdelay", "@"):
         assert not re.search(r"\b" + re.escape(word) + r"\b" if word != "@" else "@", code), word
+
+
+# ---- the model through the sense bench's procedure (benches/model/latched.sp) ----------------
+def _held_point(pav, i_l):
+    """The model's end state with the switch closed and i_l drawn (no clamp, no detector
+    current in PARS): V_A solving the L-match with R_in at i_l, VOUT from (6) of [P1]."""
+    from scipy.optimize import brentq
+    p = PARS
+    v_ant = bessel.source_peak_voltage(bessel.dbm_to_watt(pav), 50.0)
+
+    def f(v_a):
+        p_in = (bessel.input_power(v_a, 6, p["nphit"], p["i_s"], i_l, p["alpha"])
+                + v_a ** 2 / (2 * p["r_p"]))
+        return bessel.node_voltage(v_ant, 50.0, 185e-9, 10.0, 900e6, v_a ** 2 / (2 * p_in),
+                                   p["c_in"]) - v_a
+
+    v_a = brentq(f, 1e-3, 20 * v_ant)
+    return v_a, bessel.output_voltage(v_a, 6, p["nphit"], p["i_s"], i_l, p["alpha"])
+
+
+def run_latched(d, pav, i_l=1e-6):
+    """benches/model/latched.sp (its includes inlined, as the model bench runs it) in D."""
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import simrun  # noqa: E402
+    card = " ".join(f"{k}={v:.10g}" for k, v in PARS.items())
+    run_dir = d / f"latched_{int(-pav * 10)}"
+    run_dir.mkdir(exist_ok=True)
+    shutil.copy(d / "robeh.osdi", run_dir / "robeh.osdi")
+    (run_dir / "params.spice").write_text(f".model robeh robeh_model n_d=6 {card}\n"
+                                          f".param pav_dbm={pav} iload={i_l}\n")
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+    try:
+        return simrun.run("latched", os.path.join(ROOT, "benches", "model", "latched.sp"),
+                          str(run_dir), kit=False, timeout=300)
+    except simrun.BenchError as e:
+        pytest.fail(f"latched.sp: {e}")
+
+
+def test_latched_run_holds_the_load_at_its_end_state(osdi):
+    """At -14 dBm the model holds 1 uA with the switch closed: started latched closed at 0.95 V,
+    the estimating passes find the held point of (6) with the L-match (1.386 V), and the run
+    proper, started 8 mV below it, approaches it from below (the store's time constant is about
+    2.5 us): it ends settled with the load held, VOUT in the last 1 us within 8 mV below the
+    held point and V_L 1 mV (r_on x 1 uA) below VOUT; no switching in the run proper."""
+    f = run_latched(osdi, -14.0)
+    v_a, v_o = _held_point(-14.0, 1e-6)
+    assert v_o == pytest.approx(1.386, abs=2e-3)
+    assert float(f["model_load_lost"]) == 0
+    assert float(f["model_settled"]) == 1
+    assert float(f["model_cycles"]) == 0
+    assert float(f["model_n_open"]) == 0
+    v_out = float(f["model_vout"])
+    assert v_o - 8e-3 < v_out < v_o
+    assert float(f["vl_model"]) == pytest.approx(v_out - PARS["r_on"] * 1e-6, abs=0.2e-3)
+    assert float(f["model_va"]) == pytest.approx(v_a, rel=2e-3)
+
+
+def test_latched_run_loses_the_load_below_the_open_threshold(osdi):
+    """At -16 dBm the held point lies at 0.48 V, below the 0.9 V open threshold: the switch
+    opens in the run proper, the load is lost and V_L is the mean of VLOAD over the last 100 ns,
+    far below VOUT."""
+    f = run_latched(osdi, -16.0)
+    assert _held_point(-16.0, 1e-6)[1] < 0.6
+    assert float(f["model_load_lost"]) == 1
+    assert float(f["model_n_open"]) >= 1
+    assert float(f["vl_model"]) < 0.5 * float(f["model_vout"])
+
+
+def test_agreement_compares_like_states_only():
+    """vl_error_mv: the difference in mV when both sides end in the same state, the word
+    state_differs when they do not, and a side's word where its V_L has no value."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench",
+                                                  os.path.join(ROOT, "benches", "model.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    assert bench.agreement("1.2500", "0", "1.2100", "0") == pytest.approx(40.0)
+    assert bench.agreement("0.1030", "1", "0.0030", "1") == pytest.approx(100.0)
+    assert bench.agreement("0.3160", "0", "0.1030", "1") == "state_differs"
+    assert bench.agreement("0.1030", "1", "1.2100", "0") == "state_differs"
+    assert bench.agreement("unsettled", "0", "1.2100", "0") == "unsettled"
+    assert bench.agreement("1.2500", "0", "unsettled", "0") == "unsettled"
+    assert bench.agreement("1.2500", "failed", "1.2100", "0") == "failed"

@@ -3,8 +3,10 @@ model: the Verilog-A model's envelope transient from empty into a current load
 * parameters of the blocks at this corner (params.spice: the .model card, pav_dbm and iload;
 * ctl.spice: the run's length t_end and the open threshold v_open_v as control vectors). Every
 * node starts at 0 V (uic); the available power is on from t = 0. iload behind the switch with
-* C_L = 1 pF (robeh_iload). An envelope run: 10 ns steps at most.
-* Figures, as the sense bench reads the transistors (benches/sense.sp):
+* C_L = 1 pF (robeh_iload). An envelope run: 10 ns steps at most. The model bench takes from it
+* the VOUT at which the RF node's block is refitted, and the sweep bench its figures; the row
+* model_agreement reads the latched run (benches/model/latched.sp) instead.
+* Figures:
 *   vl_model: the mean of VLOAD over the last 10 us; when the chain has lost the load at the end
 *     (VOUT below the open threshold v_open, or the switch open: VLOAD below half of VOUT, both as
 *     means of the last 100 ns), the mean of VLOAD over the last 100 ns, as the sense bench has

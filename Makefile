@@ -1,5 +1,6 @@
 # ROBEH: the RF-to-DC harvester IP on SKY130.
-#   make        set up, run the design script, and run the chain at the typical corner
+#   make        set up, draw the cells, run the design script on them, and run the chain at the
+#               typical corner
 #               (prints V_L after the switch at -14 dBm into 1 uA)
 #   make test   pytest (the design script's and the measurement code's tests), the layout, and
 #               the whole sign-off of the three configurations
@@ -15,14 +16,16 @@ CONFIG := signoff/robeh.toml
 
 .PHONY: all setup design chain test pytest signoff clean layout crossings model sweep
 
-all: setup design chain
+all: setup layout design chain
 
 # Python packages that the design script and its tests import.
 setup:
 	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q numpy scipy pytest matplotlib
 
-design:
+# The design script runs on the drawn tile (make layout first): the optimum, the drawn design at
+# every corner on the model that the rect bench holds to the transistors, and the map.
+design: layout
 	@echo "design script (a prediction below the budget is a design failure: the script then exits 1)"
 	-$(PYTHON) design/robeh_design.py
 

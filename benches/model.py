@@ -47,8 +47,13 @@ from simrun import BenchError, run, number, curve, write, out  # noqa: E402
 BLOCKS = os.path.join(ROOT, "benches", "model")
 OSDI = os.path.join(ROOT, "build", "model", "robeh.osdi")
 VA_SOURCE = os.path.join(ROOT, "model", "robeh.va")
-N_DIODES = 6          # cells/robeh_mult.spice
-C_COUPLE = 0.5e-12    # its coupling MIMs, 15.8 x 15.8 um (nominal, for c_pump only)
+sys.path.insert(0, os.path.join(ROOT, "design"))
+import robeh_cells  # noqa: E402
+_MULT = robeh_cells.read_multiplier(ROOT)
+N_DIODES = _MULT["n"]                                     # cells/robeh_mult.spice
+# its coupling MIMs at the kit's nominal 2 fF/um2 (for c_pump only: the charge that VOUT's rise
+# stores in the stage capacitors)
+C_COUPLE = 2e-15 * _MULT["cc"]["w"] * _MULT["cc"]["l"]
 def blocks(run_dir, i_l):
     """Step 1: every block but the RF node; returns the model's parameters so far."""
     p = {}

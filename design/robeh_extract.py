@@ -111,7 +111,17 @@ def diode_instance(name, anode, cathode, w, l_d):
 
 
 def exact_instance(name, anode, cathode, dev):
-    """A diode as a cell draws it: dev holds w, l, nf, ad, as, pd, ps as in the cell's line."""
+    """A diode as a cell draws it: dev holds w, l, nf, ad, as, pd, ps as in the cell's line, and,
+    for a drawn cell, "fingers": its fingers as extracted [(params, drain is anode)], which are
+    then the instance (an extracted finger is its own device, with its own junctions)."""
+    if dev.get("fingers"):
+        lines = []
+        for j, (p, d_is_anode) in enumerate(dev["fingers"]):
+            d, s = (anode, cathode) if d_is_anode else (cathode, anode)
+            lines.append(f"X{name}_{j} {d} {anode} {s} {anode} sky130_fd_pr__nfet_01v8_lvt "
+                         + " ".join(f"{k}={p[k]:g}" for k in ("w", "l", "ad", "as", "pd", "ps")
+                                    if k in p))
+        return "\n".join(lines)
     return (f"X{name} {anode} {anode} {cathode} {anode} sky130_fd_pr__nfet_01v8_lvt "
             + " ".join(f"{k}={dev[k]:g}" for k in ("w", "l", "nf", "ad", "as", "pd", "ps")))
 

@@ -44,6 +44,10 @@ CAL_BIAS = np.round(np.arange(-0.55, 0.1001, 0.05), 3)  # V, its DC anode - cath
 CAL_CYCLES = (3, 2)                                      # cycles to settle, cycles measured
 CAL_STEP = 1e-12
 HARMONICS = (2, 3)                                       # the RF node's harmonics taken in
+# An RF-side MIM's bottom plate to the substrate, F per um2 of plate, on its stage node: Magic's
+# odd-node capacitance to VSS of the drawn tile with 15.8 um and with 30 um plates (7-10 fF and
+# 17-21 fF, layout/robeh_mult.tcl), for the map's other plate sizes.
+BOTTOM_PLATE = 0.0163e-15
 
 
 # ---- the netlists -------------------------------------------------------------------------
@@ -523,7 +527,8 @@ def variant(tile, n=None, w_scale=1.0, cc_scale=1.0, cm_side=None, l_scale=None)
     idx = lambda nd, m: 0 if nd == "VSS" else (m if nd == "VOUT" else
                                                (-1 if nd == "RF" else int(nd[1:])))
     out = dict(tile, n=n, mims=[], caps=[], pockets=[])
-    w = tile["mims"][0][2] * np.sqrt(cc_scale)
+    w0 = tile["mims"][0][2]
+    w = w0 * np.sqrt(cc_scale)
     for j in range(1, n):
         out["mims"].append(("RF", name(j, n), w, w) if j % 2 else (name(j, n), "VSS", w, w))
     # Magic's capacitors of node j: those of its source node in the drawn tile, moved over
@@ -551,6 +556,8 @@ def variant(tile, n=None, w_scale=1.0, cc_scale=1.0, cm_side=None, l_scale=None)
                 k = c * cc_scale
             if other == "VSS" and j % 2 == 0:
                 k = c * cc_scale
+            if other == "VSS" and j % 2:        # the bottom plate of an RF-side MIM
+                k = c + BOTTOM_PLATE * w0 * w0 * (cc_scale - 1.0)
             out["caps"].append((name(j, n), other, k))
     g0 = ex.diode_geometry(15.0, 0.15, 3)
     g1 = ex.diode_geometry(15.0 * w_scale, 0.15, max(1, int(round(3 * w_scale))))
@@ -563,3 +570,45 @@ def variant(tile, n=None, w_scale=1.0, cc_scale=1.0, cm_side=None, l_scale=None)
         m0 = tile["match_mims"][0][2] if tile["match_mims"] else 1.0
         out["match_caps"] = [(a, b, c * (cm_side / m0) ** 2) for a, b, c in tile["match_caps"]]
     return out
+
+
+def rf_node_small_signal(kit, corner, tile, c_diode):
+    """The multiplier alone at small signal, as its own bench has it (RF at 0 V DC driven by
+    1 V AC, VOUT held at 1.0 V, VSS and VOUT at AC ground): C at RF of the tile's MIMs at the
+    corner, Magic's capacitors where they are, the pockets at the kit's junction (node j at
+    j/N V) and each diode as its small-signal capacitance c_diode (the kit's, of the drawn
+    fingers at 1/N V reverse). Returns (C, terms)."""
+    n = tile["n"]
+    area, perim = tile["pocket"]
+    caps = [(a, b, kit.mim_cap_wl(corner, w, l)) for a, b, w, l in tile["mims"]]
+    caps += list(tile["caps"])
+    caps += [(a, b, kit.pocket_cap(corner, area, perim, 1.0 * (1 - j / n)))
+             for a, b, j in tile["pockets"]]
+    name = lambda j: "VSS" if j == 0 else ("VOUT" if j == n else f"N{j}")
+    caps += [(name(k - 1), name(k), c_diode) for k in range(1, n + 1)]
+    nodes = [f"N{j}" for j in range(1, n)]
+    idx = {nd: j for j, nd in enumerate(nodes)}
+    fixed = {"RF": 1.0, "VSS": 0.0, "VOUT": 0.0}
+    y = np.zeros((len(nodes), len(nodes)))
+    b = np.zeros(len(nodes))
+    for a, c, cap in caps:
+        for p, q in ((a, c), (c, a)):
+            if p in idx:
+                y[idx[p], idx[p]] += cap
+                if q in idx:
+                    y[idx[p], idx[q]] -= cap
+                else:
+                    b[idx[p]] += cap * fixed[q]
+    v = dict(zip(nodes, np.linalg.solve(y, b)))
+    val = lambda nd: v[nd] if nd in v else fixed[nd]
+    terms = {"coupling MIMs (and Magic's RF-to-node capacitors) in series with the nodes": 0.0,
+             "RF to VSS, VOUT and the even nodes (rail, top plates)": 0.0}
+    for a, c, cap in caps:
+        if "RF" in (a, c):
+            other = c if a == "RF" else a
+            key = ("coupling MIMs (and Magic's RF-to-node capacitors) in series with the nodes"
+                   if other in idx and int(other[1:]) % 2 else
+                   "RF to VSS, VOUT and the even nodes (rail, top plates)")
+            terms[key] += cap * (1.0 - val(other))
+    terms["each diode, small signal at 1/N V reverse"] = c_diode
+    return sum(v_ for k, v_ in terms.items() if not k.startswith("each")), terms

@@ -7,8 +7,8 @@
 # metal 4 or 5.
 #
 # Sizes (the reasons are beside the device in cells/robeh_match.spice):
-set CM_W   3.16    ;# um, MIM plate sides
-set CM_L   3.16
+set CM_W   2.0     ;# um, MIM plate sides
+set CM_L   2.0
 # Layout choices (um):
 set STRAP  1.00    ;# VSS strap (metal 3) width, out of the bottom plate's contact end
 set TAP_DY 1.50    ;# bottom plate's edge to the p-tap's centre (via 2 well clear of the MIM)

@@ -8,11 +8,11 @@
 #
 # Sizes (the reasons are beside the devices in cells/robeh_mult.spice):
 set N      6       ;# diodes
-set W      15.0    ;# um, total width of one diode
-set NF     3       ;# fingers
+set W      7.5     ;# um, total width of one diode
+set NF     2       ;# fingers
 set L      0.15    ;# um
-set MIM_W  15.8    ;# um, coupling MIM plate sides
-set MIM_L  15.8
+set MIM_W  30.0    ;# um, coupling MIM plate sides
+set MIM_L  30.0
 # Layout rules and choices (um):
 set DNW_IN   1.03  ;# n-well ring inside the deep n-well edge (the kit's deep_nwell_draw)
 set DNW_OUT  0.40  ;# n-well ring outside the deep n-well edge

@@ -6,7 +6,8 @@
 * 20 ps one) starts a few mV below its end state. The floor is the variable settle_floor where
 * the deck sets it (set settle_floor = 0.3: a run with no switch, whose end state may lie below
 * the open threshold), else 0.92 V; the passes are the variable settle_passes where set, else 2, at the step
-* settle_step where set, else 20 ps.
+* settle_step where set, else 20 ps; each restart lies settle_offset below the estimate where set,
+* else 8 mV.
 if $?settle_passes
   let st_n = $settle_passes
 else
@@ -47,7 +48,11 @@ repeat $&st_n
         let vinf = w3 - d2*d2/(d2 - d1)
       end
     end
-    let vnext = vinf - 0.008
+    let st_off = 0.008
+    if $?settle_offset
+      let st_off = $settle_offset
+    end
+    let vnext = vinf - st_off
     let st_lo = 0.92
     if $?settle_floor
       let st_lo = $settle_floor

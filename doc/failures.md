@@ -373,3 +373,97 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
        kept, since the time constant is then not a block figure of the corner.
     Kept: attempt 2. Open in signoff/pending with the sensitivity row that causes it; typ and
     fast_hot agree within 16 mV.
+
+## The rectifier against the corners (fourth issue)
+
+48. **The design script did not predict the drawn chain.** Its model (the papers' law diode by
+    diode, one I_S and n phi_t fitted to the DC curve, C_D from the small-signal C(V), the RF
+    node as a sum of capacitors with the wiring estimated) put the drawn rectifier's V_L at
+    1.135 V at typ where the transistors give 1.299 V, and at fast_hot 1.596 against 1.005 V
+    (rect bench, transistors only, and `design/robeh_design.py --rect`, working tree of
+    2026-12-24, the match still a schematic). Three causes, found in turn:
+    1. the RF port's 10 fF wiring estimate, which the benches do not carry (C_in 174.8 fF
+       against 162.3 fF at typ);
+    2. one Shockley I_S at the DC curve: under a 0.65 V swing the lvt's top is square-law; a
+       block run of one diode as drawn, swept over swing and bias, gives its DC current, G and
+       C at the swing instead (design/robeh_rect.py). A first cut interpolated G bilinearly
+       and overstated the power 20 %: G is now taken from P = kappa I_L a with kappa near 1;
+    3. the RF node's harmonics (about 9 mV of third harmonic at typ), which flatten the
+       diodes' peaks (note 44 found the same for the model bench): each diode's harmonic
+       currents flow in the network at 2 and 3 omega with the RF node behind the antenna and
+       inductor, and the DC law is read at the equivalent swing of Laplace's method. A block
+       run with those waveforms gave 1.071 uA where the law was solved for 1.068 uA, and the
+       same C_D as the sine (10.35 fF).
+    Fix: design/robeh_rect.py, the drawn tile as extracted (MIMs at the corner, Magic's
+    capacitors where they are, the pockets at the kit's junction) with the store and the
+    match, solved at the fundamental. A remaining +1.2 to +2.1 fF of C_in was the drawn match's
+    1.43 fF fringe, which the model read and the transistor runs of that hour did not have.
+    With the match drawn on both sides the rect bench gave script - transistors -0.6, +8.6 and
+    +5.2 mV at typ, slow_cold and fast_hot (signoff sim of the rect bench, commit 1f5f340).
+49. **The drawn rectifier is set by its tank, to a millivolt per 0.02 fF.** The rect bench's
+    transistors moved by -104 mV at slow_cold and +63 mV at fast_hot when the match's 1.43 fF
+    fringe was added (0.556 to 0.452 V, 1.005 to 1.068 V; signoff sim of the rect bench before
+    and after commit 1f5f340): C_in spreads from 150 to 179 fF over the corners (+/- 8.9 %),
+    so fast_hot sits below the inductor's resonance and slow_cold above it, on the steep sides
+    of a tank whose loaded Q is about 6. The row's 30 mV asks the model to know C_in to about
+    0.5 fF, and the design to cut the spread and the capacitance that is not diode.
+
+### Design moves for the cold corner (predictions written before each transistor run)
+
+50. **Move 1: the match MIM at the kit's least plate, the inductor retuned.** The match's
+    20 fF MIM is RF capacitance that is not diode and moves +/- 17 % over the cap corners.
+    Change: robeh_match 3.16 x 3.16 um to 2 x 2 um (9 fF), the inductor from 185 to 196 nH, the
+    best worst-corner V_L of the drawn tile in the model (`design/robeh_design.py --predict`).
+    Prediction (the drawn tile, before the transistor runs): rectifier V_L after the switch at
+    -14 dBm into 1 uA typ 1.254, slow_cold 0.851, fast_hot 0.918 V; at L -2 %/+2 %: typ
+    1.126/1.346, slow_cold 0.943/0.677, fast_hot 0.775/1.063 V; C_in 150.5, 162.4, 139.1 fF
+    (spread +/- 8.4 %); pce 5.12, 4.65, 5.55 %. So sensitivity is still missed at slow_cold
+    and fast_hot (the chain should lose the load at slow_cold, below the 0.9 V open threshold),
+    and pce everywhere.
+    Transistors (signoff sim of rect, sense and pce at each corner, working tree after commit
+    3c0286c): the rect bench gave 1.2551, 0.8576 and 0.9181 V (script - transistors +0.8, -1.8,
+    +7.0 mV); sense gave VLOAD 1.204 V at typ, 0.935 V at fast_hot, and at slow_cold VOUT 0.905 V
+    still falling by 3.8 mV in the last microsecond (unsettled, on its way through the open
+    threshold, as predicted); pce gave 0 % at typ (load lost), 3.93 % at slow_cold (the switch
+    half-open, VLOAD 0.627 V with VOUT 0.91 V) and 0 % at fast_hot (the switch cycles: 5.85 %
+    over its whole cycles). Error of the prediction: within 8 mV on the rectifier; the chain's
+    VLOAD at typ lies 50 mV under the rectifier's figure, its own current at 1.2 V being above
+    the 68 nA that iq measures at 1.0 V. Not kept: slow_cold and fast_hot miss.
+51. **Move 2: the coupling MIMs at the kit's largest plate (alpha raised), the inductor
+    retuned.** With 15.8 um plates alpha was 0.886. Change: 30 x 30 um plates (robeh_mult and
+    layout/robeh_mult.tcl), the match as in move 1. The drawn tile's C_in rose from 150.5 to
+    203.6 fF at typ (the odd nodes' bottom plates to substrate, 17-21 fF against 7-10 fF, and a
+    longer RF rail; the map's estimate from the old tile had 160.7 fF), so the inductor falls
+    to 150 nH, the best worst-corner V_L of the drawn tile. Prediction (before the transistor
+    runs): V_L after the switch typ 1.252, slow_cold 1.000, fast_hot 1.079 V; at L -2 %/+2 %:
+    typ 1.124/1.363, slow_cold 0.980/0.963, fast_hot 0.937/1.224 V; C_in 193.8, 205.4, 181.6 fF
+    (spread +/- 6.8 %); pce 7.51, 6.42, 7.36 %. The multiplier passes DRC and LVS as drawn
+    (signoff run signoff/multiplier.toml: SIGNOFF PASS).
+    Transistors (signoff sim of rect, sense and pce at each corner, working tree after commit
+    3c0286c): rect 1.2564, 1.0103, 1.0780 V (script - transistors -2.3, -6.2, +7.6 mV); sense
+    VLOAD 1.210 V typ, 1.0086 V slow_cold (settled: the row's 1.0 V met, its 30 mV budget
+    not), 1.0715 V fast_hot; pce 0 % typ (load lost, VLOAD 0.49 V), 5.88 % slow_cold, 0 %
+    fast_hot (the switch cycles within the run, no whole cycle). Error of the prediction: within
+    8 mV on the rectifier. Not kept: slow_cold 21 mV short of the budget, and the inductor's
+    -2 % edge would lose it.
+52. **Move 3: the diodes narrowed along the map's ridge, the inductor retuned.** The map on the
+    move-2 tile (design/robeh_rect.py variants, each with its own best inductor) put the best
+    worst-corner V_L at half the width: 1.160 V at 196 nH for W = 7.5 um, 1.116 V at 174 nH for
+    10 um, and lower for N = 8. Less diode width means less C on RF, so a larger inductor and a
+    higher step-up, while I_S falls by half: at -14 dBm into 1 uA the step-up wins. Change:
+    W = 7.5 um as 2 fingers of 3.75 um (robeh_mult, layout/robeh_mult.tcl), the MIMs of move 2,
+    the inductor 206 nH (the best worst-corner V_L of the drawn tile). Prediction (before the
+    transistor runs): V_L after the switch typ 1.428, slow_cold 1.184, fast_hot 1.214 V; at L
+    -2 %/+2 %: typ 1.275/1.542, slow_cold 1.177/1.109, fast_hot 1.042/1.383 V; C_in 142.7,
+    150.6, 134.4 fF (spread +/- 6.1 %); pce 5.15, 3.72, 5.20 % (the load lost at -10 dBm into
+    100 kohm at every corner: the narrower diodes carry 7 uA worse).
+    Transistors (signoff sim of rect, sense and pce at each corner, working tree after commit
+    3c0286c): rect 1.4298, 1.1814, 1.2127 V (script - transistors +0.2, +4.5, +2.6 mV; the
+    slow_cold run's first try ended 1.3 mV short of settled, and the rect bench's restarts now
+    start on the estimate); sense VLOAD 1.277 V typ, 1.164 V slow_cold, 1.147 V fast_hot, all
+    settled: sensitivity met at every corner with 116 mV or more over the 1.03 V budget. The
+    chain lies 150 mV under the rectifier alone at typ: at 1.28 V the clamp and detector draw
+    more than the 68 nA that iq measures at 1.0 V. pce 0 % typ and fast_hot (the switch cycles
+    within the run, no whole cycle), 3.89 % slow_cold (VLOAD 0.624 V). Error of the prediction:
+    within 5 mV on the rectifier. Kept: the best worst-corner margin of sensitivity; pce is 0 %
+    at its worst corner in every move, and its bound is note 53.

@@ -82,13 +82,22 @@ def test_pin_resistive_load_of_known_power():
     assert number(f, "r_in_kohm") == pytest.approx(4.0, rel=5e-3)
 
 
+def bench_inductor():
+    """The bench library's l_match (H), which the case's antenna uses."""
+    with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "lib",
+                           "robeh_bench.spice")) as fh:
+        m = re.search(r"^\.param l_match = ([0-9.]+)n\s*$", fh.read(), re.M)
+    assert m, "benches/lib/robeh_bench.spice: no .param l_match = ...n"
+    return float(m.group(1)) * 1e-9
+
+
 def test_pin_through_the_bench_antenna():
     """robeh_antenna of benches/lib/robeh_bench.spice at -10 dBm into 2 kohm, read as sense and
     pce read it (the current through Rlm): the phasor answer. Tolerance 0.5 %."""
     f = run_case("pin_antenna")
     v_ant = math.sqrt(8 * 50 * 1e-3 * 10 ** (-10 / 10))
     w = 2 * math.pi * 900e6
-    l_m = 185e-9
+    l_m = bench_inductor()
     r_lm = w * l_m / 10
     r_load = 2e3
     i = v_ant / abs(complex(50 + r_lm + r_load, w * l_m))

@@ -9,7 +9,7 @@
 #   make sweep      the model from -20 to 0 dBm and back at the three corners, parameters from
 #                   block runs at each corner (build/sweep/; doc/sweep.md records it)
 #   make crossings  outside CI: each block's shortest bench at the crossings, and the inductor's
-#                   +/- 2 % edges at the worst corner (doc/crossings.md records them)
+#                   +/- 2 % edges at every corner (doc/crossings.md records them)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/robeh.toml
@@ -47,6 +47,7 @@ crossings: layout
 	-$(SIGNOFF) run crossings/robeh_crossings.toml -v | tee build/crossings/blocks.txt
 	crossings/inductor_edges.sh slow_cold | tee build/crossings/inductor.txt
 	crossings/inductor_edges.sh typ | tee -a build/crossings/inductor.txt
+	crossings/inductor_edges.sh fast_hot | tee -a build/crossings/inductor.txt
 
 test: pytest signoff
 

@@ -2,14 +2,14 @@
 # The inductor's part class at its edges: sense and pce at the worst corner with the series
 # inductor at -2 % and +2 % of its value (Q = 10 kept). Each edge runs in a copy of the project in
 # build/crossings/ (the bench library's l_match scaled there); the sources are not touched.
-# Usage: crossings/inductor_edges.sh [CORNER]   (default slow_cold)
+# Usage: crossings/inductor_edges.sh [CORNER]   (default slow_cold; make crossings runs all three)
 set -euo pipefail
 cd "$(dirname "$0")/.."
 corner=${1:-slow_cold}
 base=$(sed -n 's/^\.param l_match = \([0-9.]*\)n.*/\1/p' benches/lib/robeh_bench.spice)
 [ -n "$base" ] || { echo "inductor_edges: no .param l_match in benches/lib/robeh_bench.spice"; exit 1; }
 for edge in 0.98 1.02; do
-  dir=build/crossings/l_$edge
+  dir=build/crossings/l_${edge}_$corner
   rm -rf "$dir"; mkdir -p "$dir"
   git ls-files -z | xargs -0 -I{} cp --parents {} "$dir"/
   [ -d build/layout ] && mkdir -p "$dir/build" && cp -r build/layout "$dir/build/"
@@ -24,6 +24,6 @@ wait
 for edge in 0.98 1.02; do
   echo "== inductor x$edge at $corner"
   for b in sense pce; do
-    grep -h "^$b" "build/crossings/l_$edge/$b.txt" || echo "$b: no figure (see build/crossings/l_$edge)"
+    grep -h "^$b" "build/crossings/l_${edge}_$corner/$b.txt" || echo "$b: no figure (see build/crossings/l_${edge}_$corner)"
   done
 done

@@ -205,6 +205,10 @@ def drawn(kit, laws, tile, log=print):
             fails.append(("pce", c, f["v_pce"], mp.V_PCE_MIN))
     log(f"  C_in spread over the corners: +/- {100 * spread:.1f} % ((slow_cold - fast_hot)/2 over"
         f" typ), against the inductor's +/- {100 * mp.L_TOL:.0f} %")
+    log("  V_L at -14 dBm per +1 fF on RF (a pad, its protection or wiring that the tuning does"
+        " not hold): " + ", ".join(
+            f"{c} {1e3 * (mp.sense_point(with_rf_cap(rects[c], 1e-15), l_m, c)['v_after'] - figs[c]['v_sense']):+.0f} mV"
+            for c in CORNER_ORDER))
     l_best, w_best, v_best = mp.best_inductor(rects)
     if l_best is not None:
         log(f"  the inductor with the best worst-corner V_L at -14 dBm for this tile: "
@@ -214,6 +218,12 @@ def drawn(kit, laws, tile, log=print):
         log(f"DESIGN FAILURE (drawn design): {name} at {c}: predicted {v:.3f} V < {vmin:.2f} V")
     return dict(figures=figs, c_in=c_in, spread=spread, l_match=l_m, l_best=l_best,
                 worst_best_l=w_best), fails
+
+
+def with_rf_cap(rect, c):
+    """The same rectifier with c more from RF to VSS."""
+    return rr.Rectifier(rect.kit, rect.corner, rect.law, rect.n, rect.caps + [("RF", "VSS", c)],
+                        rect.diodes)
 
 
 def report_map(fm, err_mv, log=print):

@@ -42,7 +42,7 @@ MAP_N = (4, 6, 8, 10)
 MAP_W = (0.67, 1.0, 1.5, 2.5)
 MAP_CC = (0.28, 0.6, 1.0)
 MAP_CM = (2.0,)
-L_GRID = tuple(np.round(np.arange(100e-9, 400.1e-9, 10e-9), 12))
+L_GRID = tuple(np.round(np.arange(100e-9, 400.1e-9, 20e-9), 12))
 L_GRID_PCE = tuple(np.round(np.arange(100e-9, 400.1e-9, 30e-9), 12))
 
 
@@ -81,6 +81,10 @@ def pce_point(rect, l_match, corner, p_dbm=P_PCE_DBM, r_load=R_LOAD):
     if op_open["v_l"] <= 0.0:
         op_open.update(v_after=0.0, pce=0.0)
         return op_open
+    if out(1e-3)["v_l"] <= 1e-3:
+        op = out(1e-3)
+        op.update(v_after=0.0, pce=0.0)
+        return op
     v = brentq(lambda x: out(x)["v_l"] - x, 1e-3, op_open["v_l"], xtol=2e-4)
     op = out(v)
     v_after = v * r_load / (r_load + R_SWITCH)
@@ -92,14 +96,17 @@ def worst(rects, l_match, fn=sense_point, key="v_after"):
     """The worst corner's figure of one row, None where a corner leaves the calibrated law."""
     vals = {}
     for c in CORNERS:
-        op = fn(rects[c], l_match, c)
+        try:
+            op = fn(rects[c], l_match, c)
+        except ValueError:          # no operating point found: counted as no design
+            return None, vals
         if not op["in_law"]:
             return None, vals
         vals[c] = op[key]
     return min(vals.values()), vals
 
 
-def best_inductor(rects, grid=L_GRID, step=2e-9):
+def best_inductor(rects, grid=L_GRID, step=4e-9):
     """The inductor with the best worst-corner V_L at -14 dBm: the grid, then +/- one grid step
     at `step`. Returns (L, worst V_L, V_L by corner)."""
     best = (None, -np.inf, {})

@@ -210,14 +210,17 @@ def drawn(kit, laws, tile, log=print):
             f"{c} {1e3 * (mp.sense_point(with_rf_cap(rects[c], 1e-15), l_m, c)['v_after'] - figs[c]['v_sense']):+.0f} mV"
             for c in CORNER_ORDER))
     l_best, w_best, v_best = mp.best_inductor(rects)
-    if l_best is not None:
+    l_edge, w_edge, v_edge = mp.best_inductor(rects, edges=(1 - mp.L_TOL, 1.0, 1 + mp.L_TOL))
+    if l_best is not None and l_edge is not None:
         log(f"  the inductor with the best worst-corner V_L at -14 dBm for this tile: "
             f"{l_best * 1e9:.0f} nH, worst {w_best:.3f} V ("
-            + ", ".join(f"{c} {v:.3f}" for c, v in v_best.items()) + ")")
+            + ", ".join(f"{c} {v:.3f}" for c, v in v_best.items()) + "); with its +/- "
+            f"{100 * mp.L_TOL:.0f} % edges: {l_edge * 1e9:.0f} nH, worst {w_edge:.3f} V ("
+            + ", ".join(f"{c} {v:.3f}" for c, v in v_edge.items()) + ")")
     for name, c, v, vmin in fails:
         log(f"DESIGN FAILURE (drawn design): {name} at {c}: predicted {v:.3f} V < {vmin:.2f} V")
     return dict(figures=figs, c_in=c_in, spread=spread, l_match=l_m, l_best=l_best,
-                worst_best_l=w_best), fails
+                worst_best_l=w_best, l_best_edges=l_edge, worst_best_l_edges=w_edge), fails
 
 
 def with_rf_cap(rect, c):

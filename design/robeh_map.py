@@ -92,35 +92,42 @@ def pce_point(rect, l_match, corner, p_dbm=P_PCE_DBM, r_load=R_LOAD):
     return op
 
 
-def worst(rects, l_match, fn=sense_point, key="v_after"):
-    """The worst corner's figure of one row, None where a corner leaves the calibrated law."""
+def worst(rects, l_match, fn=sense_point, key="v_after", edges=(1.0,)):
+    """The worst corner's figure of one row (over the inductor's edges too, as factors on
+    l_match), None where a corner leaves the calibrated law or has no operating point."""
     vals = {}
     for c in CORNERS:
-        try:
-            op = fn(rects[c], l_match, c)
-        except ValueError:          # no operating point found: counted as no design
-            return None, vals
-        if not op["in_law"]:
-            return None, vals
-        vals[c] = op[key]
+        for e in edges:
+            try:
+                op = fn(rects[c], l_match * e, c)
+            except ValueError:          # no operating point found: counted as no design
+                return None, vals
+            if not op["in_law"]:
+                return None, vals
+            vals[c] = min(vals.get(c, np.inf), op[key])
     return min(vals.values()), vals
 
 
-def best_inductor(rects, grid=L_GRID, step=4e-9):
-    """The inductor with the best worst-corner V_L at -14 dBm: the grid, then +/- one grid step
-    at `step`. Returns (L, worst V_L, V_L by corner)."""
+def best_inductor(rects, grid=L_GRID, edges=(1.0,)):
+    """The inductor with the best worst-corner V_L at -14 dBm (with edges: over the inductor's
+    edges too): the grid, then +/- one grid step at a fifth of it, then +/- that at 1 nH.
+    Returns (L, worst V_L, V_L by corner)."""
     best = (None, -np.inf, {})
-    for l_m in grid:
-        w, vals = worst(rects, l_m)
-        if w is not None and w > best[1]:
-            best = (l_m, w, vals)
+
+    def scan(values):
+        nonlocal best
+        for l_m in values:
+            w, vals = worst(rects, float(l_m), edges=edges)
+            if w is not None and w > best[1]:
+                best = (float(l_m), w, vals)
+    scan(grid)
     if best[0] is None:
         return best
     g = grid[1] - grid[0]
-    for l_m in np.arange(best[0] - g, best[0] + g + 1e-15, step):
-        w, vals = worst(rects, l_m)
-        if w is not None and w > best[1]:
-            best = (float(l_m), w, vals)
+    for step in (g / 5.0, 1e-9):
+        c0 = best[0]
+        scan(np.arange(c0 - 5 * step, c0 + 5 * step + 1e-15, step))
+        g = step
     return best
 
 

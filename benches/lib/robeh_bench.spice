@@ -5,10 +5,10 @@
 .func vant(p) {sqrt(8*50*1e-3*exp(p/10*log(10)))}
 
 * Series inductor of the L-match: lumped, Q = 10 at 900 MHz (series R = omega L / Q); outside
-* the core (the specification's Circuit). 206 nH gives the best worst-corner V_L of the drawn
-* rectifier at -14 dBm (design/robeh_design.py --predict; the RF node is 134-151 fF over the
-* corners, so it sits between fast_hot's and slow_cold's resonance).
-.param l_match = 206n
+* the core (the specification's Circuit). 207 nH gives the best worst-corner V_L of the drawn
+* rectifier at -14 dBm with the part's +/- 2 % edges (design/robeh_design.py --predict; the RF
+* node is 134-151 fF over the corners, so it sits between fast_hot's and slow_cold's resonance).
+.param l_match = 207n
 .param f_rf = 900meg
 
 * Antenna: a 900 MHz sine of peak v(ENV) (volts, set by the deck, e.g. {vant(pav_dbm)}) behind

@@ -4,28 +4,28 @@ ROBEH turns the 900 MHz field at a batteryless sensor tag's 50 ohm antenna into 
 supply: 1.0 V at 1 uA from -14 dBm available, over -40 to 85 C, on SKY130. A Dickson multiplier
 of six diode-connected nfet_01v8_lvt, each in its own deep-n-well pocket, charges 10 pF of MIM
 storage behind an L-match that steps the antenna voltage up. The Shockley-Bessel optimum would
-ask millimetres of lvt width, so the width is set by the capacitance that the match can
-resonate; the design script maps what each stage count can reach and sets its model beside the
-transistors. A shunt clamp holds the output below 1.9 V in a strong field. A wake-up detector,
-biased from the reference so that it is up before the output, keeps a PMOS load switch open until
-the output is up (closes at 1.05 V, opens at 0.90 V, by divider ratio), with a keeper that needs
-no comparator to hold it open and a driver that regenerates through each transition.
+ask millimetres of lvt width, so the diodes are capacitance-limited: the design script predicts
+the drawn rectifier at every corner (a network of the drawn tile's extraction, with a diode law
+from block runs at the swing and the RF node's harmonics), a bench of its own holds that
+prediction to the transistors within 30 mV, and its map set the diodes, plates and inductor. A
+shunt clamp holds the output below 1.9 V in a strong field. A wake-up detector, biased from the
+reference so that it is up before the output, keeps a PMOS load switch open until the output is
+up (closes at 1.05 V, opens at 0.90 V, by divider ratio), with a keeper that needs no comparator
+to hold it open and a driver that regenerates through each transition.
 
-The multiplier is drawn (a Magic Tcl script of the kit's device generators) and the chain's rows
-judge its extraction, with each pocket's junction from the kit at the corner; the other blocks
-are hand-written transistor netlists. At the typical corner the chain meets its main function;
-the cold corner, the efficiency row, the clamp's loop margin and two detector timings are open
-(see Results and signoff/pending). An envelope-domain Verilog-A model (model/robeh.va, OpenVAF),
-whose parameters come from block runs of the cells at each corner, follows the transistors and
-sweeps the available power; the datasheet is doc/datasheet.md.
+The multiplier and the match are drawn (Magic Tcl scripts of the kit's device generators) and the
+chain's rows judge their extractions, with each pocket's junction from the kit at the corner; the
+other blocks are hand-written transistor netlists. An envelope-domain Verilog-A model
+(model/robeh.va, OpenVAF), whose parameters come from block runs of the cells at each corner,
+follows the transistors and sweeps the available power; the datasheet is doc/datasheet.md.
 
 ## Block diagram
 
 ```
  bench (off-core)                  |  robeh_core (SKY130)
- V_ant --50 ohm--L 185 nH (Q=10)-- RF -+-- robeh_match: 20 fF MIM shunt -- VSS
-                                       +-- robeh_mult (drawn): 6 lvt diodes in DNW pockets,
-                                       |     500 fF MIM couplings -- VOUT
+ V_ant --50 ohm--L 206 nH (Q=10)-- RF -+-- robeh_match (drawn): 9 fF MIM shunt -- VSS
+                                       +-- robeh_mult (drawn): 6 lvt diodes of 7.5 um in DNW
+                                       |     pockets, 1.8 pF MIM couplings -- VOUT
         VOUT +-- robeh_store: 10 pF MIM -- VSS
              +-- robeh_clamp: PTAT level, pfet sense, degenerated shunt nfet -- VSS
              +-- robeh_det: 36 Mohm two-ratio divider, VREF-biased comparator, bias-ready flag,
@@ -36,8 +36,9 @@ sweeps the available power; the datasheet is doc/datasheet.md.
 
 ![robeh_mult layout](doc/robeh_mult_layout.png)
 
-robeh_mult as drawn by `make layout` (68.4 x 50.3 um; RF-side MIMs above, the six diode tiles
-with their pockets, VSS-side MIMs below).
+robeh_mult as drawn by `make layout` (100.2 x 77.4 um; RF-side MIMs above, the six diode tiles
+with their pockets, VSS-side MIMs below); robeh_match (5.0 x 5.6 um, the kit's least MIM) is
+doc/robeh_match_layout.png.
 
 ## Results
 
@@ -119,10 +120,12 @@ no new miss.
 
 Two commands, from the project's root:
 
-    make         # set up (Python packages), run the design script, draw the multiplier, and run
-                 # the chain at the typical corner; prints V_L after the switch at -14 dBm into 1 uA
-    make test    # pytest (the design script's published answers and the measurement code's
-                 # cases), the multiplier's layout, and the sign-off of both configurations
+    make         # set up (Python packages), draw the multiplier and the match, run the design
+                 # script on them, and run the chain at the typical corner; prints V_L after the
+                 # switch at -14 dBm into 1 uA
+    make test    # pytest (the design script's published answers, the drawn-rectifier model's and
+                 # the measurement code's cases), the layout, and the sign-off of the three
+                 # configurations
 
 `.ci/run` installs what the tests use and runs `make test` on a clean clone with an empty HOME
 (its run on a clean clone of commit d672906, 2026-12-24, 8 cores, ended SIGNOFF PASS (multiplier) and SIGNOFF OPEN (robeh) and exited 0 in 24 min 26 s; its user CPU time was not measured; doc/cost.md gives each bench's share: 148 bench-minutes in all, every RF run within 10 CPU-min (longest: the -14 dBm start-up, 8.6); on a 2-core machine expect about 75 to 80 min).
@@ -131,13 +134,18 @@ Other targets: `make model` (model/robeh.va compiled by OpenVAF into build/model
 the model and sweep benches load; `make test` makes it first), `make sweep` (the model from -20 to
 0 dBm and back at the three corners, each with its own block runs; doc/sweep.md, made by
 benches/sweep_table.py), `make loadcap` (outside CI: the start-up with C_L above 1 pF,
-crossings/loadcap.toml), `make design` (the design script alone, with its feasibility map), `make layout`
-(robeh_mult drawn by layout/robeh_mult.tcl, read back and extracted with capacitance only by
-layout/robeh_mult_pex.tcl, and each pocket's junction put in from the kit's pw2dn over the drawn
-area and perimeter by layout/robeh_mult_pockets.py, into build/layout/), `make crossings` (outside
-CI: each block's shortest bench at ss hot, ff cold and tt with the passives high and low, and sense
-and pce with the inductor at its +/- 2 % edges; doc/crossings.md records them). The layout picture
-is made by `$PYTHON_EXE layout/robeh_mult_png.py`, the clamp's I-V by `python3
+crossings/loadcap.toml), `make design` (the design script on the drawn cells: the optimum, the
+drawn design at every corner, the model's error, the feasibility map; about half an hour on 8
+cores for the map; `python3 design/robeh_design.py --predict` gives the drawn design alone in
+about 2 min), `make layout`
+(robeh_mult drawn by layout/robeh_mult.tcl and robeh_match by layout/robeh_match.tcl, read back
+and extracted with capacitance only by layout/robeh_mult_pex.tcl (either cell), each pocket's
+junction put in from the kit's pw2dn over the drawn area and perimeter by
+layout/robeh_mult_pockets.py, the match's ports by layout/pex_ports.py, into build/layout/),
+`make crossings` (outside CI: each block's shortest bench at ss hot, ff cold and tt with the
+passives high and low, and sense and pce with the inductor at its +/- 2 % edges at every corner;
+doc/crossings.md records them). The layout pictures are made by `$PYTHON_EXE layout/robeh_png.py
+CELL`, the clamp's I-V by `python3
 benches/clamp_iv_plot.py`, the cost table by `python3 doc/cost_table.py BUILD/signoff`, the
 datasheet's curves by `python3 doc/datasheet_plots.py RUNDIR SWEEPDIR` and the datasheet itself by
 `python3 doc/datasheet_fill.py RUNDIR --run TEXT --sweep TEXT` from its template
@@ -147,10 +155,11 @@ doc/datasheet.in.md and a sign-off run.
 
 The project needs `signoff`, the sign-off tool of this machine's set-up, with ngspice 45, Magic,
 OpenVAF and the SKY130 kit at `$PDK_ROOT/sky130A`. `signoff run signoff/robeh.toml` judges every row of the
-specification at every corner (the multiplier as extracted, the other blocks as schematics);
-`signoff run signoff/multiplier.toml` judges the drawn multiplier alone (DRC in KLayout's deck and
-Magic's full rules, LVS, its RF-node capacitance against the design script, a planted layout
-fault). Each prints its verdict on its last line, and only the verdict SIGNOFF PASS is signed off.
+specification at every corner (the multiplier and match as extracted, the other blocks as
+schematics); `signoff run signoff/multiplier.toml` judges the drawn multiplier alone (DRC in
+KLayout's deck and Magic's full rules, LVS, its RF-node capacitance against the design script, a
+planted layout fault) and `signoff run signoff/match.toml` the drawn match (DRC, LVS, its
+capacitance against its schematic). Each prints its verdict on its last line, and only the verdict SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), which
 `.ci/run` prints. While working, one bench at one corner:
 `signoff sim signoff/robeh.toml sense --corner typ --at pav_dbm=-14 --at iload=1e-6`.
@@ -161,23 +170,33 @@ ROBEH has no digital logic, so it has no RTL, logic bench or OpenROAD flow.
 
 - `cells/`: one block a file (robeh_match, robeh_mult, robeh_store, robeh_clamp, robeh_det,
   robeh_switch) and robeh_core, the level above, which the chain decks include.
-- `layout/`: the multiplier's layout script, its extraction and pocket scripts, its picture.
+- `layout/`: the multiplier's and the match's layout scripts, the extraction, pocket and port
+  scripts, the pictures' script.
 - `benches/`: plain ngspice decks, one a bench; `benches/lib/`: the antenna source, inductor,
   reference and loads (robeh_bench.spice), the settling passes, and the measurement includes
   (input power at RF, crossings, windows, worst-of picks, the drift rule, figure printing) that
-  the benches and tests/test_measure.py share; `benches/multcap.py`: the multiplier's own bench.
+  the benches and tests/test_measure.py share; `benches/multcap.py` and `benches/matchcap.py`:
+  the multiplier's and the match's own benches; `benches/rect.py` and `benches/rect.sp`: the
+  rectifier alone, transistors against the design script (row rect_error); `benches/simrun.py`:
+  the run helpers of the command benches.
 - `model/`: the Verilog-A model (robeh.va) and the code that takes its parameters from the
   block runs (robeh_params.py); `benches/model.py` and `benches/model/`: the model bench (blocks,
   the model's envelope runs, its own sense run) and the sweep.
-- `design/`: the design script (`make design`): the steady-state model of the two papers, the
-  extraction of the diode, pocket and MIM from ngspice runs, the sizing search with its
-  feasibility map, and the RF-node sum of the multiplier as built.
-- `tests/`: pytest (design script, measurement includes on the decks of tests/cases/, the model
-  and its parameter fits) and the planted faults (tests/faults/).
-- `signoff/`: both configurations, the locked limits' copy, the pending list;
+- `design/`: the design script (`make design`, robeh_design.py): the steady-state model of the
+  two papers (robeh_model.py) and the optimum, the extraction of the kit's diode, pocket and
+  MIM from ngspice runs (robeh_extract.py), the drawn-rectifier model (robeh_rect.py: the drawn
+  tile's network, the diode law from block runs at the swing, the RF node's harmonics), the
+  drawn design's figures and the feasibility map (robeh_map.py), and the cells' reader
+  (robeh_cells.py).
+- `tests/`: pytest (design script, the drawn-rectifier model's parts on known answers,
+  measurement includes on the decks of tests/cases/, the model and its parameter fits) and the
+  planted faults (tests/faults/).
+- `signoff/`: the three configurations (robeh, multiplier, match), the locked limits' copy, the
+  pending list;
   `crossings/`: the crossings configuration and the inductor-edge script (not run by CI).
 - `doc/`: the datasheet (datasheet.md, made by datasheet_fill.py from datasheet.in.md; its curves
   startup.png, hysteresis.png and vl_pce.png by datasheet_plots.py), the model's sweep (sweep.md),
   the design review table (design_review.rst), the design failures with cause and fix
   (failures.md), the crossings (crossings.md), the cost of the CI run (cost.md, made by
-  cost_table.py), the clamp's DC I-V (clamp_iv.png) and the layout (robeh_mult_layout.png).
+  cost_table.py), the clamp's DC I-V (clamp_iv.png) and the layouts (robeh_mult_layout.png,
+  robeh_match_layout.png).

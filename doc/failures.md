@@ -467,3 +467,36 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     within the run, no whole cycle), 3.89 % slow_cold (VLOAD 0.624 V). Error of the prediction:
     within 5 mV on the rectifier. Kept: the best worst-corner margin of sensitivity; pce is 0 %
     at its worst corner in every move, and its bound is note 53.
+53. **The rect bench's slow_cold run ended unsettled.** The sense bench's estimating passes (two
+    of 2 us at 20 ps, the run proper starting 8 mV below the estimate) left the rectifier alone
+    at slow_cold drifting +1.2 to +1.3 mV in its last microsecond: at -40 C the diodes' pulses
+    are about 60 ps wide, so a 20 ps pass ends several mV below the 10 ps run, and the output
+    settles in several microseconds (signoff sim of the rect bench, before and after commit
+    1f5f340). Fix: lib/settle.spice takes the floor, the number of passes, their step and the
+    restart's offset from variables that a deck may set (sense and pce keep 0.92 V, two passes,
+    20 ps and 8 mV); rect sets 0.3 V, three passes at 10 ps and no offset.
+54. **The multiplier's own row missed once its diodes had two fingers.** The design script's
+    RF-node sum (the old capacitive network: a neighbour's capacitor counted to ground, the odd
+    nodes' capacitor between them to ground on both) read 3.5 to 3.8 % above the extraction
+    with 7.5 um diodes and 30 um plates (signoff run signoff/multiplier.toml, working tree after
+    commit 3c0286c); it had been -2.6 to -2.9 % with 15 um diodes and 30 um plates and -1.1 to
+    -1.4 % with 15.8 um plates. Fix: the sum is the drawn tile's network of design/robeh_rect.py
+    at small signal, every capacitor where it is and each diode the kit's small-signal
+    capacitance of its fingers as extracted: -0.016 to -0.025 % at the three corners.
+55. **model_agreement compared two different states (V6).** At slow_cold the model ran from
+    empty and cycled while the transistors' sense run, started latched closed, opened (note 47).
+    Fix: the model runs through the sense bench's own procedure (benches/model/latched.sp: the
+    detector's state closed, VOUT and VLOAD at the estimating passes' start, lib/settle.spice,
+    the same 4 us run and final window, the same load-lost rule), both sides print whether the
+    load is held, and a disagreement is the word state_differs, which fails the row. On the
+    design before the moves of notes 50-52: 13.4 mV typ, 10.2 mV fast_hot, and at slow_cold
+    both sides lost the load (0.06 mV between two decayed VLOADs; signoff prints that figure
+    as it stands with the bench's as_printed).
+56. **Move 3's inductor missed the budget at its -2 % edge at fast_hot.** At 206 nH the
+    crossings' sense run at fast_hot with 201.9 nH ended with VOUT at 1.043 V, still falling by
+    1.7 mV in its last microsecond (crossings/inductor_edges.sh, working tree of commit fca905a);
+    the model had 1.042 V there (+2 %: 1.109 V at slow_cold). Fix: the inductor is chosen for the
+    best worst-corner V_L over the part's +/- 2 % edges as well (design/robeh_map.py,
+    best_inductor with edges): 207 nH. Prediction (before the transistor runs): worst 1.078 V
+    over the corners and edges, at slow_cold +2 %; at 207 nH typ 1.462, slow_cold 1.174,
+    fast_hot 1.255 V; fast_hot -2 % 1.082 V.

@@ -276,7 +276,7 @@ class DiodeLaw:
         pts = [((1 - ta) * (1 - tb), z[j, k]), (ta * (1 - tb), z[j + 1, k]),
                ((1 - ta) * tb, z[j, k + 1]), (ta * tb, z[j + 1, k + 1])]
         good = [(w, v) for w, v in pts if np.isfinite(v)]
-        if not good:
+        if not good or sum(w for w, _ in good) <= 0:
             return 0j
         return i_l * sum(w * v for w, v in good) / sum(w for w, _ in good)
 
@@ -297,6 +297,8 @@ def equivalent_swing(a, harms, nphit):
         v0 += b.imag
         sl += h * b.real
         k += h * h * b.imag
+    if not (np.isfinite(v0) and np.isfinite(sl) and np.isfinite(k) and nphit > 0):
+        return a                            # a swing the law cannot weigh: left as it is
     if k <= 0.2 * a:
         k = 0.2 * a
     target = v0 + sl * sl / (2.0 * k) - 0.5 * nphit * np.log(k)

@@ -28,19 +28,28 @@ row already open (signoff/pending, robeh:spec:clamp_stability; doc/failures.md, 
 crossings add no new case. The thresholds here are the nominal sample; the mismatch run stays
 at the three sign-off corners.
 
-## The inductor's part class: 185 nH +/- 2 %, Q = 10
+## The inductor's part class: 207 nH +/- 2 %, Q = 10
 
 sense (-14 dBm, 1 uA) and pce (-10 dBm, 100 kohm) with the series inductor at its edges, the
-extracted multiplier (crossings/inductor_edges.sh):
+extracted multiplier and match (crossings/inductor_edges.sh at each corner, on the sources of
+commit 1c19c77, 2026-12-24, with the design
+script's map sharing the machine):
 
 | Corner | Inductor | sense: V_L after the switch | pce |
 |---|---|---|---|
-| slow_cold | 181.3 nH (-2 %) | chain lost the load (VLOAD 0.848 V, VOUT 0.870 V) | 4.08 % (0.639 V) |
-| slow_cold | 188.7 nH (+2 %) | chain lost the load (VLOAD 0 V, VOUT 0.844 V) | 0 % (load lost) |
-| typ | 181.3 nH (-2 %) | 1.168 V | 0 % (load lost, VLOAD 0.881 V) |
-| typ | 188.7 nH (+2 %) | 1.237 V | 0 % (load lost, VLOAD 0.879 V) |
+| slow_cold | 202.9 nH (-2 %) | 1.1685 V | 4.07 % (VLOAD 0.638 V) |
+| slow_cold | 211.1 nH (+2 %) | 1.0626 V | 3.50 % (VLOAD 0.592 V) |
+| typ | 202.9 nH (-2 %) | 1.2326 V | 0 % (the switch cycles within the run) |
+| typ | 211.1 nH (+2 %) | unsettled: VLOAD 1.312 V, falling 1.4 mV in its last us | 0 % (the switch cycles) |
+| fast_hot | 202.9 nH (-2 %) | unsettled: VLOAD 1.071 V, falling 1.3 mV in its last us | 0 % (load lost, cycling) |
+| fast_hot | 211.1 nH (+2 %) | 1.2324 V | 0 % (load lost, cycling) |
 
-At the nominal 185 nH: slow_cold loses the load, typ gives 1.220 V (sign-off run of the README).
-At typ the row holds at both edges with 138 mV of margin or more. The 30 mV
-sensitivity margin that the inductor's tolerance must keep is not there at the worst corner,
-where the row itself is missed (signoff/pending, robeh:spec:sensitivity).
+At the nominal 207 nH see the sign-off run of the README. The sensitivity row holds at both
+edges at every corner, with 33 mV over the 1.03 V budget at the worst settled edge (slow_cold,
++2 %); the two unsettled runs were still above 1.07 V and falling slowly at 4 us, so their end
+states are not known to the millivolt: the fast_hot -2 % edge is the closest to the budget
+(the design script puts it at 1.082 V, doc/failures.md note 56). pce is missed at every edge,
+as at the nominal value (signoff/pending).
+
+The runs before this issue's design moves (185 nH, the 15 um diodes) are in the project's
+history: the cold corner lost the load at both edges.

@@ -10,7 +10,7 @@ typical corner. Every other figure names the run that made it.
 
 ROBEH turns the 900 MHz field at a batteryless sensor tag's 50 ohm antenna into a switched
 supply: 1.0 V at 1 uA from -14 dBm of available power, over -40 to 85 C, on SKY130. An off-core
-series inductor and a 20 fF on-core MIM form an L-match that steps the antenna voltage up; a
+series inductor and a 9 fF on-core MIM form an L-match that steps the antenna voltage up; a
 six-diode Dickson multiplier of nfet_01v8_lvt, each diode in its own deep-n-well pocket, charges
 10 pF of MIM storage (VOUT); a shunt clamp holds VOUT below 1.9 V in a strong field; a wake-up
 detector, biased from the 0.5 V reference, keeps a PMOS load switch open until VOUT is up (closes
@@ -21,9 +21,9 @@ supply above the open threshold. It has no digital logic and needs no supply of 
 
 ```
  bench (off-core)                  |  robeh_core (SKY130)
- V_ant --50 ohm--L 185 nH (Q=10)-- RF -+-- robeh_match: 20 fF MIM shunt -- VSS
-                                       +-- robeh_mult (drawn): 6 lvt diodes in DNW pockets,
-                                       |     500 fF MIM couplings -- VOUT
+ V_ant --50 ohm--L 207 nH (Q=10)-- RF -+-- robeh_match (drawn): 9 fF MIM shunt -- VSS
+                                       +-- robeh_mult (drawn): 6 lvt diodes of 7.5 um in DNW
+                                       |     pockets, 1.8 pF MIM couplings -- VOUT
         VOUT +-- robeh_store: 10 pF MIM -- VSS
              +-- robeh_clamp: PTAT level, pfet sense, degenerated shunt nfet -- VSS
              +-- robeh_det: 36 Mohm two-ratio divider, VREF-biased comparator, bias-ready flag,
@@ -84,26 +84,29 @@ were not looked up, and none is given here.
 | Temperature | -40 to 85 C (corners slow_cold: ss, -40 C, resistors and capacitors high; typ: tt, 27 C; fast_hot: ff, 85 C, resistors and capacitors low) |
 | Load | 1 uA behind the switch (beyond the IP's own current), with C_L = 1 pF; 100 kohm for the efficiency row |
 | Reference | 0.5 V through 10 kohm on VREF, present from t = 0 |
-| Series inductor (off-core) | effective inductance 185 nH at 900 MHz, +/- 2 % (part class), Q = 10 at 900 MHz |
+| Series inductor (off-core) | effective inductance 207 nH at 900 MHz, +/- 2 % (part class), Q = 10 at 900 MHz |
 
 The inductor's edges, from the project's "Crossings: each block's shortest bench outside the
-three sign-off corners", section "The inductor's part class" (runs of crossings/inductor_edges.sh
-on the sources of commit b737918, 2026-12-24), V_L after the switch at -14 dBm into 1 uA:
+three sign-off corners", section "The inductor's part class" (crossings/inductor_edges.sh at each corner, 207 nH +/- 2 %): V_L after the switch at -14 dBm into 1 uA is 1.169 / 1.063 V at slow_cold (-2 % / +2 %), 1.233 V / unsettled at 1.312 V at typ, unsettled at 1.071 V / 1.232 V at fast_hot, so the 1.03 V budget holds at every edge that settled, and the two unsettled runs stood above 1.07 V, falling slowly, at 4 us.
 
-| Corner | 181.3 nH (-2 %) | 185 nH | 188.7 nH (+2 %) |
-|---|---|---|---|
-| typ | 1.168 V | 1.220 V | 1.237 V |
-| slow_cold | chain lost the load (VLOAD 0.848 V, VOUT 0.870 V) | chain lost the load | chain lost the load (VLOAD 0 V, VOUT 0.844 V) |
+## RF input
 
-At typ the output holds at both edges with 138 mV of margin or more; at slow_cold the row is
-missed at the nominal value already (see Rows not met), so the 30 mV margin that the tolerance
-must keep is not there at the worst corner.
+The RF pin sees the drawn multiplier and match: C_in below is the RF node at the fundamental at
+-14 dBm (multiplier and match, harmonics of the diodes' conduction included), from the rect
+bench (the rectifier alone behind the antenna and the inductor, into a DC sink of 1 uA plus the
+IP's own current) of the sign-off run {{RUN}}, with the design script's prediction beside it.
+The tuning assumes no capacitance on RF beyond the drawn cells: a pad, its protection and the
+wiring to them add to C_in, and the inductor must then be chosen again (`make design` prints the
+inductor for the drawn design); each +1 fF on RF moves V_L at -14 dBm by +38 mV at typ, -28 mV at
+slow_cold and +62 mV at fast_hot (`python3 design/robeh_design.py --predict`, 207 nH).
+
+{{RECT_TABLE}}
 
 ## Electrical characteristics
 
 Over the operating conditions, 900 MHz, -14 dBm, 1 uA and C_L = 1 pF unless stated. Source:
-"extracted" is the chain with the multiplier as drawn and extracted (capacitance, each pocket's
-junction from the kit at the corner) and the other blocks as schematics; "schematic" is the
+"extracted" is the chain with the multiplier and the match as drawn and extracted (capacitance,
+each pocket's junction from the kit at the corner) and the other blocks as schematics; "schematic" is the
 blocks as hand-written transistor netlists; "model" is the Verilog-A model.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |

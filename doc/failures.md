@@ -500,3 +500,15 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     best_inductor with edges): 207 nH. Prediction (before the transistor runs): worst 1.078 V
     over the corners and edges, at slow_cold +2 %; at 207 nH typ 1.462, slow_cold 1.174,
     fast_hot 1.255 V; fast_hot -2 % 1.082 V.
+57. **pce: the corrected map's bound.** The map of the design script (variants of the drawn tile,
+    each with its own inductor for the worst-corner PCE at -10 dBm into 100 kohm; `make design`,
+    working tree of 2026-12-24) gives 6.82 % at best on its grid (N = 4, diodes 2.5 times the
+    drawn width, 220 nH), and a wider scan of the same model 8.89 % for N = 4 with 45 um diodes
+    at 132 nH (8.52 % at 30 um, 7.15 % at 19 um; N = 2 and N = 6 lower), rising ever more slowly
+    with width: at -10 dBm the tank passes about 29 uW into the rectifier (transistor pce runs),
+    and 12 uW into 100 kohm asks 41 % of the rectifier at 11 uA, where it converts 13 to 30 %.
+    The other designs' wiring is the drawn tile's, scaled, so their error is not known: the N = 4,
+    45 um tile drawn in a copy of the project predicted 12.03 % at fast_hot, 7.33 % at slow_cold
+    and 3.25 % at typ (outside the calibrated law) at 132 nH, and was not run on transistors
+    before the session's end. The three recorded moves (notes 50-52) gave 0 % at the worst corner
+    each. The row stays open with this bound; sensitivity, which the moves were made for, is met.

@@ -7,7 +7,8 @@ rect: the rectifier alone, multiplier and match behind the antenna and inductor 
 * As sense, with three 2 us estimating passes (lib/settle.spice, floor 0.3 V), then 4 us at 10 ps
 * from the estimate. The passes run at 10 ps too, so the run starts on the estimate itself (sense
 * starts 8 mV below it, since its 20 ps passes end a few mV above the 10 ps run): at slow_cold the
-* diodes' conduction pulses are about 60 ps wide, and the output settles in several us.
+* diodes' conduction pulses are about 60 ps wide, and the output settles in several us. A pass
+* whose decay is slower than 0.95 a step is extrapolated at that ratio.
 * Figures: vout_rect: the mean of VOUT over the last 1 us, or the word unsettled when its first
 * and last 100 ns differ by more than 1 mV (lib/drift.spice); p_in_uw, v_a, r_in_kohm at RF over
 * the last 1 us (lib/pin.spice); rf_g_us, rf_c_ff: the admittance into RF (match and multiplier)
@@ -32,6 +33,7 @@ set settle_floor = 0.3
 set settle_passes = 3
 set settle_step = 10p
 set settle_offset = 0
+set settle_ratio_max = 0.95
 .include lib/settle.spice
 tran 10p 4u 0 10p
 let dr_v = v(VOUT)

@@ -31,18 +31,7 @@ def fmt(x):
 
 
 def model_table(run_dir):
-    figs = {}
-    for c in CORNERS:
-        logs = glob.glob(os.path.join(run_dir, "spec", "model", f"{c}_*", "command.log"))
-        if len(logs) != 1:
-            raise SystemExit(f"datasheet_fill: {len(logs)} model runs at {c} in {run_dir}")
-        f = {}
-        with open(logs[0]) as fh:
-            for line in fh:
-                m = FIG.match(line.strip())
-                if m:
-                    f[m.group(1)] = m.group(2)
-        figs[c] = f
+    figs = bench_figures(run_dir, "model")
     rows = [
         ("Diode I_S (fit over 0.5-12 I_L)", "par_i_s_pa", "pA"),
         ("Diode n phi_t", "par_nphit_mv", "mV"),

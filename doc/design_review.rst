@@ -128,3 +128,85 @@ another run. doc/failures.md holds the attempts behind each open row.
        benches; the multiplier's row and fault on capacitance and LVS.
      - doc/cost.md; the README's CI time.
      - doc/cost.md; the 0 dBm start-up runs 4 us (1.9 CPU-min); faults on short benches or typical-only rows (clamp_open, switch_default_on, no_hysteresis on block benches; sense_short now on the typical-only row sense_settled_typ; bessel_slip on pytest; clamp_sense_width on clamp_leak; the six faults took 113 s of wall time); the multiplier's row and fault on capacitance and LVS (under 20 s).
+
+Third review (V1 to V9, the corners, the drawn multiplier and the model). Figures from the runs
+named in each row (working tree of 2026-12-24) and, where the row says so, the sign-off run of
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 22 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+     - Result
+   * - V1
+     - The design script did not predict the drawn chain (-117 / +503 mV at typ / fast_hot).
+     - serious
+     - design/robeh_rect.py: the drawn tile as extracted, a diode law from block runs of one
+       drawn diode at the swing, the RF node's harmonics; the script runs on the drawn tile.
+     - rect bench and its row rect_error (<= 30 mV at every corner); tests/test_rect.py; every
+       design move's prediction in doc/failures.md (notes 50-52, 56) before its run.
+     - rect_error within 8 mV at every corner on each of the four designs run (notes 48-52);
+       the sign-off run of the README gives the final figures. The papers' model stays for the
+       optimum and its published answers.
+   * - V2
+     - pce had no figure at fast_hot (the switch cycles).
+     - serious
+     - A switch that cycles within the run gives 0 % and the mean over its whole cycles as a
+       second figure (benches/lib/cycles.spice, with its cases in pytest).
+     - pce at every corner; tests/test_measure.py (cycles cases).
+     - A number at every corner (0 % where the switch cycles). pce stays open with its bound
+       (note 57).
+   * - V3
+     - The clamp's gate is a high-impedance node at every current.
+     - serious
+     - Next issue (the clamp's loop).
+     - clampstab at every corner.
+     - Open in signoff/pending (clamp_stability).
+   * - V4
+     - Sensitivity at fast_hot had 6 mV of margin.
+     - serious
+     - Moves of notes 50-52 and the inductor chosen with its edges (note 56).
+     - sense at every corner; crossings/inductor_edges.sh at every corner (doc/crossings.md).
+     - sense 1.277 / 1.164 / 1.147 V (typ / slow_cold / fast_hot, 206 nH, note 52); at 207 nH
+       +/- 2 % every settled edge above 1.062 V (doc/crossings.md).
+   * - V5
+     - The cold corner sat at what the inductor could pass.
+     - serious
+     - Less capacitance that is not diode (the match at the kit's least MIM), alpha raised
+       (30 um plates), narrower diodes along the map's ridge, one inductor chosen for the best
+       worst-corner V_L (not centred); the C_in spread printed beside the inductor's +/- 2 %.
+     - make design (map, drawn design, spread); three recorded moves (notes 50-52).
+     - C_in spread +/- 8.9 % to +/- 6.1 %; slow_cold 0.45 V (rectifier alone) to 1.164 V after
+       the switch in the chain (note 52).
+   * - V6
+     - model_agreement at slow_cold compared two different states.
+     - serious
+     - The model runs through the sense bench's procedure; both sides print the load state; a
+       disagreement is a word that fails the row (note 55).
+     - model_agreement at every corner; tests/test_model.py.
+     - See the sign-off run of the README (row model_agreement).
+   * - V7
+     - The detector opens late at slow_cold.
+     - serious
+     - Next issue.
+     - detdelay, detramp at every corner.
+     - Open in signoff/pending (det_delay_open, vsg_dead_fast).
+   * - V8
+     - Drawing could undo the rectifier's margin unseen.
+     - serious
+     - The match drawn here with the multiplier and the tank tuned on both extractions; the
+       next issue's rows are set beside this issue's named run.
+     - signoff/match.toml (DRC, LVS, match_cap); every chain row on both extractions.
+     - match: SIGNOFF PASS, match_cap 5.5 to 7.8 % (3.16 um plate; 2 um plate in the run of
+       the README); the 1.43 fF fringe moved the rectifier by -104 / +63 mV (note 49).
+   * - V9
+     - Cells drawn before their design is settled.
+     - serious
+     - Only the multiplier and the match are drawn; the other cells wait until their rows pass.
+     - signoff/pending (layout-clamp, layout-det, layout-switch, layout-store).
+     - Listed in signoff/pending with their reasons.

@@ -48,6 +48,14 @@ repeat $&st_n
         let vinf = w3 - d2*d2/(d2 - d1)
       end
     end
+    * where the deck sets settle_ratio_max, a decay slower than that ratio a step is taken at it
+    * (near the end state the means' ripple makes d2/d1 near 1 and the extrapolation run away)
+    if $?settle_ratio_max
+      let st_r = $settle_ratio_max
+      if (d1*d2 gt 0) and (abs(d2) ge st_r*abs(d1))
+        let vinf = w3 + d2*st_r/(1 - st_r)
+      end
+    end
     let st_off = 0.008
     if $?settle_offset
       let st_off = $settle_offset

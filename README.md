@@ -42,53 +42,56 @@ doc/robeh_match_layout.png.
 
 ## Results
 
-The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit d672906
-(2026-12-24, 8 cores, empty HOME): `signoff run signoff/multiplier.toml` ends **SIGNOFF PASS** (DRC,
-LVS, the RF-node row and the layout fault), and `signoff run signoff/robeh.toml` ends
-**SIGNOFF OPEN** (everything that failed is on the pending list; not signed off), faults 6 of 6
-caught. The tables are signoff's spec/table.md of those runs. "Worst" is the figure at the corner
-named in "Where"; mismatch rows give mean +/- 3 sigma of 30 samples a corner. The multiplier's
-rows judge its extraction (signoff labels every chain row "on the schematic" because the other
-blocks are schematics). doc/datasheet.md gives the same figures by parameter, with the model's.
+The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit 4bb7ace
+(2026-12-24, 8 cores, empty HOME; .ci/run took 25 min 29 s, 153 min of user CPU): `signoff run signoff/multiplier.toml` ends
+**SIGNOFF PASS**, `signoff run signoff/match.toml` ends **SIGNOFF PASS**,
+and `signoff run signoff/robeh.toml` ends **SIGNOFF FAIL** (not signed off; the two items
+that it failed on beyond the pending list are below). Only SIGNOFF PASS is signed off. The tables are signoff's
+spec/table.md of those runs. "Worst" is the figure at the corner named in "Where"; mismatch rows
+give mean +/- 3 sigma of 30 samples a corner. Every chain row ran on the multiplier and the match
+as drawn and extracted, and on the other blocks as schematics (signoff labels every chain row "on
+the schematic" because some blocks are schematics); the block rows (clamp, detector, switch) ran
+on the schematics; model_agreement on the Verilog-A model and the same chain.
 
 signoff/robeh.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after the switch into 1 uA beyond the IP's own current, -14 dBm available (extracted multiplier) | at least 1 | 0.14006 | V | slow_cold iload=1e-06 pav_dbm=-14 | 0.14006 | 1.223 | missed on the schematic |
-| DC output power over available power into 100 kohm after the switch, -10 dBm (extracted multiplier) | at least 12 |  | % |  |  |  | not measured |
+| Output after the switch into 1 uA beyond the IP's own current, -14 dBm available (extracted multiplier) | at least 1 | 1.1535 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.1535 | 1.2871 | met on the schematic |
+| DC output power over available power into 100 kohm after the switch, -10 dBm (extracted multiplier) | at least 12 | 0 | % | typ pav_dbm=-10 rload=100000.0 | 0 | 3.8272 | missed on the schematic |
 | Output at which the load switch closes, rising (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.975, at most 1.125 | 1.0164 | V | fast_hot, 3sigma of 30 samples | 1.0164 | 1.0807 | met on the schematic |
 | Close threshold less open threshold (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.1 | 0.11503 | V | fast_hot, 3sigma of 30 samples | 0.11503 | 0.17806 | met on the schematic |
-| From empty storage with 1 uA behind the switch: time after which the switched output stays above 0.9 V | at most 15 | 1000 | us | slow_cold iload=1e-06 pav_dbm=-14 | 5.8254 | 1000 | missed on the schematic |
-| Highest output voltage at 0 dBm available with the load off, from empty storage | at most 1.9 | 1.8471 | V | slow_cold pav_dbm=0 | 1.6671 | 1.8471 | met on the schematic |
+| From empty storage with 1 uA behind the switch: time after which the switched output stays above 0.9 V | at most 15 | 9.2248 | us | slow_cold iload=1e-06 pav_dbm=-14 | 5.8604 | 9.2248 | met on the schematic |
+| Highest output voltage at 0 dBm available with the load off, from empty storage | at most 1.9 | 1.84 | V | slow_cold pav_dbm=0 | 1.6631 | 1.84 | met on the schematic |
 | Detector plus clamp current at an output held at 1.0 V (schematic, taken from a transient) | at most 100 | 68.183 | nA | typ | 68.183 | 68.183 | met on the schematic |
-| Verilog-A model against the transistors: output after the switch at -14 dBm, parameters from block simulations at the same corner | at most 40 | 212.38 | mV | slow_cold iload=1e-06 pav_dbm=-14 | 14.06 | 212.38 | missed on the schematic |
-| Output after the switch into 1 uA at -14 dBm, typical corner | at least 1 | 1.223 | V | typ iload=1e-06 pav_dbm=-14 | 1.223 | 1.223 | met on the schematic |
-| Output at which the switch first conducts in the start-up from empty storage with 1 uA behind it: its current above 100 nA or VOUT - GATE above 50 mV, whichever comes first (the output's highest value where neither happens) | at least 0.975 | 1.113 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.113 | 1.8465 | met on the schematic |
+| Verilog-A model against the transistors: output after the switch at -14 dBm, parameters from block simulations at the same corner | at most 40 |  | mV |  |  |  | not measured |
+| Output after the switch into 1 uA at -14 dBm, typical corner | at least 1 | 1.2871 | V | typ iload=1e-06 pav_dbm=-14 | 1.2871 | 1.2871 | met on the schematic |
+| Output at which the switch first conducts in the start-up from empty storage with 1 uA behind it: its current above 100 nA or VOUT - GATE above 50 mV, whichever comes first (the output's highest value where neither happens) | at least 0.975 | 1.0692 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.0692 | 1.8397 | met on the schematic |
 | Phase margin of the clamp's loop with the 10 pF store and the multiplier's output resistance, worst over the clamping range up to the 0 dBm current | at least 45 | 31.775 | deg | typ | 31.775 | 34.907 | missed on the schematic |
-| Output after the switch into 1 uA at -17 dBm available, typical corner | at least 1 | 8.4494e-06 | V | typ iload=1e-06 pav_dbm=-17 | 8.4494e-06 | 8.4494e-06 | missed on the schematic (stretch) |
-| Input reflection at the antenna port at -14 dBm, typical corner | at most -10 | -6.5398 | dB | typ iload=1e-06 pav_dbm=-14 | -6.5398 | -6.5398 | missed on the schematic (stretch) |
-| The sense run ends settled: its last microsecond moved by at most 1 mV, or the chain had visibly lost the load (design review DR4) | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
+| Output after the switch into 1 uA at -17 dBm available, typical corner | at least 1 | 1.7093e-05 | V | typ iload=1e-06 pav_dbm=-17 | 1.7093e-05 | 1.7093e-05 | missed on the schematic (stretch) |
+| Input reflection at the antenna port at -14 dBm, typical corner | at most -10 | -5.0129 | dB | typ iload=1e-06 pav_dbm=-14 | -5.0129 | -5.0129 | missed on the schematic (stretch) |
+| The sense run ends settled: its last microsecond moved by at most 1 mV, or the chain had visibly lost the load | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
 | As sense_settled, typical corner | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
-| The switch closes once in the start-up from empty, with C_L = 1 pF beside the 1 uA load (design review DR5) | at least 1, at most 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
-| Largest VOUT - GATE while VOUT is below 0.85 V, on the ramp up from 0 and on each return through 0.3-0.8 V, every corner and every mismatch sample (design review DR6) | at most 0.05 | 0.020554 | V | slow_cold sample 4 | 0.00032341 | 0.020554 | met on the schematic |
-| After 40 us without RF, time from the RF's return after which the switched output stays above 0.9 V (the start-up limit) | at most 15 | 3.4991 | us | typ iload=1e-06 pav_dbm=-14 | 3.4991 | 3.4991 | met on the schematic |
-| Settled at 0 dBm with 1 uA behind the closed switch, then stepped to -14 dBm: the switched output stays above 0.9 V (second review, case 1) | at least 0.9 | 1.1249 | V | fast_hot iload=1e-06 pav_dbm=-14 | 1.1249 | 1.2887 | met on the schematic |
-| Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.8471 | V | slow_cold pav_dbm=0 | 1.6671 | 1.8471 | met on the schematic (stretch) |
-| Clamp current at VOUT = 1.85 V, block alone, DC sweep: 1.5 x the multiplier's 0 dBm current (design review DR1) | at least 150 | 228.16 | uA | slow_cold | 228.16 | 228.16 | met on the schematic |
+| Design script against transistors: rectifier-only V_L (multiplier and match as drawn, behind the antenna and inductor, into a DC sink of 1 uA plus the IP's own current at the corner), \|script - transistors\| | at most 30 |  | mV |  |  |  | not measured |
+| The switch closes once in the start-up from empty, with C_L = 1 pF beside the 1 uA load | at least 1, at most 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
+| Largest VOUT - GATE while VOUT is below 0.85 V, on the ramp up from 0 and on each return through 0.3-0.8 V, every corner and every mismatch sample | at most 0.05 | 0.020554 | V | slow_cold sample 4 | 0.00032341 | 0.020554 | met on the schematic |
+| After 40 us without RF, time from the RF's return after which the switched output stays above 0.9 V (the start-up limit) | at most 15 | 3.1985 | us | typ iload=1e-06 pav_dbm=-14 | 3.1985 | 3.1985 | met on the schematic |
+| Settled at 0 dBm with 1 uA behind the closed switch, then stepped to -14 dBm: the switched output stays above 0.9 V | at least 0.9 | 1.2442 | V | fast_hot iload=1e-06 pav_dbm=-14 | 1.2442 | 1.3383 | met on the schematic |
+| Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.84 | V | slow_cold pav_dbm=0 | 1.6631 | 1.84 | met on the schematic (stretch) |
+| Clamp current at VOUT = 1.85 V, block alone, DC sweep: 1.5 x the multiplier's 0 dBm current | at least 150 | 228.16 | uA | slow_cold | 228.16 | 228.16 | met on the schematic |
 | Clamp current at VOUT = 1.0 V, block alone, DC sweep | at most 10 | 3.9379 | nA | typ | 3.9379 | 3.9379 | met on the schematic |
 | Clamp current at VOUT = 1.2 V, block alone, DC sweep | at most 1000 | 193.76 | nA | fast_hot | 193.76 | 193.76 | met on the schematic |
-| Lowest VOUT when 0 dBm (150 uA, shunt clamping) steps to -14 dBm (1.25 V behind 100 kohm) with 1 uA on VOUT and 10 pF: block-level release (second review, case 1) | at least 0.9 | 1.1451 | V | fast_hot | 1.1451 | 1.1507 | met on the schematic |
+| Lowest VOUT when 0 dBm (150 uA, shunt clamping) steps to -14 dBm (1.25 V behind 100 kohm) with 1 uA on VOUT and 10 pF: block-level release | at least 0.9 | 1.1451 | V | fast_hot | 1.1451 | 1.1507 | met on the schematic |
 | As vsg_dead, for the nominal sample at each corner | at most 0.05 | 0.019893 | V | slow_cold | 0.00068742 | 0.019893 | met on the schematic |
 | Closings of the switch on the slow ramp 0 -> 1.4 -> 0.3 -> 1.4 -> 0.6 V fed through 100 kohm with the store: one on each rise, none from chatter at the threshold (nominal sample at each corner) | at least 2, at most 2 | 2 |  | typ | 2 | 2 | met on the schematic |
 | As the hysteresis row, for the nominal sample at each corner | at least 0.1 | 0.1506 | V | fast_hot | 0.1506 | 0.16641 | met on the schematic |
-| VOUT - GATE below 0.85 V on 0.3 V/us ramps from 0 V and on a fast return through 0.3 V (design review DR6) | at most 0.05 | 0.81017 | V | slow_cold | 0.01141 | 0.81017 | missed on the schematic |
+| VOUT - GATE below 0.85 V on 0.3 V/us ramps from 0 V and on a fast return through 0.3 V | at most 0.05 | 0.81017 | V | slow_cold | 0.01141 | 0.81017 | missed on the schematic |
 | VOUT at the first closing on a 0.3 V/us ramp from 0 V: no closing below the close threshold's lower limit | at least 0.975 | 1.0731 | V | fast_hot | 1.0731 | 1.1633 | met on the schematic |
 | One closing in the first rising pass at 0.3 V/us and its hold | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Longest single stay of GATE between 0.1 V and VOUT - 0.1 V after the run's first microsecond: the switch never settles half-open as a linear regulator at a threshold | at most 1 | 0.026302 | us | slow_cold pav_dbm=-12 rload=100000.0 | 0.0073883 | 0.026302 | met on the schematic |
-| Full openings of the switch (VOUT - GATE back below 0.1 V after a full closing) in the same run: the closed state below the open threshold ends in an opening | at least 1 | 1 |  | slow_cold pav_dbm=-12 rload=100000.0 | 1 | 6 | met on the schematic |
+| Longest single stay of GATE between 0.1 V and VOUT - 0.1 V after the run's first microsecond: the switch never settles half-open as a linear regulator at a threshold | at most 1 | 0.023545 | us | slow_cold pav_dbm=-12 rload=100000.0 | 0.0071985 | 0.023545 | met on the schematic |
+| Full openings of the switch (VOUT - GATE back below 0.1 V after a full closing) in the same run: the closed state below the open threshold ends in an opening | at least 1 | 1 |  | slow_cold pav_dbm=-12 rload=100000.0 | 1 | 5 | met on the schematic |
 | Load switch drop at 11 uA, VOUT = 1.0 V, GATE = 0 V, block alone | at most 20 | 14.171 | mV | slow_cold | 14.171 | 14.171 | met on the schematic |
-| Load switch leakage into VLOAD = 0 V at Vsg = 50 mV, VOUT = 1.0 V, block alone (design review, minor: leakage at the keeper's 50 mV) | at most 100 | 1.0265 | nA | fast_hot | 1.0265 | 1.0265 | met on the schematic |
+| Load switch leakage into VLOAD = 0 V at Vsg = 50 mV, VOUT = 1.0 V, block alone (the keeper's 50 mV) | at most 100 | 1.0265 | nA | fast_hot | 1.0265 | 1.0265 | met on the schematic |
 | Detector delay, VOUT stepped from 1.0 V to 1.15 V (100 mV past the close threshold) to GATE at VOUT/2 | at most 1 | 0.88456 | us | slow_cold | 0.88456 | 0.88456 | met on the schematic |
 | Detector delay, VOUT stepped from 1.0 V (closed) to 0.8 V (100 mV past the open threshold) to GATE at VOUT/2 | at most 1 | 1.054 | us | slow_cold | 1.054 | 1.054 | missed on the schematic |
 
@@ -96,25 +99,25 @@ signoff/multiplier.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RF-node capacitance of the extracted multiplier (.ac at 900 MHz, RF at 0 V DC, VOUT held at 1.0 V, VSS and VOUT at AC ground) against the design script's sum for the same condition | at least -3, at most 3 | -1.38 | % | fast_hot | -1.38 | -1.127 | met |
+| RF-node capacitance of the extracted multiplier (.ac at 900 MHz, RF at 0 V DC, VOUT held at 1.0 V, VSS and VOUT at AC ground) against the design script's sum for the same condition | at least -3, at most 3 | -0.025 | % | fast_hot | -0.025 | -0.016 | met |
 
-Model agreement (row model_agreement, the model bench's own block runs and sense run at each
-corner, same run): V_L of the Verilog-A model 1.238 V against 1.223 V on the transistors at typ
-(15.2 mV), 1.015 V against 1.001 V at fast_hot (14.1 mV); at slow_cold the chain cannot carry
-the load, the model's switch cycles (mean 0.316 V) while the transistors' sense run ends as the
-switch opens (0.103 V): 212 mV, open in signoff/pending (doc/failures.md, note 47).
+signoff/match.toml:
 
-In short: at the typical corner the chain delivers 1.22 V after the switch at -14 dBm into 1 uA
-with the extracted multiplier (fast_hot 1.006 V, 6 mV over the row and short of the 30 mV
-budget), starts in 6.1 us, clamps at 1.74 V at 0 dBm, draws 68 nA, and its detector closes the
-switch first at 1.11-1.16 V on the start-up ramp and snaps at every corner. Open (signoff/pending,
-each with its best figure and attempts in doc/failures.md): the cold corner's sensitivity and
-start-up (the chain loses the load at -40 C), pce (0 % at typ, 3.5 % at slow_cold, no value at
-fast_hot where the switch cycles; the feasibility map puts the best worst-corner PCE at 9.1 %), the clamp's loop margin (31.8 against 45 degrees), the
-detector's opening at slow_cold (1.054 us, and 0.81 V of VOUT - GATE on a fast fall), and the
-model row at slow_cold. The model's sweep (doc/sweep.md) marks where the switch cycles: -16 to
--15 dBm at typ, -15 dBm at fast_hot, -14 dBm at slow_cold. The crossings (doc/crossings.md) add
-no new miss.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RF-to-VSS capacitance of the extracted match (.ac at 900 MHz, RF at 0 V DC, VSS ground) against its schematic's. At least 0: the drawn MIM is not smaller than the schematic's. At most 10 %: the top plate's Magic parasitic (1.43 fF, 7.8 % at fast_hot) and some 0.4 fF of RF wiring more; 10 % of the MIM (2.2 fF at typ) is 1.3 % of the 165 fF RF node, 0.7 % in its resonance, within the inductor's +/- 2 % edges (1 % in resonance) | at least 0, at most 10 | 9.22 | % | fast_hot | 6.166 | 9.22 | met |
+
+That CI run ended **SIGNOFF FAIL** for robeh on two items, both mended after it (doc/failures.md,
+note 58): the rect bench's run at typ ended unsettled (its settling passes ran away near the end
+state), and the pending row of startup no longer failed (removed). Every other miss is on the
+pending list. In short, on the design of doc/failures.md note 52 with the 207 nH inductor:
+sensitivity is met at every corner (worst 1.154 V at slow_cold, 1.287 V at typ), the start-up
+at every corner (9.2 us at worst), the clamp (1.84 V), detector_startup and the snap rows; the
+design script predicts the rectifier alone within 5 mV at slow_cold and fast_hot (rect_error;
+typ had no value in that run; with the mended settling, `signoff sim` of the rect bench on the
+working tree after that commit gives 0.82, 4.75 and 2.06 mV at typ, slow_cold and fast_hot); pce has a number at every corner and is missed (0 % at typ and
+fast_hot, where the switch cycles; bound in note 57); model_agreement gave no value at any
+corner (open); the clamp's loop and the detector's opening at slow_cold are the next issue's.
 
 ## Use
 
@@ -128,7 +131,11 @@ Two commands, from the project's root:
                  # configurations
 
 `.ci/run` installs what the tests use and runs `make test` on a clean clone with an empty HOME
-(its run on a clean clone of commit d672906, 2026-12-24, 8 cores, ended SIGNOFF PASS (multiplier) and SIGNOFF OPEN (robeh) and exited 0 in 24 min 26 s; its user CPU time was not measured; doc/cost.md gives each bench's share: 148 bench-minutes in all, every RF run within 10 CPU-min (longest: the -14 dBm start-up, 8.6); on a 2-core machine expect about 75 to 80 min).
+(its run on a clean clone of commit 4bb7ace, 2026-12-24, 8 cores: 25 min 29 s and 153 min of user
+CPU, with the model's sweep sharing the machine for its first 10 minutes; doc/cost.md gives each
+bench's share: 150 bench-minutes in all, every RF run within 10 CPU-min (longest: the -14 dBm
+start-up, 8.6); on a 2-core machine expect about 80 min). That run ended SIGNOFF FAIL for robeh
+on two items mended after it (Results).
 
 Other targets: `make model` (model/robeh.va compiled by OpenVAF into build/model/robeh.osdi, which
 the model and sweep benches load; `make test` makes it first), `make sweep` (the model from -20 to

@@ -512,3 +512,15 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     and 3.25 % at typ (outside the calibrated law) at 132 nH, and was not run on transistors
     before the session's end. The three recorded moves (notes 50-52) gave 0 % at the worst corner
     each. The row stays open with this bound; sensitivity, which the moves were made for, is met.
+58. **The CI run of commit 4bb7ace ended SIGNOFF FAIL for robeh on two items.** (1) rect at typ
+    printed unsettled: with the restarts on the estimate itself, the second pass started near
+    the end state, the means' ripple made the decay ratio near 1 and Aitken's step ran to 1.75 V
+    (clipped to 1.6 V); the run proper then drifted 1.9 mV. A first fix, every slow decay
+    taken at a ratio of 0.8 a step, left typ 4.7 mV short after three passes (signoff sim of
+    rect, working tree). Fix: rect sets settle_ratio_max = 0.95: a pass whose decay is slower
+    than 0.95 a step is extrapolated at that ratio (at most 19 times its last step), which
+    stops the run-away and leaves the first pass's slow decay (about 0.87 a step at typ) as it
+    was (sense and pce are unchanged). signoff sim of rect then settled at every corner:
+    script - transistors +0.8, +4.8, -2.1 mV at typ, slow_cold and fast_hot. (2) The pending row of startup no longer failed (9.22 us at worst,
+    slow_cold): removed. model_agreement gave no value at every corner and stays open (its row,
+    signoff/pending).

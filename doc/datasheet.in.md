@@ -2,6 +2,12 @@
 
 {{GENERATED}}
 
+Not yet revised for the design of doc/failures.md notes 50-52 (narrower diodes, 30 um plates, the
+least match MIM, 207 nH): the prose of Start-up and brown-out, Load capacitance, Curves and The
+model, which still speaks of the cold corner losing the load and of runs on the earlier design.
+The tables filled from the run named below, RF input and the operating conditions are of the
+new design.
+
 Figures: the sign-off run {{RUN}}. Min and max are over the corners typ, slow_cold and fast_hot
 (for the mismatch rows: of mean - 3 sigma and mean + 3 sigma of 30 samples a corner); typ is the
 typical corner. Every other figure names the run that made it.

@@ -30,6 +30,18 @@ def fmt(x):
     return f"{x:.4g}"
 
 
+def shown(figs, c, k):
+    """A bench's figure k at corner c as the tables print it: a number, its word, or 'not
+    printed'."""
+    v = figs[c].get(k)
+    if v is None:
+        return "not printed"
+    try:
+        return fmt(float(v))
+    except ValueError:
+        return v
+
+
 def model_table(run_dir):
     figs = bench_figures(run_dir, "model")
     rows = [
@@ -56,14 +68,7 @@ def model_table(run_dir):
         ("**vl_error_mv (model_agreement, at most 40)**", "vl_error_mv", "mV"),
     ]
 
-    def g(c, k):
-        v = figs[c].get(k)
-        if v is None:
-            return "not printed"
-        try:
-            return fmt(float(v))
-        except ValueError:
-            return v
+    g = lambda c, k: shown(figs, c, k)
 
     out = ["| Figure (model bench) | " + " | ".join(CORNERS) + " | Unit |",
            "|---|---|---|---|---|"]
@@ -114,14 +119,7 @@ def rect_table(run_dir):
         ("**rect_error_mv (at most 30)**", ("rect_error_mv",), "mV"),
     ]
 
-    def g(c, k):
-        v = figs[c].get(k)
-        if v is None:
-            return "not printed"
-        try:
-            return fmt(float(v))
-        except ValueError:
-            return v
+    g = lambda c, k: shown(figs, c, k)
     out = ["| Figure (rect bench, -14 dBm, DC sink of 1 uA + own current) | " + " | ".join(CORNERS)
            + " | Unit |", "|---|---|---|---|---|"]
     for label, keys, unit in rows:

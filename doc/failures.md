@@ -524,3 +524,10 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     script - transistors +0.8, +4.8, -2.1 mV at typ, slow_cold and fast_hot. (2) The pending row of startup no longer failed (9.22 us at worst,
     slow_cold): removed. model_agreement gave no value at every corner and stays open (its row,
     signoff/pending).
+59. **model_agreement lost its figure on the new design.** In the CI run of 4bb7ace the model
+    bench printed state_differs at typ (the model's latched run loses the load, the transistors
+    hold 1.287 V) and no value at the other corners; before the moves of notes 50-52 it agreed
+    within 13.4 mV at typ and 10.2 mV at fast_hot. Likely cause, not yet checked: the RF block
+    (benches/model/rf.sp) is refitted at the VOUT where the model's run from empty ends, and on
+    the new design that run cycles near 0.98 V, so alpha_P and C_in are taken far from the
+    held point. Not fixed in this issue; open in signoff/pending.

@@ -4,7 +4,8 @@
 #               (prints V_L after the switch at -14 dBm into 1 uA)
 #   make test   pytest (the design script's and the measurement code's tests), the layout, and
 #               the whole sign-off of the three configurations
-#   make layout     the multiplier's and the match's layout and extraction, into build/layout/
+#   make layout     the multiplier's, the match's, the switch's and the store's layout and
+#                   extraction, into build/layout/
 #   make model      the Verilog-A model compiled by OpenVAF, build/model/robeh.osdi
 #   make sweep      the model from -20 to 0 dBm and back at the three corners, parameters from
 #                   block runs at each corner (build/sweep/; doc/sweep.md records it)
@@ -40,6 +41,8 @@ pytest:
 signoff: layout model
 	$(SIGNOFF) run signoff/multiplier.toml
 	$(SIGNOFF) run signoff/match.toml
+	$(SIGNOFF) run signoff/switch.toml
+	$(SIGNOFF) run signoff/store.toml
 	$(SIGNOFF) run $(CONFIG)
 
 crossings: layout
@@ -52,9 +55,12 @@ crossings: layout
 test: pytest signoff
 
 # The multiplier's layout (Magic and the kit's device generators) and its extraction with the
-# kit's pocket junction, and the match's layout and its extraction (capacitance only), into
-# build/layout/ (built aside, then moved in). Magic exits 0 after a script error, so each step is
-# judged by its log and its output.
+# kit's pocket junction, and the match's, the switch's and the store's layouts and their
+# extractions (capacitance only), into build/layout/ (built aside, then moved in). Magic exits 0
+# after a script error, so each step is judged by its log and its output. The switch has no VSS
+# port, so Magic calls its substrate VSUBS, a node inside the subcircuit that only capacitors reach
+# (no operating point); it is the core's VSS, ground in every bench, so its capacitors go to node
+# 0, as signoff's own extraction ties an untied substrate to ground.
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@test -n "$(PDK_ROOT)" && test -f $(MAGIC_RC) || { echo "layout: no kit Magic set-up at '$(MAGIC_RC)' (PDK_ROOT)"; exit 1; }
@@ -70,6 +76,18 @@ layout:
 	OUT=build/layout.new CELL=robeh_match PORTS="RF VSS" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_mult_pex.tcl < /dev/null > build/layout.new/match_pex.log 2>&1; \
 	  if grep -q "^Error" build/layout.new/match_pex.log || ! test -s build/layout.new/pex/robeh_match_flat.spice; then tail -20 build/layout.new/match_pex.log; exit 1; fi
 	$(PYTHON) layout/pex_ports.py build/layout.new robeh_match RF VSS
+	OUT=build/layout.new magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_switch.tcl < /dev/null > build/layout.new/switch_draw.log 2>&1; \
+	  if grep -q "^Error" build/layout.new/switch_draw.log || ! test -s build/layout.new/robeh_switch.gds; then tail -20 build/layout.new/switch_draw.log; exit 1; fi
+	OUT=build/layout.new CELL=robeh_switch PORTS="VOUT GATE VLOAD" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_mult_pex.tcl < /dev/null > build/layout.new/switch_pex.log 2>&1; \
+	  if grep -q "^Error" build/layout.new/switch_pex.log || ! test -s build/layout.new/pex/robeh_switch_flat.spice; then tail -20 build/layout.new/switch_pex.log; exit 1; fi
+	$(PYTHON) layout/pex_ports.py build/layout.new robeh_switch VOUT GATE VLOAD
+	sed -i 's/\bVSUBS\b/0/g' build/layout.new/robeh_switch.pex.spice
+	OUT=build/layout.new magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_store.tcl < /dev/null > build/layout.new/store_draw.log 2>&1; \
+	  if grep -q "^Error" build/layout.new/store_draw.log || ! test -s build/layout.new/robeh_store.gds; then tail -20 build/layout.new/store_draw.log; exit 1; fi
+	OUT=build/layout.new CELL=robeh_store PORTS="VOUT VSS" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_mult_pex.tcl < /dev/null > build/layout.new/store_pex.log 2>&1; \
+	  if grep -q "^Error" build/layout.new/store_pex.log || ! test -s build/layout.new/pex/robeh_store_flat.spice; then tail -20 build/layout.new/store_pex.log; exit 1; fi
+	$(PYTHON) layout/pex_ports.py build/layout.new robeh_store VOUT VSS
+	@if grep -q VSUBS build/layout.new/robeh_store.pex.spice; then echo "layout: robeh_store's substrate is not on VSS"; exit 1; fi
 	rm -rf build/layout && mv build/layout.new build/layout
 
 # The Verilog-A model (model/robeh.va) for ngspice's OSDI; the model and sweep benches load it.

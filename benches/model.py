@@ -13,12 +13,16 @@ multiplier as drawn and extracted) and SIGNOFF_PAV_DBM, SIGNOFF_ILOAD. In that f
        rf.sp      robeh_mult + robeh_match at V_A      -> alpha_P, C_in, the node's loss
      (model/robeh_params.py takes the parameters from their curves);
   2. runs the model (benches/model/env.sp, build/model/robeh.osdi from `make model`) from empty
-     at the corner's power into iload; runs rf.sp again at the V_A and VOUT where the model ends
+     at the corner's power into iload, with the bench's inductor (l_match, its Q and the carrier
+     from benches/lib/robeh_bench.spice); runs rf.sp again at the VOUT where the model ends
      and refits alpha_P, C_in and the loss there;
   3. runs the model through the sense bench's own procedure (benches/model/latched.sp): the
      switch latched closed at the start (the detector's state at 1, VOUT and VLOAD at vst), the
      estimating passes of lib/settle.spice, the 4 us run proper, the drift rule on its last
-     1 us and the sense bench's load-lost rule: vl_model, model_load_lost;
+     1 us and the sense bench's load-lost rule: vl_model, model_load_lost. Where that run's
+     VOUT lies more than 5 mV from the RF fit's, rf.sp runs again there and the latched run is
+     repeated, at most three times (model_refits): the tank, a millivolt per 0.02 fF, needs
+     C_in at the held point (the model's own, never the transistors');
   4. runs its own transistor sense run (benches/sense.sp, the same deck as the sense bench, with
      the header and the netlist): vl_transistors, sense_load_lost.
 It prints vl_model, vl_transistors, both load states, the parameters, and the model's V_A, R_in,
@@ -54,6 +58,10 @@ N_DIODES = _MULT["n"]                                     # cells/robeh_mult.spi
 # its coupling MIMs at the kit's nominal 2 fF/um2 (for c_pump only: the charge that VOUT's rise
 # stores in the stage capacitors)
 C_COUPLE = 2e-15 * _MULT["cc"]["w"] * _MULT["cc"]["l"]
+# the bench's off-core inductor (benches/lib/robeh_bench.spice: l_match, its Q, the carrier), which
+# the model's L-match must carry: its own defaults are a first design's
+_IND = robeh_cells.read_inductor(ROOT)
+INDUCTOR = {"l_m": _IND["l_match"], "q_l": _IND["q_l"], "freq": _IND["f_rf"]}
 def blocks(run_dir, i_l):
     """Step 1: every block but the RF node; returns the model's parameters so far."""
     p = {}
@@ -109,7 +117,8 @@ MODEL_KEYS = ("i_s", "nphit", "alpha", "c_in", "r_p", "c_pump", "c_store", "cl_a
 
 def model_card(p):
     vals = " ".join(f"{k}={p[k]:.8g}" for k in MODEL_KEYS)
-    return f".model robeh robeh_model n_d={N_DIODES} {vals}"
+    tank = " ".join(f"{k}={v:.8g}" for k, v in INDUCTOR.items())
+    return f".model robeh robeh_model n_d={N_DIODES} {tank} {vals}"
 
 
 def prepare_osdi(run_dir):
@@ -126,6 +135,10 @@ def run_model(run_dir, p, pav_dbm, i_l, tag, t_end=200e-6):
     # cr_t: the state may never pass 0.5 (model_v_close_first is then the word never)
     return run(f"model_{tag}", os.path.join(BLOCKS, "env.sp"), run_dir, kit=False,
                may_fail=("cr_t",))
+
+
+REFITS = 3          # at most three refits of the RF node after the from-empty run's
+REFIT_TOL = 0.005   # V: the latched run's VOUT within 5 mV of the fit's point
 
 
 def run_latched(run_dir, p, pav_dbm, i_l):
@@ -165,8 +178,21 @@ def main(argv):
             f2 = run_model(run_dir, p, pav, i_l, "final")
             name = "model_final"
         else:
+            # the RF node refitted where the model's own latched run settles, until that VOUT
+            # is within REFIT_TOL of the fit's (at most REFITS more fits; never at the
+            # transistors' figure)
             f2 = run_latched(run_dir, p, pav, i_l)
             name = "model_latched"
+            refits = 0
+            while refits < REFITS:
+                vo2 = min(max(number(f2, "model_vout", name), 0.3), 1.9)
+                if abs(vo2 - rf["_vo"]) <= REFIT_TOL:
+                    break
+                refits += 1
+                rf = rf_point(run_dir, p, vo2, f"latched{refits}")
+                p.update(rp_keep(rf))
+                f2 = run_latched(run_dir, p, pav, i_l)
+            f2["model_refits"] = str(refits)
         for key in ("model_va", "model_vout", "model_rin_kohm", "model_pin_uw", "model_s11_db"):
             number(f2, key, name)
         for key in ("vl_model", "model_load_lost", "model_settled", "model_cycles"):
@@ -190,7 +216,8 @@ def main(argv):
             return 1
 
     for key in ("model_vout", "model_va", "model_rin_kohm", "model_pin_uw", "model_s11_db",
-                "model_n_close", "model_n_open", "model_cycles", "model_settled", "model_load_lost"):
+                "model_n_close", "model_n_open", "model_cycles", "model_settled", "model_load_lost",
+                "model_refits"):
         out(key, f2.get(key, "failed"))
     out("model_drift_mv", f2.get("drift_mv", "failed"))
     vl_model = f2["vl_model"]

@@ -16,6 +16,9 @@ pce: the chain at {pav_dbm} dBm into {rload} ohm behind the switch with C_L = 1 
 * first of each (the word none where there is none).
 * p_in_uw, v_a, r_in_kohm: the power into the core at RF, the amplitude of v(RF)'s fundamental
 * and V_A^2/(2 P_in), over the last 1 us (900 cycles; lib/pin.spice).
+* vload_closed_min: the lowest VLOAD in the run proper while the switch is closed (GATE below
+* half of VOUT), what the load sees before the detector opens (the word never_closed where it
+* is never closed; lib/window.spice, lib/worst.spice).
 * A figure whose measure failed is printed as a word (lib/figure.spice).
 .include lib/robeh_bench.spice
 .include ../cells/robeh_core.spice
@@ -31,7 +34,7 @@ Brv RV 0 V = {rload}
 + v(xcore.xmult.n1)={vst/6} v(xcore.xmult.n2)={2*vst/6} v(xcore.xmult.n3)={3*vst/6}
 + v(xcore.xmult.n4)={4*vst/6} v(xcore.xmult.n5)={5*vst/6}
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6
-.save v(VOUT) v(VLOAD) v(ENV) v(RV) v(RF) @r.xant.rlm[i]
+.save v(VOUT) v(VLOAD) v(ENV) v(RV) v(RF) v(xcore.gate) @r.xant.rlm[i]
 .control
 .include lib/settle.spice
 tran 10p 4u 0 10p
@@ -147,6 +150,23 @@ if cy_ok
   else
     set fig_word = none
   end
+end
+.include lib/figure.spice
+* the lowest VLOAD while the switch is closed (GATE below half of VOUT) in the run proper: what
+* the load sees before the detector opens; the word never_closed where it is never closed
+let wn_t1 = 0
+let wn_t2 = 4e-6
+.include lib/window.spice
+let wo_vals = v(VLOAD)
+let wo_use = wn_use and (v(xcore.gate) lt 0.5*v(VOUT))
+let wo_ok = wn_ok
+let wo_sign = -1
+.include lib/worst.spice
+set fig_name = vload_closed_min
+let fig_val = wo_pick
+let fig_ok = wo_good
+if wn_ok
+  set fig_word = never_closed
 end
 .include lib/figure.spice
 * input power at RF over the last 1 us (900 cycles)

@@ -12,6 +12,9 @@ sense: the chain at {pav_dbm} dBm into {iload} A behind the switch with C_L = 1 
 * p_in_uw, v_a, r_in_kohm: the power into the core at RF (v(RF) times the current through the
 * inductor's series resistor), the amplitude of v(RF)'s fundamental and V_A^2/(2 P_in), over the
 * last 1 us (900 cycles; lib/pin.spice).
+* vload_closed_min: the lowest VLOAD in the run proper while the switch is closed (GATE below
+* half of VOUT), what the load sees before the detector opens (the word never_closed where it
+* is never closed; lib/window.spice, lib/worst.spice).
 * A figure whose measure failed is printed as a word (lib/figure.spice).
 .include lib/robeh_bench.spice
 .include ../cells/robeh_core.spice
@@ -27,7 +30,7 @@ xload VLOAD 0 robeh_iload i={iload}
 Bbc BC 0 V = (v(ANT)-0.5*v(SRC))*cos(2*3.141592653589793*f_rf*time)
 Bbs BS 0 V = (v(ANT)-0.5*v(SRC))*sin(2*3.141592653589793*f_rf*time)
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6
-.save v(VOUT) v(VLOAD) v(BC) v(BS) v(ENV) v(RF) @r.xant.rlm[i]
+.save v(VOUT) v(VLOAD) v(BC) v(BS) v(ENV) v(RF) v(xcore.gate) @r.xant.rlm[i]
 .control
 .include lib/settle.spice
 tran 10p 4u 0 10p
@@ -112,6 +115,23 @@ end
 set fig_name = s11_db
 let fig_val = s11
 let fig_ok = s11_ok
+.include lib/figure.spice
+* the lowest VLOAD while the switch is closed (GATE below half of VOUT) in the run proper: what
+* the load sees before the detector opens; the word never_closed where it is never closed
+let wn_t1 = 0
+let wn_t2 = 4e-6
+.include lib/window.spice
+let wo_vals = v(VLOAD)
+let wo_use = wn_use and (v(xcore.gate) lt 0.5*v(VOUT))
+let wo_ok = wn_ok
+let wo_sign = -1
+.include lib/worst.spice
+set fig_name = vload_closed_min
+let fig_val = wo_pick
+let fig_ok = wo_good
+if wn_ok
+  set fig_word = never_closed
+end
 .include lib/figure.spice
 * input power at RF over the last 1 us (900 cycles)
 let pin_v = v(RF)

@@ -392,8 +392,9 @@ def test_cases_include_the_bench_library_itself():
 
 
 @pytest.mark.parametrize("bench,needed", [
-    ("sense.sp", ["pin.spice", "drift.spice", "figure.spice"]),
-    ("pce.sp", ["pin.spice", "drift.spice", "cycles.spice", "figure.spice"]),
+    ("sense.sp", ["pin.spice", "drift.spice", "window.spice", "worst.spice", "figure.spice"]),
+    ("pce.sp", ["pin.spice", "drift.spice", "cycles.spice", "window.spice", "worst.spice",
+                "figure.spice"]),
     ("clamp.sp", ["drift.spice", "worst.spice", "window.spice", "figure.spice"]),
     ("thresh.sp", ["cross.spice", "worst.spice", "window.spice", "figure.spice"]),
     ("iq.sp", ["mean.spice", "worst.spice", "figure.spice"]),

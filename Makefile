@@ -9,13 +9,16 @@
 #   make model      the Verilog-A model compiled by OpenVAF, build/model/robeh.osdi
 #   make sweep      the model from -20 to 0 dBm and back at the three corners, parameters from
 #                   block runs at each corner (build/sweep/; doc/sweep.md records it)
-#   make crossings  outside CI: each block's shortest bench at the crossings, and the inductor's
-#                   +/- 2 % edges at every corner (doc/crossings.md records them)
+#   make sensitivity  outside CI: at each corner the least available power that holds 1.0 V into
+#                   1 uA, to 0.25 dBm (doc/sensitivity.md records it)
+#   make crossings  outside CI: each block's shortest bench at the crossings, the inductor's
+#                   +/- 2 % edges at every corner, and the clamp bench at +10 dBm at the three
+#                   corners (doc/crossings.md records them)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/robeh.toml
 
-.PHONY: all setup design chain test pytest signoff clean layout crossings model sweep
+.PHONY: all setup design chain test pytest signoff clean layout crossings model sweep sensitivity
 
 all: setup layout design chain
 
@@ -51,6 +54,7 @@ crossings: layout
 	crossings/inductor_edges.sh slow_cold | tee build/crossings/inductor.txt
 	crossings/inductor_edges.sh typ | tee -a build/crossings/inductor.txt
 	crossings/inductor_edges.sh fast_hot | tee -a build/crossings/inductor.txt
+	-$(SIGNOFF) sim $(CONFIG) clamp --corner typ,slow_cold,fast_hot --at pav_dbm=10 -j 3 --out build/crossings/clamp_p10 | tee build/crossings/clamp_p10.txt
 
 test: pytest signoff
 
@@ -116,6 +120,20 @@ sweep: layout model
 	done
 	$(PYTHON) benches/sweep_table.py build/sweep $(SWEEP_VALUES) --source "$(SWEEP_SOURCE)" > doc/sweep.md.new
 	mv doc/sweep.md.new doc/sweep.md
+
+# Outside CI: the sense bench at each corner from -14 to -15 dBm by 0.25 dB into 1 uA (15 runs of
+# about 7 CPU-min), then doc/sensitivity.md (doc/sensitivity_table.py) with SENS_SOURCE naming the
+# design. signoff sim exits non-zero when a point misses the row; the table reads every point.
+SENS_GRID ?= -14,-14.25,-14.5,-14.75,-15
+SENS_JOBS ?= 2
+SENS_SOURCE ?= the working tree
+sensitivity: layout model
+	@rm -rf build/sensitivity && mkdir -p build/sensitivity
+	@for c in $(SWEEP_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) sense --corner $$c --at pav_dbm=$(SENS_GRID) --at iload=1e-6 -j $(SENS_JOBS) --out build/sensitivity/$$c > build/sensitivity/$$c.txt 2>&1 & \
+	done; wait
+	$(PYTHON) doc/sensitivity_table.py build/sensitivity --source "$(SENS_SOURCE)" > doc/sensitivity.md.new
+	mv doc/sensitivity.md.new doc/sensitivity.md
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ model: the Verilog-A model through the sense bench's procedure, into a current l
 * model/robeh.va (build/model/robeh.osdi, copied into the run folder by benches/model.py) with the
 * parameters of the blocks at this corner (params.spice: the .model card, pav_dbm and iload).
 * As benches/sense.sp reads the transistors: the switch starts latched closed (the detector's
-* state at 1), VOUT and VLOAD at vst; the two estimating passes of lib/settle.spice (2 us at
+* state at 1), VOUT and VLOAD at vst; the three estimating passes of lib/settle.spice (2 us at
 * 20 ps) set vst a few mV below the end state; the run proper lasts 4 us at 10 ps.
 *   vl_model: the mean of VLOAD over the last 1 us, or the word unsettled when the means of its
 *     first and last 100 ns differ by more than 1 mV (lib/drift.spice); model_settled says which.
@@ -27,6 +27,7 @@ xload VLOAD 0 robeh_iload i={iload}
 .control
 pre_osdi robeh.osdi
 set num_threads=1
+set settle_passes = 3
 .include ../lib/settle.spice
 tran 10p 4u 0 10p
 * the drift rule on VLOAD over the last 1 us

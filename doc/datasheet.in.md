@@ -2,12 +2,6 @@
 
 {{GENERATED}}
 
-Not yet revised for the design of doc/failures.md notes 50-52 (narrower diodes, 30 um plates, the
-least match MIM, 207 nH): the prose of Start-up and brown-out, Load capacitance, Curves and The
-model, which still speaks of the cold corner losing the load and of runs on the earlier design.
-The tables filled from the run named below, RF input and the operating conditions are of the
-new design.
-
 Figures: the sign-off run {{RUN}}. Min and max are over the corners typ, slow_cold and fast_hot
 (for the mismatch rows: of mean - 3 sigma and mean + 3 sigma of 30 samples a corner); typ is the
 typical corner. Every other figure names the run that made it.
@@ -21,7 +15,9 @@ six-diode Dickson multiplier of nfet_01v8_lvt, each diode in its own deep-n-well
 10 pF of MIM storage (VOUT); a shunt clamp holds VOUT below 1.9 V in a strong field; a wake-up
 detector, biased from the 0.5 V reference, keeps a PMOS load switch open until VOUT is up (closes
 at 1.05 V, opens at 0.90 V, by divider ratio), so that the load on VLOAD sees either nothing or a
-supply above the open threshold. It has no digital logic and needs no supply of its own.
+supply above the open threshold where the detector opens in time (at each corner the sign-off
+run checks it: "The load's supply while the switch is closed"). It has no digital logic and needs
+no supply of its own.
 
 ## Block diagram
 
@@ -143,6 +139,26 @@ blocks as hand-written transistor netlists; "model" is the Verilog-A model.
 Source of every figure in this table: the sign-off run {{RUN}}; the rows whose source is the
 model: the sweep ({{SWEEP}}; doc/sweep.md). Where a typ cell holds two
 figures they are the row's two conditions at typ, in the order of the conditions column.
+
+## Sensitivity in dBm
+
+At each corner, the least available power that holds 1.0 V into 1 uA behind the switch, to
+0.25 dB: the sense bench from -14 to -15 dBm by 0.25 dB (`make sensitivity`, doc/sensitivity.md,
+which names its runs; judged as the sensitivity row judges -14 dBm: settled within 1 mV, the load
+held).
+
+{{SENS_TABLE}}
+
+## The load's supply while the switch is closed
+
+The sense and pce runs of the sign-off run {{RUN}} print the lowest VLOAD while the switch is
+closed (GATE below half of VOUT) in their 4 us run proper, beside their end state: where it lies
+below the 0.90 V open threshold, the load saw a supply under the open threshold with the switch
+still closed.
+
+{{CLOSED_TABLE}}
+
+{{CLOSED_READING}}
 
 ## Start-up and brown-out behaviour
 

@@ -531,3 +531,25 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     (benches/model/rf.sp) is refitted at the VOUT where the model's run from empty ends, and on
     the new design that run cycles near 0.98 V, so alpha_P and C_in are taken far from the
     held point. Not fixed in this issue; open in signoff/pending.
+
+## The clamp's loop, the detector's cold corner and the drawn cells (fifth issue)
+
+60. **model_agreement: the model's tank was not the bench's.** The model card (benches/model.py)
+    passed no inductor, so model/robeh.va ran with its default l_m = 185 nH while every chain
+    bench has 207 nH: the RF block's C_in and alpha_P were fitted in a 207 nH tank and used in a
+    185 nH one, so the model's latched run sat far off resonance (R_in 139 kohm against the
+    transistors' 49 kohm at typ) and lost the load (state_differs at every corner). Fix: the card
+    takes l_m, q_l and the frequency from the chain's inductor (robeh_cells.read_inductor), and
+    the RF block is fitted again where the model's own latched run settles, until its VOUT is
+    within 5 mV of the fit's point (at most three refits; the bench prints model_refits).
+    signoff sim of model (working tree of 2026-12-25, switch and store drawn): slow_cold 11.3 mV
+    after one refit, fast_hot 13.5 mV, both the load held on both sides; typ below (note 61).
+61. **sense at typ did not settle with the drawn store.** With the store and the switch
+    simulated from their extraction (469 fF more on VOUT), signoff sim of sense at typ printed
+    unsettled: the first estimating pass, from 0.95 V, extrapolated to 1.403 V, the second to
+    1.304 V, so the run proper started 8 mV above its end state (about 1.288 V) and drifted
+    -1.04 mV in its last microsecond (limit 1 mV); the model bench's transistor side gave no
+    value for the same reason. Fix: sense takes three estimating passes (the third estimated
+    1.289 V, start 1.281 V), and the model's latched run the same three, so that both sides keep
+    one procedure. signoff sim of sense, working tree of 2026-12-25: typ 1.2824 V (drift
+    +0.32 mV), fast_hot 1.1676 V (-0.13 mV); cost about 1 CPU-min more a run.

@@ -1,8 +1,7 @@
-* robeh_match: the L-match's shunt capacitor on the RF node.
-* With the off-core series inductor it makes a resonant step-up of the antenna voltage. The
-* inductor tunes the node; this MIM is kept at the kit's least, since a MIM on RF is capacitance
-* that is not diode and moves some +/- 17 % over the cap corners (the tank's spread).
+* robeh_match: the L-match's shunt capacitor on the RF node (doc/robeh_mult.md, The match).
 .subckt robeh_match RF VSS
-* 2 x 2 um MIM (the kit's least plate), 9 fF at typ
+* 2 x 2 um MIM (the kit's least plate), 9 fF at typ: with the off-core series inductor it steps
+* the antenna voltage up; kept least, since a MIM on RF is capacitance that is not diode and
+* moves some +/- 17 % over the cap corners (the tank's spread)
 XCM RF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends robeh_match

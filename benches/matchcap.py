@@ -38,50 +38,61 @@ def subckt(text, name, where):
     return m.group(1).split(), m.group(2).splitlines()
 
 
-def main():
-    corner, header, netlist, work = env(BENCH)
-    ports, body = subckt(Path(netlist).read_text(), "robeh_match", netlist)
-    if ports != ["RF", "VSS"]:
-        fail(f"robeh_match in {netlist} has ports {ports}, not RF VSS", BENCH)
+def cap_against_schematic(bench, cell, pin, schematic):
+    """A two-port cell's PIN-to-VSS capacitance at F_RF, extraction and schematic side by side.
+
+    The netlist that signoff simulates must hold CELL with ports PIN VSS and at least one plain
+    capacitor on PIN (Magic's parasitics); SCHEMATIC holds CELL once, renamed CELL_sch in the
+    deck. Returns (c_extracted_ff, c_schematic_ff, the sum of the plain capacitors on PIN in F);
+    any missing part stops the bench (fail)."""
+    corner, header, netlist, work = env(bench)
+    ports, body = subckt(Path(netlist).read_text(), cell, netlist)
+    if ports != [pin, "VSS"]:
+        fail(f"{cell} in {netlist} has ports {ports}, not {pin} VSS", bench)
     para = []
     for line in body:
         f = line.split()
-        if f and f[0][0] in "cC" and "RF" in f[1:3]:
+        if f and f[0][0] in "cC" and pin in f[1:3]:
             c = value(f[3]) if len(f) > 3 else None
             if c is None:
-                fail(f"unread capacitor on RF in {netlist}: {line}", BENCH)
+                fail(f"unread capacitor on {pin} in {netlist}: {line}", bench)
             para.append(c)
     if not para:
-        fail(f"no parasitic capacitor on RF in {netlist}: not an extraction with capacitance", BENCH)
-    if not SCHEMATIC.is_file():
-        fail(f"{SCHEMATIC} is missing", BENCH)
-    sch = SCHEMATIC.read_text()
-    subckt(sch, "robeh_match", SCHEMATIC)
-    sch, n = re.subn(r"^(\.subckt\s+robeh_match)\b", r"\1_sch", sch, flags=re.M | re.I)
-    sch = re.sub(r"^(\.ends\s+robeh_match)\b", r"\1_sch", sch, flags=re.M | re.I)
+        fail(f"no parasitic capacitor on {pin} in {netlist}: not an extraction with capacitance", bench)
+    if not schematic.is_file():
+        fail(f"{schematic} is missing", bench)
+    sch = schematic.read_text()
+    subckt(sch, cell, schematic)
+    sch, n = re.subn(rf"^(\.subckt\s+{cell})\b", r"\1_sch", sch, flags=re.M | re.I)
+    sch = re.sub(rf"^(\.ends\s+{cell})\b", r"\1_sch", sch, flags=re.M | re.I)
     if n != 1:
-        fail(f"{SCHEMATIC} holds {n} subcircuits robeh_match, not one", BENCH)
-    figs = spice(BENCH, f"""* matchcap: RF-to-VSS capacitance of robeh_match at {F_RF / 1e6:g} MHz, extracted and schematic
-* {SCHEMATIC}, its subcircuit renamed robeh_match_sch
+        fail(f"{schematic} holds {n} subcircuits {cell}, not one", bench)
+    figs = spice(bench, f"""* {bench}: {pin}-to-VSS capacitance of {cell} at {F_RF / 1e6:g} MHz, extracted and schematic
+* {schematic}, its subcircuit renamed {cell}_sch
 {sch}
-xext rfe 0 robeh_match
-xsch rfs 0 robeh_match_sch
-vrfe rfe 0 dc 0 ac 1
-vrfs rfs 0 dc 0 ac 1
+xext pe 0 {cell}
+xsch ps 0 {cell}_sch
+vpe pe 0 dc 0 ac 1
+vps ps 0 dc 0 ac 1
 .control
 ac lin 1 {F_RF:g} {F_RF:g}
-{ac_cap("c_ext", "vrfe")}
-{ac_cap("c_sch", "vrfs")}
+{ac_cap("c_ext", "vpe")}
+{ac_cap("c_sch", "vps")}
 .endc
 .end
 """, work)
-    c_ext = figure(BENCH, figs, "c_ext")
-    c_sch = figure(BENCH, figs, "c_sch")
+    c_ext = figure(bench, figs, "c_ext")
+    c_sch = figure(bench, figs, "c_sch")
     if not (c_ext > 0 and c_sch > 0):
-        fail(f"not capacitive: extracted {c_ext} fF, schematic {c_sch} fF", BENCH)
+        fail(f"not capacitive: extracted {c_ext} fF, schematic {c_sch} fF", bench)
+    return c_ext, c_sch, sum(para)
+
+
+def main():
+    c_ext, c_sch, para = cap_against_schematic(BENCH, "robeh_match", "RF", SCHEMATIC)
     print(f"c_extracted_ff = {c_ext:.4f}")
     print(f"c_schematic_ff = {c_sch:.4f}")
-    print(f"c_rf_parasitic_ff = {sum(para) * 1e15:.4f}")
+    print(f"c_rf_parasitic_ff = {para * 1e15:.4f}")
     print(f"err_pct = {100.0 * (c_ext - c_sch) / c_sch:.3f}")
 
 

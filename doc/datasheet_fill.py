@@ -91,15 +91,16 @@ def model_table(run_dir):
     return "\n".join(out)
 
 
-def bench_figures(run_dir, bench):
-    """Each corner's figures of a command bench's run (spec/BENCH/CORNER_*/command.log)."""
+def bench_figures(run_dir, bench, pattern="*", log="command.log"):
+    """Each corner's figures of a bench's run: spec/BENCH/CORNER_PATTERN/LOG (command.log for a
+    command bench, run.log for a deck)."""
     figs = {}
     for c in CORNERS:
-        logs = glob.glob(os.path.join(run_dir, "spec", bench, f"{c}_*", "command.log"))
+        logs = glob.glob(os.path.join(run_dir, "spec", bench, f"{c}_{pattern}", log))
         if len(logs) != 1:
-            raise SystemExit(f"datasheet_fill: {len(logs)} {bench} runs at {c} in {run_dir}")
+            raise SystemExit(f"datasheet_fill: {len(logs)} {bench} runs {pattern} at {c} in {run_dir}")
         f = {}
-        with open(logs[0]) as fh:
+        with open(logs[0], errors="replace") as fh:
             for line in fh:
                 m = FIG.match(line.strip())
                 if m:
@@ -130,28 +131,11 @@ def rect_table(run_dir):
     return "\n".join(out)
 
 
-def deck_figures(run_dir, bench, pattern):
-    """Each corner's figures of a deck bench's run (spec/BENCH/CORNER_PATTERN/run.log)."""
-    figs = {}
-    for c in CORNERS:
-        logs = glob.glob(os.path.join(run_dir, "spec", bench, f"{c}_{pattern}", "run.log"))
-        if len(logs) != 1:
-            raise SystemExit(f"datasheet_fill: {len(logs)} {bench} runs {pattern} at {c} in {run_dir}")
-        f = {}
-        with open(logs[0], errors="replace") as fh:
-            for line in fh:
-                m = FIG.match(line.strip())
-                if m:
-                    f[m.group(1)] = m.group(2)
-        figs[c] = f
-    return figs
-
-
 def closed_table(run_dir):
     """What the load sees while the switch is closed: the sense and pce runs' lowest VLOAD with
     GATE below half of VOUT, beside their end state."""
-    sense = deck_figures(run_dir, "sense", "iload_1e-06_pav_dbm_-14.0")
-    pce = deck_figures(run_dir, "pce", "pav_dbm_-10.0_*")
+    sense = bench_figures(run_dir, "sense", "iload_1e-06_pav_dbm_-14.0", "run.log")
+    pce = bench_figures(run_dir, "pce", "pav_dbm_-10.0_*", "run.log")
     rows = [
         ("sense (-14 dBm, 1 uA): lowest VLOAD while closed", sense, "vload_closed_min", "V"),
         ("sense: VLOAD at the end / load lost", sense, ("vload", "load_lost"), "V / -"),

@@ -56,3 +56,16 @@ a chain run needs a lower top.
 - clampiv: I(1.0) 1.34 / 0.27 / 3.85 nA; I(1.2) 10.6 / 4.8 / 20.0 nA; I(1.85) 283 / 360 / 274 uA
 - I(op): 25.8 nA typ at 1.29 V (was 227), 2.7 nA slow_cold at 1.15 V (was 8.3), 8.7 nA fast_hot
   at 1.10 V (was 59.6)
+- chain `clamp` at 0 dBm from empty (load off): vout_max 1.533 / 1.536 / 1.521 V (row <= 1.9; landed
+  cell 1.74 typ, 1.84 worst), vdev_max the same (build/clamp/clamp0_<corner>_c1)
+- chain `clamp` at +10 dBm from empty (scratch): highest VOUT 1.703 / 1.666 / 1.711 V in the 16 us;
+  still rising about 4 mV in the last us, so the bench prints vout_max as unsettled (none);
+  extrapolated end 1.715 / 1.684 / 1.720 V, all within 1.95 V (build/clamp/clamp10_<corner>_c1;
+  landed cell 1.782 / 1.895 / 1.700)
+- iq: iq_na 65.9 nA typ (row <= 100), 39.1 slow_cold, 212 fast_hot (build/clamp/iq_<corner>_c1)
+- release (0 dBm -> -14 dBm, 1 uA): vload_min 1.400 / 1.370 / 1.301 V, n_close 0 (build/clamp/rel_<corner>_c1)
+- clampstep: vout_min 1.150 / 1.151 / 1.149 V, vout_pk 1.713 / 1.682 / 1.712, ripple 5.5 / 4.6 / 4.3 mV (step_<corner>_c1)
+- crossings on c1 (crossings/robeh_crossings.toml, xstab_/xiv_<corner>_c1): clampstab ss_hot 68.1,
+  ff_cold 65.2, tt_rc_high 78.9, tt_rc_low 72.5 deg; clampiv i_1v85 251 / 444 / 283 / 283 uA,
+  i_1v0 2.71 / 0.22 / 1.34 / 1.34 nA, i_1v2 13.8 / 5.5 / 10.6 / 10.6 nA. The inductor's +/- 2 %
+  edges do not enter clampstab (no inductor in the bench); the chain's inductor edges were not run.

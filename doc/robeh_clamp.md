@@ -1,0 +1,129 @@
+# robeh_clamp: the shunt clamp on VOUT
+
+Cell: `cells/robeh_clamp.spice` (ports VOUT VSS). VOUT is its only supply, VSS the substrate and
+the only ground. The clamp draws almost nothing below about 1.35 V. Above that it sinks whatever
+the multiplier delivers beyond the load, so that a strong field cannot drive VOUT past the 1.8 V
+devices' limit. It is two subcircuits joined at the shunt's gate, GATE: `robeh_clamp_sense` (the
+reference, the level, the sense pfet, the threshold sink and the mirror's diode) and
+`robeh_clamp_shunt` (the shunt nfet). The split lets clampstab break the loop at the shunt's gate
+with the cell's own devices on both sides.
+
+## How it works
+
+```
+ VOUT --+-- feed XF1-XF14 --> BIAS --+-- stack XA1-XA4 -- VSS          (nA reference)
+        |                            +-- XCC 200 fF to VOUT             (start-up)
+        +-- XC1 (lvt 60/0.18, gate BIAS) --> REF --+-- sink XM1-XM6 (gate BIAS) -- VSS
+        |                                          +-- XCR 72 fF -- VSS
+        +-- XP (hvt pfet 1/1, gate REF) --> GATE --+-- XN1-XN2 (2 x 0.5/13, gate BIAS) -- VSS
+        |                                          +-- XD (0.5/0.15, diode) -- VSS
+        +-- XSH (12.5/0.15, gate GATE) -- VSS                           (shunt, 25 x XD)
+```
+
+- Bias: a long pfet feed with its gate on VSS charges a stack of four long diode-connected nfets.
+  BIAS sits at 0.50-0.78 V over VOUT 1.0-1.7 V (typ) and carries about a nanoampere.
+- Level: the wide low-Vt follower XC1 and the long sink XM1-XM6 share the gate BIAS. In weak
+  inversion their gate-source voltages differ by n phi_t ln(S_C1/S_M) plus the Vt difference of
+  the two device types, whatever BIAS is. So REF is a level that rises with temperature: at
+  VOUT = 1.6 V it is 0.35 / 0.46 / 0.56 V (slow_cold / typ / fast_hot).
+- Sense: XP (source VOUT, gate REF) conducts in proportion to exp((VOUT - REF - |Vtp|)/n phi_t).
+  |Vtp| falls with temperature about as fast as REF rises, so the knee stays within 0.06 V across
+  the corners. The high-Vt device keeps XP near weak inversion up to the top of the range, which
+  is what sharpens the knee.
+- Threshold: XN1-XN2 (gates on BIAS) sink up to a few tens of nA with GATE near 0 V. Below that,
+  the clamp's whole current is XP's own current plus the bias branches. The mirror conducts only
+  the excess.
+- Mirror: XD (gate and drain on GATE) takes the excess of XP's current over the threshold sink,
+  and XSH, 25 times XD at the same length, sinks 25 times that current. At zero excess GATE is
+  near 0 V, so at VOUT = 1.0 V the shunt adds only its leakage (25 x XD's, and XD carries none).
+
+## Current-voltage curve (clampiv)
+
+Clamp current at VOUT = 1.0 V and 1.2 V, at the chain's -14 dBm operating point into 1 uA
+(1.29 V typ, 1.15 V slow_cold, 1.10 V fast_hot; design review W3), and at 1.85 V. Below that, the
+VOUT at which the clamp sinks 1, 10, 150 and 250 uA. Runs `build/clamp/iv_<corner>_c1`; the
+landed cell before this design (65f1893) in brackets, `build/clamp/iv_<corner>_base`.
+
+| | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| at 1.0 V, nA (clamp_leak <= 10 at typ) | 1.34 [3.94] | 0.27 [0.53] | 3.85 [16.8] |
+| at 1.2 V, nA (clamp_leak_hot <= 1000 at fast_hot) | 10.6 [69.8] | 4.8 [17.9] | 20.0 [194] |
+| at the -14 dBm operating point, nA | 25.8 at 1.29 V [227] | 2.7 at 1.15 V [8.3] | 8.7 at 1.10 V [59.6] |
+| at 1.85 V, uA (clamp_sink >= 150 at slow_cold) | 283 [254] | 360 [228] | 274 [291] |
+| VOUT at 1 uA / 10 uA, V | 1.368 / 1.442 | 1.428 / 1.475 | 1.337 / 1.417 |
+| VOUT at 150 uA / 250 uA, V | 1.713 / 1.819 | 1.680 / 1.766 | 1.714 / 1.826 |
+
+At 1.29 V typ the 25.8 nA splits into the sense pfet's 12.8 nA, which goes into the threshold
+sink, the feed's 7.8 nA and the follower's 5.2 nA. The shunt carries 2 pA (operating point,
+build/clamp/x/op.sp).
+
+## The loop (clampstab)
+
+VOUT -> XP (g_mP) -> GATE (1/g_mD against C_G) -> XSH (25 g_mD) -> VOUT (the 10 pF store beside the
+multiplier's output resistance). Above the store's pole the loop crosses unity near
+f_c = 25 g_mP / (2 pi C_store). The gate's pole sits at g_mD / (2 pi C_G), with C_G the gate
+capacitance of XSH, XD and XP's drain (about 30 fF). Their ratio is (g_mD / g_mP) x C_store /
+(25 C_G), and g_mD rises with the clamp's current as the crossing does, so the ratio does not
+close with the current the way the old high-impedance gate did. The ratio is smallest just above
+the knee (1 uA), where XP still carries mostly the threshold current and g_mD / g_mP is small. The
+threshold sink's size and the mirror ratio are set there: a sink of 2 x 0.5/10 gives 44 degrees at
+slow_cold, and a ratio of 40 gives 37 degrees (build/clamp/attempts.md, v7 and v11).
+
+Phase margin, worst over 1-150 uA (runs `build/clamp/stab_<corner>_c1`; at the crossings
+`build/clamp/xstab_<corner>_c1`, crossings/robeh_crossings.toml):
+
+| corner | pm_deg | worst point | [landed cell] |
+|---|---|---|---|
+| typ | 76.5 | 1 uA | [32.5] |
+| slow_cold | 54.4 | 1 uA | [35.6] |
+| fast_hot | 80.5 | 1 uA | [35.3] |
+| ss_hot | 68.1 | 1 uA | |
+| ff_cold | 65.2 | 1 uA | |
+| tt_rc_high | 78.9 | 1 uA | |
+| tt_rc_low | 72.5 | 1 uA | |
+
+The loop gain is 14-25 dB at 1 kHz, and the crossing runs from about 1 MHz at 1 uA to 14 MHz at
+150 uA.
+
+## Start-up
+
+BIAS is a nA node with about 110 um2 of gate. XCC couples it to VOUT so that it follows a fast
+rise; without it, BIAS stayed near 0.07 V for 50 us. XCR keeps REF from following the rise through
+XC1's drain capacitance. The mirror needs no start-up help of its own: the gate rises as soon as XP's current passes the
+threshold sink. Charge coupled into GATE on a rise (through XP's drain junction and XSH's
+gate-drain overlap) first meets the threshold sink. That was the intent; the start-up bench was
+not rerun to show it. In the chain from empty at 0 dBm
+(bench `clamp`, load off) the highest VOUT is 1.533 / 1.536 / 1.521 V (typ / slow_cold / fast_hot;
+runs `build/clamp/clamp0_<corner>_c1`; row clamp <= 1.9 V). At +10 dBm from empty it is
+1.703 / 1.666 / 1.711 V within the 16 us run. VOUT is still rising there by about 4 mV in the last
+microsecond, so the bench prints vout_max as unsettled; its extrapolated end state is
+1.715 / 1.684 / 1.720 V, within the devices' 1.95 V (runs `build/clamp/clamp10_<corner>_c1`).
+The slow part is BIAS and REF settling on their nA currents.
+
+## Release
+
+When VOUT falls, XP's current drops under the threshold sink. XN1-XN2 and the diode XD then empty
+GATE, so the shunt lets go within tens of ns. clampstep (150 uA into 10 pF, stepped to a -14 dBm
+source) gives a lowest VOUT of 1.150 / 1.151 / 1.149 V (row clamp_step >= 0.9 V). Before the step
+it gives a highest VOUT of 1.713 / 1.682 / 1.712 V and a ripple of 5.5 / 4.6 / 4.3 mV, so no
+relaxation oscillation (runs `build/clamp/step_<corner>_c1`). In the chain (bench `release`:
+settled at 0 dBm, then stepped to -14 dBm with 1 uA behind the closed switch) the lowest VLOAD
+after the step is 1.400 / 1.370 / 1.301 V, with no reopening of the switch (runs
+`build/clamp/rel_<corner>_c1`; row clamp_release >= 0.9 V).
+
+## Rows that read the clamp
+
+| row | bench | typ | slow_cold | fast_hot | limit | runs |
+|---|---|---|---|---|---|---|
+| clamp_stability | clampstab | 76.5 | 54.4 | 80.5 | >= 45 deg | stab_<corner>_c1 |
+| clamp | clamp, 0 dBm | 1.533 | 1.536 | 1.521 | <= 1.9 V | clamp0_<corner>_c1 |
+| vdev_max | clamp, 0 dBm | 1.533 | 1.536 | 1.521 | <= 1.95 V | clamp0_<corner>_c1 |
+| clamp_sink | clampiv | 283 | 360 | 274 | >= 150 uA (slow_cold) | iv_<corner>_c1 |
+| clamp_leak | clampiv | 1.34 | 0.27 | 3.85 | <= 10 nA (typ) | iv_<corner>_c1 |
+| clamp_leak_hot | clampiv | 10.6 | 4.8 | 20.0 | <= 1000 nA (fast_hot) | iv_<corner>_c1 |
+| clamp_step | clampstep | 1.150 | 1.151 | 1.149 | >= 0.9 V | step_<corner>_c1 |
+| clamp_release | release | 1.400 | 1.370 | 1.301 | >= 0.9 V | rel_<corner>_c1 |
+| quiescent | iq | 65.9 | 39.1 | 212 | <= 100 nA (typ only) | iq_<corner>_c1 |
+
+All run folders are under build/clamp/. The sense, pce, startup, model and rect benches were not
+rerun for this cell.

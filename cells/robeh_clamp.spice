@@ -48,7 +48,7 @@ XCR REF VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XP GATE REF VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=1 l=1
 * threshold sink 2 x 0.5/13 in series, gates on bias: tens of nA that the sense must exceed before
 * the mirror conducts; below it the clamp draws only the sense current (26 nA at 1.29 V typ).
-* Longer would lower the knee, shorter costs the loop its margin at 1 uA (0.5/20 x 2: 44 degrees)
+* Longer lowers the knee; shorter costs the loop its margin at 1 uA (2 x 0.5/10: 44 degrees)
 XN1 GATE BIAS NB  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=13
 XN2 NB   BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=13
 * mirror diode 0.5/0.15, same L as the shunt: gate impedance 1/gm falls as the current rises

@@ -55,7 +55,10 @@ landed cell before this design (65f1893) in brackets, `build/clamp/iv_<corner>_b
 
 At 1.29 V typ the 25.8 nA splits into the sense pfet's 12.8 nA, which goes into the threshold
 sink, the feed's 7.8 nA and the follower's 5.2 nA. The shunt carries 2 pA (operating point,
-build/clamp/x/op.sp).
+build/clamp/x/op.sp). At 1.0 V the shunt carries 0.43 pA / 0.7 fA / 14 pA (typ / slow_cold /
+fast_hot), because the threshold sink takes all of the sense pfet's 41 / 3 / 184 pA and the
+diode carries none. The 1.34 / 0.27 / 3.8 nA there is the feed and the follower
+(build/clamp/x/op1_<corner>.sp).
 
 ## The loop (clampstab)
 
@@ -125,5 +128,9 @@ after the step is 1.400 / 1.370 / 1.301 V, with no reopening of the switch (runs
 | clamp_release | release | 1.400 | 1.370 | 1.301 | >= 0.9 V | rel_<corner>_c1 |
 | quiescent | iq | 65.9 | 39.1 | 212 | <= 100 nA (typ only) | iq_<corner>_c1 |
 
-All run folders are under build/clamp/. The sense, pce, startup, model and rect benches were not
-rerun for this cell.
+All run folders are under build/clamp/. Other chain benches were run once as checks, not searched.
+sense at -14 dBm into 1 uA gives V_L 1.351 / 1.154 / 1.211 V (typ / slow_cold / fast_hot; the
+landed cell gave 1.287 V typ), settled at every corner (sense_<corner>_c1). startup at typ gives
+t_up 7.16 us, v_close_first 1.141 V and n_close 1 at -14 dBm (start_typ_c1), and 0.59 us, 1.395 V
+and 1 at 0 dBm (start0_typ_c1). pce, model, rect, brownout, thresh and the inductor's edges were
+not rerun.

@@ -69,3 +69,11 @@ a chain run needs a lower top.
   ff_cold 65.2, tt_rc_high 78.9, tt_rc_low 72.5 deg; clampiv i_1v85 251 / 444 / 283 / 283 uA,
   i_1v0 2.71 / 0.22 / 1.34 / 1.34 nA, i_1v2 13.8 / 5.5 / 10.6 / 10.6 nA. The inductor's +/- 2 %
   edges do not enter clampstab (no inductor in the bench); the chain's inductor edges were not run.
+- extra chain checks on c1, typ: sense at -14 dBm into 1 uA: vload 1.351 V (landed 1.287 V; W3),
+  settled, s11 -5.03 dB (reflection row, stretch, missed before as well) (sense_typ_c1);
+  startup at -14 dBm: t_up 7.16 us, v_close_first 1.141 V, n_close 1 (start_typ_c1)
+- sense at slow_cold 1.154 V, fast_hot 1.211 V, both settled (sense_<corner>_c1); startup typ at
+  0 dBm: t_up 0.59 us, v_close_first 1.395 V, n_close 1 (start0_typ_c1)
+- shunt current at VOUT = 1.0 V (op, x/op1_<corner>.sp): 0.43 pA / 0.7 fA / 14 pA; the sense
+  pfet's 41 / 3 / 184 pA all go into the threshold sink; the clamp's 1.34 / 0.27 / 3.8 nA there
+  is the feed and the follower

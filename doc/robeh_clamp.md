@@ -27,9 +27,9 @@ with the cell's own devices on both sides.
   the two device types, whatever BIAS is. So REF is a level that rises with temperature: at
   VOUT = 1.6 V it is 0.35 / 0.46 / 0.56 V (slow_cold / typ / fast_hot).
 - Sense: XP (source VOUT, gate REF) conducts in proportion to exp((VOUT - REF - |Vtp|)/n phi_t).
-  |Vtp| falls with temperature about as fast as REF rises, so the knee stays within 0.06 V across
-  the corners. The high-Vt device keeps XP near weak inversion up to the top of the range, which
-  is what sharpens the knee.
+  |Vtp| falls with temperature about as fast as REF rises, so across the three corners the 150 uA
+  point stays within 0.04 V and the 1 uA point within 0.09 V. The high-Vt device keeps XP near
+  weak inversion up to the top of the range, which is what sharpens the knee.
 - Threshold: XN1-XN2 (gates on BIAS) sink up to a few tens of nA with GATE near 0 V. Below that,
   the clamp's whole current is XP's own current plus the bias branches. The mirror conducts only
   the excess.

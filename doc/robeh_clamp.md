@@ -92,10 +92,11 @@ The loop gain is 14-25 dB at 1 kHz, and the crossing runs from about 1 MHz at 1 
 
 BIAS is a nA node with about 110 um2 of gate. XCC couples it to VOUT so that it follows a fast
 rise; without it, BIAS stayed near 0.07 V for 50 us. XCR keeps REF from following the rise through
-XC1's drain capacitance. The mirror needs no start-up help of its own: the gate rises as soon as XP's current passes the
-threshold sink. Charge coupled into GATE on a rise (through XP's drain junction and XSH's
-gate-drain overlap) first meets the threshold sink. That was the intent; the start-up bench was
-not rerun to show it. In the chain from empty at 0 dBm
+XC1's drain capacitance. The mirror needs no start-up help of its own: the gate rises as soon as
+XP's current passes the threshold sink. Charge coupled into GATE on a rise (through XP's drain
+junction and XSH's gate-drain overlap) meets the threshold sink first. In the chain's start-up at
+typ the switch closes once, at 1.141 V at -14 dBm and at 1.395 V at 0 dBm (start_typ_c1,
+start0_typ_c1), so the clamp does not hold VOUT back on the way up. In the chain from empty at 0 dBm
 (bench `clamp`, load off) the highest VOUT is 1.533 / 1.536 / 1.521 V (typ / slow_cold / fast_hot;
 runs `build/clamp/clamp0_<corner>_c1`; row clamp <= 1.9 V). At +10 dBm from empty it is
 1.703 / 1.666 / 1.711 V within the 16 us run. VOUT is still rising there by about 4 mV in the last

@@ -94,9 +94,10 @@ BIAS is a nA node with about 110 um2 of gate. XCC couples it to VOUT so that it 
 rise; without it, BIAS stayed near 0.07 V for 50 us. XCR keeps REF from following the rise through
 XC1's drain capacitance. The mirror needs no start-up help of its own: the gate rises as soon as
 XP's current passes the threshold sink. Charge coupled into GATE on a rise (through XP's drain
-junction and XSH's gate-drain overlap) meets the threshold sink first. In the chain's start-up at
-typ the switch closes once, at 1.141 V at -14 dBm and at 1.395 V at 0 dBm (start_typ_c1,
-start0_typ_c1), so the clamp does not hold VOUT back on the way up. In the chain from empty at 0 dBm
+junction and XSH's gate-drain overlap) meets the threshold sink first. In the chain's start-up the
+switch closes once at every corner: at -14 dBm at 1.141 / 1.063 / 1.126 V after 7.2 / 9.5 /
+6.2 us, and at 0 dBm at 1.395 / 1.498 / 1.200 V (typ / slow_cold / fast_hot; start_<corner>_c1,
+start0_<corner>_c1). The clamp does not hold VOUT back on the way up. In the chain from empty at 0 dBm
 (bench `clamp`, load off) the highest VOUT is 1.533 / 1.536 / 1.521 V (typ / slow_cold / fast_hot;
 runs `build/clamp/clamp0_<corner>_c1`; row clamp <= 1.9 V). At +10 dBm from empty it is
 1.703 / 1.666 / 1.711 V within the 16 us run. VOUT is still rising there by about 4 mV in the last
@@ -131,7 +132,8 @@ after the step is 1.400 / 1.370 / 1.301 V, with no reopening of the switch (runs
 
 All run folders are under build/clamp/. Other chain benches were run once as checks, not searched.
 sense at -14 dBm into 1 uA gives V_L 1.351 / 1.154 / 1.211 V (typ / slow_cold / fast_hot; the
-landed cell gave 1.287 V typ), settled at every corner (sense_<corner>_c1). startup at typ gives
-t_up 7.16 us, v_close_first 1.141 V and n_close 1 at -14 dBm (start_typ_c1), and 0.59 us, 1.395 V
-and 1 at 0 dBm (start0_typ_c1). pce, model, rect, brownout, thresh and the inductor's edges were
+landed cell gave 1.287 V typ), settled at every corner (sense_<corner>_c1). startup at -14 dBm gives
+t_up 7.16 / 9.47 / 6.20 us, v_close_first 1.141 / 1.063 / 1.126 V and n_close 1
+(start_<corner>_c1). At 0 dBm it gives 0.59 / 2.45 / 0.38 us, 1.395 / 1.498 / 1.200 V and n_close
+1 (start0_<corner>_c1). pce, model, rect, brownout, thresh and the inductor's edges were
 not rerun.

@@ -77,3 +77,6 @@ a chain run needs a lower top.
 - shunt current at VOUT = 1.0 V (op, x/op1_<corner>.sp): 0.43 pA / 0.7 fA / 14 pA; the sense
   pfet's 41 / 3 / 184 pA all go into the threshold sink; the clamp's 1.34 / 0.27 / 3.8 nA there
   is the feed and the follower
+- startup (rows startup, detector_startup, n_close) at -14 dBm: t_up 7.16 / 9.47 / 6.20 us,
+  v_close_first 1.141 / 1.063 / 1.126 V, n_close 1 / 1 / 1; at 0 dBm: 0.59 / 2.45 / 0.38 us,
+  1.395 / 1.498 / 1.200 V, n_close 1 / 1 / 1 (start_<corner>_c1, start0_<corner>_c1)

@@ -98,8 +98,8 @@ junction and XSH's gate-drain overlap) meets the threshold sink first. In the ch
 switch closes once at every corner: at -14 dBm at 1.141 / 1.063 / 1.126 V after 7.2 / 9.5 /
 6.2 us, and at 0 dBm at 1.395 / 1.498 / 1.200 V (typ / slow_cold / fast_hot; start_<corner>_c1,
 start0_<corner>_c1). The clamp does not hold VOUT back on the way up. In the chain from empty at
-0 dBm (bench `clamp`, load off) the highest VOUT is 1.533 / 1.536 / 1.521 V (typ / slow_cold / fast_hot;
-runs `build/clamp/clamp0_<corner>_c1`; row clamp <= 1.9 V). At +10 dBm from empty it is
+0 dBm (bench `clamp`, load off) the highest VOUT is 1.533 / 1.536 / 1.521 V (typ / slow_cold /
+fast_hot; runs `build/clamp/clamp0_<corner>_c1`; row clamp <= 1.9 V). At +10 dBm from empty it is
 1.703 / 1.666 / 1.711 V within the 16 us run. VOUT is still rising there by about 4 mV in the last
 microsecond, so the bench prints vout_max as unsettled; its extrapolated end state is
 1.715 / 1.684 / 1.720 V, within the devices' 1.95 V (runs `build/clamp/clamp10_<corner>_c1`).
@@ -108,8 +108,8 @@ The creep is most likely BIAS and REF settling on their nA currents (not traced)
 ## Release
 
 When VOUT falls, XP's current drops under the threshold sink. XN1-XN2 and the diode XD then empty
-GATE, and the shunt lets go (its time was not measured on its own). clampstep (150 uA into 10 pF, stepped to a -14 dBm
-source) gives a lowest VOUT of 1.150 / 1.151 / 1.149 V (row clamp_step >= 0.9 V). Before the step
+GATE, and the shunt lets go (its time was not measured on its own). clampstep (150 uA into
+10 pF, stepped to a -14 dBm source) gives a lowest VOUT of 1.150 / 1.151 / 1.149 V (row clamp_step >= 0.9 V). Before the step
 it gives a highest VOUT of 1.713 / 1.682 / 1.712 V and a ripple of 5.5 / 4.6 / 4.3 mV, so no
 relaxation oscillation (runs `build/clamp/step_<corner>_c1`). In the chain (bench `release`:
 settled at 0 dBm, then stepped to -14 dBm with 1 uA behind the closed switch) the lowest VLOAD

@@ -109,7 +109,8 @@ The creep is most likely BIAS and REF settling on their nA currents (not traced)
 
 When VOUT falls, XP's current drops under the threshold sink. XN1-XN2 and the diode XD then empty
 GATE, and the shunt lets go (its time was not measured on its own). clampstep (150 uA into
-10 pF, stepped to a -14 dBm source) gives a lowest VOUT of 1.150 / 1.151 / 1.149 V (row clamp_step >= 0.9 V). Before the step
+10 pF, stepped to a -14 dBm source) gives a lowest VOUT of 1.150 / 1.151 / 1.149 V (row
+clamp_step >= 0.9 V). Before the step
 it gives a highest VOUT of 1.713 / 1.682 / 1.712 V and a ripple of 5.5 / 4.6 / 4.3 mV, so no
 relaxation oscillation (runs `build/clamp/step_<corner>_c1`). In the chain (bench `release`:
 settled at 0 dBm, then stepped to -14 dBm with 1 uA behind the closed switch) the lowest VLOAD

@@ -553,3 +553,49 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     1.289 V, start 1.281 V), and the model's latched run the same three, so that both sides keep
     one procedure. signoff sim of sense, working tree of 2026-12-25: typ 1.2824 V (drift
     +0.32 mV), fast_hot 1.1676 V (-0.13 mV); cost about 1 CPU-min more a run.
+62. **The clamp's loop closed by a mirror (V3, W3).** Cause of the six earlier misses (note 33)
+    and of W3's soft knee: the shunt's gate sat between two current sources at every current,
+    so its pole stayed put while the loop's crossing rose with the clamp current; and the
+    regular-Vt follower set the PTAT level at only 0.26 V, so the sense pfet was in strong
+    inversion at the knee (Vsg 1.4 V). Fix: the sense current goes into a diode-connected nfet
+    (0.5/0.15) that the shunt (12.5/0.15) mirrors 25 times, so the gate's impedance is 1/gm and
+    falls as the current rises; a threshold sink (2 x 0.5/13, gates on bias) takes the sense
+    current below the knee, so nothing is multiplied at 1.0 V; a low-Vt follower (60/0.18)
+    raises the level and a high-Vt sense pfet (1/1) keeps the knee sharp; the degeneration
+    resistor and the four pull-downs are gone. Thirteen recorded variants (signoff sim of the
+    clamp's block benches on a copy of 65f1893, typ / slow_cold / fast_hot): an unmatched
+    mirror (v1, v2) held 94-99 degrees but compressed at the top (1.77-1.82 V at 150 uA); a
+    matched ratio of 50 (v3) was sharp but gave 20-29 degrees at 1 uA, where the sense carries
+    the threshold current and the gate's pole falls under the crossing; ratio 25 with a regular
+    sense pfet (v4-v6) traded the top at fast_hot, the knee (2.75 uA at 1.29 V) or the margin
+    (30 degrees); the high-Vt sense (v7-v9) held both, and v9 was kept; ratios 20, 32 and 40
+    (v10-v13) moved the top by +0.05 to -0.05 V for 37-60 degrees at slow_cold. Kept (c1):
+    clampstab 76.5 / 54.4 / 80.5 degrees (32.5 / 35.6 / 35.3 before), at the crossings 68.1
+    (ss_hot), 65.2 (ff_cold), 78.9 and 72.5 (tt with passives high and low); clampiv 1.34 /
+    0.27 / 3.85 nA at 1.0 V, 283 / 360 / 274 uA at 1.85 V; the current at the -14 dBm
+    operating points 25.8 nA at 1.29 V typ (227 before), 2.7 nA at 1.15 V slow_cold (8.3),
+    8.7 nA at 1.10 V fast_hot (59.6); the clamp at 0 dBm 1.533 / 1.536 / 1.521 V (1.74 V typ
+    before) and at +10 dBm from empty at most 1.711 V in 16 us, still rising about 4 mV in the
+    last microsecond, its extrapolated end at most 1.720 V (within the devices' 1.95 V; that
+    bench prints unsettled); sense 1.351 / 1.154 / 1.211 V (typ was 1.287 V: the sharper knee
+    gives W3's 60 mV back). The planted fault on the sense pfet's width (w=10 for 1/1) is no
+    longer seen at 1.0 V, where the threshold sink takes the sense current (1.36 nA), so the own
+    row clamp_op (the clamp's current at 1.35 V, typ's operating point, at most the IP's
+    100 nA own-current budget) guards the knee: 48.7 nA, and 8.75 uA with the fault.
+63. **W1: the load below the open threshold with the switch closed, at slow_cold.** pce at
+    slow_cold (-10 dBm into 100 kohm) holds VLOAD at 0.618 V for the whole run with the switch
+    closed (vload_closed_min, the new figure of the sense and pce benches), on the landed
+    detector and on the redesigned one alike (signoff sim of pce, working tree of 2026-12-25).
+    Cause, found with a block copy of that run (a 1.28 V, 60 kohm source, store, clamp,
+    detector, switch and 100 kohm, the same latched-closed start): it is not the detector's
+    delay. VOUT settles at 0.909 V, 20 mV above the open threshold (0.889 V at slow_cold), so the
+    detector rightly holds the switch closed, and the 240 um hvt switch at Vsg = 0.91 V and
+    -40 C, near its threshold, drops 0.29 V at the 6.2 uA the load then takes. A scratch
+    ngspice run of the switch alone at slow_cold (the sign-off's corner header, 6.2 uA, Vsg =
+    0.90 V) gives 497 mV of drop at 240 um, 84 mV at 480 um and 17 mV at 960 um: the drop
+    budget (20 mV at 11 uA) is set at VOUT = 1.0 V, where the same device drops 14 mV. Not
+    fixed in this issue: a switch four times wider leaks 8 nA at fast_hot (within the 100 nA
+    budget) but puts four times the gate on the detector's driver, whose opening at slow_cold
+    was the cell being redesigned here (a 0.9 pF gate already halts it at Vsg = 0.6 V). The
+    datasheet states what the runs show at each corner; the fault stays in signoff/pending
+    (fault-W1).

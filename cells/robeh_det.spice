@@ -1,37 +1,4 @@
-* robeh_det: wake-up detector, ratio thresholds, a bias taken from VREF, a keeper.
-*
-* VOUT is the only supply (it starts at 0 V); VSS is the substrate. VREF (0.5 V through 10 kohm,
-* present from t = 0) drives gates only.
-*
-* Divider, all res_xhigh_po_0p35 (about 7.38 Mohm per mm at 27 C; each length times xhigh_tc, the
-* resistance factor at the corner's temperature, which the kit's model drops):
-*   VOUT -RA- TAP -RC- NM -RM- VSS, RA + RC = 36 Mohm (>= 34 Mohm: 27.8 nA at 1.0 V typ).
-*   Open (GATE = VOUT): XMS shorts RM, TAP = VOUT*10/21 -> VREF at 1.05 V.
-*   Closed (GATE = 0): TAP = VOUT*0.558 -> VREF at 0.896 V. The hysteresis (154 mV) is set by
-*   ratio; 4 mV above 150 mV for the 3-sigma spread at fast_hot.
-*   XCT makes the capacitive ratio at TAP about the resistive one, so TAP follows fast ramps.
-*
-* Bias from VREF: the follower XMF (gate VREF) puts VREF - Vgs (0.1-0.27 V over the corners)
-*   across XRS, about 3 nA at typ; XMPB carries it and mirrors it into the NB leg (XMPN, XMNB);
-*   XMT mirrors NB into the tail, XMN6 into the second stage. Neither end of XRS moves with VOUT
-*   and NB sits at a Vgs, so once up the bias holds on fast rises and falls of VOUT alike.
-*
-* Safe rails while the bias is absent (VOUT low, or NB still charging after a fast rise):
-*   BRB (bias-ready flag) rests on VOUT (XCBR, XMPQ) until NB carries about a thirtieth of its
-*   current; while it is high XMPR cuts the second stage's pull-up and XMNR holds O2 on VSS, so
-*   the driver chain holds X2 on VSS and GATE on VOUT (with XCGV and the keeper). NB rests on VSS
-*   (tail off). When the flag clears, the mirror (NA, 18 um2 of gate) may still be settling and
-*   O1 floating half-way: XMP5 is weak (W/L 1/4) against XMN5 (W/L 3) and XMN6, so O2 stays on
-*   VSS. With bias, below the threshold the pair steers the tail to XM1 and the mirror holds O1
-*   at VOUT, so the same rails hold at any VOUT.
-*
-* Snap: X2 is high while closed. XCK steps TAP by about 0.1 V when the switch changes state, in
-*   the direction of the new ratio, and XCKO steps O2 the same way, so the comparator and the
-*   driver regenerate through the transition instead of waiting for TAP to settle through
-*   10 Mohm (about 2 us); the divider then holds the state. XCK also raises the capacitive ratio
-*   at TAP while closed, so TAP lags less on a fast fall.
-*
-* Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um) (one finger).
+* robeh_det: wake-up detector (divider, starved comparator, gate driver); operation in doc/robeh_det.md
 .subckt robeh_det VOUT VREF GATE VSS
 * --- divider: each segment its own instance (its own mismatch draw)
 XRA VOUT TAP VSS sky130_fd_pr__res_xhigh_po_0p35 l={2557*xhigh_tc}
@@ -54,6 +21,14 @@ XRS S VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l={9000*xhigh_tc}
 * pfet diode and its mirror into the NB leg, L = 4 um for output resistance
 XMPB NBP NBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPN NB NBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fall path: a quarter-size mirror into the NB leg whose source Q follows VOUT through XRQ/XCQ
+* (tau 1 us); on a fall Q lags above VOUT and this leg grows as exp(lag / n phi_t), so the tail
+* and XMN6 grow with it; on a rise it only loses its quarter. 0.5 x 8 um like XMPQ.
+XMPF NB NBP Q VOUT sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* 10 Mohm at 27 C (1355 um): drops under 10 mV at XMPF's rest current
+XRQ VOUT Q VSS sky130_fd_pr__res_xhigh_po_0p35 l={1355*xhigh_tc}
+* 7 x 7 um MIM (98 fF), bottom plate on VSS: with XRQ, about 0.3 V of lag at 0.3 V/us
+XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * NB diode and tail: short L keeps NB's gate area (and its charging time at 3 nA) small
 XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * tail: 10 x the NB leg, about 30 nA at typ, 14 nA at slow_cold (its slew sets the delay)
@@ -84,16 +59,16 @@ XMNR O2 BRB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * --- driver: O2 -> X1 -> X2 -> GATE, three inverters growing towards GATE, so that O2 (the
 * starved node) carries two small gates only. X2 is high while closed; it also drives XCK and XCKO.
 * X1: lvt (it works at VOUT = 0.6 V, slow_cold), L = 0.5 um against leakage at fast_hot; the
-* pfet 3 x the nfet's width, so that X1 rises as soon as O2 falls below about half of VOUT
-XMPA X1 O2 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* pfet 1.5 x the nfet's width (3 x leaked 44 nA at fast_hot while closed)
+XMPA X1 O2 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
 XMNA X1 O2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * X2: lvt, 2 x the first
 XMPB2 X2 X1 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB2 X2 X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* GATE carries the switch's gate (about 0.3 pF) and XCGV (0.58 pF): lvt pfet 6 x 0.5 um, a few
-* uA at slow_cold for the opening (it leaks about 50 nA at fast_hot while closed; 4 x 0.35 um
+* GATE carries the switch's gate (about 0.3 pF) and XCGV (0.58 pF): lvt pfet 4.5 x 0.5 um, a few
+* uA at slow_cold for the opening (6 um leaked 61 nA at fast_hot while closed; 4 x 0.35 um
 * leaked about 0.5 uA); standard nfet 1 x 0.15 um for the closing
-XMPD GATE X2 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPD GATE X2 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
 XMND GATE X2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * X2 to O2, 2 x 2 um MIM (8 fF): once X2 moves, O2 is pushed the same way (regeneration)
 XCKO O2 X2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -107,7 +82,7 @@ XMK4 GATE VSS K3 VOUT sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=2.5
 * while no transistor conducts; at 0 dBm (4 V/us) 14 x 14 um left VOUT - GATE at 46 mV (typ)
 XCGV GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * --- estimated wire loads (until drawn): GATE's route to the 240 um switch, the tap, the bias
-* nodes and the stage outputs
+* nodes, the stage outputs and Q
 CWG GATE VSS 20f
 CWT TAP VSS 3f
 CWNB NB VSS 2f
@@ -117,4 +92,5 @@ CWO2 O2 VSS 2f
 CWBR BRB VSS 2f
 CWX1 X1 VSS 2f
 CWX2 X2 VSS 2f
+CWQ Q VSS 2f
 .ends robeh_det

@@ -82,7 +82,7 @@ XMK4 GATE VSS K3 VOUT sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=2.5
 * while no transistor conducts; at 0 dBm (4 V/us) 14 x 14 um left VOUT - GATE at 46 mV (typ)
 XCGV GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * --- estimated wire loads (until drawn): GATE's route to the 240 um switch, the tap, the bias
-* nodes, the stage outputs and Q
+* nodes and the stage outputs
 CWG GATE VSS 20f
 CWT TAP VSS 3f
 CWNB NB VSS 2f
@@ -92,5 +92,6 @@ CWO2 O2 VSS 2f
 CWBR BRB VSS 2f
 CWX1 X1 VSS 2f
 CWX2 X2 VSS 2f
+* the fall path's node Q (XRQ, XMPF, the top plate of XCQ)
 CWQ Q VSS 2f
 .ends robeh_det

@@ -100,6 +100,38 @@ VOUT where VOUT - GATE first falls below 50 mV after VOUT falls through 0.9 V): 
 the decision comes at about 0.6 V and XMPD (Vsg = 0.6 V at slow_cold) cannot lift GATE, which
 XCGV has pulled below VSS: the switch stays on to the bottom of the fall. Open.
 
-Chain runs on this cell: see the table in build/det/attempts.md (sense, pce, snap, startup).
+Chain runs on this cell (signoff sim, schematic detector and clamp, drawn multiplier, match,
+switch and store):
+
+| Row (bench) | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| sensitivity (sense, -14 dBm, 1 uA), V | >= 1.0 | not run | 1.1492 (before 1.1531) | 1.1684 (before 1.1675) |
+| detector_startup (startup, -14 / 0 dBm), V | >= 0.975 | 1.152 / 1.678 | 1.105 / 1.839 | 1.128 / 1.232 |
+| n_close (startup, -14 dBm) | 1 | 1 | 1 | 1 |
+| startup (startup, -14 dBm), us | <= 15 | 7.12 | 10.13 | 6.13 |
+| snap_mid (snap), us; snap_open (snap) | <= 1; >= 1 | 0.017; 4 | 0.032; 1 | 0.0095; 5 |
+| brownout (brownout, typ), us | <= 15 | 3.32 | | |
+| pce (pce, -10 dBm, 100 kohm), %; vload_closed_min, V; n_open | >= 12 | not run | 3.82; 0.618; 0 | not run |
+
+Run folders: A_sense_<corner>, A_startup_<corner>, A_snap_<corner>, A_brownout_typ,
+A_pce_slow_cold; before: sense_sc_base (a copy of 65f1893), sense_fh_base.
+
+The pce run at slow_cold (design review W1) still holds VLOAD at 0.618 V with the switch closed,
+and this is not a late opening: VOUT stays at 0.910 V, about 20 mV above the open threshold
+(0.889 V, thresh nominal at slow_cold), with GATE at 0 V (a block copy of the run, the chain
+replaced by 1.28 V behind 60 kohm, settles at VOUT 0.909 V, VLOAD 0.615 V, GATE 0.000 V). The
+hvt switch at Vsg = 0.91 V, slow_cold, drops 0.29 V at 6.2 uA, so the detector, reading VOUT
+above its open threshold, rightly keeps it closed. Removing that state needs a switch that
+passes the load at a Vsg near the open threshold at slow_cold, or an open threshold above the
+level where it cannot; neither is in this cell.
+
+Crossings (signoff sim on crossings/robeh_crossings.toml, nominal sample; A_x_<bench>_<corner>):
+det_delay_close / det_delay_open 0.273 / 0.259 us at ss_hot, 0.652 / 0.447 us at ff_cold,
+0.465 / 0.263 us at tt_rc_high, 0.297 / 0.311 us at tt_rc_low; the thresholds 1.049-1.052 V,
+hysteresis 0.152-0.156 V, vsg_dead at most 0.012 V. detramp is not in that configuration; run
+with only the temperature moved (the corner's res/cap and xhigh_tc kept): ss at 85 C passes
+(vsg_dead_fast 0.019 V; n_close_first reads 2 for one clean closing, the edge counter's
+integral jumping by 2.0 at the sharp closing), ff at -40 C fails vsg_dead_fast with 0.64 V on the
+fall, as the cell before this path did (0.64 V, base_detramp_ffm40). Open, not judged here.
 
 Junction areas in the cell: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um) (one finger).

@@ -130,8 +130,11 @@ det_delay_close / det_delay_open 0.273 / 0.259 us at ss_hot, 0.652 / 0.447 us at
 0.465 / 0.263 us at tt_rc_high, 0.297 / 0.311 us at tt_rc_low; the thresholds 1.049-1.052 V,
 hysteresis 0.152-0.156 V, vsg_dead at most 0.012 V. detramp is not in that configuration; run
 with only the temperature moved (the corner's res/cap and xhigh_tc kept): ss at 85 C passes
-(vsg_dead_fast 0.019 V; n_close_first reads 2 for one clean closing, the edge counter's
-integral jumping by 2.0 at the sharp closing), ff at -40 C fails vsg_dead_fast with 0.64 V on the
-fall, as the cell before this path did (0.64 V, base_detramp_ffm40). Open, not judged here.
+(vsg_dead_fast 0.019 V) and so does ff at -40 C (0.032 V; the cell before this path failed
+there with 0.640 V on the fall, base_detramp_ffm40). At both, n_close_first reads 2 for one
+clean closing (scratch: one closing edge in the first 12 us; the edge counter of
+lib/closings.spice, an integral of max(ddt(CLF), 0), reads 1.75 at ff -40 C and 2.20 at ss
+85 C). The same counter reads 1.458 at slow_cold on this cell (1.171 before), near its rounding
+point: a fragile figure, not a second closing.
 
 Junction areas in the cell: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um) (one finger).

@@ -73,7 +73,7 @@ def blocks(run_dir, i_l):
     v, i = curve(run_dir, "clamp_iv.txt", "clamp")
     c = rp.fit_clamp(v, i)
     p.update(cl_a=c["a"], cl_b=c["b"], cl_c=c["c"], cl_vk=c["vk"], cl_vw=c["vw"],
-             cl_v0=c["v0"], cl_r=c["r"])
+             cl_v0=c["v0"], cl_k=c["k"])
     p["_clamp_curve"] = (v, i)
 
     f = run("store", os.path.join(BLOCKS, "store.sp"), run_dir)
@@ -112,7 +112,7 @@ def rf_point(run_dir, p, v_o, tag):
 
 
 MODEL_KEYS = ("i_s", "nphit", "alpha", "c_in", "r_p", "c_pump", "c_store", "cl_a", "cl_b", "cl_c",
-              "cl_vk", "cl_vw", "cl_v0", "cl_r", "v_close", "v_open", "i_det", "r_on")
+              "cl_vk", "cl_vw", "cl_v0", "cl_k", "v_close", "v_open", "i_det", "r_on")
 
 
 def model_card(p):
@@ -277,7 +277,7 @@ def print_params(p, rf):
     out("par_r_on_ohm", p["r_on"])
     for vq, name in ((1.0, "par_clamp_i1v0_na"), (1.2, "par_clamp_i1v2_na")):
         out(name, float(rp.clamp_current(vq, *[p[k] for k in ("cl_a", "cl_b", "cl_c", "cl_vk",
-                                                                "cl_vw", "cl_v0", "cl_r")])) * 1e9)
+                                                                "cl_vw", "cl_v0", "cl_k")])) * 1e9)
     out("par_clamp_knee", p["cl_vk"])
 
 

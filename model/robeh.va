@@ -43,10 +43,10 @@ module robeh_model(pav, vout, vload, va, st, rin, pin, s11, vss);
   parameter real cl_a = -19.4;                     // clamp leak: ln(I/A) = a + b (V-1) + c (V-1)^2
   parameter real cl_b = 16.2;                      //   per V
   parameter real cl_c = -5.8;                      //   per V^2
-  parameter real cl_vk = 1.67;                     // clamp shunt: turn-on level, V
-  parameter real cl_vw = 0.011 from (0:inf);       //   turn-on width, V
-  parameter real cl_v0 = 1.10;                     //   on-line intercept, V
-  parameter real cl_r = 2.95e3 from (0:inf);       //   on-line slope resistance, ohm
+  parameter real cl_vk = 1.35;                     // clamp shunt: turn-on level, V
+  parameter real cl_vw = 0.002 from (0:inf);       //   turn-on width, V
+  parameter real cl_v0 = 1.35;                     //   square law's threshold, V
+  parameter real cl_k = 1.1e-3 from (0:inf);       //   square law's factor, A/V^2
   parameter real v_close = 1.05;                   // detector: closes rising through this, V
   parameter real v_open = 0.90;                    //   opens falling through this, V
   parameter real det_w = 2e-3 from (0:inf);        //   decision width, V (sets the loop gain)
@@ -161,10 +161,10 @@ module robeh_model(pav, vout, vload, va, st, rin, pin, s11, vss);
     I(vout, vss) <+ ddt((c_store + c_pump) * v_o);
 
     // Clamp I-V (block run of robeh_clamp): the sense path's leakage below the knee; above it
-    // the degenerated shunt's line (V - cl_v0)/cl_r, handed over within cl_vw of cl_vk.
+    // the mirror-fed shunt in saturation, cl_k (V - cl_v0)^2, handed over within cl_vw of cl_vk.
     leak = exp(min(cl_a + cl_b * (v_o - 1.0) + cl_c * (v_o - 1.0) * (v_o - 1.0), 0.0));
     shunt = 0.5 * (1.0 + tanh((v_o - cl_vk) / cl_vw));
-    I(vout, vss) <+ (1.0 - shunt) * leak + shunt * (v_o - cl_v0) / cl_r;
+    I(vout, vss) <+ (1.0 - shunt) * leak + shunt * cl_k * max(v_o - cl_v0, 0.0) * max(v_o - cl_v0, 0.0);
 
     // Detector: a continuous state s with positive feedback. Its threshold moves from v_close
     // (s = 0, open) to v_open (s = 1, closed); s relaxes towards a steep function of VOUT less

@@ -73,24 +73,25 @@ def node_loss(g_node, g_diodes, r_max=1e12):
     return (1.0 / g_p if g_p > 1.0 / r_max else r_max), g_p
 
 
-def clamp_current(v, a, b, c, vk, vw, v0, r):
-    """The model's clamp I-V (model/robeh.va): the leak below the knee, the shunt's line above,
-    handed over by a tanh step of centre vk and width vw."""
+def clamp_current(v, a, b, c, vk, vw, v0, k):
+    """The clamp's DC current at VOUT = v: the sense path's leak below the knee, handed over
+    within vw of vk to the mirror-fed shunt in saturation, k (V - v0)^2 above v0."""
     v = np.asarray(v, float)
     leak = np.exp(np.minimum(a + b * (v - 1.0) + c * (v - 1.0) ** 2, 0.0))
     on = 0.5 * (1.0 + np.tanh((v - vk) / vw))
-    return (1.0 - on) * leak + on * (v - v0) / r
+    return (1.0 - on) * leak + on * k * np.maximum(v - v0, 0.0) ** 2
 
 
 def fit_clamp(v, i):
     """The clamp's parameters from its DC I-V (0 .. 2 V):
     - the shunt's turn-on: the steepest rise of ln I above 1.3 V gives the knee; above it
-      (from 50 mV past the knee) a straight line I = (V - v0)/r;
+      (from 50 mV past the knee) the square law of the mirror-fed shunt in saturation,
+      I = k (V - v0)^2, a straight line of sqrt(I) against V;
     - the leak below: ln I = a + b (V-1) + c (V-1)^2, least squares from 0.8 V to 100 mV short
       of the knee;
     - the turn-on's centre vk and width vw: where the current passes 50 % of the way from the
-      leak to the straight line, and its 10-90 % span over 2 atanh(0.8).
-    Returns dict(a, b, c, vk, vw, v0, r)."""
+      leak to the square law, and its 10-90 % span over 2 atanh(0.8).
+    Returns dict(a, b, c, vk, vw, v0, k)."""
     v = np.asarray(v, float)
     i = np.asarray(i, float)
     if v.size < 50 or v.min() > 0.8 or v.max() < 1.9:
@@ -100,32 +101,34 @@ def fit_clamp(v, i):
     lv, li = v[hi], np.log(i[hi])
     if lv.size < 10:
         raise FitError("clamp: too few positive points above 1.3 V")
-    k = int(np.argmax(np.diff(li) / np.diff(lv)))
-    knee = 0.5 * (lv[k] + lv[k + 1])
-    on = v >= knee + 0.05
+    n = int(np.argmax(np.diff(li) / np.diff(lv)))
+    knee = 0.5 * (lv[n] + lv[n + 1])
+    on = (v >= knee + 0.05) & pos
     if on.sum() < 5:
-        raise FitError(f"clamp: knee at {knee:.3f} V leaves no on-line below 2 V")
-    slope, icpt = np.polyfit(v[on], i[on], 1)
+        raise FitError(f"clamp: knee at {knee:.3f} V leaves no on-branch below 2 V")
+    slope, icpt = np.polyfit(v[on], np.sqrt(i[on]), 1)
     if slope <= 0:
         raise FitError("clamp: current does not rise above the knee")
-    r = 1.0 / slope
+    k = slope ** 2
     v0 = -icpt / slope
     lk = (v >= 0.8) & (v <= knee - 0.1) & (i > 1e-15)
     if lk.sum() < 5:
         raise FitError("clamp: too few leak points below the knee")
     c, b, a = np.polyfit(v[lk] - 1.0, np.log(i[lk]), 2)
     leak = np.exp(np.minimum(a + b * (v - 1.0) + c * (v - 1.0) ** 2, 0.0))
-    line = (v - v0) / r
-    gap = line - leak
+    law = k * np.maximum(v - v0, 0.0) ** 2
+    gap = law - leak
     frac = np.where(gap > 0, (i - leak) / np.where(gap > 0, gap, 1.0), 0.0)
-    win = (v > knee - 0.2) & (v < knee + 0.2) & (gap > 0)
+    # below v0 the law is zero and the fraction 0: a shunt whose square law starts at the knee
+    # itself hands over within one step (vw at its floor of 1 mV)
+    win = (v > knee - 0.2) & (v < knee + 0.2)
     vv, ff = v[win], np.clip(frac[win], 0.0, 1.0)
     ff = np.maximum.accumulate(ff)            # monotonic for interpolation
     if ff[0] > 0.1 or ff[-1] < 0.9:
         raise FitError("clamp: the turn-on is not resolved within 0.2 V of the knee")
     v10, v50, v90 = (float(np.interp(q, ff + 1e-12 * np.arange(ff.size), vv)) for q in (0.1, 0.5, 0.9))
     vw = max(float(v90 - v10) / (2.0 * float(np.arctanh(0.8))), 1e-3)
-    return dict(a=float(a), b=float(b), c=float(c), vk=v50, vw=vw, v0=float(v0), r=float(r))
+    return dict(a=float(a), b=float(b), c=float(c), vk=v50, vw=vw, v0=float(v0), k=float(k))
 
 
 # ---- the sweep's staircase and its figures ----------------------------------------------------

@@ -58,14 +58,14 @@ def test_node_loss_is_the_conductance_beyond_the_diodes():
     assert r_p == 1e12 and g_p < 0
 
 
-CLAMP = dict(a=-19.4, b=16.2, c=-5.8, vk=1.668, vw=0.011, v0=1.10, r=2950.0)
+CLAMP = dict(a=-20.4, b=12.3, c=-9.1, vk=1.40, vw=0.011, v0=1.35, k=1.1e-3)
 
 
 def test_clamp_fit_recovers_its_own_form():
     v = np.arange(0.0, 2.0001, 0.005)
     got = rp.fit_clamp(v, rp.clamp_current(v, **CLAMP))
     assert got["vk"] == pytest.approx(CLAMP["vk"], abs=0.004)
-    assert got["r"] == pytest.approx(CLAMP["r"], rel=0.03)
+    assert got["k"] == pytest.approx(CLAMP["k"], rel=0.03)
     assert got["v0"] == pytest.approx(CLAMP["v0"], abs=0.01)
     for vq in (1.0, 1.2, 1.4, 1.85):
         assert float(rp.clamp_current(vq, **got)) == pytest.approx(
@@ -110,7 +110,7 @@ def test_step_figures_refuse_a_truncated_run():
 FIG = re.compile(r"^([\w()]+)\s*=\s*(\S+)")
 PARS = dict(i_s=6.2e-11, nphit=0.0387, alpha=0.89, c_in=163e-15, r_p=5e6, c_pump=0.76e-12,
             c_store=10e-12, cl_a=-100.0, cl_b=0.0, cl_c=0.0, cl_vk=10.0, cl_vw=0.01, cl_v0=0.0,
-            cl_r=1e3, v_close=1.05, v_open=0.90, det_w=2e-3, det_tau=0.3e-6, i_det=0.0,
+            cl_k=1e-3, v_close=1.05, v_open=0.90, det_w=2e-3, det_tau=0.3e-6, i_det=0.0,
             r_on=1e3)
 
 

@@ -1,7 +1,7 @@
 sense: the chain at {pav_dbm} dBm into {iload} A behind the switch with C_L = 1 pF
 * The switch starts latched closed with VOUT below the end state and above the 0.9 V open
 * threshold. Three 2 us passes at a 20 ps step estimate the end state (lib/settle.spice); the run
-* proper starts 8 mV below the third estimate (never below 0.92 V) and lasts 4 us at 10 ps.
+* proper starts 5 mV below the third estimate (never below 0.92 V) and lasts 4 us at 10 ps.
 * vload: the mean of the last 1 us, or the word unsettled when the means of its first and last
 * 100 ns differ by more than 1 mV (lib/drift.spice); settled = 1 or 0 says which.
 * When the chain has lost the load at the end (VOUT below the 0.9 V open threshold, where the
@@ -32,9 +32,11 @@ Bbs BS 0 V = (v(ANT)-0.5*v(SRC))*sin(2*3.141592653589793*f_rf*time)
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6
 .save v(VOUT) v(VLOAD) v(BC) v(BS) v(ENV) v(RF) v(xcore.gate) @r.xant.rlm[i]
 .control
-* three estimating passes: with the drawn store (469 fF more) two left the run proper 8 mV above
-* its end state at typ, drifting 1.04 mV (doc/failures.md, note 61)
+* three estimating passes, each restart 5 mV below its estimate: with the drawn store two passes
+* left typ 8 mV above its end state, and with 8 mV slow_cold started 5 mV below it (both drifted
+* more than 1 mV; doc/failures.md, note 61)
 set settle_passes = 3
+set settle_offset = 0.005
 .include lib/settle.spice
 tran 10p 4u 0 10p
 * the drift rule on VLOAD over the last 1 us

@@ -28,6 +28,7 @@ xload VLOAD 0 robeh_iload i={iload}
 pre_osdi robeh.osdi
 set num_threads=1
 set settle_passes = 3
+set settle_offset = 0.005
 .include ../lib/settle.spice
 tran 10p 4u 0 10p
 * the drift rule on VLOAD over the last 1 us

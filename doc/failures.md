@@ -549,10 +549,16 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     unsettled: the first estimating pass, from 0.95 V, extrapolated to 1.403 V, the second to
     1.304 V, so the run proper started 8 mV above its end state (about 1.288 V) and drifted
     -1.04 mV in its last microsecond (limit 1 mV); the model bench's transistor side gave no
-    value for the same reason. Fix: sense takes three estimating passes (the third estimated
-    1.289 V, start 1.281 V), and the model's latched run the same three, so that both sides keep
-    one procedure. signoff sim of sense, working tree of 2026-12-25: typ 1.2824 V (drift
-    +0.32 mV), fast_hot 1.1676 V (-0.13 mV); cost about 1 CPU-min more a run.
+    value for the same reason. A first fix, three estimating passes, settled typ (1.2824 V,
+    drift +0.32 mV) and fast_hot (1.1676 V, -0.13 mV), but on the merged design of notes 62 and
+    64 slow_cold started 4.9 mV below its end state and drifted +1.28 mV (the model bench's
+    transistor side at slow_cold): every corner has a slow mode of several microseconds near
+    its end state, and the 8 mV offset below each estimate, set for the 20 ps passes' bias,
+    was too large there. Fix: three passes, each restart 5 mV below its estimate, and the
+    model's latched run the same, so that both sides keep one procedure. signoff sim of sense,
+    working tree of 2026-12-25 after the merge: typ 1.3519 V (drift +0.51 mV), slow_cold
+    1.1511 V (+0.86 mV), fast_hot 1.2139 V (-0.32 mV), all settled; slow_cold keeps the least
+    margin on the drift rule. Cost: about 1 CPU-min more a sense run.
 62. **The clamp's loop closed by a mirror (V3, W3).** Cause of the six earlier misses (note 33)
     and of W3's soft knee: the shunt's gate sat between two current sources at every current,
     so its pole stayed put while the loop's crossing rose with the clamp current; and the
@@ -599,3 +605,36 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     was the cell being redesigned here (a 0.9 pF gate already halts it at Vsg = 0.6 V). The
     datasheet states what the runs show at each corner; the fault stays in signoff/pending
     (fault-W1).
+64. **The detector's opening at the cold corner (V7).** Cause: at -40 C the bias falls to about
+    half, so on the 100 mV step the first stage's output slews for 0.9 us on a 14 nA tail and
+    the second stage's starved pull-down (XMN6) takes 0.2 us more (det_delay_open 1.103 us at
+    slow_cold once the switch's drawn gate was on GATE, 1.054 us before); on the 0.3 V/us fall
+    the pair and the mirror lose their headroom below VOUT of about 0.7 V, so the opening must
+    be over by 0.75 V, 0.4 us after the tap crosses VREF (vsg_dead_fast 0.811 V). Fix: a fall
+    path on the bias, a quarter-size mirror XMPF (0.5 x 8 um) into the NB leg with its source on
+    a node Q that follows VOUT through 10 Mohm and 98 fF (1 us): on a fall Q lags above VOUT
+    and XMPF's current grows as exp(lag / n phi_t), more at the cold corner, so the tail and
+    XMN6 speed up together; on a rise it only loses its quarter, so the closing keeps its
+    pace; XMPA (1.5 to 0.75 um) and XMPD (6 to 4.5 um), which leaked 44 and 61 nA closed at
+    fast_hot, pay for it there. Thirteen recorded attempts (signoff sim of the detector's block
+    benches on a copy of 65f1893, slow_cold unless said): the bias doubled (1, 2: still closed
+    through the fall at 0.68 V, +60 nA at fast_hot); ideal fall-proportional sinks (3) showed
+    that the path must feed the tail and XMN6 together, about 60 nA each; a MIM from VOUT to the
+    tail (4) starved the rise (closing 1.10-1.57 us); XMN6 unstarved (5) opened in 0.66 us but
+    failed the ramp; Q on the main bias mirror (6) passed the fall but slowed the closing to
+    1.39 us; the quarter mirror with 4 Mohm / 72 fF (7) was too weak, with 10 Mohm / 98 fF (8)
+    passed at +11 nA at fast_hot, with the main mirror shrunk (9) closed in 1.17 us; 8 with the
+    trim (10) was kept; a wider XMPD, a smaller XCGV and a larger XCT for 1 V/us falls (11-13)
+    did not open or made the return chatter. Kept: det_delay_open 0.276 / 0.606 / 0.259 us
+    (typ / slow_cold / fast_hot), det_delay_close 0.339 / 0.759 / 0.225 us, vsg_dead_fast 0.024
+    / 0.039 / 0.014 V, the close threshold at 3 sigma 1.001-1.095 V over the corners, the
+    hysteresis at 3 sigma at least 0.109 V; the own current (iq, open / closed) 73.9 / 72.1 nA
+    typ (68.2 / 66.5 before), 41.4 / 38.3 slow_cold (39.3 / 36.3), 164.8 / 219.3 fast_hot
+    (153.0 / 221.4); sense at slow_cold 1.1492 V against 1.1531 V before (-3.9 mV), fast_hot
+    +0.9 mV. Still open, outside the rows: on falls of 1 V/us or faster at slow_cold the switch
+    stays closed to the bottom of the fall (scratch runs: the decision comes at VOUT of about
+    0.6 V, where XMPD cannot lift GATE that XCGV has pulled below VSS); falls of 0.05 to
+    0.3 V/us open at 0.79 to 0.72 V. The start-up's edge counter (lib/closings.spice) reads
+    1.458 for one clean closing at slow_cold (1.171 before) and 2 at the crossings ss_hot and
+    ff_cold, each checked by its waveform as one closing: a sharp closing overshoots its
+    integral of the rising edge, so a sharper one could read 2.

@@ -3,7 +3,7 @@
 #               typical corner
 #               (prints V_L after the switch at -14 dBm into 1 uA)
 #   make test   pytest (the design script's and the measurement code's tests), the layout, and
-#               the whole sign-off of the three configurations
+#               the whole sign-off of the five configurations
 #   make layout     the multiplier's, the match's, the switch's and the store's layout and
 #                   extraction, into build/layout/
 #   make model      the Verilog-A model compiled by OpenVAF, build/model/robeh.osdi
@@ -84,7 +84,7 @@ layout:
 	  if grep -q "^Error" build/layout.new/switch_draw.log || ! test -s build/layout.new/robeh_switch.gds; then tail -20 build/layout.new/switch_draw.log; exit 1; fi
 	OUT=build/layout.new CELL=robeh_switch PORTS="VOUT GATE VLOAD" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_mult_pex.tcl < /dev/null > build/layout.new/switch_pex.log 2>&1; \
 	  if grep -q "^Error" build/layout.new/switch_pex.log || ! test -s build/layout.new/pex/robeh_switch_flat.spice; then tail -20 build/layout.new/switch_pex.log; exit 1; fi
-	$(PYTHON) layout/pex_ports.py build/layout.new robeh_switch VOUT GATE VLOAD
+	$(PYTHON) layout/pex_ports.py --merge build/layout.new robeh_switch VOUT GATE VLOAD
 	sed -i 's/\bVSUBS\b/0/g' build/layout.new/robeh_switch.pex.spice
 	OUT=build/layout.new magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_store.tcl < /dev/null > build/layout.new/store_draw.log 2>&1; \
 	  if grep -q "^Error" build/layout.new/store_draw.log || ! test -s build/layout.new/robeh_store.gds; then tail -20 build/layout.new/store_draw.log; exit 1; fi

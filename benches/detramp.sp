@@ -11,8 +11,12 @@
 * delay budget: before then the switch may still be closed by design) to VOUT = 0.85 V rising,
 * each window from VOUT's own crossings;
 * v_close_fast = VOUT where VLOAD first crosses VOUT/2 rising; n_close_fast = number of closings
-* (the closings counter of lib/closings.spice, rounded), 2 when the switch closes once a pass;
-* n_close_first = closings up to 12 us (the first pass and its hold), 1 when it closes once.
+* over the run, 2 when the switch closes once a pass; n_close_first = closings up to 12 us (the
+* first pass and its hold), 1 when it closes once. A closing is VLOAD rising through
+* 0.6 VOUT + 0.2 V, an opening VLOAD falling through 0.4 VOUT + 0.1 V (lib/cycles.spice: the
+* band keeps a slow or ringing edge from counting twice; the offsets keep an output near 0 V from
+* counting as a supply). The analog counter of lib/closings.spice read 1.11 and 1.68 for the same
+* single closing at slow_cold in two runs of one deck (its rectified ddt rings on a sharp edge).
 .include lib/robeh_bench.spice
 .include ../cells/robeh_det.spice
 .include ../cells/robeh_switch.spice
@@ -28,11 +32,10 @@ xdet VOUT VREF GATE 0 robeh_det
 xsw VOUT GATE VLOAD robeh_switch
 xclamp VOUT 0 robeh_clamp
 xload VLOAD 0 robeh_iload i=1u
-.include lib/closings.spice
 
 Ehalf vhalf 0 VOUT 0 0.5
 Esg vsg 0 VOUT GATE 1
-.save v(VOUT) v(GATE) v(VLOAD) v(vhalf) v(vsg) v(CNT)
+.save v(VOUT) v(GATE) v(VLOAD) v(vhalf) v(vsg)
 .control
 * all nodes start at 0 V with VOUT (no operating point: the divider's model can find a false one)
 tran 2n 24u 0 10n uic
@@ -48,14 +51,31 @@ let vsg_dead_fast = vsg_up
 if vsg_ret > vsg_up
   let vsg_dead_fast = vsg_ret
 end
-meas tran nend find v(CNT) at=23.99u
-let n_close_fast = floor(nend + 0.5)
-* closings in the first rising pass and its hold alone (1 when the switch closes once)
-meas tran nfirst find v(CNT) at=12u
-let n_close_first = floor(nfirst + 0.5)
 echo "vsg_dead_fast = $&vsg_dead_fast"
-echo "n_close_fast = $&n_close_fast"
-echo "n_close_first = $&n_close_first"
+* closings over the whole run, and in the first rising pass and its hold alone
+let cy_v = v(VLOAD)
+let cy_hi = 0.6*v(VOUT) + 0.2
+let cy_lo = 0.4*v(VOUT) + 0.1
+let cy_p = v(VLOAD)
+let cy_t1 = 0
+let cy_t2 = 24e-6
+.include lib/cycles.spice
+set fig_name = n_close_fast
+let fig_val = cy_nc
+let fig_ok = cy_ok
+.include lib/figure.spice
+let nend = cy_nc
+let cy_v = v(VLOAD)
+let cy_hi = 0.6*v(VOUT) + 0.2
+let cy_lo = 0.4*v(VOUT) + 0.1
+let cy_p = v(VLOAD)
+let cy_t1 = 0
+let cy_t2 = 12e-6
+.include lib/cycles.spice
+set fig_name = n_close_first
+let fig_val = cy_nc
+let fig_ok = cy_ok
+.include lib/figure.spice
 * the first closing's VOUT, measured only if the switch closed at all
 if nend > 0.5
   meas tran v_close_fast find v(VOUT) when v(VLOAD)=v(vhalf) rise=1

@@ -4,8 +4,9 @@ ROBEH design review: findings, fixes and covering runs
 One row for each finding of the ROBEH design review (DR1 to DR9 of the first round; the case of
 the second round, the clamp's release; R1 to R5 of the review of the revised plan): the failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its
-result. Figures are those of the sign-off run named in the README (`.ci/run` on a clean clone of commit d672906, 2026-12-24) unless a row names
-another run. doc/failures.md holds the attempts behind each open row.
+result. Figures are those of the sign-off run named in the README unless a row names another
+run (the rows of the first rounds keep the runs they were written from: `.ci/run` on a clean
+clone of commit d672906, 2026-12-24). doc/failures.md holds the attempts behind each open row.
 
 .. list-table::
    :header-rows: 1
@@ -164,9 +165,15 @@ the README.
    * - V3
      - The clamp's gate is a high-impedance node at every current.
      - serious
-     - Next issue (the clamp's loop).
-     - clampstab at every corner.
-     - Open in signoff/pending (clamp_stability).
+     - The sense current into a diode-connected nfet that the shunt mirrors 25 times (the gate's
+       impedance 1/gm falls as the current rises), a threshold sink ahead of it so that nothing
+       is multiplied at 1.0 V, a low-Vt follower and a high-Vt sense pfet for a sharp knee
+       (doc/failures.md note 62, thirteen recorded variants).
+     - clampstab at every corner and at the crossings; clampiv, clampstep, release, clamp.
+     - clamp_stability met: 76.5 / 54.4 / 80.5 degrees (typ / slow_cold / fast_hot; 32.5-35.6
+       before), at the crossings 65.2-78.9 degrees (signoff run of crossings/robeh_crossings.toml
+       on the clamp's branch, note 62); clamp, clamp_sink, clamp_leak, clamp_leak_hot, clamp_step,
+       clamp_release met in the sign-off run of the README.
    * - V4
      - Sensitivity at fast_hot had 6 mV of margin.
      - serious
@@ -193,20 +200,85 @@ the README.
    * - V7
      - The detector opens late at slow_cold.
      - serious
-     - Next issue.
-     - detdelay, detramp at every corner.
-     - Open in signoff/pending (det_delay_open, vsg_dead_fast).
+     - A fall path on the bias: a quarter-size mirror whose source follows VOUT through 10 Mohm
+       and 98 fF, so that on a fall its current grows with the lag, more at the cold corner;
+       two leaking devices narrowed to pay for it at fast_hot (note 64, thirteen recorded
+       attempts).
+     - detdelay and detramp at every corner; the own current (iq) at every corner.
+     - det_delay_open 0.276 / 0.606 / 0.259 us and vsg_dead_fast 0.024 / 0.039 / 0.014 V (typ /
+       slow_cold / fast_hot; 1.103 us and 0.811 V at slow_cold before); own current closed
+       72.1 / 38.3 / 219.3 nA (66.5 / 36.3 / 221.4 before): up 2 nA at slow_cold, which costs
+       under 1 mV of V_L there (sense -3.9 mV, within V8's 5 mV). Falls of 1 V/us or faster
+       at slow_cold still keep the switch closed to their bottom (scratch runs, note 64).
    * - V8
      - Drawing could undo the rectifier's margin unseen.
      - serious
-     - The match drawn here with the multiplier and the tank tuned on both extractions; the
-       next issue's rows are set beside this issue's named run.
-     - signoff/match.toml (DRC, LVS, match_cap); every chain row on both extractions.
-     - match: SIGNOFF PASS, match_cap 5.5 to 7.8 % (3.16 um plate; 2 um plate in the run of
-       the README); the 1.43 fF fringe moved the rectifier by -104 / +63 mV (note 49).
+     - The match drawn with the multiplier and the tank tuned on both extractions (rectifier
+       issue); the switch and the store drawn in this issue; sense, pce, startup,
+       detector_startup and clamp set beside the rectifier issue's named run (CI run of 4bb7ace).
+     - signoff/match.toml, switch.toml, store.toml (DRC, LVS, each its row); every chain row on
+       the extractions; the five rows against the CI run of 4bb7ace.
+     - sense 1.352 / 1.151 / 1.214 V (typ / slow_cold / fast_hot, the sign-off run of the
+       README) against 1.287 / 1.153 / 1.167 V in the CI run of 4bb7ace: typ +65 mV and fast_hot
+       +47 mV (the clamp's sharper knee, W3), slow_cold -2 mV, within 5 mV; the other four rows
+       in the README's Results beside that run.
    * - V9
      - Cells drawn before their design is settled.
      - serious
-     - Only the multiplier and the match are drawn; the other cells wait until their rows pass.
-     - signoff/pending (layout-clamp, layout-det, layout-switch, layout-store).
-     - Listed in signoff/pending with their reasons.
+     - A cell is drawn once its rows pass at the corners and crossings: the switch and the
+       store in this issue; the clamp and the detector, whose rows pass only since this issue,
+       are not drawn yet.
+     - signoff/switch.toml and signoff/store.toml list only those two cells; signoff/pending
+       (layout-clamp, layout-det) with their reasons.
+     - switch and store SIGNOFF PASS (DRC, LVS, switch_drop and switch_leak as extracted,
+       store_cap 4.1-5.3 %); layout-clamp and layout-det listed in signoff/pending.
+
+Fourth review (W1 to W4, the drawn rectifier and match). Figures from the runs named in each row
+(working tree of 2026-12-25) and, where the row says so, the sign-off run of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 22 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+     - Result
+   * - W1
+     - The switch stays closed as the output falls at slow_cold (pce holds VLOAD at 0.619 V).
+     - serious
+     - The detector's opening redesigned (V7). The pce case itself is not the detector's: VOUT
+       settles 20 mV above the open threshold and the hvt switch near its threshold drops
+       0.29 V at 6.2 uA (note 63); a wider switch waits for the detector's driver.
+     - vsg_dead_fast and det_delay_open at every corner; sense and pce print vload_closed_min
+       (the lowest VLOAD while the switch is closed); the datasheet's claim checked against them
+       (datasheet, "The load's supply while the switch is closed").
+     - The rows met (V7); pce at slow_cold still 0.618 V while closed: the datasheet states it,
+       and fault-W1 stays in signoff/pending.
+   * - W2
+     - The model's tank was detuned by its refit point (state_differs at every corner).
+     - serious
+     - The cause was the card: the model ran with its default 185 nH, the benches with 207 nH;
+       the card now takes the chain's inductor, and the RF block is refitted where the model's
+       own latched run settles (note 60).
+     - The model bench at the three corners (model_agreement).
+     - See the README's Results (row model_agreement at every corner, the same load state on
+       both sides).
+   * - W3
+     - The clamp's soft knee cost the chain about 0.25 uA at typ's operating point.
+     - minor
+     - The mirror clamp's sharper knee (V3, note 62).
+     - clampiv at the operating points; own row clamp_op (the clamp at 1.35 V, typ, at most
+       100 nA), with the planted fault clamp_sense_width aimed at it.
+     - 25.8 nA at 1.29 V typ (227 before), 2.7 nA at 1.15 V slow_cold, 8.7 nA at 1.10 V
+       fast_hot; clamp_op 48.7 nA; sense at typ 1.352 V against 1.287 V.
+   * - W4
+     - Sensitivity's margin is under 1 dB at every corner.
+     - minor
+     - The datasheet gives the least available power that holds 1.0 V into 1 uA at each corner,
+       to 0.25 dB.
+     - `make sensitivity` (doc/sensitivity.md, doc/sensitivity_table.py and its cases in
+       tests/test_sensitivity_table.py).
+     - doc/sensitivity.md and the datasheet's "Sensitivity in dBm".

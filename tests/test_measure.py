@@ -400,6 +400,7 @@ def test_cases_include_the_bench_library_itself():
     ("iq.sp", ["mean.spice", "worst.spice", "figure.spice"]),
     ("release.sp", ["mean.spice", "worst.spice", "window.spice", "figure.spice"]),
     ("brownout.sp", ["mean.spice", "figure.spice"]),
+    ("detramp.sp", ["cycles.spice", "figure.spice"]),
 ])
 def test_benches_measure_with_the_library(bench, needed):
     """The benches take these figures through the shared includes that the cases test."""

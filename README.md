@@ -8,14 +8,20 @@ ask millimetres of lvt width, so the diodes are capacitance-limited: the design 
 the drawn rectifier at every corner (a network of the drawn tile's extraction, with a diode law
 from block runs at the swing and the RF node's harmonics), a bench of its own holds that
 prediction to the transistors within 30 mV, and its map set the diodes, plates and inductor. A
-shunt clamp holds the output below 1.9 V in a strong field. A wake-up detector, biased from the
-reference so that it is up before the output, keeps a PMOS load switch open until the output is
-up (closes at 1.05 V, opens at 0.90 V, by divider ratio), with a keeper that needs no comparator
-to hold it open and a driver that regenerates through each transition.
+shunt clamp holds the output below 1.9 V in a strong field; its shunt nfet mirrors the sense
+current, so the gate's impedance falls as the clamp current rises and the loop stays stable over
+the whole range. A wake-up detector, biased from the reference so that it is up before the
+output, keeps a PMOS load switch open until the output is up (closes at 1.05 V, opens at 0.90 V,
+by divider ratio), with a keeper that needs no comparator to hold it open, a driver that
+regenerates through each transition, and a fall path on its bias that opens the switch in time
+at the cold corner.
 
-The multiplier and the match are drawn (Magic Tcl scripts of the kit's device generators) and the
-chain's rows judge their extractions, with each pocket's junction from the kit at the corner; the
-other blocks are hand-written transistor netlists. An envelope-domain Verilog-A model
+The multiplier, the match, the switch and the store are drawn (one short Magic Tcl script a cell,
+placing the kit's device generators) and the chain's rows judge their extractions, with each
+pocket's junction from the kit at the corner; the clamp and the detector are hand-written
+transistor netlists with estimated wire loads until they are drawn. Each block's operation is on
+its block page in doc/ (robeh_mult.md, robeh_clamp.md, robeh_det.md, robeh_switch.md,
+robeh_store.md). An envelope-domain Verilog-A model
 (model/robeh.va, OpenVAF), whose parameters come from block runs of the cells at each corner,
 follows the transistors and sweeps the available power; the datasheet is doc/datasheet.md.
 
@@ -23,15 +29,16 @@ follows the transistors and sweeps the available power; the datasheet is doc/dat
 
 ```
  bench (off-core)                  |  robeh_core (SKY130)
- V_ant --50 ohm--L 206 nH (Q=10)-- RF -+-- robeh_match (drawn): 9 fF MIM shunt -- VSS
+ V_ant --50 ohm--L 207 nH (Q=10)-- RF -+-- robeh_match (drawn): 9 fF MIM shunt -- VSS
                                        +-- robeh_mult (drawn): 6 lvt diodes of 7.5 um in DNW
                                        |     pockets, 1.8 pF MIM couplings -- VOUT
-        VOUT +-- robeh_store: 10 pF MIM -- VSS
-             +-- robeh_clamp: PTAT level, pfet sense, degenerated shunt nfet -- VSS
-             +-- robeh_det: 36 Mohm two-ratio divider, VREF-biased comparator, bias-ready flag,
-             |     regenerating driver, keeper -- GATE
+        VOUT +-- robeh_store (drawn): 10 pF MIM -- VSS
+             +-- robeh_clamp: PTAT level, hvt sense pfet, threshold sink, 25:1 nfet mirror
+             |     into the shunt -- VSS
+             +-- robeh_det: 36 Mohm two-ratio divider, VREF-biased comparator with a fall path
+             |     on its bias, bias-ready flag, regenerating driver, keeper -- GATE
              |       VREF <-- 10 kohm <-- 0.5 V (bench)
-             +-- robeh_switch: 240 um hvt PMOS, source and bulk on VOUT -- VLOAD --> load, C_L 1 pF
+             +-- robeh_switch (drawn): 240 um hvt PMOS, source and bulk on VOUT -- VLOAD --> load, C_L 1 pF
 ```
 
 ![robeh_mult layout](doc/robeh_mult_layout.png)
@@ -123,11 +130,11 @@ corner (open); the clamp's loop and the detector's opening at slow_cold are the 
 
 Two commands, from the project's root:
 
-    make         # set up (Python packages), draw the multiplier and the match, run the design
-                 # script on them, and run the chain at the typical corner; prints V_L after the
-                 # switch at -14 dBm into 1 uA
+    make         # set up (Python packages), draw the multiplier, match, switch and store, run
+                 # the design script on them, and run the chain at the typical corner; prints V_L
+                 # after the switch at -14 dBm into 1 uA
     make test    # pytest (the design script's published answers, the drawn-rectifier model's and
-                 # the measurement code's cases), the layout, and the sign-off of the three
+                 # the measurement code's cases), the layout, and the sign-off of the five
                  # configurations
 
 `.ci/run` installs what the tests use and runs `make test` on a clean clone with an empty HOME
@@ -145,13 +152,16 @@ crossings/loadcap.toml), `make design` (the design script on the drawn cells: th
 drawn design at every corner, the model's error, the feasibility map; about half an hour on 8
 cores for the map; `python3 design/robeh_design.py --predict` gives the drawn design alone in
 about 2 min), `make layout`
-(robeh_mult drawn by layout/robeh_mult.tcl and robeh_match by layout/robeh_match.tcl, read back
-and extracted with capacitance only by layout/robeh_mult_pex.tcl (either cell), each pocket's
-junction put in from the kit's pw2dn over the drawn area and perimeter by
-layout/robeh_mult_pockets.py, the match's ports by layout/pex_ports.py, into build/layout/),
+(each drawn cell by its own script, layout/robeh_mult.tcl, robeh_match.tcl, robeh_switch.tcl and
+robeh_store.tcl, read back and extracted with capacitance only by layout/robeh_mult_pex.tcl (any
+cell), each pocket's junction put in from the kit's pw2dn over the drawn area and perimeter by
+layout/robeh_mult_pockets.py, the other cells' ports by layout/pex_ports.py, into build/layout/),
 `make crossings` (outside CI: each block's shortest bench at ss hot, ff cold and tt with the
-passives high and low, and sense and pce with the inductor at its +/- 2 % edges at every corner;
-doc/crossings.md records them). The layout pictures are made by `$PYTHON_EXE layout/robeh_png.py
+passives high and low, sense and pce with the inductor at its +/- 2 % edges at every corner, and
+the clamp from empty at +10 dBm at the three corners; doc/crossings.md records them),
+`make sensitivity` (outside CI: the sense bench from -14 to -15 dBm by 0.25 dB at every corner,
+the least available power that holds 1.0 V into 1 uA; doc/sensitivity.md, made by
+doc/sensitivity_table.py). The layout pictures are made by `$PYTHON_EXE layout/robeh_png.py
 CELL`, the clamp's I-V by `python3
 benches/clamp_iv_plot.py`, the cost table by `python3 doc/cost_table.py BUILD/signoff`, the
 datasheet's curves by `python3 doc/datasheet_plots.py RUNDIR SWEEPDIR` and the datasheet itself by
@@ -165,8 +175,10 @@ OpenVAF and the SKY130 kit at `$PDK_ROOT/sky130A`. `signoff run signoff/robeh.to
 specification at every corner (the multiplier and match as extracted, the other blocks as
 schematics); `signoff run signoff/multiplier.toml` judges the drawn multiplier alone (DRC in
 KLayout's deck and Magic's full rules, LVS, its RF-node capacitance against the design script, a
-planted layout fault) and `signoff run signoff/match.toml` the drawn match (DRC, LVS, its
-capacitance against its schematic). Each prints its verdict on its last line, and only the verdict SIGNOFF PASS is signed off.
+planted layout fault), `signoff run signoff/match.toml` the drawn match (DRC, LVS, its
+capacitance against its schematic), `signoff run signoff/switch.toml` the drawn switch (DRC, LVS,
+its drop and leakage as extracted) and `signoff run signoff/store.toml` the drawn store (DRC,
+LVS, its capacitance against its schematic). Each prints its verdict on its last line, and only the verdict SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), which
 `.ci/run` prints. While working, one bench at one corner:
 `signoff sim signoff/robeh.toml sense --corner typ --at pav_dbm=-14 --at iload=1e-6`.
@@ -177,8 +189,8 @@ ROBEH has no digital logic, so it has no RTL, logic bench or OpenROAD flow.
 
 - `cells/`: one block a file (robeh_match, robeh_mult, robeh_store, robeh_clamp, robeh_det,
   robeh_switch) and robeh_core, the level above, which the chain decks include.
-- `layout/`: the multiplier's and the match's layout scripts, the extraction, pocket and port
-  scripts, the pictures' script.
+- `layout/`: the layout scripts of the multiplier, the match, the switch and the store, the
+  extraction, pocket and port scripts, the pictures' script.
 - `benches/`: plain ngspice decks, one a bench; `benches/lib/`: the antenna source, inductor,
   reference and loads (robeh_bench.spice), the settling passes, and the measurement includes
   (input power at RF, crossings, windows, worst-of picks, the drift rule, figure printing) that
@@ -198,12 +210,14 @@ ROBEH has no digital logic, so it has no RTL, logic bench or OpenROAD flow.
 - `tests/`: pytest (design script, the drawn-rectifier model's parts on known answers,
   measurement includes on the decks of tests/cases/, the model and its parameter fits) and the
   planted faults (tests/faults/).
-- `signoff/`: the three configurations (robeh, multiplier, match), the locked limits' copy, the
-  pending list;
+- `signoff/`: the five configurations (robeh, multiplier, match, switch, store), the locked
+  limits' copy, the pending list;
   `crossings/`: the crossings configuration and the inductor-edge script (not run by CI).
 - `doc/`: the datasheet (datasheet.md, made by datasheet_fill.py from datasheet.in.md; its curves
   startup.png, hysteresis.png and vl_pce.png by datasheet_plots.py), the model's sweep (sweep.md),
   the design review table (design_review.rst), the design failures with cause and fix
   (failures.md), the crossings (crossings.md), the cost of the CI run (cost.md, made by
-  cost_table.py), the clamp's DC I-V (clamp_iv.png) and the layouts (robeh_mult_layout.png,
-  robeh_match_layout.png).
+  cost_table.py), the sensitivity in dBm (sensitivity.md, made by sensitivity_table.py), the
+  block pages (robeh_mult.md, robeh_clamp.md, robeh_det.md, robeh_switch.md, robeh_store.md),
+  the clamp's DC I-V (clamp_iv.png) and the layouts (robeh_mult_layout.png,
+  robeh_match_layout.png, robeh_switch_layout.png, robeh_store_layout.png).

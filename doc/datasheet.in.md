@@ -12,7 +12,8 @@ ROBEH turns the 900 MHz field at a batteryless sensor tag's 50 ohm antenna into 
 supply: 1.0 V at 1 uA from -14 dBm of available power, over -40 to 85 C, on SKY130. An off-core
 series inductor and a 9 fF on-core MIM form an L-match that steps the antenna voltage up; a
 six-diode Dickson multiplier of nfet_01v8_lvt, each diode in its own deep-n-well pocket, charges
-10 pF of MIM storage (VOUT); a shunt clamp holds VOUT below 1.9 V in a strong field; a wake-up
+10 pF of MIM storage (VOUT); a shunt clamp, whose shunt nfet mirrors a sense current so that its
+loop stays stable over the whole clamping range, holds VOUT below 1.9 V in a strong field; a wake-up
 detector, biased from the 0.5 V reference, keeps a PMOS load switch open until VOUT is up (closes
 at 1.05 V, opens at 0.90 V, by divider ratio), so that the load on VLOAD sees either nothing or a
 supply above the open threshold where the detector opens in time (at each corner the sign-off
@@ -26,12 +27,13 @@ no supply of its own.
  V_ant --50 ohm--L 207 nH (Q=10)-- RF -+-- robeh_match (drawn): 9 fF MIM shunt -- VSS
                                        +-- robeh_mult (drawn): 6 lvt diodes of 7.5 um in DNW
                                        |     pockets, 1.8 pF MIM couplings -- VOUT
-        VOUT +-- robeh_store: 10 pF MIM -- VSS
-             +-- robeh_clamp: PTAT level, pfet sense, degenerated shunt nfet -- VSS
-             +-- robeh_det: 36 Mohm two-ratio divider, VREF-biased comparator, bias-ready flag,
-             |     regenerating driver, keeper -- GATE
+        VOUT +-- robeh_store (drawn): 10 pF MIM -- VSS
+             +-- robeh_clamp: PTAT level, hvt sense pfet, threshold sink, 25:1 nfet mirror
+             |     into the shunt -- VSS
+             +-- robeh_det: 36 Mohm two-ratio divider, VREF-biased comparator with a fall path
+             |     on its bias, bias-ready flag, regenerating driver, keeper -- GATE
              |       VREF <-- 10 kohm <-- 0.5 V (bench)
-             +-- robeh_switch: 240 um hvt PMOS, source and bulk on VOUT -- VLOAD --> load, C_L
+             +-- robeh_switch (drawn): 240 um hvt PMOS, source and bulk on VOUT -- VLOAD --> load, C_L
 ```
 
 ## Pins (robeh_core)
@@ -89,7 +91,9 @@ were not looked up, and none is given here.
 | Series inductor (off-core) | effective inductance 207 nH at 900 MHz, +/- 2 % (part class), Q = 10 at 900 MHz |
 
 The inductor's edges, from the project's "Crossings: each block's shortest bench outside the
-three sign-off corners", section "The inductor's part class" (crossings/inductor_edges.sh at each corner, 207 nH +/- 2 %): V_L after the switch at -14 dBm into 1 uA is 1.169 / 1.063 V at slow_cold (-2 % / +2 %), 1.233 V / unsettled at 1.312 V at typ, unsettled at 1.071 V / 1.232 V at fast_hot, so the 1.03 V budget holds at every edge that settled, and the two unsettled runs stood above 1.07 V, falling slowly, at 4 us.
+three sign-off corners", section "The inductor's part class" (crossings/inductor_edges.sh at each
+corner, 207 nH +/- 2 %, run on the clamp and detector before doc/failures.md notes 62 and 64, with
+the same multiplier, match and inductor; not run again since): V_L after the switch at -14 dBm into 1 uA is 1.169 / 1.063 V at slow_cold (-2 % / +2 %), 1.233 V / unsettled at 1.312 V at typ, unsettled at 1.071 V / 1.232 V at fast_hot, so the 1.03 V budget holds at every edge that settled, and the two unsettled runs stood above 1.07 V, falling slowly, at 4 us.
 
 ## RF input
 
@@ -107,9 +111,12 @@ slow_cold and +62 mV at fast_hot (`python3 design/robeh_design.py --predict`, 20
 ## Electrical characteristics
 
 Over the operating conditions, 900 MHz, -14 dBm, 1 uA and C_L = 1 pF unless stated. Source:
-"extracted" is the chain with the multiplier and the match as drawn and extracted (capacitance,
-each pocket's junction from the kit at the corner) and the other blocks as schematics; "schematic" is the
-blocks as hand-written transistor netlists; "model" is the Verilog-A model.
+"extracted" is the chain with the multiplier, the match, the switch and the store as drawn and
+extracted (capacitance; each pocket's junction from the kit at the corner) and the clamp and the
+detector as schematics with their estimated wire loads (signoff labels such rows "on the
+schematic", since some blocks are schematics); "schematic" is a block alone as its hand-written
+transistor netlist; "switch, extracted" is the switch alone from its extraction; "model" is the
+Verilog-A model.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
@@ -127,8 +134,9 @@ blocks as hand-written transistor netlists; "model" is the Verilog-A model.
 | Detector plus clamp current (quiescent) | VOUT held at 1.0 V, typ only | | {{quiescent.typ}} | | <= 100 | nA | schematic |
 | Clamp loop phase margin (clamp_stability) | 10 pF store, 1 uA to the 0 dBm current | {{clamp_stability.least}} | {{clamp_stability.typ}} | {{clamp_stability.greatest}} | >= 45 | deg | schematic |
 | Clamp current at 1.85 V (clamp_sink) | block alone, slow_cold | {{clamp_sink.least}} | | | >= 150 | uA | schematic |
-| Switch drop (switch_drop) | 11 uA, VOUT 1.0 V, GATE 0 V, slow_cold | | | {{switch_drop.greatest}} | <= 20 | mV | schematic |
-| Switch leakage (switch_leak) | Vsg 50 mV, VOUT 1.0 V, fast_hot | | | {{switch_leak.greatest}} | <= 100 | nA | schematic |
+| Switch drop (switch_drop) | 11 uA, VOUT 1.0 V, GATE 0 V, slow_cold | | | {{switch_drop.greatest}} | <= 20 | mV | switch, extracted |
+| Switch leakage (switch_leak) | Vsg 50 mV, VOUT 1.0 V, fast_hot | | | {{switch_leak.greatest}} | <= 100 | nA | switch, extracted |
+| Clamp current at the -14 dBm operating point (clamp_op) | VOUT 1.35 V, block alone, typ | | {{clamp_op.typ}} | | <= 100 | nA | schematic |
 | Detector delay, closing (det_delay_close) | 100 mV past the threshold, slow_cold | | | {{det_delay_close.greatest}} | <= 1 | us | schematic |
 | Detector delay, opening (det_delay_open) | 100 mV past the threshold, slow_cold | | | {{det_delay_open.greatest}} | <= 1 | us | schematic |
 | Recovery after 40 us without RF (brownout) | typ only | | {{brownout.typ}} | | <= 15 | us | extracted |
@@ -186,11 +194,20 @@ returns, the multiplier charges the store again from where it sank and the switc
 the close threshold as in the start-up; after 40 us without RF, VLOAD is back above 0.9 V
 for good after {{brownout.typ}} us at typ (row brownout, typ only).
 
-Not met (see Rows not met): at slow_cold the chain cannot carry the 1 uA load, so the switch
-closes once and then opens for good; on a fast fall at slow_cold the switch opens late
-(vsg_dead_fast).
+On a fall of VOUT with the switch closed the detector opens it as VOUT passes the open threshold,
+within its opening delay (row det_delay_open, {{det_delay_open.greatest}} us at worst for 100 mV
+past the threshold; row vsg_dead_fast, the switch open by 0.3 V/us falls: {{vsg_dead_fast.greatest}}
+V at worst). Limits, outside the rows: at slow_cold a fall of 1 V/us or faster keeps the switch
+closed to the bottom of the fall (the decision comes at VOUT of about 0.6 V, where the driver can
+no longer lift GATE), and falls of 0.05 to 0.3 V/us open at VOUT of 0.79 to 0.72 V (scratch runs
+of the detector's ramp bench, doc/robeh_det.md). A load that holds VOUT just above the open
+threshold keeps the switch closed with VLOAD well below it at slow_cold (see "The load's supply
+while the switch is closed").
 
 ## Load capacitance
+
+Measured on the design of commit 16ac0fc, before the diodes, plates, inductor, clamp and detector
+of doc/failures.md notes 50-64, and not run again since: the figures below are of that design.
 
 The largest C_L beside the 1 uA load with which the switch closes once in the start-up from
 empty at -14 dBm is **2.5 pF**: at fast_hot, the lower of the two corners run, the switch closes
@@ -235,15 +252,14 @@ From signoff/pending, with the best figures of the sign-off run {{RUN}}.
 
 | Row | Limit | Best figure (worst corner) | Where it misses |
 |---|---|---|---|
-| sensitivity | V_L >= 1.0 V at -14 dBm, 1 uA | {{sensitivity.least}} V | slow_cold: the chain loses the load at -40 C |
-| pce | >= 12 % at -10 dBm, 100 kohm | {{pce.least}} % | every corner; the feasibility map's best worst-corner figure is 9.1 % |
-| startup | <= 15 us | {{startup.greatest}} us (1000 = never) | slow_cold: the chain cannot carry the load |
-| vsg_dead_fast | <= 50 mV | {{vsg_dead_fast.greatest}} V | slow_cold, on the 0.3 V/us fall |
-| det_delay_open | <= 1 us | {{det_delay_open.greatest}} us | slow_cold |
-| clamp_stability | >= 45 deg | {{clamp_stability.least}} deg | every corner |
-| model_agreement | <= 40 mV | {{model_agreement.greatest}} mV | slow_cold: the chain cannot carry the load, so V_L has no steady value; the transistors' sense run ends with the switch opening, the model's switch cycles (see The model) |
+| pce | >= 12 % at -10 dBm, 100 kohm | {{pce.least}} % | 0 % where the switch cycles within the run; the corrected map's best worst-corner figure is 8.9 % (doc/failures.md, note 57) |
 | sensitivity_m17 (stretch) | V_L >= 1.0 V at -17 dBm | {{sensitivity_m17.typ}} V | typ |
 | reflection (stretch) | <= -10 dB | {{reflection.typ}} dB | typ |
+
+Parts and faults still open (signoff/pending): the clamp and the detector are not drawn yet
+(their rows pass since this design; the chain simulates them as schematics with estimated wire
+loads), and the load's supply below the open threshold with the switch closed at slow_cold
+(fault-W1, "The load's supply while the switch is closed").
 
 ## Curves
 
@@ -253,15 +269,16 @@ sign-off run {{RUN}} and the sweep ({{SWEEP}}); each picture names its runs in i
 ![Start-up from empty](startup.png)
 
 VOUT, VLOAD and GATE from empty at -14 dBm, 1 uA and 1 pF behind the switch, typ: the startup
-bench's typical-corner run in the sign-off run {{RUN}} (its waveform file; figures of that run:
-n_close 1, v_close_first 1.157 V, t_up_us 6.10, VLOAD at the end 1.237 V).
+bench's typical-corner run in the sign-off run {{RUN}} (its waveform file; rows of that run at
+typ: n_close {{n_close.typ}}, the switch's first conduction at {{detector_startup.typ}} V (-14 /
+0 dBm), VLOAD above 0.9 V for good after {{startup.typ}} us).
 
 ![Hysteresis](hysteresis.png)
 
 VLOAD and VOUT - GATE against VOUT on the thresh bench's ramp (0 -> 1.4 -> 0.3 V at 1 V/ms through
 100 kohm, store on VOUT, 1 uA behind the switch), typ, nominal sample: the thresh bench's
-typical-corner run in the sign-off run {{RUN}} (v_close 1.0519 V, v_open 0.8964 V, v_hyst
-0.1555 V, n_close 2). The 100 mV steps of VOUT at the transitions are the bench's 100 kohm
+typical-corner run in the sign-off run {{RUN}} (its hysteresis, nominal sample:
+{{hysteresis_nominal.typ}} V). The 100 mV steps of VOUT at the transitions are the bench's 100 kohm
 source carrying the 1 uA load.
 
 ![V_L and PCE against available power](vl_pce.png)
@@ -269,8 +286,7 @@ source carrying the 1 uA load.
 V_L and PCE against available power: the model's sweep (`make sweep`: {{SWEEP}}; 1 uA behind
 the switch, up and down, three corners, crosses where the switch cycles) as lines, and the
 transistor figures of the sign-off run {{RUN}} as markers (V_L at -14 and -17 dBm into 1 uA,
-the clamp's highest VOUT at 0 dBm with the load off; the pce row has no figure where the chain
-loses the load). The sweep's table is in "The model's power sweep: -20 to 0 dBm and back, three
+the clamp's highest VOUT at 0 dBm with the load off; pce is 0 % where the switch cycles). The sweep's table is in "The model's power sweep: -20 to 0 dBm and back, three
 corners" (the project's sweep record).
 
 ![The multiplier's layout](robeh_mult_layout.png)
@@ -278,30 +294,42 @@ corners" (the project's sweep record).
 robeh_mult as drawn by `make layout` (68.4 x 50.3 um; RF-side MIMs above, the six diode tiles
 with their pockets, VSS-side MIMs below).
 
+![The match's layout](robeh_match_layout.png)
+
+robeh_match: one 2 x 2 um MIM from RF to VSS (layout/robeh_match.tcl).
+
+![The switch's layout](robeh_switch_layout.png)
+
+robeh_switch: 48 fingers of 5 um in one row inside its n-well tap ring, VOUT and VLOAD bars in
+metal 2, the gates strapped on both sides (layout/robeh_switch.tcl; 203.8 um2).
+
+![The store's layout](robeh_store_layout.png)
+
+robeh_store: six 28.87 um MIM plates, bottom plates merged into one VSS plane over a p-tap, the
+top plates joined by a metal-4 VOUT bar (layout/robeh_store.tcl; 6038.6 um2).
+
 ## The model
 
 model/robeh.va is the envelope-domain Verilog-A model of the chain (OpenVAF, loaded by ngspice as
-OSDI; `make model`): the available power and the L-match with its Q = 10 inductor solved with
-R_in(V_A) and C_in, the multiplier's DC output by the Bessel law with alpha_P, the clamp's I-V,
-the store, and a continuous detector whose state has positive feedback (no event, timer or
-delay) driving the switch's on-resistance. Its parameters come from block runs of the cells at
-each corner, inside the model bench (benches/model.py): one diode's DC I-V (I_S, n phi_t fitted over 0.5 to 12 times
-the load current), the drawn multiplier's RF node in its tank at -14 dBm with
-VOUT held (alpha_P, C_in and the node's own loss), the clamp's DC I-V, the store at 1 MHz, the
-detector on a 1 V/ms ramp (thresholds and its current) and the switch at 1.0 V. The bench then
-runs the model from empty at -14 dBm into 1 uA, runs the RF block again where the model ended,
-runs the model again (vl_model), and runs its own transistor sense run (vl_transistors).
+OSDI; `make model`): the available power and the L-match with the chain's inductor (207 nH,
+Q = 10, read from the bench library) solved with R_in(V_A) and C_in, the multiplier's DC output
+by the Bessel law with alpha_P, the clamp's I-V (the sense path's leak below the knee, the
+mirror-fed shunt's square law above it), the store, and a continuous detector whose state has
+positive feedback (no event, timer or delay) driving the switch's on-resistance. Its parameters
+come from block runs of the cells at each corner, inside the model bench (benches/model.py): one
+diode's DC I-V (I_S, n phi_t fitted over 0.5 to 12 times the load current), the drawn
+multiplier's RF node in its tank at -14 dBm with VOUT held (alpha_P, C_in and the node's own
+loss), the clamp's DC I-V, the store at 1 MHz, the detector on a 1 V/ms ramp (thresholds and its
+current) and the switch at 1.0 V. The bench runs the model through the sense bench's own
+procedure (the switch latched closed at the start, the same estimating passes and final window),
+fits the RF block again where that run settles until the two agree within 5 mV (at most three
+refits), and runs its own transistor sense run; both sides print whether the load is held, and
+a disagreement on that state fails the row.
 
 {{MODEL_TABLE}}
 
-At typ and fast_hot the model holds V_L, V_A, R_in and s11 of the transistors within 16 mV,
-3 mV, 2 % and 0.1 dB. At slow_cold the chain cannot carry the load (row sensitivity): the
-transistors' sense run, which starts with the switch closed, ends as the switch opens, while the
-model from empty closes, sags through the open threshold, opens and recharges over and over; the
-two V_L figures are not the same quantity, and the row stays open with that of sensitivity
-(signoff/pending). Limits of the model, stated and not hidden: C_in and alpha_P are taken at the
--14 dBm point and held (the transistors' C_in rises from about 163 fF to 220-290 fF as V_A rises
-past 0.9 V towards 0 dBm, and alpha_P falls), so the sweep's R_in, s11 and V_A above about
--10 dBm are extrapolated; the detector's time constant is a fixed 0.3 us, not a block figure; the
-multiplier's internal nodes are lumped into one output capacitance (sum of C_c (k/N)^2, 0.76 pF),
-which sets the start-up's pace but not V_L.
+Limits of the model, stated and not hidden: C_in and alpha_P are taken at the -14 dBm point and
+held (the transistors' C_in rises as V_A rises past 0.9 V towards 0 dBm, and alpha_P falls), so
+the sweep's R_in, s11 and V_A above about -10 dBm are extrapolated; the detector's time constant
+is a fixed 0.3 us, not a block figure; the multiplier's internal nodes are lumped into one output
+capacitance (sum of C_c (k/N)^2, 0.76 pF), which sets the start-up's pace but not V_L.

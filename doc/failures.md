@@ -638,3 +638,22 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     1.458 for one clean closing at slow_cold (1.171 before) and 2 at the crossings ss_hot and
     ff_cold, each checked by its waveform as one closing: a sharp closing overshoots its
     integral of the rising edge, so a sharper one could read 2.
+65. **The CI run of commit 2bcf818 ended SIGNOFF FAIL for robeh on n_close_first, and took
+    40 min.** (1) detramp at slow_cold printed n_close_first = 2 for one clean closing: the
+    analog closings counter (lib/closings.spice) integrated max(ddt(CLF), 0), and the
+    integrator's ddt rang on the sharp closing, so the rectified ringing counted it as 1.683 in
+    that run and 1.114 in a run of the same deck by hand (their step sequences differ in the
+    last digits; the detector helper had seen 1.458). Fix: detramp counts its closings from the
+    waveform with a band (lib/cycles.spice, VLOAD rising through 0.6 VOUT + 0.2 V, falling
+    through 0.4 VOUT + 0.1 V): n_close_first 1 and n_close_fast 2 at every corner (signoff sim
+    of detramp); and the counter of lib/closings.spice, which the start-up, thresh, brown-out
+    and release benches keep, takes CLF's slope from its RC, (CL - CLF)/20 ns, in place of
+    ddt(). With it thresh still counts 3 closings in 6 of the 30 mismatch samples at fast_hot
+    (the nominal sample, which the row thresh_closings judges, counts 2 at every corner): not
+    looked into in this issue. (2) The chain runs took 1.5 to 1.7 times their earlier time (the
+    -14 dBm start-up 15 min, against the 10 CPU-min budget): Magic writes the drawn switch as
+    48 instances of one finger each, so every transient evaluated 48 devices where the
+    schematic has one. Fix: layout/pex_ports.py --merge joins the fingers of one device into one
+    instance (w the sum, nf the count, each side's diffusion the sum), as the schematic writes
+    it; signoff run of signoff/switch.toml after it: drop 14.2 mV at 11 uA slow_cold, leakage
+    1.0 nA fast_hot, as before.

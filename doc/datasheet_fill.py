@@ -93,10 +93,12 @@ def model_table(run_dir):
 
 def bench_figures(run_dir, bench, pattern="*", log="command.log"):
     """Each corner's figures of a bench's run: spec/BENCH/CORNER_PATTERN/LOG (command.log for a
-    command bench, run.log for a deck)."""
+    command bench, run.log for a deck); PATTERN may list alternatives split by '|' (signoff run
+    names a folder pav_dbm_-14, signoff sim pav_dbm_-14.0)."""
     figs = {}
     for c in CORNERS:
-        logs = glob.glob(os.path.join(run_dir, "spec", bench, f"{c}_{pattern}", log))
+        logs = sorted({g for pat in pattern.split("|")
+                       for g in glob.glob(os.path.join(run_dir, "spec", bench, f"{c}_{pat}", log))})
         if len(logs) != 1:
             raise SystemExit(f"datasheet_fill: {len(logs)} {bench} runs {pattern} at {c} in {run_dir}")
         f = {}
@@ -134,8 +136,8 @@ def rect_table(run_dir):
 def closed_table(run_dir):
     """What the load sees while the switch is closed: the sense and pce runs' lowest VLOAD with
     GATE below half of VOUT, beside their end state."""
-    sense = bench_figures(run_dir, "sense", "iload_1e-06_pav_dbm_-14.0", "run.log")
-    pce = bench_figures(run_dir, "pce", "pav_dbm_-10.0_*", "run.log")
+    sense = bench_figures(run_dir, "sense", "iload_1e-06_pav_dbm_-14|iload_1e-06_pav_dbm_-14.0", "run.log")
+    pce = bench_figures(run_dir, "pce", "pav_dbm_-10_*|pav_dbm_-10.0_*", "run.log")
     rows = [
         ("sense (-14 dBm, 1 uA): lowest VLOAD while closed", sense, "vload_closed_min", "V"),
         ("sense: VLOAD at the end / load lost", sense, ("vload", "load_lost"), "V / -"),

@@ -131,8 +131,8 @@ clone of commit d672906, 2026-12-24). doc/failures.md holds the attempts behind 
      - doc/cost.md; the 0 dBm start-up runs 4 us (1.9 CPU-min); faults on short benches or typical-only rows (clamp_open, switch_default_on, no_hysteresis on block benches; sense_short now on the typical-only row sense_settled_typ; bessel_slip on pytest; clamp_sense_width on clamp_leak; the six faults took 113 s of wall time); the multiplier's row and fault on capacitance and LVS (under 20 s).
 
 Third review (V1 to V9, the corners, the drawn multiplier and the model). Figures from the runs
-named in each row (working tree of 2026-12-24) and, where the row says so, the sign-off run of
-the README.
+named in each row and, where the row says so, the sign-off run of the README (the CI run of
+cf67dfd).
 
 .. list-table::
    :header-rows: 1
@@ -152,16 +152,17 @@ the README.
      - rect bench and its row rect_error (<= 30 mV at every corner); tests/test_rect.py; every
        design move's prediction in doc/failures.md (notes 50-52, 56) before its run.
      - rect_error within 8 mV at every corner on each of the four designs run (notes 48-52);
-       the sign-off run of the README gives the final figures. The papers' model stays for the
-       optimum and its published answers.
+       in the sign-off run of the README (CI run of cf67dfd) 0.48 / 4.79 / 2.48 mV at typ /
+       slow_cold / fast_hot. The papers' model stays for the optimum and its published answers.
    * - V2
      - pce had no figure at fast_hot (the switch cycles).
      - serious
      - A switch that cycles within the run gives 0 % and the mean over its whole cycles as a
        second figure (benches/lib/cycles.spice, with its cases in pytest).
      - pce at every corner; tests/test_measure.py (cycles cases).
-     - A number at every corner (0 % where the switch cycles). pce stays open with its bound
-       (note 57).
+     - A number at every corner (0 % where the switch cycles): 0 / 3.82 / 0 % at typ /
+       slow_cold / fast_hot in the CI run of cf67dfd (fast_hot's mean over whole cycles
+       5.86 %). pce stays open with its bound (note 57).
    * - V3
      - The clamp's gate is a high-impedance node at every current.
      - serious
@@ -196,7 +197,9 @@ the README.
      - The model runs through the sense bench's procedure; both sides print the load state; a
        disagreement is a word that fails the row (note 55).
      - model_agreement at every corner; tests/test_model.py.
-     - See the sign-off run of the README (row model_agreement).
+     - Met at every corner in the sign-off run of the README (CI run of cf67dfd): 7.61 / 19.38 /
+       35.97 mV at typ / slow_cold / fast_hot, the load held on both sides at every corner
+       (notes 60, 61).
    * - V7
      - The detector opens late at slow_cold.
      - serious
@@ -264,8 +267,8 @@ Fourth review (W1 to W4, the drawn rectifier and match). Figures from the runs n
        the card now takes the chain's inductor, and the RF block is refitted where the model's
        own latched run settles (note 60).
      - The model bench at the three corners (model_agreement).
-     - See the README's Results (row model_agreement at every corner, the same load state on
-       both sides).
+     - model_agreement met at every corner (7.61 / 19.38 / 35.97 mV, the CI run of cf67dfd),
+       the same load state on both sides; one refit at slow_cold and fast_hot, none at typ.
    * - W3
      - The clamp's soft knee cost the chain about 0.25 uA at typ's operating point.
      - minor

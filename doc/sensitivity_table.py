@@ -82,6 +82,8 @@ def least_power(pts):
 def cell(figs):
     v = figs["vload"]
     state = "lost" if figs["load_lost"] == "1" else ("" if figs["settled"] == "1" else "unsettled")
+    if number(v) is None:                    # a word (unsettled, failed) is printed as it stands
+        return v if v == state or not state else f"{v} ({state})"
     return f"{v} V" + (f" ({state})" if state else "")
 
 

@@ -43,64 +43,74 @@ follows the transistors and sweeps the available power; the datasheet is doc/dat
 
 ![robeh_mult layout](doc/robeh_mult_layout.png)
 
+![robeh_switch layout](doc/robeh_switch_layout.png)
+
+![robeh_store layout](doc/robeh_store_layout.png)
+
 robeh_mult as drawn by `make layout` (100.2 x 77.4 um; RF-side MIMs above, the six diode tiles
 with their pockets, VSS-side MIMs below); robeh_match (5.0 x 5.6 um, the kit's least MIM) is
 doc/robeh_match_layout.png.
 
 ## Results
 
-The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit 4bb7ace
-(2026-12-24, 8 cores, empty HOME; .ci/run took 25 min 29 s, 153 min of user CPU): `signoff run signoff/multiplier.toml` ends
-**SIGNOFF PASS**, `signoff run signoff/match.toml` ends **SIGNOFF PASS**,
-and `signoff run signoff/robeh.toml` ends **SIGNOFF FAIL** (not signed off; the two items
-that it failed on beyond the pending list are below). Only SIGNOFF PASS is signed off. The tables are signoff's
-spec/table.md of those runs. "Worst" is the figure at the corner named in "Where"; mismatch rows
-give mean +/- 3 sigma of 30 samples a corner. Every chain row ran on the multiplier and the match
-as drawn and extracted, and on the other blocks as schematics (signoff labels every chain row "on
-the schematic" because some blocks are schematics); the block rows (clamp, detector, switch) ran
-on the schematics; model_agreement on the Verilog-A model and the same chain.
+The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit cf67dfd
+(2026-12-25, 8 cores, empty HOME; .ci/run took 27 min 26 s, `make test` 1626 s, with the model's
+sweep sharing the machine for its last 4 minutes): `signoff run signoff/multiplier.toml`,
+`signoff/match.toml`, `signoff/switch.toml` and `signoff/store.toml` each end **SIGNOFF PASS**,
+and `signoff run signoff/robeh.toml` ends **SIGNOFF OPEN** (not signed off: every item it failed
+is on the pending list, `signoff/pending`, which `.ci/run` prints). Only SIGNOFF PASS is signed
+off. The tables are signoff's spec/table.md of those runs. "Worst" is the figure at the corner
+named in "Where"; mismatch rows give mean +/- 3 sigma of 30 samples a corner.
+
+Netlists: every chain row ran on the multiplier, the match, the switch and the store as drawn and
+extracted (capacitance; each pocket's junction from the kit at the corner) and on the clamp and
+the detector as schematics with their estimated wire loads, which is why signoff labels the chain
+rows "on the schematic"; the clamp's and the detector's block rows ran on their schematics; the
+switch's drop and leakage rows (here and in signoff/switch.toml) on its extraction;
+model_agreement on the Verilog-A model against the same chain.
 
 signoff/robeh.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after the switch into 1 uA beyond the IP's own current, -14 dBm available (extracted multiplier) | at least 1 | 1.1535 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.1535 | 1.2871 | met on the schematic |
-| DC output power over available power into 100 kohm after the switch, -10 dBm (extracted multiplier) | at least 12 | 0 | % | typ pav_dbm=-10 rload=100000.0 | 0 | 3.8272 | missed on the schematic |
-| Output at which the load switch closes, rising (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.975, at most 1.125 | 1.0164 | V | fast_hot, 3sigma of 30 samples | 1.0164 | 1.0807 | met on the schematic |
-| Close threshold less open threshold (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.1 | 0.11503 | V | fast_hot, 3sigma of 30 samples | 0.11503 | 0.17806 | met on the schematic |
-| From empty storage with 1 uA behind the switch: time after which the switched output stays above 0.9 V | at most 15 | 9.2248 | us | slow_cold iload=1e-06 pav_dbm=-14 | 5.8604 | 9.2248 | met on the schematic |
-| Highest output voltage at 0 dBm available with the load off, from empty storage | at most 1.9 | 1.84 | V | slow_cold pav_dbm=0 | 1.6631 | 1.84 | met on the schematic |
-| Detector plus clamp current at an output held at 1.0 V (schematic, taken from a transient) | at most 100 | 68.183 | nA | typ | 68.183 | 68.183 | met on the schematic |
-| Verilog-A model against the transistors: output after the switch at -14 dBm, parameters from block simulations at the same corner | at most 40 |  | mV |  |  |  | not measured |
-| Output after the switch into 1 uA at -14 dBm, typical corner | at least 1 | 1.2871 | V | typ iload=1e-06 pav_dbm=-14 | 1.2871 | 1.2871 | met on the schematic |
-| Output at which the switch first conducts in the start-up from empty storage with 1 uA behind it: its current above 100 nA or VOUT - GATE above 50 mV, whichever comes first (the output's highest value where neither happens) | at least 0.975 | 1.0692 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.0692 | 1.8397 | met on the schematic |
-| Phase margin of the clamp's loop with the 10 pF store and the multiplier's output resistance, worst over the clamping range up to the 0 dBm current | at least 45 | 31.775 | deg | typ | 31.775 | 34.907 | missed on the schematic |
-| Output after the switch into 1 uA at -17 dBm available, typical corner | at least 1 | 1.7093e-05 | V | typ iload=1e-06 pav_dbm=-17 | 1.7093e-05 | 1.7093e-05 | missed on the schematic (stretch) |
-| Input reflection at the antenna port at -14 dBm, typical corner | at most -10 | -5.0129 | dB | typ iload=1e-06 pav_dbm=-14 | -5.0129 | -5.0129 | missed on the schematic (stretch) |
+| Output after the switch into 1 uA beyond the IP's own current, -14 dBm available (extracted multiplier) | at least 1 | 1.1517 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.1517 | 1.3519 | met on the schematic |
+| DC output power over available power into 100 kohm after the switch, -10 dBm (extracted multiplier) | at least 12 | 0 | % | typ pav_dbm=-10 rload=100000.0 | 0 | 3.8237 | missed on the schematic |
+| Output at which the load switch closes, rising (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.975, at most 1.125 | 1.0069 | V | fast_hot, 3sigma of 30 samples | 1.0069 | 1.091 | met on the schematic |
+| Close threshold less open threshold (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.1 | 0.11293 | V | fast_hot, 3sigma of 30 samples | 0.11293 | 0.18204 | met on the schematic |
+| From empty storage with 1 uA behind the switch: time after which the switched output stays above 0.9 V | at most 15 | 10.126 | us | slow_cold iload=1e-06 pav_dbm=-14 | 6.2358 | 10.126 | met on the schematic |
+| Highest output voltage at 0 dBm available with the load off, from empty storage | at most 1.9 | 1.5359 | V | slow_cold pav_dbm=0 | 1.5219 | 1.5359 | met on the schematic |
+| Detector plus clamp current at an output held at 1.0 V (schematic, taken from a transient) | at most 100 | 71.615 | nA | typ | 71.615 | 71.615 | met on the schematic |
+| Verilog-A model against the transistors: output after the switch at -14 dBm, parameters from block simulations at the same corner | at most 40 | 35.97 | mV | fast_hot iload=1e-06 pav_dbm=-14 | 7.61 | 35.97 | met on the schematic |
+| Output after the switch into 1 uA at -14 dBm, typical corner | at least 1 | 1.3519 | V | typ iload=1e-06 pav_dbm=-14 | 1.3519 | 1.3519 | met on the schematic |
+| Output at which the switch first conducts in the start-up from empty storage with 1 uA behind it: its current above 100 nA or VOUT - GATE above 50 mV, whichever comes first (the output's highest value where neither happens) | at least 0.975 | 1.1047 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.1047 | 1.5031 | met on the schematic |
+| Phase margin of the clamp's loop with the 10 pF store and the multiplier's output resistance, worst over the clamping range up to the 0 dBm current | at least 45 | 54.352 | deg | slow_cold | 54.352 | 80.501 | met |
+| Output after the switch into 1 uA at -17 dBm available, typical corner | at least 1 | 2.7895e-05 | V | typ iload=1e-06 pav_dbm=-17 | 2.7895e-05 | 2.7895e-05 | missed on the schematic (stretch) |
+| Input reflection at the antenna port at -14 dBm, typical corner | at most -10 | -5.0301 | dB | typ iload=1e-06 pav_dbm=-14 | -5.0301 | -5.0301 | missed on the schematic (stretch) |
 | The sense run ends settled: its last microsecond moved by at most 1 mV, or the chain had visibly lost the load | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
 | As sense_settled, typical corner | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
-| Design script against transistors: rectifier-only V_L (multiplier and match as drawn, behind the antenna and inductor, into a DC sink of 1 uA plus the IP's own current at the corner), \|script - transistors\| | at most 30 |  | mV |  |  |  | not measured |
+| Design script against transistors: rectifier-only V_L (multiplier and match as drawn, behind the antenna and inductor, into a DC sink of 1 uA plus the IP's own current at the corner), \|script - transistors\| | at most 30 | 4.79 | mV | slow_cold iload=1e-06 pav_dbm=-14 | 0.48 | 4.79 | met on the schematic |
 | The switch closes once in the start-up from empty, with C_L = 1 pF beside the 1 uA load | at least 1, at most 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
-| Largest VOUT - GATE while VOUT is below 0.85 V, on the ramp up from 0 and on each return through 0.3-0.8 V, every corner and every mismatch sample | at most 0.05 | 0.020554 | V | slow_cold sample 4 | 0.00032341 | 0.020554 | met on the schematic |
-| After 40 us without RF, time from the RF's return after which the switched output stays above 0.9 V (the start-up limit) | at most 15 | 3.1985 | us | typ iload=1e-06 pav_dbm=-14 | 3.1985 | 3.1985 | met on the schematic |
-| Settled at 0 dBm with 1 uA behind the closed switch, then stepped to -14 dBm: the switched output stays above 0.9 V | at least 0.9 | 1.2442 | V | fast_hot iload=1e-06 pav_dbm=-14 | 1.2442 | 1.3383 | met on the schematic |
-| Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.84 | V | slow_cold pav_dbm=0 | 1.6631 | 1.84 | met on the schematic (stretch) |
-| Clamp current at VOUT = 1.85 V, block alone, DC sweep: 1.5 x the multiplier's 0 dBm current | at least 150 | 228.16 | uA | slow_cold | 228.16 | 228.16 | met on the schematic |
-| Clamp current at VOUT = 1.0 V, block alone, DC sweep | at most 10 | 3.9379 | nA | typ | 3.9379 | 3.9379 | met on the schematic |
-| Clamp current at VOUT = 1.2 V, block alone, DC sweep | at most 1000 | 193.76 | nA | fast_hot | 193.76 | 193.76 | met on the schematic |
-| Lowest VOUT when 0 dBm (150 uA, shunt clamping) steps to -14 dBm (1.25 V behind 100 kohm) with 1 uA on VOUT and 10 pF: block-level release | at least 0.9 | 1.1451 | V | fast_hot | 1.1451 | 1.1507 | met on the schematic |
-| As vsg_dead, for the nominal sample at each corner | at most 0.05 | 0.019893 | V | slow_cold | 0.00068742 | 0.019893 | met on the schematic |
+| Largest VOUT - GATE while VOUT is below 0.85 V, on the ramp up from 0 and on each return through 0.3-0.8 V, every corner and every mismatch sample | at most 0.05 | 0.024986 | V | slow_cold sample 27 | 0.00028844 | 0.024986 | met on the schematic |
+| After 40 us without RF, time from the RF's return after which the switched output stays above 0.9 V (the start-up limit) | at most 15 | 3.308 | us | typ iload=1e-06 pav_dbm=-14 | 3.308 | 3.308 | met on the schematic |
+| Settled at 0 dBm with 1 uA behind the closed switch, then stepped to -14 dBm: the switched output stays above 0.9 V | at least 0.9 | 1.3012 | V | fast_hot iload=1e-06 pav_dbm=-14 | 1.3012 | 1.3984 | met on the schematic |
+| Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.5359 | V | slow_cold pav_dbm=0 | 1.5219 | 1.5359 | met on the schematic (stretch) |
+| Clamp current at VOUT = 1.85 V, block alone, DC sweep: 1.5 x the multiplier's 0 dBm current | at least 150 | 359.85 | uA | slow_cold | 359.85 | 359.85 | met on the schematic |
+| Clamp current at VOUT = 1.0 V, block alone, DC sweep | at most 10 | 1.3415 | nA | typ | 1.3415 | 1.3415 | met on the schematic |
+| Clamp current at VOUT = 1.2 V, block alone, DC sweep | at most 1000 | 19.96 | nA | fast_hot | 19.96 | 19.96 | met on the schematic |
+| Clamp current at VOUT = 1.35 V, block alone, DC sweep: the chain's -14 dBm operating point at typ, within the IP's own-current budget of 100 nA | at most 100 | 48.742 | nA | typ | 48.742 | 48.742 | met on the schematic |
+| Lowest VOUT when 0 dBm (150 uA, shunt clamping) steps to -14 dBm (1.25 V behind 100 kohm) with 1 uA on VOUT and 10 pF: block-level release | at least 0.9 | 1.1494 | V | fast_hot | 1.1494 | 1.1509 | met on the schematic |
+| As vsg_dead, for the nominal sample at each corner | at most 0.05 | 0.023779 | V | slow_cold | 0.0007547 | 0.023779 | met on the schematic |
 | Closings of the switch on the slow ramp 0 -> 1.4 -> 0.3 -> 1.4 -> 0.6 V fed through 100 kohm with the store: one on each rise, none from chatter at the threshold (nominal sample at each corner) | at least 2, at most 2 | 2 |  | typ | 2 | 2 | met on the schematic |
-| As the hysteresis row, for the nominal sample at each corner | at least 0.1 | 0.1506 | V | fast_hot | 0.1506 | 0.16641 | met on the schematic |
-| VOUT - GATE below 0.85 V on 0.3 V/us ramps from 0 V and on a fast return through 0.3 V | at most 0.05 | 0.81017 | V | slow_cold | 0.01141 | 0.81017 | missed on the schematic |
-| VOUT at the first closing on a 0.3 V/us ramp from 0 V: no closing below the close threshold's lower limit | at least 0.975 | 1.0731 | V | fast_hot | 1.0731 | 1.1633 | met on the schematic |
+| As the hysteresis row, for the nominal sample at each corner | at least 0.1 | 0.14414 | V | fast_hot | 0.14414 | 0.17392 | met on the schematic |
+| VOUT - GATE below 0.85 V on 0.3 V/us ramps from 0 V and on a fast return through 0.3 V | at most 0.05 | 0.039223 | V | slow_cold | 0.014436 | 0.039223 | met on the schematic |
+| VOUT at the first closing on a 0.3 V/us ramp from 0 V: no closing below the close threshold's lower limit | at least 0.975 | 1.0636 | V | fast_hot | 1.0636 | 1.144 | met on the schematic |
 | One closing in the first rising pass at 0.3 V/us and its hold | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Longest single stay of GATE between 0.1 V and VOUT - 0.1 V after the run's first microsecond: the switch never settles half-open as a linear regulator at a threshold | at most 1 | 0.023545 | us | slow_cold pav_dbm=-12 rload=100000.0 | 0.0071985 | 0.023545 | met on the schematic |
+| Longest single stay of GATE between 0.1 V and VOUT - 0.1 V after the run's first microsecond: the switch never settles half-open as a linear regulator at a threshold | at most 1 | 0.032007 | us | slow_cold pav_dbm=-12 rload=100000.0 | 0.0095281 | 0.032007 | met on the schematic |
 | Full openings of the switch (VOUT - GATE back below 0.1 V after a full closing) in the same run: the closed state below the open threshold ends in an opening | at least 1 | 1 |  | slow_cold pav_dbm=-12 rload=100000.0 | 1 | 5 | met on the schematic |
-| Load switch drop at 11 uA, VOUT = 1.0 V, GATE = 0 V, block alone | at most 20 | 14.171 | mV | slow_cold | 14.171 | 14.171 | met on the schematic |
-| Load switch leakage into VLOAD = 0 V at Vsg = 50 mV, VOUT = 1.0 V, block alone (the keeper's 50 mV) | at most 100 | 1.0265 | nA | fast_hot | 1.0265 | 1.0265 | met on the schematic |
-| Detector delay, VOUT stepped from 1.0 V to 1.15 V (100 mV past the close threshold) to GATE at VOUT/2 | at most 1 | 0.88456 | us | slow_cold | 0.88456 | 0.88456 | met on the schematic |
-| Detector delay, VOUT stepped from 1.0 V (closed) to 0.8 V (100 mV past the open threshold) to GATE at VOUT/2 | at most 1 | 1.054 | us | slow_cold | 1.054 | 1.054 | missed on the schematic |
+| Load switch drop at 11 uA, VOUT = 1.0 V, GATE = 0 V, block alone | at most 20 | 14.171 | mV | slow_cold | 14.171 | 14.171 | met |
+| Load switch leakage into VLOAD = 0 V at Vsg = 50 mV, VOUT = 1.0 V, block alone (the keeper's 50 mV) | at most 100 | 1.0315 | nA | fast_hot | 1.0315 | 1.0315 | met |
+| Detector delay, VOUT stepped from 1.0 V to 1.15 V (100 mV past the close threshold) to GATE at VOUT/2 | at most 1 | 0.75987 | us | slow_cold | 0.75987 | 0.75987 | met on the schematic |
+| Detector delay, VOUT stepped from 1.0 V (closed) to 0.8 V (100 mV past the open threshold) to GATE at VOUT/2 | at most 1 | 0.58316 | us | slow_cold | 0.58316 | 0.58316 | met on the schematic |
 
 signoff/multiplier.toml:
 
@@ -114,17 +124,29 @@ signoff/match.toml:
 |---|---|---|---|---|---|---|---|
 | RF-to-VSS capacitance of the extracted match (.ac at 900 MHz, RF at 0 V DC, VSS ground) against its schematic's. At least 0: the drawn MIM is not smaller than the schematic's. At most 10 %: the top plate's Magic parasitic (1.43 fF, 7.8 % at fast_hot) and some 0.4 fF of RF wiring more; 10 % of the MIM (2.2 fF at typ) is 1.3 % of the 165 fF RF node, 0.7 % in its resonance, within the inductor's +/- 2 % edges (1 % in resonance) | at least 0, at most 10 | 9.22 | % | fast_hot | 6.166 | 9.22 | met |
 
-That CI run ended **SIGNOFF FAIL** for robeh on two items, both mended after it (doc/failures.md,
-note 58): the rect bench's run at typ ended unsettled (its settling passes ran away near the end
-state), and the pending row of startup no longer failed (removed). Every other miss is on the
-pending list. In short, on the design of doc/failures.md note 52 with the 207 nH inductor:
-sensitivity is met at every corner (worst 1.154 V at slow_cold, 1.287 V at typ), the start-up
-at every corner (9.2 us at worst), the clamp (1.84 V), detector_startup and the snap rows; the
-design script predicts the rectifier alone within 5 mV at slow_cold and fast_hot (rect_error;
-typ had no value in that run; with the mended settling, `signoff sim` of the rect bench on the
-working tree after that commit gives 0.82, 4.75 and 2.06 mV at typ, slow_cold and fast_hot); pce has a number at every corner and is missed (0 % at typ and
-fast_hot, where the switch cycles; bound in note 57); model_agreement gave no value at any
-corner (open); the clamp's loop and the detector's opening at slow_cold are the next issue's.
+signoff/switch.toml:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Drop of the extracted switch at 11 uA, VOUT = 1.0 V, GATE = 0 V, block alone | at most 20 | 14.171 | mV | slow_cold | 14.171 | 14.171 | met |
+| Leakage of the extracted switch into VLOAD = 0 V at Vsg = 50 mV, VOUT = 1.0 V, block alone (the keeper's 50 mV) | at most 100 | 1.0315 | nA | fast_hot | 1.0315 | 1.0315 | met |
+
+signoff/store.toml:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VOUT-to-VSS capacitance of the extracted store (.ac at 900 MHz, VOUT at 0 V DC, VSS ground) against its schematic's. At least 0: the drawn plates are not smaller than the schematic's. At most 6 %: Magic's 469 fF on the top plates (5.3 % at fast_hot, where the MIM is least), most of it their metal 4 over the bottom plates counted through the MIM's own plate, and some 70 fF of VOUT wiring more; more storage slows the start-up from empty by as much, which the chain's startup rows judge on this extraction | at least 0, at most 6 | 5.251 | % | fast_hot | 4.136 | 5.251 | met |
+
+In short, on the design of doc/failures.md notes 52, 62 and 64 with the 207 nH inductor:
+sensitivity is met at every corner (1.352 / 1.152 / 1.214 V at typ / slow_cold / fast_hot; the
+least available power holding 1.0 V into 1 uA is in doc/sensitivity.md); the clamp's loop holds
+54.4 degrees at worst (was 31.8), the clamp peaks at 1.536 V at 0 dBm; the detector opens in
+0.583 us at slow_cold (was 1.054) and keeps VOUT - GATE at 39 mV on the 0.3 V/us fall (was
+0.81 V); model_agreement is met at every corner (35.97 mV at worst, fast_hot); the design script
+predicts the rectifier alone within 4.8 mV. pce is missed (0 % at typ and fast_hot, where the
+switch cycles; 3.82 % at slow_cold; bound in note 57); the clamp and the detector are not drawn
+yet, and the load's supply below the open threshold at slow_cold (fault-W1, note 63) is open.
+The stretch rows at -17 dBm and for the reflection are missed.
 
 ## Use
 
@@ -138,11 +160,9 @@ Two commands, from the project's root:
                  # configurations
 
 `.ci/run` installs what the tests use and runs `make test` on a clean clone with an empty HOME
-(its run on a clean clone of commit 4bb7ace, 2026-12-24, 8 cores: 25 min 29 s and 153 min of user
-CPU, with the model's sweep sharing the machine for its first 10 minutes; doc/cost.md gives each
-bench's share: 150 bench-minutes in all, every RF run within 10 CPU-min (longest: the -14 dBm
-start-up, 8.6); on a 2-core machine expect about 80 min). That run ended SIGNOFF FAIL for robeh
-on two items mended after it (Results).
+(its run on a clean clone of commit cf67dfd, 2026-12-25, 8 cores: 27 min 26 s; doc/cost.md gives
+each bench's share: 168 bench-minutes in all, every RF run within 10 CPU-min (longest: the
+-14 dBm start-up, 9.0); on a 2-core machine expect about 90 min).
 
 Other targets: `make model` (model/robeh.va compiled by OpenVAF into build/model/robeh.osdi, which
 the model and sweep benches load; `make test` makes it first), `make sweep` (the model from -20 to

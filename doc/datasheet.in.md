@@ -157,6 +157,13 @@ held).
 
 {{SENS_TABLE}}
 
+An unsettled point was still falling by more than 1 mV in its last microsecond (2.2 to 14.5 mV
+at the points read: fast_hot at -14.25 dBm, typ and slow_cold at -14.5 dBm), the load on its way
+out, so it does not hold; typ at -14.75 dBm settled at 1.073 V below such a point, and the figure
+is the lowest power at and above which every point holds. The margin over the -14 dBm of the
+specification is 0.25 dB at typ and slow_cold and under 0.25 dB at fast_hot (W4 of the design
+review).
+
 ## The load's supply while the switch is closed
 
 The sense and pce runs of the sign-off run {{RUN}} print the lowest VLOAD while the switch is
@@ -166,7 +173,15 @@ still closed.
 
 {{CLOSED_TABLE}}
 
-{{CLOSED_READING}}
+Reading, for the sign-off run named above: at -14 dBm into 1 uA the load never sees less than
+the settled output less a few mV at any corner. At -10 dBm into 100 kohm the claim of "What it
+is" fails at slow_cold: VOUT settles 20 mV above the open threshold, so the detector rightly
+holds the switch closed, and the hvt switch, near its threshold at Vsg = 0.91 V and -40 C, drops
+about 0.29 V at the 6.2 uA the load takes, so the load sees about 0.62 V for the whole run
+(doc/failures.md note 63; signoff/pending, fault-W1). At typ and fast_hot the switch cycles at
+-10 dBm into 100 kohm, and the lowest VLOAD while closed is that of each closing's first instant,
+when the switch closes onto the emptied load (about 0 V): the figure does not tell a closing
+transient from a low supply there, and was not refined in this issue.
 
 ## Start-up and brown-out behaviour
 

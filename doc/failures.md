@@ -657,3 +657,15 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     instance (w the sum, nf the count, each side's diffusion the sum), as the schematic writes
     it; signoff run of signoff/switch.toml after it: drop 14.2 mV at 11 uA slow_cold, leakage
     1.0 nA fast_hot, as before.
+66. **No row worse (V8): the start-up is slower by 0.4 to 0.9 us.** Against the CI run of 4bb7ace
+    (the rectifier issue's named run), the CI run of cf67dfd gives: sense 1.352 / 1.152 /
+    1.214 V at typ / slow_cold / fast_hot against 1.287 / 1.153 / 1.167 V (slow_cold -1 mV,
+    the others higher by the clamp's sharper knee); pce 0 / 3.82 / 0 % against 0 / 3.83 / 0 %;
+    the clamp at 0 dBm 1.522-1.536 V against 1.663-1.840 V; detector_startup at least 1.105 V
+    against 1.069 V; but startup 7.21 / 10.13 / 6.24 us against 6.83 / 9.23 / 5.86 us, 0.4 to
+    0.9 us slower, within the 15 us row. Two causes, each read from the runs and not separated
+    by a run of its own: the drawn store carries 469 fF more on VOUT (4.1 to 5.3 % of the store
+    over the corners, row store_cap), which slows the charge from empty by as much (about 0.3 to
+    0.5 us of 6 to 10 us); and at slow_cold the switch first conducts at 1.105 V where it did at
+    1.069 V, so the store charges 36 mV higher before the closing (the redesigned detector's
+    closing at slow_cold, 0.760 us against 0.790 us, is not the cause).

@@ -42,6 +42,8 @@ Coi RXI 0 1
 
 .options reltol=1e-4 abstol=1e-15 gmin=1e-15
 .control
+* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+set num_threads=1
 let pm_worst = 180
 let bad = 0
 foreach ic 1e-6 3e-6 10e-6 30e-6 100e-6 150e-6

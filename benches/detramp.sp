@@ -37,6 +37,8 @@ Ehalf vhalf 0 VOUT 0 0.5
 Esg vsg 0 VOUT GATE 1
 .save v(VOUT) v(GATE) v(VLOAD) v(vhalf) v(vsg)
 .control
+* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+set num_threads=1
 * all nodes start at 0 V with VOUT (no operating point: the divider's model can find a false one)
 tran 2n 24u 0 10n uic
 * VOUT < 0.85 V: from 0 to its first rise through 0.85 V; from 1 us after its fall through 0.90 V

@@ -27,6 +27,8 @@ Cl VLOAD 0 1p
 
 .save v(VOUT) v(GATE) i(Vout)
 .control
+* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+set num_threads=1
 * all nodes start at 0 V with VOUT (no operating point: the divider's model can find a false one)
 tran 1u 2.4m uic
 * each hold settles for 500 us (the slowest node, the bias, settles in tens of us), then 400 us of mean

@@ -37,6 +37,8 @@ xclamp VOUT 0 robeh_clamp
 xload VLOAD 0 robeh_iload i=1u
 .save v(VOUT) v(GATE) v(VLOAD)
 .control
+* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+set num_threads=1
 * all nodes start at 0 V with VOUT (no operating point: the divider's model can find a false one)
 tran 1u 4.4m uic
 * first closing after 0.5 ms (VOUT = 0.5 V, far below it), on the rise to 1.4 V

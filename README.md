@@ -53,7 +53,12 @@ doc/robeh_match_layout.png.
 
 ## Results
 
-The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit cf67dfd
+A later `.ci/run` on a clean clone of f660801 (the same cells and benches, records changed) ended
+SIGNOFF FAIL for robeh on thresh_closings (3 closings at fast_hot, nominal sample, where cf67dfd's
+run and hand runs of the same deck count 2): the decks ran ngspice on several threads under load
+(doc/failures.md note 67); every deck now runs on one thread, and the CI run of that commit was
+not read in this session. The verdicts of this issue's sign-off runs, made by `.ci/run` on a
+clean clone of commit cf67dfd
 (2026-12-25, 8 cores, empty HOME; .ci/run took 27 min 26 s, `make test` 1626 s, with the model's
 sweep sharing the machine for its last 4 minutes): `signoff run signoff/multiplier.toml`,
 `signoff/match.toml`, `signoff/switch.toml` and `signoff/store.toml` each end **SIGNOFF PASS**,
@@ -192,7 +197,7 @@ doc/datasheet.in.md and a sign-off run.
 
 The project needs `signoff`, the sign-off tool of this machine's set-up, with ngspice 45, Magic,
 OpenVAF and the SKY130 kit at `$PDK_ROOT/sky130A`. `signoff run signoff/robeh.toml` judges every row of the
-specification at every corner (the multiplier and match as extracted, the other blocks as
+specification at every corner (the multiplier, match, switch and store as extracted, the clamp and detector as
 schematics); `signoff run signoff/multiplier.toml` judges the drawn multiplier alone (DRC in
 KLayout's deck and Magic's full rules, LVS, its RF-node capacitance against the design script, a
 planted layout fault), `signoff run signoff/match.toml` the drawn match (DRC, LVS, its

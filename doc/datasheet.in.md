@@ -227,8 +227,8 @@ of doc/failures.md notes 50-64, and not run again since: the figures below are o
 The largest C_L beside the 1 uA load with which the switch closes once in the start-up from
 empty at -14 dBm is **2.5 pF**: at fast_hot, the lower of the two corners run, the switch closes
 once with 2.5 pF and five times with 2.75 pF; typ closes once with 3.5 pF and twice with 5 pF.
-slow_cold was not run: the chain cannot carry the 1 uA load there at any C_L (signoff/pending,
-robeh:spec:startup). Nominal devices only: no mismatch sample and no crossing corner was run
+slow_cold was not run: on that design the chain could not carry the 1 uA load there at any C_L
+(it can since notes 50-52; not rerun). Nominal devices only: no mismatch sample and no crossing corner was run
 with C_L above 1 pF.
 
 Runs: `signoff sim crossings/loadcap.toml startup_cl --corner CORNER --at pav_dbm=-14 --at

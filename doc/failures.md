@@ -669,3 +669,16 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     0.5 us of 6 to 10 us); and at slow_cold the switch first conducts at 1.105 V where it did at
     1.069 V, so the store charges 36 mV higher before the closing (the redesigned detector's
     closing at slow_cold, 0.760 us against 0.790 us, is not the cause).
+67. **The CI run of commit f660801 ended SIGNOFF FAIL on thresh_closings.** Its benches and cells
+    were those of cf67dfd, whose CI run ended SIGNOFF OPEN: the thresh bench's nominal run at
+    fast_hot counted 3 closings in f660801's run and 2 in cf67dfd's, and the same deck copied out
+    of f660801's run folder counts 2 when run by hand, with ngspice's default threads and with
+    one thread alike. The decks did not set ngspice's thread count, so each ran its device
+    evaluation on several threads, and eight such runs at once under CI's load do not sum in a
+    fixed order; a marginal count (6 of the 30 fast_hot mismatch samples count 3, note 65) then
+    flips. Fix: every bench deck sets num_threads = 1, as the project's runs were meant to (one
+    thread a run); the planted fault sense_short follows the deck. Checked after it: pytest
+    (92 passed), detramp at slow_cold and clampiv at typ by signoff sim (the figures as before).
+    The full CI run on this commit was started at the session's end and its result was not
+    read in this session. Why some fast_hot samples close three times on the slow ramp is not
+    traced: thresh_closings judges the nominal sample, which counts 2 in the runs read by hand.

@@ -30,7 +30,7 @@ xload VLOAD 0 robeh_iload i={iload}
 .save v(VOUT) v(VLOAD) v(CNT) v(xcore.gate) v(xcore.xmult.n1) v(xcore.xmult.n2)
 + v(xcore.xmult.n3) v(xcore.xmult.n4) v(xcore.xmult.n5)
 .control
-* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+* one thread a run, so that a run repeats to the last digit
 set num_threads=1
 * pass 1: RF off
 tran 1n 40u 0 5n

@@ -25,7 +25,7 @@ Bdev DEV 0 V = max(max(max(abs(v(VOUT)), abs(v(xcore.xmult.n1))),
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6
 .save v(VOUT) v(DEV)
 .control
-* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+* one thread a run, so that a run repeats to the last digit
 set num_threads=1
 tran 25p 16u 0 25p uic
 * the highest VOUT and the largest device voltage over the whole run

@@ -13,7 +13,7 @@ Xdut VOUT 0 robeh_clamp
 
 .save i(vout) v(VOUT)
 .control
-* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+* one thread a run, so that a run repeats to the last digit
 set num_threads=1
 dc Vout 0 2.0 0.005
 let iclamp = -i(vout)

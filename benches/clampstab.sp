@@ -42,7 +42,7 @@ Coi RXI 0 1
 
 .options reltol=1e-4 abstol=1e-15 gmin=1e-15
 .control
-* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+* one thread a run, so that a run repeats to the last digit
 set num_threads=1
 let pm_worst = 180
 let bad = 0

@@ -25,7 +25,7 @@ B14dbm 0 VOUT I = (1-v(SEL))*(1.25-v(VOUT))/100k
 .ic v(VOUT)=1.6
 .save v(VOUT) v(xdut.gate) v(xdut.xsense.ref) v(xdut.xsense.bias)
 .control
-* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+* one thread a run, so that a run repeats to the last digit
 set num_threads=1
 tran 2n 8u
 meas tran vpk max v(VOUT) from=0.5u to=2u

@@ -15,8 +15,7 @@
 * first pass and its hold), 1 when it closes once. A closing is VLOAD rising through
 * 0.6 VOUT + 0.2 V, an opening VLOAD falling through 0.4 VOUT + 0.1 V (lib/cycles.spice: the
 * band keeps a slow or ringing edge from counting twice; the offsets keep an output near 0 V from
-* counting as a supply). The analog counter of lib/closings.spice read 1.11 and 1.68 for the same
-* single closing at slow_cold in two runs of one deck (its rectified ddt rings on a sharp edge).
+* counting as a supply).
 .include lib/robeh_bench.spice
 .include ../cells/robeh_det.spice
 .include ../cells/robeh_switch.spice
@@ -37,7 +36,7 @@ Ehalf vhalf 0 VOUT 0 0.5
 Esg vsg 0 VOUT GATE 1
 .save v(VOUT) v(GATE) v(VLOAD) v(vhalf) v(vsg)
 .control
-* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+* one thread a run, so that a run repeats to the last digit
 set num_threads=1
 * all nodes start at 0 V with VOUT (no operating point: the divider's model can find a false one)
 tran 2n 24u 0 10n uic

@@ -27,7 +27,7 @@ Cl VLOAD 0 1p
 
 .save v(VOUT) v(GATE) i(Vout)
 .control
-* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+* one thread a run, so that a run repeats to the last digit
 set num_threads=1
 * all nodes start at 0 V with VOUT (no operating point: the divider's model can find a false one)
 tran 1u 2.4m uic

@@ -36,7 +36,7 @@ Brv RV 0 V = {rload}
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6
 .save v(VOUT) v(VLOAD) v(ENV) v(RV) v(RF) v(xcore.gate) @r.xant.rlm[i]
 .control
-* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+* one thread a run, so that a run repeats to the last digit
 set num_threads=1
 .include lib/settle.spice
 tran 10p 4u 0 10p

@@ -23,7 +23,7 @@ xload VLOAD 0 robeh_iload i={iload}
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6
 .save v(VOUT) v(VLOAD) v(CNT)
 .control
-* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+* one thread a run, so that a run repeats to the last digit
 set num_threads=1
 tran 25p 8u 0 25p
 * vout_pk: the highest VOUT at 0 dBm (0 to 3 us)

@@ -32,11 +32,9 @@ Bbs BS 0 V = (v(ANT)-0.5*v(SRC))*sin(2*3.141592653589793*f_rf*time)
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6
 .save v(VOUT) v(VLOAD) v(BC) v(BS) v(ENV) v(RF) v(xcore.gate) @r.xant.rlm[i]
 .control
-* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+* one thread a run, so that a run repeats to the last digit
 set num_threads=1
-* three estimating passes, each restart 5 mV below its estimate: with the drawn store two passes
-* left typ 8 mV above its end state, and with 8 mV slow_cold started 5 mV below it (both drifted
-* more than 1 mV; doc/failures.md, note 61)
+* three estimating passes, each restart 5 mV below its estimate
 set settle_passes = 3
 set settle_offset = 0.005
 .include lib/settle.spice

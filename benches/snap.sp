@@ -42,7 +42,7 @@ Bvc VCL 0 V = v(VOUT) + (2 - v(VOUT))*0.5*(1 + tanh((v(xcore.gate) - 0.1)/0.01))
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6
 .save v(VOUT) v(VLOAD) v(xcore.gate) v(DM) v(NC) v(NO) v(VCL)
 .control
-* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+* one thread a run, so that a run repeats to the last digit
 set num_threads=1
 tran 25p 15u 0 25p uic
 meas tran tmid find v(DM) at=15u

@@ -59,7 +59,7 @@ Cvhv VHV 0 1p
 * GATE is saved only for the waveform file written at the end (no measure reads it)
 .save v(xcore.gate)
 .control
-* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+* one thread a run, so that a run repeats to the last digit
 set num_threads=1
 * the run's length from pav_dbm
 tran 25p 50p 0 25p uic

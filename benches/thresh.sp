@@ -37,7 +37,7 @@ xclamp VOUT 0 robeh_clamp
 xload VLOAD 0 robeh_iload i=1u
 .save v(VOUT) v(GATE) v(VLOAD)
 .control
-* one thread a run: a multi-threaded run under load gave another count of closings (note 67)
+* one thread a run, so that a run repeats to the last digit
 set num_threads=1
 * all nodes start at 0 V with VOUT (no operating point: the divider's model can find a false one)
 tran 1u 4.4m uic

@@ -2,9 +2,7 @@
 * CL is 1 while VLOAD stands above half of VOUT (and above 0.2 V), 0 otherwise; CLF is CL through
 * a 20 ns low-pass, so the 900 MHz ripple on VOUT cannot make one slow crossing count many times;
 * CNT integrates CLF's rising edges into a 1 F capacitor, so v(CNT) is the number of closings.
-* CLF's slope is taken from its RC, (CL - CLF)/20 ns, not by ddt(): the integrator's ddt rang on
-* a sharp closing and its rectified ringing counted one closing as 1.11 to 1.68 (doc/failures.md,
-* note 65).
+* CLF's slope from its RC, (CL - CLF)/20 ns: ddt() rang on a sharp closing and counted it twice.
 Bcl CL 0 V = 0.5*(1 + tanh((v(VLOAD) - max(0.5*v(VOUT), 0.2))/0.01))
 Rclf CL CLF 1k
 Cclf CLF 0 20p

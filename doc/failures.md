@@ -682,3 +682,12 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     The full CI run on this commit was started at the session's end and its result was not
     read in this session. Why some fast_hot samples close three times on the slow ramp is not
     traced: thresh_closings judges the nominal sample, which counts 2 in the runs read by hand.
+68. **The model's clamp fit refused the redesigned clamp.** The model bench stopped at slow_cold
+    and fast_hot with "the turn-on is not resolved within 0.2 V of the knee" (signoff sim of
+    model after the merge of note 62): the fit took the degenerated shunt's straight line above
+    the knee, and the mirror-fed shunt has no resistor, so its current rises as a square law and
+    the line crossed the curve inside the window. Fix: the model's shunt term is k (V - v0)^2
+    above v0, fitted as a straight line of sqrt(I) (model/robeh.va, model/robeh_params.py, its
+    own-form case in tests/test_model.py); the fit holds the three corners' curves within 4 %
+    from 1.45 V up and within a factor of 2 in the first 50 mV of the knee, and model_agreement
+    is met at every corner in the CI run of cf67dfd (at most 36.0 mV, fast_hot).

@@ -14,6 +14,10 @@ clampstab: phase margin of the shunt clamp's loop, broken at the shunt's gate
 * sized to sink 1.5 times it). pm_deg is the worst phase margin over the range; a point with no
 * unity crossing (the loop gain below 1 everywhere) has no margin to judge and counts as 180.
 * The word none is printed where a crossing cannot be read.
+* Copy W is the whole cell (robeh_clamp) at the same current, DC only: split_dv_mv, the largest
+* difference of its VOUT from copy V's over the range, shows that the two subcircuits biased
+* apart make up the cell as instantiated in the chain (so that the loop is judged on the cell's
+* own netlist, as drawn and extracted once it is).
 .include ../cells/robeh_clamp.spice
 .include ../cells/robeh_store.spice
 .param iclamp = 1u
@@ -40,18 +44,28 @@ Isi 0 VOUTI DC {iclamp}
 Roi VOUTI RXI {rout}
 Coi RXI 0 1
 
+* copy W: the whole cell at the same current (DC operating point only)
+xcw VOUTW 0 robeh_clamp
+xstw VOUTW 0 robeh_store
+Isw 0 VOUTW DC {iclamp}
+
 .options reltol=1e-4 abstol=1e-15 gmin=1e-15
 .control
 * one thread a run, so that a run repeats to the last digit
 set num_threads=1
 let pm_worst = 180
 let bad = 0
+let dv_worst = 0
 foreach ic 1e-6 3e-6 10e-6 30e-6 100e-6 150e-6
   alterparam iclamp = $ic
   reset
   op
   let vdc = v(voutv)
   let vdci = v(vouti)
+  let dvw = 1000*abs(v(voutv) - v(voutw))
+  if dvw > dv_worst
+    let dv_worst = dvw
+  end
   set vdcs = "$&vdc"
   set vdcis = "$&vdci"
   ac dec 40 1k 20g
@@ -91,6 +105,7 @@ foreach ic 1e-6 3e-6 10e-6 30e-6 100e-6 150e-6
     let pm_worst = pm
   end
 end
+echo "split_dv_mv = $&dv_worst"
 if bad > 0
   echo "pm_deg = none"
 else

@@ -70,6 +70,10 @@ def run(name, deck, run_dir, kit=True, timeout=1800, may_fail=()):
     if kit:
         text.append(f".include {os.environ['SIGNOFF_HEADER']}\n")
         text.append(f".include {os.environ['SIGNOFF_NETLIST']}\n")
+        # the corner's .params again after the cells, as signoff ends its own decks: a cell's own
+        # value (robeh_det's xhigh_tc = 1, for LVS) gives way to the corner's
+        with open(os.environ["SIGNOFF_HEADER"]) as fh:
+            text += [l for l in fh if re.match(r"^\s*\.param\s", l, re.IGNORECASE)]
     text += body[1:]
     sp = os.path.join(run_dir, name + ".sp")
     with open(sp, "w") as fh:

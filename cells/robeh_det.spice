@@ -1,9 +1,12 @@
 * robeh_det: wake-up detector (divider, starved comparator, gate driver); operation in doc/robeh_det.md
+* xhigh_tc: the corner's res_xhigh_po factor; each run sets it after this file (1 here, for LVS)
+.param xhigh_tc = 1
 .subckt robeh_det VOUT VREF GATE VSS
-* --- divider: each segment its own instance (its own mismatch draw)
-XRA VOUT TAP VSS sky130_fd_pr__res_xhigh_po_0p35 l={2557*xhigh_tc}
-XRC TAP NM VSS sky130_fd_pr__res_xhigh_po_0p35 l={2324.6*xhigh_tc}
-XRM NM VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l={905*xhigh_tc}
+* --- divider: each segment its own instance (its own mismatch draw), drawn as 22 + 20 + 8 units
+* of 116.25 um in series (ratios 10/21 open, 14/25 closed, set by the counts)
+XRA VOUT TAP VSS sky130_fd_pr__res_xhigh_po_0p35 l={22*116.25*xhigh_tc}
+XRC TAP NM VSS sky130_fd_pr__res_xhigh_po_0p35 l={20*116.25*xhigh_tc}
+XRM NM VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l={8*116.25*xhigh_tc}
 * RM short: about 2.4 kohm on at slow_cold against 6.7 Mohm; small gate on GATE
 XMS NM GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * divider compensation, 7.5 x 7.5 um MIM (112 fF), bottom plate on VOUT: with the tap's own
@@ -81,17 +84,4 @@ XMK4 GATE VSS K3 VOUT sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=2.5
 * GATE to VOUT, 17 x 17 um MIM (0.58 pF), bottom plate on VOUT: GATE follows a rise of VOUT
 * while no transistor conducts; at 0 dBm (4 V/us) 14 x 14 um left VOUT - GATE at 46 mV (typ)
 XCGV GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-* --- estimated wire loads (until drawn): GATE's route to the 240 um switch, the tap, the bias
-* nodes and the stage outputs
-CWG GATE VSS 20f
-CWT TAP VSS 3f
-CWNB NB VSS 2f
-CWNP NBP VSS 2f
-CWO1 O1 VSS 2f
-CWO2 O2 VSS 2f
-CWBR BRB VSS 2f
-CWX1 X1 VSS 2f
-CWX2 X2 VSS 2f
-* the fall path's node Q (XRQ, XMPF, the top plate of XCQ)
-CWQ Q VSS 2f
 .ends robeh_det

@@ -1,6 +1,6 @@
 """A cell's simulated netlist from its flat extraction: the top subcircuit renamed, ports checked.
 
-    python3 layout/pex_ports.py [--merge] OUT CELL PORT...
+    python3 layout/pex_ports.py [--merge] [--xhigh-tc] OUT CELL PORT...
 
 Reads OUT/pex/CELL_flat.spice (layout/robeh_mult_pex.tcl) and writes OUT/CELL.pex.spice, whose
 subcircuit CELL has exactly the ports PORT... in that order; a missing file or a port missing or
@@ -12,6 +12,13 @@ way round) become one instance with w the sum, nf the count, and each side's dif
 perimeter the sum over the fingers of that side. Magic writes each finger as its own instance, so
 a 48-finger switch costs the chain's transients 48 device evaluations where the schematic costs
 one; the currents and junction charges are the same sums.
+
+--xhigh-tc writes each res_xhigh_po instance's length l=L as l={L*xhigh_tc}, as the schematic
+writes it: ngspice drops the kit's temperature coefficient of res_xhigh_po (its body is an
+expression), so the corner's parameter xhigh_tc carries the resistance factor at the corner's
+temperature. L is written in um without a scale suffix (Magic writes 1.35107k). As in the
+schematic, a line .param xhigh_tc = 1 goes before the subcircuit, for the checks that read the
+sizes; every run sets the corner's value after the cells' files, and the last .param holds.
 """
 import re
 import sys
@@ -61,12 +68,35 @@ def merge_fingers(text):
     return "\n".join(out) + "\n", len(order)
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
+XHIGH_L = re.compile(r"(\sl=)([0-9.eE+-]+)(meg|[tgkmunpf])?(?=\s|$)", re.I)
+
+
+def xhigh_tc(text):
+    """The --xhigh-tc rule on a flat netlist's text: l=L of res_xhigh_po instances as
+    l={L*xhigh_tc}; other lines are kept as they are. Returns the text and the count."""
+    out, n = [], 0
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0][0] in "xX" and any(w.lower().startswith("sky130_fd_pr__res_xhigh_po") for w in f[1:]):
+            m = XHIGH_L.search(line)
+            if not m:
+                fail(f"unread res_xhigh_po instance (no numeric l): {line}")
+            val = float(m.group(2)) * SCALE.get((m.group(3) or "").lower(), 1.0)
+            line = line[:m.start()] + f"{m.group(1)}{{{val:.6g}*xhigh_tc}}" + line[m.end():]
+            n += 1
+        out.append(line)
+    return "\n".join(out) + "\n", n
+
+
 def main():
     args = sys.argv[1:]
     merge = "--merge" in args
-    args = [a for a in args if a != "--merge"]
+    tc = "--xhigh-tc" in args
+    args = [a for a in args if a not in ("--merge", "--xhigh-tc")]
     if len(args) < 3:
-        fail("usage: pex_ports.py [--merge] OUT CELL PORT...")
+        fail("usage: pex_ports.py [--merge] [--xhigh-tc] OUT CELL PORT...")
     out, cell, ports = Path(args[0]), args[1], args[2:]
     flat = out / "pex" / f"{cell}_flat.spice"
     if not flat.is_file():
@@ -83,6 +113,11 @@ def main():
     if merge:
         text, n = merge_fingers(text)
         head += f"* fingers merged (--merge): {n} MOS instance(s)\n"
+    if tc:
+        text, n = xhigh_tc(text)
+        head += (f"* res_xhigh_po lengths times xhigh_tc (--xhigh-tc): {n} instance(s); each run sets\n"
+                 f"* xhigh_tc after this file (1 here, for the checks that read the sizes)\n"
+                 f".param xhigh_tc = 1\n")
     (out / f"{cell}.pex.spice").write_text(head + text)
     print(f"pex_ports: wrote {out / f'{cell}.pex.spice'} (.subckt {cell} {' '.join(ports)})")
 

@@ -3,19 +3,20 @@
 `cells/robeh_det.spice`, ports VOUT VREF GATE VSS. It closes the load switch (GATE to VSS) when
 VOUT rises through about 1.05 V and opens it (GATE to VOUT) when VOUT falls through about
 0.89 V, with no clock, no latch and no supply but VOUT, which starts at 0 V. VSS is the
-substrate. VREF (0.5 V through 10 kohm, present from t = 0) drives gates only. The cell is a
-schematic with estimated wire loads (it is not drawn yet; signoff/pending, layout-det).
+substrate. VREF (0.5 V through 10 kohm, present from t = 0) drives gates only. The cell is
+drawn (layout/robeh_det.tcl, see Layout); every row runs on its extraction.
 
 ## How it works
 
 **Divider and thresholds.** All res_xhigh_po_0p35 (about 7.38 Mohm per mm at 27 C; each length is
 multiplied by xhigh_tc, the resistance factor at the corner's temperature, which the kit's model
 drops): VOUT -RA- TAP -RC- NM -RM- VSS, RA + RC = 36 Mohm (at least 34 Mohm: 27.8 nA at 1.0 V,
-typ). Each segment is its own instance, so each has its own mismatch draw.
+typ). Each segment is its own instance, so each has its own mismatch draw; the three are drawn
+as 22, 20 and 8 units of 116.25 um in series, so the ratios are set by the counts.
 - Open (GATE = VOUT): XMS shorts RM, TAP = VOUT x 10/21, so TAP reaches VREF at VOUT = 1.05 V.
-- Closed (GATE = 0): TAP = VOUT x 0.558, so TAP falls to VREF at VOUT = 0.896 V.
-The hysteresis (154 mV) is set by the ratio, 4 mV above 150 mV for the 3-sigma spread at
-fast_hot. XCT (112 fF from VOUT to TAP) makes the capacitive ratio at TAP about the resistive one,
+- Closed (GATE = 0): TAP = VOUT x 14/25, so TAP falls to VREF at VOUT = 0.893 V.
+The hysteresis (157 mV) is set by the ratio, 7 mV above 150 mV for the 3-sigma spread at
+fast_hot (RM was 905 um, 0.558 and 154 mV, before the divider was drawn in units). XCT (112 fF from VOUT to TAP) makes the capacitive ratio at TAP about the resistive one,
 so TAP follows fast ramps instead of lagging through 10 Mohm.
 
 **Bias from VREF.** The follower XMF (gate VREF) puts VREF - Vgs (0.1 to 0.27 V over the corners)

@@ -270,7 +270,7 @@ foreach c [array names lower] {
     foreach e $lower($c) { if {[lindex $e 1] eq "m"} { lappend taken [list [lindex $e 0] [ylow $c]] } }
 }
 foreach net $UPPER {
-    if {![info exists lower($net)]} continue
+    if {![info exists lower($net)] || ![info exists upper($net)]} continue
     set xs [lmap e $upper($net) {lindex $e 0}]
     set x0 [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set yl [ylow $net]

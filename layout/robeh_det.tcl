@@ -28,34 +28,34 @@ set NX_Q 12      ;# XRQ's stripes
 # (t: above, to the upper channel; b: below, to the lower channel); um. The fingers of one
 # device share its name with a letter.
 set MOS {
-  {XMPF  pfet_01v8_lvt  0.5  8    NB   NBP  Q    p1     b}
-  {XMPN  pfet_01v8_lvt  1    4    NB   NBP  VOUT p1     b}
-  {XMPB  pfet_01v8_lvt  1    4    NBP  NBP  VOUT p1     b}
-  {XMF   nfet_01v8_lvt  6    0.3  NBP  VREF S    n1     t}
-  {XMNB  nfet_01v8_lvt  0.5  1    NB   NB   VSS  n1     b}
-  {XMT   nfet_01v8_lvt  5    1    NT   NB   VSS  n1     b}
-  {XDN1  nfet_01v8_lvt  2    4    VSS  VSS  VSS  pair   b}
-  {XM1a  nfet_01v8_lvt  2    4    NA   VREF NT   pair   b}
-  {XM2a  nfet_01v8_lvt  2    4    O1   TAP  NT   pair   b}
-  {XM2b  nfet_01v8_lvt  2    4    O1   TAP  NT   pair   b}
-  {XM1b  nfet_01v8_lvt  2    4    NA   VREF NT   pair   b}
-  {XDN2  nfet_01v8_lvt  2    4    VSS  VSS  VSS  pair   b}
   {XDP1  pfet_01v8_lvt  1.5  3    VOUT VOUT VOUT mirror b}
   {XM3a  pfet_01v8_lvt  1.5  3    NA   NA   VOUT mirror b}
   {XM4a  pfet_01v8_lvt  1.5  3    O1   NA   VOUT mirror b}
   {XM4b  pfet_01v8_lvt  1.5  3    O1   NA   VOUT mirror b}
   {XM3b  pfet_01v8_lvt  1.5  3    NA   NA   VOUT mirror b}
   {XDP2  pfet_01v8_lvt  1.5  3    VOUT VOUT VOUT mirror b}
+  {XDN1  nfet_01v8_lvt  2    4    VSS  VSS  VSS  pair   b}
+  {XM1a  nfet_01v8_lvt  2    4    NA   VREF NT   pair   b}
+  {XM2a  nfet_01v8_lvt  2    4    O1   TAP  NT   pair   b}
+  {XM2b  nfet_01v8_lvt  2    4    O1   TAP  NT   pair   b}
+  {XM1b  nfet_01v8_lvt  2    4    NA   VREF NT   pair   b}
+  {XDN2  nfet_01v8_lvt  2    4    VSS  VSS  VSS  pair   b}
+  {XMT   nfet_01v8_lvt  5    1    NT   NB   VSS  n2     b}
   {XMN5  nfet_01v8_lvt  1    0.35 O2   O1   N6   n2     t}
   {XMN6  nfet_01v8_lvt  8    0.5  N6   NB   VSS  n2     t}
   {XMNR  nfet_01v8_lvt  1    0.5  O2   BRB  VSS  n2     t}
+  {XMNQ  nfet_01v8_lvt  4    1    BRB  NB   VSS  n2     b}
+  {XMNB  nfet_01v8_lvt  0.5  1    NB   NB   VSS  n2     b}
+  {XMF   nfet_01v8_lvt  6    0.3  NBP  VREF S    n2     t}
   {XMP5  pfet_01v8_lvt  0.5  2    O2   O1   N5   p2     b}
   {XMPR  pfet_01v8_lvt  1    0.5  N5   BRB  VOUT p2     t}
   {XMPQ  pfet_01v8_lvt  0.5  8    BRB  NBP  VOUT p2     b}
+  {XMPF  pfet_01v8_lvt  0.5  8    NB   NBP  Q    p2     b}
+  {XMPN  pfet_01v8_lvt  1    4    NB   NBP  VOUT p2     b}
+  {XMPB  pfet_01v8_lvt  1    4    NBP  NBP  VOUT p2     b}
   {XMPA  pfet_01v8_lvt  0.75 0.5  X1   O2   VOUT p2     t}
   {XMPB2 pfet_01v8_lvt  1    0.5  X2   X1   VOUT p2     t}
   {XMPD  pfet_01v8_lvt  4.5  0.5  GATE X2   VOUT p2     t}
-  {XMNQ  nfet_01v8_lvt  4    1    BRB  NB   VSS  n3     b}
   {XMNA  nfet_01v8_lvt  0.5  0.5  X1   O2   VSS  n3     t}
   {XMNB2 nfet_01v8_lvt  1    0.5  X2   X1   VSS  n3     t}
   {XMND  nfet_01v8      1    0.15 GATE X2   VSS  n3     t}
@@ -69,11 +69,11 @@ set MOS {
 # and resistors (div, or snake name stripe-length stripes end-net end-net)
 set BAND {
   {cap XCGV 17  17  GATE VOUT}
-  {cap XCQ  7   7   Q    VSS}
-  {snake xrq L_Q NX_Q VOUT Q}
   {cap XCK  4   4   TAP  X2}
   {cap XCT  7.5 7.5 TAP  VOUT}
   {div}
+  {cap XCQ  7   7   Q    VSS}
+  {snake xrq L_Q NX_Q VOUT Q}
   {cap XCBR 2   2   BRB  VOUT}
   {cap XCKO 2   2   O2   X2}
   {snake xrs L_S NX_S S VSS}
@@ -87,11 +87,11 @@ set CH_GAP   1.2   ;# channel to the rows beside it
 set PITCH_L  1.0   ;# lower-channel track pitch
 set PITCH_U  0.8   ;# upper-channel track pitch
 set LINK_SP  0.8   ;# least distance between two metal-4 links, or a link and a MIM riser
-set BAND_X0  0.0   ;# the band's left edge (clears its taps of the drops)
+set BAND_X0  0.3   ;# the band's left edge (clears its taps of the drops)
 # lower-channel tracks, bottom up: the nets that the band reaches first, then the rest; NA and O1
 # (the comparator's first stage, whose capacitance slows it near its threshold) nearest the row,
 # each between two tracks that do not run beside it (K1-K3 at the far right). Upper-channel tracks:
-set LOWER {TAP Q NM S VSS VOUT VREF NT NBP NB N6 X1 BRB GATE O2 X2 N5 K1 NA K2 O1 K3}
+set LOWER {TAP Q NM S GATE VREF NT N6 NB VSS X1 NBP VOUT BRB N5 X2 O2 K1 NA K2 O1 K3}
 set UPPER {VREF NB O1 BRB O2 X1 X2 GATE}
 
 set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/layout"}]

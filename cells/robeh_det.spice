@@ -7,7 +7,7 @@
 XRA VOUT TAP VSS sky130_fd_pr__res_xhigh_po_0p35 l={22*116.25*xhigh_tc}
 XRC TAP NM VSS sky130_fd_pr__res_xhigh_po_0p35 l={20*116.25*xhigh_tc}
 XRM NM VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l={8*116.25*xhigh_tc}
-* RM short: about 2.4 kohm on at slow_cold against 6.7 Mohm; small gate on GATE
+* RM short: about 2.4 kohm on at slow_cold against 6.9 Mohm; small gate on GATE
 XMS NM GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * divider compensation, 7.5 x 7.5 um MIM (112 fF), bottom plate on VOUT: with the tap's own
 * capacitance (mostly XM2's gate) TAP follows a 10 ns step of VOUT within a few percent

@@ -92,12 +92,13 @@ layout:
 	  if grep -q "^Error" build/layout.new/store_pex.log || ! test -s build/layout.new/pex/robeh_store_flat.spice; then tail -20 build/layout.new/store_pex.log; exit 1; fi
 	$(PYTHON) layout/pex_ports.py build/layout.new robeh_store VOUT VSS
 	@if grep -q VSUBS build/layout.new/robeh_store.pex.spice; then echo "layout: robeh_store's substrate is not on VSS"; exit 1; fi
-# the detector: its fingers merged, its res_xhigh_po lengths times the corner's xhigh_tc
+# the detector: its fingers merged, its unit resistors joined a segment each, their lengths times
+# the corner's xhigh_tc
 	OUT=build/layout.new magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_det.tcl < /dev/null > build/layout.new/det_draw.log 2>&1; \
 	  if grep -q "^Error" build/layout.new/det_draw.log || ! test -s build/layout.new/robeh_det.gds; then tail -20 build/layout.new/det_draw.log; exit 1; fi
 	OUT=build/layout.new CELL=robeh_det PORTS="VOUT VREF GATE VSS" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_mult_pex.tcl < /dev/null > build/layout.new/det_pex.log 2>&1; \
 	  if grep -q "^Error" build/layout.new/det_pex.log || ! test -s build/layout.new/pex/robeh_det_flat.spice; then tail -20 build/layout.new/det_pex.log; exit 1; fi
-	$(PYTHON) layout/pex_ports.py --merge --xhigh-tc build/layout.new robeh_det VOUT VREF GATE VSS
+	$(PYTHON) layout/pex_ports.py --merge --series --xhigh-tc build/layout.new robeh_det VOUT VREF GATE VSS
 	@if grep -q VSUBS build/layout.new/robeh_det.pex.spice; then echo "layout: robeh_det's substrate is not on VSS"; exit 1; fi
 	rm -rf build/layout && mv build/layout.new build/layout
 

@@ -1,6 +1,6 @@
 """A cell's simulated netlist from its flat extraction: the top subcircuit renamed, ports checked.
 
-    python3 layout/pex_ports.py [--merge] [--xhigh-tc] OUT CELL PORT...
+    python3 layout/pex_ports.py [--merge] [--series] [--xhigh-tc] OUT CELL PORT...
 
 Reads OUT/pex/CELL_flat.spice (layout/robeh_mult_pex.tcl) and writes OUT/CELL.pex.spice, whose
 subcircuit CELL has exactly the ports PORT... in that order; a missing file or a port missing or
@@ -12,6 +12,16 @@ way round) become one instance with w the sum, nf the count, and each side's dif
 perimeter the sum over the fingers of that side. Magic writes each finger as its own instance, so
 a 48-finger switch costs the chain's transients 48 device evaluations where the schematic costs
 one; the currents and junction charges are the same sums.
+
+--series joins res_xhigh_po units drawn in series, as the schematic writes each segment: a node
+that no port, no other device and exactly two such units reach (capacitors aside) is an inner
+node of a chain, and the chain becomes one instance of the summed length between its two ends.
+Each capacitor on an inner node is shared between the chain's ends in proportion to the node's
+place along the chain, so the chain keeps its capacitance and, to first order, where it sits
+(a capacitor between two inner nodes of one chain keeps only its share across the chain's ends).
+The detector's divider drawn as 50 units so costs a transient five devices, as the schematic
+does, and not fifty-odd, which made the chain's start-up run overrun its 30-minute time-out; the
+kit's 0.0592 um end correction then counts once a segment, as in the schematic.
 
 --xhigh-tc writes each res_xhigh_po instance's length l=L as l={L*xhigh_tc}, as the schematic
 writes it: ngspice drops the kit's temperature coefficient of res_xhigh_po (its body is an
@@ -90,13 +100,92 @@ def xhigh_tc(text):
     return "\n".join(out) + "\n", n
 
 
+def spice_num(v):
+    """A SPICE number with an optional scale suffix (Magic writes 1.35107k)."""
+    m = re.fullmatch(r"([0-9.eE+-]+)(meg|[tgkmunpf])?", v, re.I)
+    if not m:
+        fail(f"unread number {v}")
+    return float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
+
+
+def merge_series(text, ports):
+    """The --series rule on a flat netlist's text (plain lengths, before --xhigh-tc)."""
+    lines = text.splitlines()
+    use, res = {}, {}
+    for k, line in enumerate(lines):
+        f = line.split()
+        if not f or f[0][0] not in "xX":
+            continue
+        m = next((q for q, w in enumerate(f) if w.lower().startswith("sky130_")), None)
+        if m is None:
+            continue
+        for n in f[1:m]:
+            use[n] = use.get(n, 0) + 1
+        if f[m].lower().startswith("sky130_fd_pr__res_xhigh_po"):
+            par = dict(PARAM.findall(" ".join(f[m + 1:])))
+            if m != 4 or set(par) != {"l"}:
+                fail(f"unread res_xhigh_po instance: {line}")
+            res[k] = (f[1], f[2], f[3], f[4], spice_num(par["l"]))
+    at = {}
+    for k, r in res.items():
+        for n in r[:2]:
+            at.setdefault(n, []).append(k)
+    inner = {n for n, ks in at.items() if len(ks) == 2 and use[n] == 2 and n not in ports
+             and res[ks[0]][2:4] == res[ks[1]][2:4]}
+    share, chains, done = {}, [], set()
+    for k in res:
+        if k in done or (res[k][0] in inner and res[k][1] in inner):
+            continue
+        start = res[k][0] if res[k][0] not in inner else res[k][1]
+        seq, n, cur = [], start, k
+        while True:
+            done.add(cur)
+            a, b, sub, model, length = res[cur]
+            n = b if a == n else a
+            seq.append((length, n))
+            if n not in inner:
+                break
+            cur = next(q for q in at[n] if q != cur)
+        total = sum(x for x, _ in seq)
+        pos = 0.0
+        for length, node in seq[:-1]:
+            pos += length
+            share[node] = [(start, 1.0 - pos / total), (n, pos / total)]
+        chains.append((start, n, res[k][2], res[k][3], total))
+    if len(done) != len(res):
+        fail("a res_xhigh_po chain closes on itself")
+    out, caps, order = [], {}, []
+    for k, line in enumerate(lines):
+        f = line.split()
+        if k in res:
+            continue
+        if f and f[0][0] in "cC" and len(f) >= 4 and (f[1] in share or f[2] in share):
+            c = spice_num(f[3])
+            for p_, wp in share.get(f[1], [(f[1], 1.0)]):
+                for q_, wq in share.get(f[2], [(f[2], 1.0)]):
+                    if p_ != q_:
+                        key = tuple(sorted((p_, q_)))
+                        if key not in caps:
+                            order.append(key)
+                        caps[key] = caps.get(key, 0.0) + c * wp * wq
+            continue
+        if line.lower().startswith(".ends"):
+            for i, (a, b, sub, model, total) in enumerate(chains):
+                out.append(f"XRSER{i} {a} {b} {sub} {model} l={total:.6g}")
+            for i, key in enumerate(order):
+                out.append(f"CSER{i} {key[0]} {key[1]} {caps[key] * 1e15:.6g}f")
+        out.append(line)
+    return "\n".join(out) + "\n", len(res), len(chains)
+
+
 def main():
     args = sys.argv[1:]
     merge = "--merge" in args
     tc = "--xhigh-tc" in args
-    args = [a for a in args if a not in ("--merge", "--xhigh-tc")]
+    series = "--series" in args
+    args = [a for a in args if a not in ("--merge", "--xhigh-tc", "--series")]
     if len(args) < 3:
-        fail("usage: pex_ports.py [--merge] [--xhigh-tc] OUT CELL PORT...")
+        fail("usage: pex_ports.py [--merge] [--series] [--xhigh-tc] OUT CELL PORT...")
     out, cell, ports = Path(args[0]), args[1], args[2:]
     flat = out / "pex" / f"{cell}_flat.spice"
     if not flat.is_file():
@@ -113,6 +202,9 @@ def main():
     if merge:
         text, n = merge_fingers(text)
         head += f"* fingers merged (--merge): {n} MOS instance(s)\n"
+    if series:
+        text, n, m = merge_series(text, set(ports))
+        head += f"* res_xhigh_po units in series joined (--series): {n} unit(s) into {m} instance(s)\n"
     if tc:
         text, n = xhigh_tc(text)
         head += (f"* res_xhigh_po lengths times xhigh_tc (--xhigh-tc): {n} instance(s); each run sets\n"

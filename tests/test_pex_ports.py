@@ -1,6 +1,7 @@
 """layout/pex_ports.py on small flat netlists with known answers, no Magic: the --xhigh-tc rule
-(res_xhigh_po lengths times the corner's xhigh_tc, as the schematic writes them) and the rename
-and port check that every drawn cell's extraction goes through."""
+(res_xhigh_po lengths times the corner's xhigh_tc, as the schematic writes them), the --series
+rule (units in series joined, their inner nodes' capacitors shared between the ends), and the
+rename and port check that every drawn cell's extraction goes through."""
 import os
 import subprocess
 import sys
@@ -56,3 +57,42 @@ def test_main_renames_checks_ports_and_sets_the_default(tmp_path):
     head = out.index(".subckt robeh_x A B VSS")
     assert ".param xhigh_tc = 1" in out[:head]
     assert "X1 n1 B VSS sky130_fd_pr__res_xhigh_po_0p35 l={1355.03*xhigh_tc}" in out
+
+
+CHAIN = """.subckt robeh_y_flat A B M VSS
+X0 A n1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=10
+X1 n1 n2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=20
+X2 n2 B VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+X3 B m1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=5
+X4 m1 M VSS sky130_fd_pr__res_xhigh_po_0p35 l=5
+X5 m1 VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+C0 n1 VSS 6f
+C1 n2 VSS 6f
+C2 n1 n2 1f
+C3 m1 VSS 2f
+.ends
+"""
+
+
+def test_series_joins_a_chain_and_shares_its_capacitors():
+    """A - 10 - n1 - 20 - n2 - 30 - B becomes one 60 um unit; n1 sits 1/6 of the way from A, n2
+    half way: C0 gives 5 fF to A and 1 fF to B, C1 3 fF to each (8 and 4 fF to VSS), C2 (n1 to
+    n2) keeps its share across the ends, 5/6 x 1/2 + 1/6 x 1/2 = 0.5 fF. m1 carries a transistor, so B - m1 - M stays
+    two units, and C3 stays as it was."""
+    text, n, m = pex_ports.merge_series(CHAIN, {"A", "B", "M", "VSS"})
+    lines = text.splitlines()
+    res = sorted(l.split(None, 1)[1] for l in lines if "res_xhigh_po" in l)
+    assert (n, m) == (5, 3)
+    assert res == ["A B VSS sky130_fd_pr__res_xhigh_po_0p35 l=60",
+                   "B m1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=5",
+                   "m1 M VSS sky130_fd_pr__res_xhigh_po_0p35 l=5"]
+    caps = {}
+    for l in lines:
+        f = l.split()
+        if f and f[0][0] == "C":
+            caps[tuple(sorted(f[1:3]))] = float(f[3].rstrip("f"))
+    assert caps[("A", "VSS")] == pytest.approx(8.0)
+    assert caps[("B", "VSS")] == pytest.approx(4.0)
+    assert caps[("A", "B")] == pytest.approx(0.5)
+    assert caps[("VSS", "m1")] == pytest.approx(2.0)
+    assert "X5 m1 VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15" in lines

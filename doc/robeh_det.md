@@ -56,32 +56,36 @@ the store).
 `layout/robeh_det.tcl` (`make layout`; 189.6 x 163.1 um, build/layout/robeh_det.gds) places the
 kit's generators in three bands. Below: the MIMs and the resistors side by side, each MIM next to
 the resistor it works with (XCT and XCK beside the divider's tap, XCQ beside XRQ), bottom plates
-as in the schematic. The divider is one array of 52 units of 116.25 um in one p-tap ring: a
-dummy, XRA's 22, XRC's 20, XRM's 8 and a dummy, joined in series at alternate ends, the ratios set
-by the counts; XRS and XRQ are the generator's snakes (78 and 12 stripes). Above them the lower
-channel (metal-3 tracks), the transistors in one row, and the upper channel (metal-2 tracks) for
-the short-channel gates; a net on both channels is joined by one metal-4 link next to its gates.
-The pair XM1/XM2 (ABBA, two 2 x 4 um fingers each) and the mirror XM3/XM4 (ABBA, 1.5 x 3 um
-fingers) each have a dummy at both ends and a ring of their own; p-taps are on VSS, n-wells on
-VOUT. The extraction (capacitance only, `layout/pex_ports.py --merge --xhigh-tc`) writes each
-res_xhigh_po length as {L*xhigh_tc}, as the schematic does. signoff/det.toml: DRC and LVS pass,
-and the close threshold of the extracted cell alone (benches/detthresh.sp, 1 V/ms) is 1.0605 /
-1.0625 / 1.0614 V at typ / slow_cold / fast_hot (schematic 1.0567 / 1.0557 / 1.0585 V).
+as in the schematic. The divider is one array of 52 units of 116.25 um in one p-tap ring: a dummy,
+XRA's 22, XRC's 20, XRM's 8 and a dummy, joined in series at alternate ends, the ratios set by the
+counts; XRS and XRQ are the generator's snakes (78 and 12 stripes). Above them the lower channel
+(metal-3 tracks), the transistors in one row, and the upper channel (metal-2 tracks) for the
+short-channel gates; a net on both channels is joined by one metal-4 link next to its gates. The
+pair XM1/XM2 (ABBA, two 2 x 4 um fingers each) and the mirror XM3/XM4 (ABBA, 1.5 x 3 um fingers)
+each have a dummy at both ends and a ring of their own; p-taps are on VSS, n-wells on VOUT. The
+simulated extraction (capacitance only, `layout/pex_ports.py --merge --series --xhigh-tc`) joins
+each segment's units back into one instance, their inner nodes' capacitors shared between the
+segment's ends (54 units made the chain's start-up run overrun its 30-minute time-out), and writes
+each res_xhigh_po length as {L*xhigh_tc}, as the schematic does. signoff/det.toml: DRC and LVS
+pass, and the close threshold of the extracted cell alone (benches/detthresh.sp, 1 V/ms) is 1.0605
+/ 1.0616 / 1.0614 V at typ / slow_cold / fast_hot (schematic 1.0567 / 1.0557 / 1.0585 V).
 
-The wiring costs the comparator speed. The first stage's output O1 carries 17 fF of wiring (NA
-17 fF, NBP 25 fF, NB 26 fF, TAP 22 fF), against the 2 fF that the schematic's wire loads had
-assumed, and the first stage slews O1 with half of a 14 nA tail at slow_cold. From the
-extraction (build/det-lay/E_*, F_*): detdelay close / open 0.948 / 0.832 us at typ, 1.739 /
-1.869 us at slow_cold (limit 1 us: missed), 0.566 / 0.424 us at fast_hot (schematic without wire
-loads 0.319 / 0.298, 0.738 / 0.442, 0.216 / 0.182 us); detramp vsg_dead_fast 0.027 / 0.576 /
-0.013 V (limit 0.05 V, missed at slow_cold; schematic 0.011 / 0.016 / 0.006 V): on the 0.3 V/us
-fall NBP, a pfet gate held by 1.5 nA that must follow VOUT, lags through its capacitance to VSS.
-With O1's and NBP's extracted capacitors removed, both rows pass at slow_cold (0.755 / 0.838 us,
-0.048 V): the cell needs a first stage and a bias that tolerate some 20 fF on O1 and NBP, or a
-denser placement than one row. The slow threshold rows pass on the extraction (thresh, typ and
-slow_cold with 30 samples: close threshold 1.0295-1.0866 and 1.0389-1.0794 V, hysteresis at
-least 0.152 and 0.170 V, vsg_dead at most 0.0095 and 0.0298 V, two closings); the own current
-is 71.5 / 69.6 nA open / closed at typ and 154.6 / 209.6 nA at fast_hot.
+The wiring costs the comparator speed. The first stage's output O1 carries 17 fF of wiring (NA 17
+fF, NBP 25 fF, NB 26 fF, TAP 22 fF), against the 2 fF that the schematic's wire loads had assumed,
+and the first stage slews O1 with half of a 14 nA tail at slow_cold. From the extraction
+(build/det-lay/H_*): detdelay close / open 0.947 / 0.848 us at typ, 1.737 / 1.866 us at slow_cold
+(limit 1 us: missed), 0.567 / 0.461 us at fast_hot (schematic without wire loads 0.319 / 0.298,
+0.738 / 0.442, 0.216 / 0.182 us); detramp vsg_dead_fast 0.027 / 0.599 / 0.013 V (limit 0.05 V,
+missed at slow_cold; schematic 0.011 / 0.016 / 0.006 V): on the 0.3 V/us fall NBP, a pfet gate
+held by 1.5 nA that must follow VOUT, lags through its capacitance to VSS. With O1's and NBP's
+extracted capacitors removed, both rows pass at slow_cold (0.755 / 0.838 us, 0.048 V, on the
+unjoined extraction): the cell needs a first stage and a bias that tolerate some 20 fF on O1 and
+NBP, or a denser placement than one row. The slow threshold rows pass on the extraction (thresh,
+30 samples, mean +/- 3 sigma: close threshold 1.0295-1.0866 / 1.0389-1.0794 / 1.0262-1.0786 V at
+typ / slow_cold / fast_hot, hysteresis at least 0.152 / 0.170 / 0.132 V, vsg_dead at most 0.0095 /
+0.0298 / 0.0027 V, two closings; typ and slow_cold on the unjoined extraction), and so does the
+start-up at typ (-14 dBm, 1 uA: 7.89 us, closing at 1.181 V, one closing; schematic 7.12 us, 1.152
+V). The own current is 71.5 / 69.6 nA open / closed at typ and 154.6 / 209.6 nA at fast_hot.
 
 ## The opening path on a fall (design review V7)
 

@@ -16,7 +16,8 @@ as 22, 20 and 8 units of 116.25 um in series, so the ratios are set by the count
 - Open (GATE = VOUT): XMS shorts RM, TAP = VOUT x 10/21, so TAP reaches VREF at VOUT = 1.05 V.
 - Closed (GATE = 0): TAP = VOUT x 14/25, so TAP falls to VREF at VOUT = 0.893 V.
 The hysteresis (157 mV) is set by the ratio, 7 mV above 150 mV for the 3-sigma spread at
-fast_hot (RM was 905 um, 0.558 and 154 mV, before the divider was drawn in units). XCT (112 fF from VOUT to TAP) makes the capacitive ratio at TAP about the resistive one,
+fast_hot (RM was 905 um, 0.558 and 154 mV, before the divider was drawn in units). XCT (112 fF
+from VOUT to TAP) makes the capacitive ratio at TAP about the resistive one,
 so TAP follows fast ramps instead of lagging through 10 Mohm.
 
 **Bias from VREF.** The follower XMF (gate VREF) puts VREF - Vgs (0.1 to 0.27 V over the corners)

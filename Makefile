@@ -100,6 +100,8 @@ layout:
 	  if grep -q "^Error" build/layout.new/det_pex.log || ! test -s build/layout.new/pex/robeh_det_flat.spice; then tail -20 build/layout.new/det_pex.log; exit 1; fi
 	$(PYTHON) layout/pex_ports.py --merge --series --xhigh-tc build/layout.new robeh_det VOUT VREF GATE VSS
 	@if grep -q VSUBS build/layout.new/robeh_det.pex.spice; then echo "layout: robeh_det's substrate is not on VSS"; exit 1; fi
+# the detector's devices for its LVS (signoff/det.toml): its schematic less the estimated wire loads
+	sed '/^CW/d' cells/robeh_det.spice > build/layout.new/robeh_det.lvs.spice
 	rm -rf build/layout && mv build/layout.new build/layout
 
 # The Verilog-A model (model/robeh.va) for ngspice's OSDI; the model and sweep benches load it.

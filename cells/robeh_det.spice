@@ -84,4 +84,18 @@ XMK4 GATE VSS K3 VOUT sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=2.5
 * GATE to VOUT, 17 x 17 um MIM (0.58 pF), bottom plate on VOUT: GATE follows a rise of VOUT
 * while no transistor conducts; at 0 dBm (4 V/us) 14 x 14 um left VOUT - GATE at 46 mV (typ)
 XCGV GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* --- estimated wire loads, until the drawing is built (layout/robeh_det.tcl extracts 17 fF on O1
+* and 25 fF on NBP, which miss the slow_cold delay rows: signoff/pending, layout-det). The drawn
+* cell's LVS reads this file without these lines (make layout).
+CWG GATE VSS 20f
+CWT TAP VSS 3f
+CWNB NB VSS 2f
+CWNP NBP VSS 2f
+CWO1 O1 VSS 2f
+CWO2 O2 VSS 2f
+CWBR BRB VSS 2f
+CWX1 X1 VSS 2f
+CWX2 X2 VSS 2f
+* the fall path's node Q (XRQ, XMPF, the top plate of XCQ)
+CWQ Q VSS 2f
 .ends robeh_det

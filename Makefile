@@ -4,8 +4,8 @@
 #               (prints V_L after the switch at -14 dBm into 1 uA)
 #   make test   pytest (the design script's and the measurement code's tests), the layout, and
 #               the whole sign-off of the five configurations
-#   make layout     the multiplier's, the match's, the switch's and the store's layout and
-#                   extraction, into build/layout/
+#   make layout     the multiplier's, the match's, the switch's, the store's and the clamp's
+#                   layout and extraction, into build/layout/
 #   make model      the Verilog-A model compiled by OpenVAF, build/model/robeh.osdi
 #   make sweep      the model from -20 to 0 dBm and back at the three corners, parameters from
 #                   block runs at each corner (build/sweep/; doc/sweep.md records it)
@@ -64,7 +64,9 @@ test: pytest signoff
 # after a script error, so each step is judged by its log and its output. The switch has no VSS
 # port, so Magic calls its substrate VSUBS, a node inside the subcircuit that only capacitors reach
 # (no operating point); it is the core's VSS, ground in every bench, so its capacitors go to node
-# 0, as signoff's own extraction ties an untied substrate to ground.
+# 0, as signoff's own extraction ties an untied substrate to ground. The clamp's two subcells are
+# extracted apart out of robeh_clamp.gds and kept as the schematic's two subcircuits under
+# robeh_clamp (pex_ports.py --hier), since the loop bench instantiates them apart.
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@test -n "$(PDK_ROOT)" && test -f $(MAGIC_RC) || { echo "layout: no kit Magic set-up at '$(MAGIC_RC)' (PDK_ROOT)"; exit 1; }
@@ -92,6 +94,14 @@ layout:
 	  if grep -q "^Error" build/layout.new/store_pex.log || ! test -s build/layout.new/pex/robeh_store_flat.spice; then tail -20 build/layout.new/store_pex.log; exit 1; fi
 	$(PYTHON) layout/pex_ports.py build/layout.new robeh_store VOUT VSS
 	@if grep -q VSUBS build/layout.new/robeh_store.pex.spice; then echo "layout: robeh_store's substrate is not on VSS"; exit 1; fi
+	OUT=build/layout.new magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_clamp.tcl < /dev/null > build/layout.new/clamp_draw.log 2>&1; \
+	  if grep -q "^Error" build/layout.new/clamp_draw.log || ! test -s build/layout.new/robeh_clamp.gds; then tail -20 build/layout.new/clamp_draw.log; exit 1; fi
+	for c in robeh_clamp_sense robeh_clamp_shunt; do \
+	  OUT=build/layout.new GDS=robeh_clamp CELL=$$c PORTS="VOUT GATE VSS" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_mult_pex.tcl < /dev/null > build/layout.new/$${c}_pex.log 2>&1; \
+	  if grep -q "^Error" build/layout.new/$${c}_pex.log || ! test -s build/layout.new/pex/$${c}_flat.spice; then tail -20 build/layout.new/$${c}_pex.log; exit 1; fi; \
+	done
+	$(PYTHON) layout/pex_ports.py --merge --hier cells/robeh_clamp.spice build/layout.new robeh_clamp VOUT VSS
+	@if grep -q VSUBS build/layout.new/robeh_clamp.pex.spice; then echo "layout: robeh_clamp's substrate is not on VSS"; exit 1; fi
 	rm -rf build/layout && mv build/layout.new build/layout
 
 # The Verilog-A model (model/robeh.va) for ngspice's OSDI; the model and sweep benches load it.

@@ -1,10 +1,15 @@
 """A cell's simulated netlist from its flat extraction: the top subcircuit renamed, ports checked.
 
-    python3 layout/pex_ports.py [--merge] OUT CELL PORT...
+    python3 layout/pex_ports.py [--merge] [--hier SCHEMATIC] OUT CELL PORT...
 
 Reads OUT/pex/CELL_flat.spice (layout/robeh_mult_pex.tcl) and writes OUT/CELL.pex.spice, whose
 subcircuit CELL has exactly the ports PORT... in that order; a missing file or a port missing or
 out of order stops it with exit 1 and no file written.
+
+--hier keeps CELL's subcircuits as SCHEMATIC has them (robeh_clamp: its sense and its shunt, which
+the loop bench instantiates apart): each subcircuit that SCHEMATIC's CELL instantiates is read
+from its own flat extraction OUT/pex/SUB_flat.spice, with SCHEMATIC's ports for it, and CELL
+follows as SCHEMATIC writes it, instances only; CELL's own wiring between them is not extracted.
 
 --merge joins the fingers of one device, as the schematic writes them: MOS instances of one
 model, gate, bulk, length and finger width between the same two nodes (drain and source either
@@ -61,13 +66,8 @@ def merge_fingers(text):
     return "\n".join(out) + "\n", len(order)
 
 
-def main():
-    args = sys.argv[1:]
-    merge = "--merge" in args
-    args = [a for a in args if a != "--merge"]
-    if len(args) < 3:
-        fail("usage: pex_ports.py [--merge] OUT CELL PORT...")
-    out, cell, ports = Path(args[0]), args[1], args[2:]
+def flat_cell(out, cell, ports, merge):
+    """CELL's subcircuit from its flat extraction, renamed, its ports checked (and merged)."""
     flat = out / "pex" / f"{cell}_flat.spice"
     if not flat.is_file():
         fail(f"{flat} is missing (run make layout)")
@@ -78,12 +78,45 @@ def main():
     if heads[0].split() != ports:
         fail(f"{flat}: ports {heads[0].split()}, expected {ports} in that order")
     text = re.sub(rf"^(\.subckt\s+){cell}_flat\b", rf"\g<1>{cell}", text, count=1, flags=re.M | re.I)
-    head = (f"* {cell} as drawn: Magic's extraction (devices, capacitance) of {cell}.gds (make layout);\n"
+    head = (f"* {cell} as drawn: Magic's extraction (devices, capacitance) of its GDS (make layout);\n"
             f"* written by layout/pex_ports.py\n")
     if merge:
         text, n = merge_fingers(text)
         head += f"* fingers merged (--merge): {n} MOS instance(s)\n"
-    (out / f"{cell}.pex.spice").write_text(head + text)
+    return head + text
+
+
+def hier_cell(out, cell, ports, merge, schematic):
+    """--hier: CELL's subcircuits from their own extractions, then CELL as SCHEMATIC has it."""
+    text = Path(schematic).read_text()
+    heads = {m[0].lower(): m[1].split() for m in re.findall(r"^\.subckt\s+(\S+)(.*)$", text, re.M | re.I)}
+    if heads.get(cell.lower()) != ports:
+        fail(f"{schematic}: .subckt {cell} {heads.get(cell.lower())}, expected {ports}")
+    body = re.search(rf"^\.subckt\s+{cell}\b.*?$(.*?)^\.ends\b", text, re.M | re.I | re.S).group(1)
+    inst = [ln.split() for ln in body.splitlines() if ln.strip() and not ln.startswith("*")]
+    if not inst or any(f[0][0] not in "xX" or f[-1].lower() not in heads for f in inst):
+        fail(f"{schematic}: {cell} must hold instances of its own subcircuits only")
+    parts = [flat_cell(out, f[-1], heads[f[-1].lower()], merge) for f in inst]
+    top = f".subckt {cell} {' '.join(ports)}\n" + "".join(" ".join(f) + "\n" for f in inst) + f".ends {cell}\n"
+    return "\n".join(parts) + f"\n* {cell} as {schematic} writes it (written by layout/pex_ports.py --hier)\n" + top
+
+
+def main():
+    args = sys.argv[1:]
+    merge = "--merge" in args
+    args = [a for a in args if a != "--merge"]
+    schematic = None
+    if "--hier" in args:
+        k = args.index("--hier")
+        if k + 1 >= len(args):
+            fail("--hier needs the schematic")
+        schematic = args[k + 1]
+        del args[k:k + 2]
+    if len(args) < 3:
+        fail("usage: pex_ports.py [--merge] [--hier SCHEMATIC] OUT CELL PORT...")
+    out, cell, ports = Path(args[0]), args[1], args[2:]
+    text = hier_cell(out, cell, ports, merge, schematic) if schematic else flat_cell(out, cell, ports, merge)
+    (out / f"{cell}.pex.spice").write_text(text)
     print(f"pex_ports: wrote {out / f'{cell}.pex.spice'} (.subckt {cell} {' '.join(ports)})")
 
 

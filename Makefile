@@ -65,8 +65,9 @@ test: pytest signoff
 # port, so Magic calls its substrate VSUBS, a node inside the subcircuit that only capacitors reach
 # (no operating point); it is the core's VSS, ground in every bench, so its capacitors go to node
 # 0, as signoff's own extraction ties an untied substrate to ground. The clamp's two subcells are
-# extracted apart out of robeh_clamp.gds and kept as the schematic's two subcircuits under
-# robeh_clamp (pex_ports.py --hier), since the loop bench instantiates them apart.
+# also extracted apart out of robeh_clamp.gds and written beside the whole clamp's extraction as
+# the schematic's two subcircuits (pex_ports.py --hier), since the loop bench instantiates them
+# apart.
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@test -n "$(PDK_ROOT)" && test -f $(MAGIC_RC) || { echo "layout: no kit Magic set-up at '$(MAGIC_RC)' (PDK_ROOT)"; exit 1; }
@@ -100,6 +101,8 @@ layout:
 	  OUT=build/layout.new GDS=robeh_clamp CELL=$$c PORTS="VOUT GATE VSS" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_mult_pex.tcl < /dev/null > build/layout.new/$${c}_pex.log 2>&1; \
 	  if grep -q "^Error" build/layout.new/$${c}_pex.log || ! test -s build/layout.new/pex/$${c}_flat.spice; then tail -20 build/layout.new/$${c}_pex.log; exit 1; fi; \
 	done
+	OUT=build/layout.new CELL=robeh_clamp PORTS="VOUT VSS" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_mult_pex.tcl < /dev/null > build/layout.new/clamp_pex.log 2>&1; \
+	  if grep -q "^Error" build/layout.new/clamp_pex.log || ! test -s build/layout.new/pex/robeh_clamp_flat.spice; then tail -20 build/layout.new/clamp_pex.log; exit 1; fi
 	$(PYTHON) layout/pex_ports.py --merge --hier cells/robeh_clamp.spice build/layout.new robeh_clamp VOUT VSS
 	@if grep -q VSUBS build/layout.new/robeh_clamp.pex.spice; then echo "layout: robeh_clamp's substrate is not on VSS"; exit 1; fi
 	rm -rf build/layout && mv build/layout.new build/layout

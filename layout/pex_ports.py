@@ -6,10 +6,12 @@ Reads OUT/pex/CELL_flat.spice (layout/robeh_mult_pex.tcl) and writes OUT/CELL.pe
 subcircuit CELL has exactly the ports PORT... in that order; a missing file or a port missing or
 out of order stops it with exit 1 and no file written.
 
---hier keeps CELL's subcircuits as SCHEMATIC has them (robeh_clamp: its sense and its shunt, which
-the loop bench instantiates apart): each subcircuit that SCHEMATIC's CELL instantiates is read
-from its own flat extraction OUT/pex/SUB_flat.spice, with SCHEMATIC's ports for it, and CELL
-follows as SCHEMATIC writes it, instances only; CELL's own wiring between them is not extracted.
+--hier also keeps CELL's subcircuits as SCHEMATIC has them (robeh_clamp: its sense and its shunt,
+which the loop bench instantiates apart): each subcircuit that SCHEMATIC's CELL instantiates is
+read from its own flat extraction OUT/pex/SUB_flat.spice, with SCHEMATIC's ports for it, and
+written before CELL. CELL stays the flat extraction of the whole cell; Magic's names of its
+subcells' nets (xsense.REF) are written xsense_REF, as signoff names the inner nets of an
+extracted cell when a deck probes v(xdut.xsense.ref).
 
 --merge joins the fingers of one device, as the schematic writes them: MOS instances of one
 model, gate, bulk, length and finger width between the same two nodes (drain and source either
@@ -87,18 +89,18 @@ def flat_cell(out, cell, ports, merge):
 
 
 def hier_cell(out, cell, ports, merge, schematic):
-    """--hier: CELL's subcircuits from their own extractions, then CELL as SCHEMATIC has it."""
+    """--hier: CELL's subcircuits from their own extractions, then CELL's flat extraction."""
     text = Path(schematic).read_text()
     heads = {m[0].lower(): m[1].split() for m in re.findall(r"^\.subckt\s+(\S+)(.*)$", text, re.M | re.I)}
-    if heads.get(cell.lower()) != ports:
-        fail(f"{schematic}: .subckt {cell} {heads.get(cell.lower())}, expected {ports}")
-    body = re.search(rf"^\.subckt\s+{cell}\b.*?$(.*?)^\.ends\b", text, re.M | re.I | re.S).group(1)
-    inst = [ln.split() for ln in body.splitlines() if ln.strip() and not ln.startswith("*")]
-    if not inst or any(f[0][0] not in "xX" or f[-1].lower() not in heads for f in inst):
-        fail(f"{schematic}: {cell} must hold instances of its own subcircuits only")
-    parts = [flat_cell(out, f[-1], heads[f[-1].lower()], merge) for f in inst]
-    top = f".subckt {cell} {' '.join(ports)}\n" + "".join(" ".join(f) + "\n" for f in inst) + f".ends {cell}\n"
-    return "\n".join(parts) + f"\n* {cell} as {schematic} writes it (written by layout/pex_ports.py --hier)\n" + top
+    body = re.search(rf"^\.subckt\s+{cell}\b.*?$(.*?)^\.ends\b", text, re.M | re.I | re.S)
+    if not body:
+        fail(f"{schematic} has no subcircuit {cell}")
+    subs = [ln.split()[-1] for ln in body.group(1).splitlines() if ln[:1] in ("x", "X")]
+    if not subs or any(sub.lower() not in heads for sub in subs):
+        fail(f"{schematic}: {cell} instantiates no subcircuit of its own file")
+    parts = [flat_cell(out, sub, heads[sub.lower()], merge) for sub in subs]
+    top = re.sub(r"(?<![\w.])([xX]\w*)\.(\w+)", r"\1_\2", flat_cell(out, cell, ports, merge))
+    return "\n".join(parts + [top])
 
 
 def main():

@@ -200,7 +200,7 @@ set xd [expr {$xtr + 3.36}]
 set yd [expr {3*$hyn}]
 put $nd xd $xd $yd
 set xp [expr {$xd - 0.59}]
-set ypp 19.0
+set ypp [expr {4*$hyn + 2.86}]    ;# just above XD: GATE's wire stays short (its capacitance costs margin)
 put $pp xp $xp $ypp
 set xedge [expr {$xd + 1.7}]
 # GATE: XN1's right pad to XD's drain, and XD's drain up to its gate strip
@@ -273,14 +273,13 @@ set ns [proto sky130_fd_pr__nfet_01v8 w $SH_W l $UL nf 1 m 1 guard 1]
 put $ns xsh 0 0
 set shy [expr {$SH_W/2.0 + 0.785}]     ;# ring half sides (the generator's, one finger)
 set shx 0.79
-# gate: straps over the pads above and below, closed round both ends outside the ring
+# gate: one metal-1 strap over the lower pad, out to the left where GATE arrives (no loop: GATE's
+# wiring capacitance costs the loop margin); the upper pad grown to the least metal-1 area
 set sgx [expr {$shx + 0.585}]
 set ys [expr {$SH_W/2.0}]
 set gy1 [expr {$ys + 0.205}]; set gy2 [expr {$ys + 0.435}]
-paintr metal1 [expr {-$sgx-0.5}] $gy1 [expr {$sgx+0.5}] $gy2
-paintr metal1 [expr {-$sgx-0.5}] [expr {-$gy2}] [expr {$sgx+0.5}] [expr {-$gy1}]
-paintr metal1 [expr {-$sgx-0.5}] [expr {-$gy2}] [expr {-$sgx}] $gy2
-paintr metal1 $sgx [expr {-$gy2}] [expr {$sgx+0.5}] $gy2
+paintr metal1 [expr {-$sgx-0.5}] [expr {-$gy2}] 0.3 [expr {-$gy1}]
+paintr metal1 -0.145 [expr {$ys+0.16}] 0.145 [expr {$ys+0.46}]
 # source (left strip) to the VSS bar over the lower half, which also takes the ring's lower side;
 # drain (right strip) to the VOUT bar over the upper half
 paintr via1 -0.35 [expr {-$ys+0.15}] -0.09 -0.3
@@ -291,7 +290,7 @@ set sb [expr {$shy + 1.2}]
 paintr metal2 -1.2 -$sb 1.2 -0.2
 paintr metal2 -1.2 0.2 1.2 $sb
 lab VOUT metal2 0.0 [expr {$sb-0.4}] 1
-lab GATE metal1 [expr {-$sgx-0.25}] 0.0 2
+lab GATE metal1 [expr {-$sgx-0.25}] [expr {-($gy1+$gy2)/2.0}] 2
 lab VSS  metal2 0.0 [expr {-$sb+0.4}] 3
 
 # ================= the top cell =================
@@ -299,18 +298,20 @@ load robeh_clamp
 getcell robeh_clamp_sense child 0 0 parent 0 0
 identify xsense
 set xsh [expr {$xedge + 1.0 + $sgx + 0.5}]
-getcell robeh_clamp_shunt child 0 0 parent [um $xsh] [um $yd]
+set ysh [expr {$yd + 0.07 + ($gy1+$gy2)/2.0}]   ;# the shunt's gate strap level with GATE
+getcell robeh_clamp_shunt child 0 0 parent [um $xsh] [um $ysh]
 identify xshunt
-# GATE: the sense cell's metal 2 over to the shunt's gate loop
+# GATE: the sense cell's metal 2 over to the shunt's gate strap
 paintr metal2 [expr {$xedge-0.5}] [expr {$yd-0.06}] [expr {$xsh-$sgx-0.12}] [expr {$yd+0.2}]
 via_at [expr {$xsh-$sgx-0.25}] [expr {$yd+0.07}] m1 m2
-# VSS: the rail on across the shunt's VSS bar
+# VSS: the rail on under the shunt and up into its VSS bar
 set xse [expr {$xsh+1.2}]
 paintr metal2 [expr {$xedge-0.5}] [expr {$yvss-$RAIL/2.0}] $xse [expr {$yvss+$RAIL/2.0}]
+paintr metal2 [expr {$xsh-1.2}] [expr {$yvss-$RAIL/2.0}] $xse [expr {$ysh-$sb+0.5}]
 # VOUT: the rail on over the shunt and down in metal 3 onto its VOUT bar
 paintr metal3 [expr {$xedge-0.5}] [expr {$yvo-$RAIL/2.0}] $xse [expr {$yvo+$RAIL/2.0}]
-paintr metal3 [expr {$xsh-1.2}] [expr {$yd+1.0}] $xse $yvo
-for {set k 0} {$k < 7} {incr k} { via_at $xsh [expr {$yd+1.5+$k}] m2 m3 }
+paintr metal3 [expr {$xsh-1.2}] [expr {$ysh+1.0}] $xse $yvo
+for {set k 0} {$k < 7} {incr k} { via_at $xsh [expr {$ysh+1.5+$k}] m2 m3 }
 proc labp {name layer x y {port 0}} {
     paintr $layer [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
     lab $name $layer $x $y $port

@@ -241,6 +241,12 @@ ringstrip 1.0 [expr {$xfr+0.455}] $ytop
 via_at $xf $ytop m1 m2
 paintr metal2 [expr {$xf-0.13}] $ytop [expr {$xf+0.13}] $yvo
 via_at $xf $yvo m2 m3
+# a VOUT plane (metal 2) over the nfet column: its gate wiring (BIAS, 8.5 fF a device) couples to
+# VOUT beside XCC and not only to VSS; without it the chain's 0 dBm run still creeps up at 16 us
+set px1 [expr {$xn-$hxs+0.9}]; set px2 [expr {$xn+$hxs-1.5}]
+paintr metal2 $px1 1.9 $px2 [expr {20*$hyn-0.4}]
+via_at [expr {$px2-1.0}] [expr {20*$hyn-0.7}] m2 m3
+paintr metal3 [expr {$px2-1.25}] [expr {20*$hyn-0.9}] [expr {$px2-0.75}] $yvo
 # VSS: the nfet column's ring and its jog between XA4 and XM6, the threshold sink's ring
 ringstrip [expr {$xn-$hxs+1.0}] [expr {$xn+$hxs-1.6}] 0
 ringtie [expr {$xn-$hxs}] [expr {$xn-$hxs+0.455}] [expr {8*$hyn-0.4}] [expr {8*$hyn+0.4}]

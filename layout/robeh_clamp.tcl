@@ -247,6 +247,11 @@ set px1 [expr {$xn-$hxs+0.9}]; set px2 [expr {$xn+$hxs-1.5}]
 paintr metal2 $px1 1.9 $px2 [expr {20*$hyn-0.4}]
 via_at [expr {$px2-1.0}] [expr {20*$hyn-0.7}] m2 m3
 paintr metal3 [expr {$px2-1.25}] [expr {20*$hyn-0.9}] [expr {$px2-0.75}] $yvo
+# and a BIAS plate (metal 3) over the plane, from BIAS's riser: at slow_cold the plane alone left
+# the 0 dBm run creeping
+paintr metal3 $px1 1.9 [expr {$px2-1.75}] [expr {20*$hyn-0.4}]
+via_at $xbias 10.0 m2 m3
+paintr metal3 [expr {$xbias-0.25}] 9.75 [expr {$px1+0.5}] 10.25
 # VSS: the nfet column's ring and its jog between XA4 and XM6, the threshold sink's ring
 ringstrip [expr {$xn-$hxs+1.0}] [expr {$xn+$hxs-1.6}] 0
 ringtie [expr {$xn-$hxs}] [expr {$xn-$hxs+0.455}] [expr {8*$hyn-0.4}] [expr {8*$hyn+0.4}]

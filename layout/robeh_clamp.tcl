@@ -28,6 +28,7 @@ set CR_S   6.0     ;# ref MIM side
 # Layout choices (um):
 set GAP    2.57    ;# feed column to nfet column (n-well clear of the p-taps)
 set RAIL   0.80    ;# VSS rail (metal 2) and VOUT rail (metal 3) width
+set PLATE_H 6.4    ;# BIAS plate over the nfet column's VOUT plane, height (its share of a rise)
 
 set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/layout"}]
 file mkdir $out
@@ -249,9 +250,9 @@ via_at [expr {$px2-1.0}] [expr {20*$hyn-0.7}] m2 m3
 paintr metal3 [expr {$px2-1.25}] [expr {20*$hyn-0.9}] [expr {$px2-0.75}] $yvo
 # and a BIAS plate (metal 3) over the plane, from BIAS's riser: at slow_cold the plane alone left
 # the 0 dBm run creeping
-paintr metal3 $px1 1.9 [expr {$px2-1.75}] [expr {20*$hyn-0.4}]
-via_at $xbias 10.0 m2 m3
-paintr metal3 [expr {$xbias-0.25}] 9.75 [expr {$px1+0.5}] 10.25
+paintr metal3 $px1 1.9 [expr {$px2-1.75}] [expr {1.9+$PLATE_H}]
+via_at $xbias 5.0 m2 m3
+paintr metal3 [expr {$xbias-0.25}] 4.75 [expr {$px1+0.5}] 5.25
 # VSS: the nfet column's ring and its jog between XA4 and XM6, the threshold sink's ring
 ringstrip [expr {$xn-$hxs+1.0}] [expr {$xn+$hxs-1.6}] 0
 ringtie [expr {$xn-$hxs}] [expr {$xn-$hxs+0.455}] [expr {8*$hyn-0.4}] [expr {8*$hyn+0.4}]

@@ -138,3 +138,66 @@ t_up 7.16 / 9.47 / 6.20 us, v_close_first 1.141 / 1.063 / 1.126 V and n_close 1
 (start_<corner>_c1). At 0 dBm it gives 0.59 / 2.45 / 0.38 us, 1.395 / 1.498 / 1.200 V and n_close
 1 (start0_<corner>_c1). pce, model, rect, brownout, thresh and the inductor's edges were
 not rerun.
+
+## Layout
+
+Drawn by layout/robeh_clamp.tcl (`make layout`) from the kit's device generators: a top cell
+robeh_clamp with the two subcells robeh_clamp_sense and robeh_clamp_shunt side by side, joined at
+GATE. In the sense cell, from the left: the feed XF1-XF14, a column of 0.5/20 pfets in one n-well
+(n-taps on VOUT); the bias and sink stacks XA1-XA4 and XM6-XM1, a column of 0.5/20 nfets; then
+the threshold sink XN1-XN2 with the follower XC1 (12 fingers of 5/0.18) above it and the ref MIM
+XCR (bottom plate on VSS) above that; the start-up MIM XCC (bottom plate on VOUT) above the nfet
+column. In each series stack the devices' tap rings overlap, the gates are joined in metal 1 and
+drain and source in metal-1 jogs at alternate ends. At the edge that faces the shunt are the
+sense pfet XP and, level with the shunt's gate strap, the mirror's diode XD; XD and XSH are drawn
+alike (one finger each at L = 0.15, gate vertical). VSS is a metal-2 rail along the bottom with
+every p-tap ring on it, VOUT a metal-3 rail along the top. Over the nfet column lie a VOUT
+metal-2 plane and, over its lower third, a BIAS metal-3 plate (PLATE_H): BIAS's wiring couples
+73 fF to VOUT beside XCC, against its 94 fF to VSS. 72 x 38 um (robeh_clamp.area_um2 2705 um2,
+wiring 435 fF).
+
+![robeh_clamp layout](robeh_clamp_layout.png)
+
+The extraction (build/layout/robeh_clamp.pex.spice, capacitance only) is the flat extraction of
+the whole cell, its subcells' nets written xsense_REF and so on, as signoff names the inner nets
+of an extracted cell, with the two subcells' own extractions beside it as robeh_clamp_sense and
+robeh_clamp_shunt (layout/pex_ports.py --hier). signoff/clamp.toml (DRC, LVS, clamp_sink on the
+extraction) ends SIGNOFF PASS. Three things came out of the drawing (the clamp-lay helper's
+attempts):
+- XSH is one finger of 12.5 um, as the schematic has it. 25 fingers of 0.5 um, an exact copy of
+  XD, sank 40-57 % less at 1.85 V: the kit's model takes each finger's own width, and a 0.5 um
+  finger has the narrow device's higher threshold.
+- GATE's wiring costs the loop margin (about 1 degree a fF at slow_cold): a gate loop round the
+  shunt and XP 16 um from XD (9.5 fF) gave 47.0 degrees at slow_cold; one gate strap and XP
+  beside XD (3.3 fF) give the figures below.
+- The gate wiring of the twelve long nfets on BIAS (94 fF to VSS, 8.5 fF for each 0.5/20 of the
+  generator) lowers the share of a fast rise that XCC couples onto BIAS, which then creeps up on
+  the feed's nA. In the chain from empty at 0 dBm VOUT then still rose by more than the bench's
+  1 mV in its last microsecond (vout_max unsettled): 7.8 mV at typ with neither plane nor plate,
+  5.2 mV at slow_cold with the plane alone. With the plate over the whole column the run
+  overshot and crept up at fast_hot (2.3 mV), with half of it by 1.03 mV. The last-microsecond
+  change is that sensitive to BIAS's coupling share; with a third of the plate it is -1.4 mV at
+  slow_cold and 0.16 mV at fast_hot.
+
+From the extraction (runs under build/clamp-lay/ of the clamp-lay branch; schematic in brackets:
+the same bench with --schematic, or for clamp and clampstab the rows above, from CI):
+
+| bench, figure | typ | slow_cold | fast_hot | runs |
+|---|---|---|---|---|
+| clampiv, i_1v0_na | 1.342 [1.341] | 0.273 [0.274] | 3.81 [3.85] | clampiv_<corner> |
+| clampiv, i_1v2_na | 10.60 [10.57] | 4.82 [4.80] | 19.58 [19.96] | clampiv_<corner> |
+| clampiv, i_1v35_na | 48.9 [48.7] | 22.4 [22.1] | 1562 [1930] | clampiv_<corner> |
+| clampiv, i_1v85_ua | 281.9 [282.8] | 361.0 [359.9] | 268.1 [274.0] | clampiv_<corner> |
+| clampiv, v_knee_10ua, V | 1.4414 [1.4416] | 1.4730 [1.4747] | 1.4215 [1.4169] | clampiv_<corner> |
+| clampstab, pm_deg (by hand, see below) | 75.90 [76.53] | 54.38 [54.35] | 78.99 [80.50] | stabx_<corner> |
+| clampstep, vout_min, V | 1.1503 [1.1502] | 1.1511 [1.1509] | 1.1494 [1.1494] | clampstep_<corner> |
+| clampstep, vout_pk, V | 1.7177 [1.7129] | 1.6836 [1.6820] | 1.7222 [1.7118] | clampstep_<corner> |
+| clampstep, vout_ripple_mv | 6.74 [5.46] | 5.35 [4.57] | 5.83 [4.26] | clampstep_<corner> |
+| clamp, 0 dBm, vout_max, V | 1.5314 [1.533] | 1.5347 [1.536] | 1.5236 [1.521] | clamp_<corner> |
+
+clampstab instantiates robeh_clamp_sense and robeh_clamp_shunt and not robeh_clamp, so
+`signoff sim` runs it on the schematic's two subcircuits even with the clamp's extraction
+configured (its pm_deg there is the schematic's), and a bench key cell = ["robeh_clamp"] is
+refused ("the deck of bench clampstab does not instantiate robeh_clamp"). The figures above are
+signoff's own deck of each corner (run.sp of clampstab_<corner>) with those two subcircuits
+replaced by an .include of the extraction, run by ngspice -b (stabx_<corner>/run.log).

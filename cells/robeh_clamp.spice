@@ -28,7 +28,8 @@ XA2 A1   BIAS A2  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20
 XA3 A2   BIAS A3  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20
 XA4 A3   BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20
 * start-up coupling, 10 x 10 um MIM (200 fF), bottom plate on VOUT: bias starts near VOUT/2 on a
-* fast rise (a 100 fF one left it at 0.35 V)
+* fast rise (a 100 fF one left it at 0.35 V); as drawn BIAS's wiring adds about 73 fF to VOUT
+* (a metal-3 plate over a VOUT plane, layout/robeh_clamp.tcl) against its 94 fF to VSS
 XCC BIAS VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * follower: low-Vt 60/0.18 against the 0.5/120 sink, about 0.45 V at the knee (typ); its rise with
 * temperature (0.21 V from slow_cold to fast_hot) cancels XP's fall: 150 uA within 0.04 V at

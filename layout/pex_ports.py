@@ -1,10 +1,17 @@
 """A cell's simulated netlist from its flat extraction: the top subcircuit renamed, ports checked.
 
-    python3 layout/pex_ports.py [--merge] [--series] [--xhigh-tc] OUT CELL PORT...
+    python3 layout/pex_ports.py [--merge] [--series] [--xhigh-tc] [--hier SCHEMATIC] OUT CELL PORT...
 
 Reads OUT/pex/CELL_flat.spice (layout/robeh_mult_pex.tcl) and writes OUT/CELL.pex.spice, whose
 subcircuit CELL has exactly the ports PORT... in that order; a missing file or a port missing or
 out of order stops it with exit 1 and no file written.
+
+--hier also keeps CELL's subcircuits as SCHEMATIC has them (robeh_clamp: its sense and its shunt,
+which the loop bench instantiates apart): each subcircuit that SCHEMATIC's CELL instantiates is
+read from its own flat extraction OUT/pex/SUB_flat.spice, with SCHEMATIC's ports for it, and
+written before CELL. CELL stays the flat extraction of the whole cell; Magic's names of its
+subcells' nets (xsense.REF) are written xsense_REF, as signoff names the inner nets of an
+extracted cell when a deck probes v(xdut.xsense.ref).
 
 --merge joins the fingers of one device, as the schematic writes them: MOS instances of one
 model, gate, bulk, length and finger width between the same two nodes (drain and source either
@@ -178,15 +185,8 @@ def merge_series(text, ports):
     return "\n".join(out) + "\n", len(res), len(chains)
 
 
-def main():
-    args = sys.argv[1:]
-    merge = "--merge" in args
-    tc = "--xhigh-tc" in args
-    series = "--series" in args
-    args = [a for a in args if a not in ("--merge", "--xhigh-tc", "--series")]
-    if len(args) < 3:
-        fail("usage: pex_ports.py [--merge] [--series] [--xhigh-tc] OUT CELL PORT...")
-    out, cell, ports = Path(args[0]), args[1], args[2:]
+def flat_cell(out, cell, ports, merge, series=False, tc=False):
+    """CELL's subcircuit from its flat extraction, renamed, its ports checked, with the options."""
     flat = out / "pex" / f"{cell}_flat.spice"
     if not flat.is_file():
         fail(f"{flat} is missing (run make layout)")
@@ -197,7 +197,7 @@ def main():
     if heads[0].split() != ports:
         fail(f"{flat}: ports {heads[0].split()}, expected {ports} in that order")
     text = re.sub(rf"^(\.subckt\s+){cell}_flat\b", rf"\g<1>{cell}", text, count=1, flags=re.M | re.I)
-    head = (f"* {cell} as drawn: Magic's extraction (devices, capacitance) of {cell}.gds (make layout);\n"
+    head = (f"* {cell} as drawn: Magic's extraction (devices, capacitance) of its GDS (make layout);\n"
             f"* written by layout/pex_ports.py\n")
     if merge:
         text, n = merge_fingers(text)
@@ -210,7 +210,47 @@ def main():
         head += (f"* res_xhigh_po lengths times xhigh_tc (--xhigh-tc): {n} instance(s); each run sets\n"
                  f"* xhigh_tc after this file (1 here, for the checks that read the sizes)\n"
                  f".param xhigh_tc = 1\n")
-    (out / f"{cell}.pex.spice").write_text(head + text)
+    return head + text
+
+
+def hier_cell(out, cell, ports, merge, schematic):
+    """--hier: CELL's subcircuits from their own extractions, then CELL's flat extraction."""
+    text = Path(schematic).read_text()
+    heads = {m[0].lower(): m[1].split() for m in re.findall(r"^\.subckt\s+(\S+)(.*)$", text, re.M | re.I)}
+    body = re.search(rf"^\.subckt\s+{cell}\b.*?$(.*?)^\.ends\b", text, re.M | re.I | re.S)
+    if not body:
+        fail(f"{schematic} has no subcircuit {cell}")
+    subs = [ln.split()[-1] for ln in body.group(1).splitlines() if ln[:1] in ("x", "X")]
+    if not subs or any(sub.lower() not in heads for sub in subs):
+        fail(f"{schematic}: {cell} instantiates no subcircuit of its own file")
+    parts = [flat_cell(out, sub, heads[sub.lower()], merge) for sub in subs]
+    top = re.sub(r"(?<![\w.])([xX]\w*)\.(\w+)", r"\1_\2", flat_cell(out, cell, ports, merge))
+    return "\n".join(parts + [top])
+
+
+def main():
+    args = sys.argv[1:]
+    merge = "--merge" in args
+    tc = "--xhigh-tc" in args
+    series = "--series" in args
+    args = [a for a in args if a not in ("--merge", "--xhigh-tc", "--series")]
+    schematic = None
+    if "--hier" in args:
+        k = args.index("--hier")
+        if k + 1 >= len(args):
+            fail("--hier needs the schematic")
+        schematic = args[k + 1]
+        del args[k:k + 2]
+        if series or tc:
+            fail("--hier takes no --series or --xhigh-tc")
+    if len(args) < 3:
+        fail("usage: pex_ports.py [--merge] [--series] [--xhigh-tc] [--hier SCHEMATIC] OUT CELL PORT...")
+    out, cell, ports = Path(args[0]), args[1], args[2:]
+    if schematic:
+        text = hier_cell(out, cell, ports, merge, schematic)
+    else:
+        text = flat_cell(out, cell, ports, merge, series, tc)
+    (out / f"{cell}.pex.spice").write_text(text)
     print(f"pex_ports: wrote {out / f'{cell}.pex.spice'} (.subckt {cell} {' '.join(ports)})")
 
 

@@ -1,6 +1,7 @@
 """layout/pex_ports.py on small flat netlists with known answers, no Magic: the --xhigh-tc rule
 (res_xhigh_po lengths times the corner's xhigh_tc, as the schematic writes them), the --series
-rule (units in series joined, their inner nodes' capacitors shared between the ends), and the
+rule (units in series joined, their inner nodes' capacitors shared between the ends), the --hier
+rule (a cell's halves beside its whole flat extraction, for the clamp's loop bench), and the
 rename and port check that every drawn cell's extraction goes through."""
 import os
 import subprocess
@@ -96,3 +97,44 @@ def test_series_joins_a_chain_and_shares_its_capacitors():
     assert caps[("A", "B")] == pytest.approx(0.5)
     assert caps[("VSS", "m1")] == pytest.approx(2.0)
     assert "X5 m1 VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15" in lines
+
+
+SCHEM = """* robeh_y: two halves joined at G
+.subckt robeh_y A VSS
+xs A G VSS robeh_y_s
+xh A G VSS robeh_y_h
+.ends robeh_y
+.subckt robeh_y_s A G VSS
+.ends robeh_y_s
+.subckt robeh_y_h A G VSS
+.ends robeh_y_h
+"""
+
+
+def _flat(name, ports, body):
+    return f"* NGSPICE file created from {name}_flat.ext\n\n.subckt {name}_flat {ports}\n{body}.ends\n"
+
+
+def test_hier_writes_the_halves_before_the_whole_cell(tmp_path):
+    """--hier: each half from its own flat extraction with the schematic's ports, then the whole
+    cell's flat extraction, whose subcell nets xs.R become xs_R; a half missing stops it."""
+    (tmp_path / "pex").mkdir()
+    (tmp_path / "pex" / "robeh_y_s_flat.spice").write_text(
+        _flat("robeh_y_s", "A G VSS", "X0 G R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"))
+    (tmp_path / "pex" / "robeh_y_flat.spice").write_text(
+        _flat("robeh_y", "A VSS", "X0 xs.G xs.R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+              "X1 A xs.G VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 ad=3.6 as=3.6 pd=25.6 ps=25.6\n"
+              "C0 xs.G VSS 3.3f\n"))
+    (tmp_path / "robeh_y.spice").write_text(SCHEM)
+    script = os.path.join(LAYOUT, "pex_ports.py")
+    args = [sys.executable, script, "--hier", str(tmp_path / "robeh_y.spice"), str(tmp_path), "robeh_y", "A", "VSS"]
+    bad = subprocess.run(args, capture_output=True, text=True)
+    assert bad.returncode != 0 and "robeh_y_h_flat.spice is missing" in bad.stderr
+    (tmp_path / "pex" / "robeh_y_h_flat.spice").write_text(
+        _flat("robeh_y_h", "A G VSS", "X0 A G VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 ad=3.6 as=3.6 pd=25.6 ps=25.6\n"))
+    subprocess.run(args, check=True, capture_output=True)
+    out = (tmp_path / "robeh_y.pex.spice").read_text().splitlines()
+    heads = [ln for ln in out if ln.startswith(".subckt")]
+    assert heads == [".subckt robeh_y_s A G VSS", ".subckt robeh_y_h A G VSS", ".subckt robeh_y A VSS"]
+    assert "X0 xs_G xs_R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" in out
+    assert "C0 xs_G VSS 3.3f" in out

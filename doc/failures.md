@@ -691,3 +691,42 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     own-form case in tests/test_model.py); the fit holds the three corners' curves within 4 %
     from 1.45 V up and within a factor of 2 in the first 50 mV of the knee, and model_agreement
     is met at every corner in the CI run of cf67dfd (at most 36.0 mV, fast_hot).
+69. **The drawn detector misses its slow_cold delay rows.** On the extraction of
+    layout/robeh_det.tcl (one transistor row between two wiring channels; four placements
+    recorded by the det-lay helper: links at the row's end, links beside the gates, O1 and NA
+    isolated, the bias cluster beside XMF), det_delay_close / det_delay_open are 1.74 / 1.87 us and
+    vsg_dead_fast 0.60 V at slow_cold, against 0.76 / 0.58 us and 0.04 V on the schematic with
+    its estimated wire loads. Cause, read by removing the extracted capacitors node by node from
+    scratch copies of the runs: the wiring on O1 (17 fF against the 2 fF estimate), which the
+    first stage slews with half of its 14 nA tail at -40 C, and on NBP (25 fF, 8 fF of it to VSS),
+    the pfet bias gate that a 1.5 nA leg must carry down with VOUT on a fall; with both nodes'
+    capacitors removed the rows pass (0.76 / 0.84 us, 0.048 V). Not fixed: the first stage and
+    the bias are to be made to tolerate some 20 fF there (or the cell drawn in two denser rows).
+    The chain keeps the schematic with its estimated wire loads (signoff/pending, layout-det);
+    the drawing passes DRC, LVS and its block row (signoff/det.toml).
+70. **The drawn detector's divider units cost the chain its time-out.** Drawn as 50 units of
+    116.25 um (the ratios by count: 22 + 20 + 8, RM 905 -> 930 um, so the open ratio stays 10/21
+    and the closed one is 14/25: the open threshold about 3 mV lower, the hysteresis 3 mV more),
+    the extraction held 54 resistor instances and their inner nodes, and the start-up chain run
+    on it overran signoff's 30-minute time-out. Fix: layout/pex_ports.py --series joins each
+    chain of units into one instance, sharing each inner node's capacitors between its ends
+    (known-answer test in tests/test_pex_ports.py); the start-up run then took 13 minutes, still
+    more than the 10 CPU-min a chain run may cost (one more reason the chain keeps the schematic).
+71. **The drawn clamp's wiring cost the loop its margin, and the 0 dBm run its settling.**
+    Attempts of the clamp-lay helper: a gate loop round the shunt with XP 16 um from XD put
+    9.5 fF on GATE and gave 47.0 degrees at slow_cold (54.4 on the schematic); one gate strap and
+    XP beside XD (3.3 fF) give 53.8. The gate wiring of the twelve long nfets on BIAS (94 fF to
+    VSS) lowered the share of a fast rise that XCC couples onto BIAS, and the chain from empty at
+    0 dBm then still rose by more than the bench's 1 mV in its last microsecond (vout_max
+    unsettled: 7.8 mV at typ): a VOUT plane over the nfet column and a BIAS plate over a third of
+    it (73 fF BIAS-VOUT in all; the whole plate overshot at fast_hot) settle it at every corner
+    (1.531 / 1.535 / 1.524 V). The plate is a wiring capacitance that LVS does not see; XCC's
+    comment in the schematic says so. The shunt stays one 12.5 um finger: 25 fingers of 0.5 um
+    (a copy of XD each) sank 40-57 % less at 1.85 V, the kit's narrow-device threshold.
+72. **The loop bench ran on the clamp's schematic with its extraction configured.** clampstab
+    instantiated only the two halves robeh_clamp_sense and robeh_clamp_shunt, so signoff kept
+    the deck's .include of the schematic (a bench key naming the cell is refused: the deck does
+    not instantiate it). Fix: the deck also instantiates the whole cell at the same current (copy
+    W, DC only) and prints split_dv_mv, the largest difference of its VOUT from the split copy's
+    (row clampstab_split, at most 1 mV); signoff then puts the extraction, which holds the two
+    halves beside the whole cell (pex_ports --hier), in place of the schematic.

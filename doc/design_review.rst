@@ -174,7 +174,9 @@ cf67dfd).
      - clamp_stability met: 76.5 / 54.4 / 80.5 degrees (typ / slow_cold / fast_hot; 32.5-35.6
        before), at the crossings 65.2-78.9 degrees (signoff run of crossings/robeh_crossings.toml
        on the clamp's branch, note 62); clamp, clamp_sink, clamp_leak, clamp_leak_hot, clamp_step,
-       clamp_release met in the sign-off run of the README.
+       clamp_release met in the sign-off run of the README. The clamp drawn (V9): clampstab on
+       its extraction 75.8 / 53.8 / 79.6 degrees, clampstab_split at most 0.014 mV (CI run of
+       c67089f; notes 71, 72).
    * - V4
      - Sensitivity at fast_hot had 6 mV of margin.
      - serious
@@ -212,29 +214,37 @@ cf67dfd).
        slow_cold / fast_hot; 1.103 us and 0.811 V at slow_cold before); own current closed
        72.1 / 38.3 / 219.3 nA (66.5 / 36.3 / 221.4 before): up 2 nA at slow_cold, which costs
        under 1 mV of V_L there (sense -3.9 mV, within V8's 5 mV). Falls of 1 V/us or faster
-       at slow_cold still keep the switch closed to their bottom (scratch runs, note 64).
+       at slow_cold still keep the switch closed to their bottom (scratch runs, note 64). These
+       are the schematic's figures with its estimated wire loads (0.760 / 0.584 us and 0.039 V
+       at slow_cold in the CI run of c67089f); the drawn detector's extraction misses them at
+       slow_cold (1.74 / 1.87 us, 0.60 V, note 69), so it is not built (V9).
    * - V8
      - Drawing could undo the rectifier's margin unseen.
      - serious
      - The match drawn with the multiplier and the tank tuned on both extractions (rectifier
-       issue); the switch and the store drawn in this issue; sense, pce, startup,
-       detector_startup and clamp set beside the rectifier issue's named run (CI run of 4bb7ace).
-     - signoff/match.toml, switch.toml, store.toml (DRC, LVS, each its row); every chain row on
-       the extractions; the five rows against the CI run of 4bb7ace.
-     - sense 1.352 / 1.151 / 1.214 V (typ / slow_cold / fast_hot, the sign-off run of the
-       README) against 1.287 / 1.153 / 1.167 V in the CI run of 4bb7ace: typ +65 mV and fast_hot
-       +47 mV (the clamp's sharper knee, W3), slow_cold -2 mV, within 5 mV; the other four rows
-       in the README's Results beside that run.
+       issue); the switch, the store (in this issue's first part) and the clamp drawn, each
+       simulated from its extraction in every chain row; sense, pce, startup, detector_startup
+       and clamp set beside the earlier named runs.
+     - signoff/match.toml, switch.toml, store.toml, clamp.toml (DRC, LVS, each its row); every
+       chain row on the extractions; the five rows against the CI runs of 4bb7ace and cf67dfd.
+     - CI run of c67089f (the clamp drawn) against that of cf67dfd: sense 1.350 / 1.151 / 1.214 V
+       (typ / slow_cold / fast_hot; -2 / -1 / 0 mV), pce 0 / 3.82 / 0 % (the same), startup
+       7.27 / 10.23 / 6.32 us (+0.06 / +0.11 / +0.08 us), detector_startup at least 1.101 V
+       (-3.5 mV), clamp 1.532 / 1.535 / 1.524 V (-1 / -1 / +3 mV): each within 5 mV or its
+       row's margin. Against 4bb7ace: sense +63 / -2 / +47 mV (the clamp's sharper knee, W3);
+       startup 0.4 to 1.0 us slower (note 66).
    * - V9
      - Cells drawn before their design is settled.
      - serious
      - A cell is drawn once its rows pass at the corners and crossings: the switch and the
-       store in this issue; the clamp and the detector, whose rows pass only since this issue,
-       are not drawn yet.
-     - signoff/switch.toml and signoff/store.toml list only those two cells; signoff/pending
-       (layout-clamp, layout-det) with their reasons.
-     - switch and store SIGNOFF PASS (DRC, LVS, switch_drop and switch_leak as extracted,
-       store_cap 4.1-5.3 %); layout-clamp and layout-det listed in signoff/pending.
+       store, then the clamp once its loop was closed, in this issue; the detector is drawn, but
+       its extraction misses the slow_cold delay rows, so it is not built and the chain keeps
+       its schematic with estimated wire loads.
+     - signoff/switch.toml, store.toml, clamp.toml and det.toml (DRC, LVS, one row each on the
+       block alone); signoff/pending (layout-det) with its reason.
+     - switch, store, clamp and det SIGNOFF PASS in the CI run of c67089f (clamp_sink 361.0 uA
+       on the extraction; the detector's close threshold on its extraction 1.0605-1.0616 V);
+       layout-det in signoff/pending (note 69).
 
 Fourth review (W1 to W4, the drawn rectifier and match). Figures from the runs named in each row
 (working tree of 2026-12-25) and, where the row says so, the sign-off run of the README.

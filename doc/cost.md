@@ -1,13 +1,51 @@
 # Cost of the sign-off run
 
-Made by `python3 doc/cost_table.py` from the CI run of .ci/run on a clean clone of commit cf67dfd (2026-12-25, 8 cores, empty HOME; the model's sweep, make sweep, shared the machine for its last 4 minutes; .ci/run took 27 min 26 s of wall time, make test 1626 s). A run's time is the span of its folder's file times (about its CPU time where as many runs ran as there were cores).
+Made by `python3 doc/cost_table.py` from the CI run of c67089f. A run's time is the span of its folder's file times (about its CPU time where as many runs ran as there were cores).
+
+## clamp: verdict PASS
+
+| check | seconds (wall) |
+|---|---|
+| lock | 0 |
+| drc | 7 |
+| lvs | 2 |
+| pex | 2 |
+| lef | 0 |
+| spec | 5 |
+| rebuilt | 0 |
+| goals | 0 |
+| faults | 0 |
+
+| bench | runs | minutes, all runs | minutes, longest run |
+|---|---|---|---|
+| clampiv | 1 | 0.1 | 0.1 |
+| all | 1 | 0.1 | |
+
+## det: verdict PASS
+
+| check | seconds (wall) |
+|---|---|
+| lock | 0 |
+| drc | 7 |
+| lvs | 2 |
+| pex | 2 |
+| lef | 0 |
+| spec | 2 |
+| rebuilt | 0 |
+| goals | 0 |
+| faults | 0 |
+
+| bench | runs | minutes, all runs | minutes, longest run |
+|---|---|---|---|
+| detthresh | 3 | 0.0 | 0.0 |
+| all | 3 | 0.0 | |
 
 ## match: verdict PASS
 
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 4 |
+| drc | 5 |
 | lvs | 1 |
 | pex | 1 |
 | lef | 0 |
@@ -26,14 +64,14 @@ Made by `python3 doc/cost_table.py` from the CI run of .ci/run on a clean clone 
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 6 |
+| drc | 8 |
 | lvs | 1 |
 | pex | 1 |
 | lef | 0 |
-| spec | 7 |
+| spec | 8 |
 | rebuilt | 0 |
 | goals | 0 |
-| faults | 6 |
+| faults | 15 |
 
 | bench | runs | minutes, all runs | minutes, longest run |
 |---|---|---|---|
@@ -49,42 +87,42 @@ Made by `python3 doc/cost_table.py` from the CI run of .ci/run on a clean clone 
 | liberty | 0 |
 | arcs | 0 |
 | reference | 0 |
-| spec | 1448 |
+| spec | 1821 |
 | rebuilt | 0 |
 | goals | 0 |
-| faults | 120 |
+| faults | 162 |
 
 | bench | runs | minutes, all runs | minutes, longest run |
 |---|---|---|---|
-| brownout | 1 | 5.7 | 5.7 |
-| clamp | 3 | 20.9 | 7.2 |
-| clampiv | 3 | 0.0 | 0.0 |
-| clampstab | 3 | 0.1 | 0.0 |
-| clampstep | 3 | 0.0 | 0.0 |
+| brownout | 1 | 7.4 | 7.4 |
+| clamp | 3 | 26.6 | 9.0 |
+| clampiv | 3 | 0.1 | 0.0 |
+| clampstab | 3 | 0.2 | 0.1 |
+| clampstep | 3 | 0.1 | 0.0 |
 | detdelay | 1 | 0.0 | 0.0 |
-| detramp | 3 | 0.1 | 0.1 |
+| detramp | 3 | 0.1 | 0.0 |
 | iq | 1 | 0.0 | 0.0 |
-| model | 3 | 22.8 | 7.8 |
-| pce | 3 | 17.4 | 6.0 |
-| rect | 3 | 5.9 | 2.0 |
-| release | 3 | 9.5 | 3.3 |
-| sense | 4 | 27.0 | 6.9 |
-| snap | 3 | 18.2 | 6.1 |
-| startup | 6 | 32.2 | 9.0 |
+| model | 3 | 28.0 | 9.8 |
+| pce | 3 | 21.9 | 7.6 |
+| rect | 3 | 7.8 | 2.8 |
+| release | 3 | 11.9 | 4.1 |
+| sense | 4 | 34.2 | 8.9 |
+| snap | 3 | 24.1 | 8.1 |
+| startup | 6 | 39.9 | 11.1 |
 | switchdc | 2 | 0.0 | 0.0 |
-| thresh | 93 | 8.2 | 0.4 |
-| all | 138 | 168.3 | |
+| thresh | 93 | 5.1 | 0.1 |
+| all | 138 | 207.6 | |
 
 ## store: verdict PASS
 
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 6 |
+| drc | 8 |
 | lvs | 1 |
 | pex | 1 |
 | lef | 0 |
-| spec | 1 |
+| spec | 2 |
 | rebuilt | 0 |
 | goals | 0 |
 | faults | 0 |
@@ -113,5 +151,4 @@ Made by `python3 doc/cost_table.py` from the CI run of .ci/run on a clean clone 
 | switchdc | 2 | 0.0 | 0.0 |
 | all | 2 | 0.0 | |
 
-All bench runs: 169 minutes (the faults' reruns are in the faults check's seconds above).
-
+All bench runs: 208 minutes (the faults' reruns are in the faults check's seconds above).

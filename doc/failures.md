@@ -730,3 +730,15 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     W, DC only) and prints split_dv_mv, the largest difference of its VOUT from the split copy's
     (row clampstab_split, at most 1 mV); signoff then puts the extraction, which holds the two
     halves beside the whole cell (pex_ports --hier), in place of the schematic.
+73. **CI over its 30 minutes, the start-up run over its 10 CPU-min.** The CI run of c67089f took
+    2087 s in `make test` (about 35 min in all) and its longest chain run, the -14 dBm start-up,
+    11.1 min (doc/cost.md, 208 bench-minutes against 168 in the CI run of cf67dfd). Read from
+    runs on this machine after it: the start-up at typ took 649 s of CPU with the clamp as its
+    schematic (a scratch configuration without the clamp's [[cell]], build/lead/t/startup_noclamp)
+    and 695 s with its extraction (build/lead/t/startup_ext, with one more run sharing the
+    machine), so the drawn clamp costs some 7 %; the rest is the decks' one ngspice thread since
+    16d7325 (note 67), which the cost table of cf67dfd, run multi-threaded, did not carry, and
+    the machine's speed on the day (the rectifier bench, which holds no clamp, took 2.8 min in
+    the CI run against 2.0). Not mended in this issue: the chain's run lengths and the
+    extraction's smallest capacitors are where a cut would be sought, each checked against the
+    rows it serves.

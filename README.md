@@ -75,11 +75,14 @@ detdelay, detramp, iq) on its schematic beside the extracted clamp, switch and s
 switch's drop and leakage rows on its extraction; model_agreement on the Verilog-A model against
 the same chain. signoff/det.toml's row is the drawn detector's close threshold on its extraction.
 
-Two CI runs of the same cells (commits 1df6f64 and c67089f, the second adding only the
-clampstab row's as_printed key and records) gave close_threshold's 3-sigma range at fast_hot as
-1.0158-1.081 V and 1.0059-1.0944 V: Magic writes the extractions' capacitors in a different order
-on each build (the same capacitors, checked by sorting), and whether that moves the mismatch
-samples' slow-ramp crossings by so much is not traced; both are within 0.975-1.125 V.
+Three CI runs of the same cells (commits 1df6f64, c67089f and a2385fa; the later two adding only
+the clampstab row's as_printed key and records) gave close_threshold's 3-sigma range at fast_hot
+as 1.0158-1.081, 1.0059-1.0944 and 1.0029-1.0895 V, and hysteresis's lower end as 0.124, 0.118
+and 0.114 V, every other row alike: the mismatch samples' seeds are fixed, but Magic writes the
+extractions' capacitors in a different order on each build (the same capacitors, checked by
+sorting), and whether that moves the samples' slow-ramp crossings by so much is not traced; all
+are within 0.975-1.125 V and above 0.1 V. The CI run of a2385fa (records only after c67089f)
+ended as that of c67089f (robeh SIGNOFF OPEN, the six others PASS) with `make test` in 1930 s.
 
 signoff/robeh.toml:
 

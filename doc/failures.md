@@ -741,4 +741,5 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     the machine's speed on the day (the rectifier bench, which holds no clamp, took 2.8 min in
     the CI run against 2.0). Not mended in this issue: the chain's run lengths and the
     extraction's smallest capacitors are where a cut would be sought, each checked against the
-    rows it serves.
+    rows it serves. The CI run of a2385fa (the same cells) took 1930 s in `make test`, still over
+    the aim.

@@ -703,7 +703,8 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     capacitors removed the rows pass (0.76 / 0.84 us, 0.048 V). Not fixed: the first stage and
     the bias are to be made to tolerate some 20 fF there (or the cell drawn in two denser rows).
     The chain keeps the schematic with its estimated wire loads (signoff/pending, layout-det);
-    the drawing passes DRC, LVS and its block row (signoff/det.toml).
+    the drawing passes DRC, LVS and its block row (signoff/det.toml). Each placement's figures
+    were read after its run; no prediction was written before the runs.
 70. **The drawn detector's divider units cost the chain its time-out.** Drawn as 50 units of
     116.25 um (the ratios by count: 22 + 20 + 8, RM 905 -> 930 um, so the open ratio stays 10/21
     and the closed one is 14/25: the open threshold about 3 mV lower, the hysteresis 3 mV more),
@@ -722,7 +723,9 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     it (73 fF BIAS-VOUT in all; the whole plate overshot at fast_hot) settle it at every corner
     (1.531 / 1.535 / 1.524 V). The plate is a wiring capacitance that LVS does not see; XCC's
     comment in the schematic says so. The shunt stays one 12.5 um finger: 25 fingers of 0.5 um
-    (a copy of XD each) sank 40-57 % less at 1.85 V, the kit's narrow-device threshold.
+    (a copy of XD each) sank 40-57 % less at 1.85 V, the kit's narrow-device threshold. Each
+    attempt's figures were read after its run; no prediction was written before the runs, and the
+    plate's third was found by trying the whole, a half and a third.
 72. **The loop bench ran on the clamp's schematic with its extraction configured.** clampstab
     instantiated only the two halves robeh_clamp_sense and robeh_clamp_shunt, so signoff kept
     the deck's .include of the schematic (a bench key naming the cell is refused: the deck does
@@ -743,3 +746,14 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     extraction's smallest capacitors are where a cut would be sought, each checked against the
     rows it serves. The CI run of a2385fa (the same cells) took 1930 s in `make test`, still over
     the aim.
+74. **The CI run of 1df6f64 ended SIGNOFF FAIL on clampstab_split.** The new row's figure, some
+    microvolts written in mV (0.014 at most), looked to signoff like a figure in the wrong unit,
+    and it asks for such a figure to be declared. Fix: the clampstab bench declares split_dv_mv
+    as printed (as the model and rect benches do theirs); the row is met at every corner in the
+    CI runs of c67089f and a2385fa.
+75. **A mismatch sample of the drawn detector jumped to a false solution.** On the extraction with
+    the divider's 54 unit resistors unjoined, fast_hot sample 10 of the thresh run put VOUT at
+    2.3 V within the run before any closing, which no source in the bench can drive (a false
+    solution of the solver; det-lay helper's run). It did not recur on the extraction with the
+    units joined (pex_ports --series, note 70), the one the detector's configuration uses; the
+    chain does not simulate the drawn detector (note 69).

@@ -41,14 +41,20 @@ chain: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The six block configurations run one after another beside the chain's (they take a core for
+# about two minutes, the chain's all eight for about 25), each into its own log, printed when
+# the chain's run is done; any of the seven that fails fails the target.
+BLOCK_CONFIGS := multiplier match switch store clamp det
 signoff: layout model
-	$(SIGNOFF) run signoff/multiplier.toml
-	$(SIGNOFF) run signoff/match.toml
-	$(SIGNOFF) run signoff/switch.toml
-	$(SIGNOFF) run signoff/store.toml
-	$(SIGNOFF) run signoff/clamp.toml
-	$(SIGNOFF) run signoff/det.toml
-	$(SIGNOFF) run $(CONFIG)
+	@mkdir -p build/signoff_logs
+	@( rc=0; for b in $(BLOCK_CONFIGS); do \
+	    $(SIGNOFF) run signoff/$$b.toml > build/signoff_logs/$$b.txt 2>&1 || rc=1; \
+	  done; exit $$rc ) & blocks=$$!; \
+	$(SIGNOFF) run $(CONFIG); chain=$$?; \
+	wait $$blocks; blk=$$?; \
+	for b in $(BLOCK_CONFIGS); do echo "== signoff run signoff/$$b.toml"; cat build/signoff_logs/$$b.txt; done; \
+	echo "signoff: chain configuration exit $$chain, block configurations exit $$blk"; \
+	test $$chain -eq 0 && test $$blk -eq 0
 
 crossings: layout
 	@mkdir -p build/crossings

@@ -1,8 +1,9 @@
 startup: the chain from empty at {pav_dbm} dBm into {iload} A behind the switch with C_L = 1 pF
 * Every node starts at 0 V (uic), the RF source is on from t = 0.
-* Run length and step: 25 us at 31.25 ps (35 points a cycle) below -5 dBm, so that the run stays
-* within 10 CPU-min with the extracted multiplier (30 us at 25 ps took 12.9 min in CI); the
-* -14 dBm start-up is up after about 6 us, and the 10 us past the 15 us limit show it stays up.
+* Run length and step: 21 us at 31.25 ps (35 points a cycle) below -5 dBm, so that the run stays
+* within 10 CPU-min on the extracted cells (25 us took 11.1 min in CI); the -14 dBm start-up is
+* up after 6-10 us, and the 6 us past the 15 us limit show it stays up (the sense bench judges
+* the settled state).
 * 4 us at 25 ps at -5 dBm and above (at 0 dBm VOUT passes 0.9 V after about 0.2 us and the
 * switch first conducts within about 1.2 us at every corner). A first 50 ps run reads pav_dbm
 * from the node PAV to choose them. The end-of-run figures are read 1 ns before the end: a
@@ -64,10 +65,10 @@ set num_threads=1
 * the run's length from pav_dbm
 tran 25p 50p 0 25p uic
 meas tran pav find v(PAV) at=50p
-set tstop = 25u
-set tend = 24.999u
-set tavg = 24.9u
-set run_us = 25
+set tstop = 21u
+set tend = 20.999u
+set tavg = 20.9u
+set run_us = 21
 set tstep = 31.25p
 if pav > -5
   set tstop = 4u

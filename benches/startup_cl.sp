@@ -1,7 +1,8 @@
 startup_cl: the chain from empty at {pav_dbm} dBm into {iload} A behind the switch, C_L = {cload} F
 * The start-up bench (startup.sp) with the load capacitance as the parameter cload, for the
 * datasheet's largest C_L that the switch closes onto once (crossings/loadcap.toml, make loadcap;
-* outside CI). It is startup.sp line for line except this paragraph and the load: robeh_iload of
+* outside CI). It is startup.sp line for line except this paragraph, the load and its 25 us run
+* (startup.sp's length when the datasheet's runs were made; startup.sp now runs 21 us): robeh_iload of
 * lib/robeh_bench.spice has C_L = 1 pF fixed, so the same sink is written out here beside C_L =
 * {cload}. At cload = 1 pF it is the startup bench. Charge sharing sets the scale: the 10 pF store
 * at the first closing (about 1.12-1.16 V) must stay above the open threshold (about 0.9 V) once C_L

@@ -36,6 +36,13 @@ expression), so the corner's parameter xhigh_tc carries the resistance factor at
 temperature. L is written in um without a scale suffix (Magic writes 1.35107k). As in the
 schematic, a line .param xhigh_tc = 1 goes before the subcircuit, for the checks that read the
 sizes; every run sets the corner's value after the cells' files, and the last .param holds.
+
+Always: each subcircuit's capacitors are written in one order, sorted by their two nodes and
+value and numbered C0, C1, ... in that order. Magic writes them in an order that changes from one
+build to the next (the same capacitors), and ngspice orders its matrix by the netlist, so two
+builds of the same drawing gave mismatch samples of the detector's slow-ramp thresholds that
+differed by up to 50 mV where a closing dwells mid-way (doc/failures.md note 77); sorted, each
+build of a drawing gives the same netlist.
 """
 import re
 import sys
@@ -185,6 +192,27 @@ def merge_series(text, ports):
     return "\n".join(out) + "\n", len(res), len(chains)
 
 
+def sort_caps(text):
+    """Each subcircuit's capacitor lines in one order (nodes, then value), renumbered C0, C1, ..."""
+    out, caps, at = [], [], None
+    for ln in text.splitlines():
+        f = ln.split()
+        if f and f[0][:1] in ("c", "C") and len(f) >= 4:
+            if at is None:
+                at = len(out)
+                out.append(None)
+            caps.append((tuple(sorted(f[1:3])), f[3], f[1:3], f[4:]))
+            continue
+        if f and f[0].lower() == ".ends" and caps:
+            caps.sort(key=lambda c: (c[0], spice_num(c[1]), c[1]))
+            out[at:at + 1] = [" ".join([f"C{k}"] + c[2] + [c[1]] + c[3]) for k, c in enumerate(caps)]
+            caps, at = [], None
+        out.append(ln)
+    if caps:
+        fail("capacitors outside a subcircuit")
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
+
+
 def flat_cell(out, cell, ports, merge, series=False, tc=False):
     """CELL's subcircuit from its flat extraction, renamed, its ports checked, with the options."""
     flat = out / "pex" / f"{cell}_flat.spice"
@@ -210,7 +238,7 @@ def flat_cell(out, cell, ports, merge, series=False, tc=False):
         head += (f"* res_xhigh_po lengths times xhigh_tc (--xhigh-tc): {n} instance(s); each run sets\n"
                  f"* xhigh_tc after this file (1 here, for the checks that read the sizes)\n"
                  f".param xhigh_tc = 1\n")
-    return head + text
+    return head + sort_caps(text)
 
 
 def hier_cell(out, cell, ports, merge, schematic):

@@ -27,6 +27,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from pex_ports import sort_caps  # noqa: E402
+
 OUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
 V_L = 1.0           # V, output at which the pockets are biased: the specification's 1.0 V
 MAGIC_AREA_CAP = 0.12e-15   # F/um2, what Magic extracts for the same junction
@@ -101,7 +104,9 @@ def main():
     n = len(drawn)
     if sorted(pwell) != sorted(drawn):
         fail(f"pockets extracted on {sorted(pwell)}, drawn on {sorted(drawn)}")
-    text = spice.read_text()
+    # Magic's capacitors in one order (layout/pex_ports.py sort_caps): the same netlist from
+    # every build of the drawing
+    text = sort_caps(spice.read_text())
     if ".subckt robeh_mult_flat RF VOUT VSS" not in text:
         fail(f"{spice} lacks the subcircuit robeh_mult_flat RF VOUT VSS")
     caps = {}

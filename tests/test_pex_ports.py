@@ -138,3 +138,23 @@ def test_hier_writes_the_halves_before_the_whole_cell(tmp_path):
     assert heads == [".subckt robeh_y_s A G VSS", ".subckt robeh_y_h A G VSS", ".subckt robeh_y A VSS"]
     assert "X0 xs_G xs_R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" in out
     assert "C0 xs_G VSS 3.3f" in out
+
+
+def test_sort_caps_gives_one_order_for_any_order_of_the_same_capacitors():
+    """Magic writes the same capacitors in another order on each build: sorted by their two nodes
+    and value and renumbered, two orders give one text; the devices keep their place and order,
+    and a capacitor's trailing words (a comment) stay with it."""
+    head = ".subckt robeh_x A B VSS\nX0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+    caps = ["C0 B VSS 2f", "C1 A VSS 1.5f $ a note", "C2 VSS A 0.5f", "C3 A B 1p"]
+    one = pex_ports.sort_caps(head + "\n".join(caps) + "\n.ends\n")
+    two = pex_ports.sort_caps(head + "\n".join(reversed(caps)) + "\n.ends\n")
+    assert one == two
+    assert one.splitlines() == [
+        ".subckt robeh_x A B VSS",
+        "X0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1",
+        "C0 A B 1p",
+        "C1 VSS A 0.5f",
+        "C2 A VSS 1.5f $ a note",
+        "C3 B VSS 2f",
+        ".ends",
+    ]

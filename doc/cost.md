@@ -1,17 +1,17 @@
 # Cost of the sign-off run
 
-Made by `python3 doc/cost_table.py` from the CI run of c67089f. A run's time is the span of its folder's file times (about its CPU time where as many runs ran as there were cores).
+Made by `python3 doc/cost_table.py` from /work/ci/build/signoff. A run's time is the span of its folder's file times (about its CPU time where as many runs ran as there were cores).
 
 ## clamp: verdict PASS
 
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 7 |
-| lvs | 2 |
+| drc | 12 |
+| lvs | 3 |
 | pex | 2 |
 | lef | 0 |
-| spec | 5 |
+| spec | 6 |
 | rebuilt | 0 |
 | goals | 0 |
 | faults | 0 |
@@ -26,57 +26,57 @@ Made by `python3 doc/cost_table.py` from the CI run of c67089f. A run's time is 
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 7 |
-| lvs | 2 |
-| pex | 2 |
+| drc | 10 |
+| lvs | 3 |
+| pex | 3 |
 | lef | 0 |
-| spec | 2 |
+| spec | 5 |
 | rebuilt | 0 |
 | goals | 0 |
 | faults | 0 |
 
 | bench | runs | minutes, all runs | minutes, longest run |
 |---|---|---|---|
-| detthresh | 3 | 0.0 | 0.0 |
-| all | 3 | 0.0 | |
+| detthresh | 3 | 0.1 | 0.0 |
+| all | 3 | 0.1 | |
 
 ## match: verdict PASS
 
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 5 |
+| drc | 10 |
 | lvs | 1 |
 | pex | 1 |
 | lef | 0 |
-| spec | 1 |
+| spec | 3 |
 | rebuilt | 0 |
 | goals | 0 |
 | faults | 0 |
 
 | bench | runs | minutes, all runs | minutes, longest run |
 |---|---|---|---|
-| matchcap | 3 | 0.0 | 0.0 |
-| all | 3 | 0.0 | |
+| matchcap | 3 | 0.1 | 0.0 |
+| all | 3 | 0.1 | |
 
 ## multiplier: verdict PASS
 
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 8 |
+| drc | 13 |
 | lvs | 1 |
 | pex | 1 |
 | lef | 0 |
-| spec | 8 |
+| spec | 15 |
 | rebuilt | 0 |
 | goals | 0 |
-| faults | 15 |
+| faults | 22 |
 
 | bench | runs | minutes, all runs | minutes, longest run |
 |---|---|---|---|
-| multcap | 3 | 0.3 | 0.1 |
-| all | 3 | 0.3 | |
+| multcap | 3 | 0.6 | 0.2 |
+| all | 3 | 0.6 | |
 
 ## robeh: verdict OPEN
 
@@ -87,61 +87,61 @@ Made by `python3 doc/cost_table.py` from the CI run of c67089f. A run's time is 
 | liberty | 0 |
 | arcs | 0 |
 | reference | 0 |
-| spec | 1821 |
+| spec | 1457 |
 | rebuilt | 0 |
 | goals | 0 |
-| faults | 162 |
+| faults | 77 |
 
 | bench | runs | minutes, all runs | minutes, longest run |
 |---|---|---|---|
-| brownout | 1 | 7.4 | 7.4 |
-| clamp | 3 | 26.6 | 9.0 |
+| brownout | 1 | 6.6 | 6.6 |
+| clamp | 3 | 23.6 | 8.0 |
 | clampiv | 3 | 0.1 | 0.0 |
 | clampstab | 3 | 0.2 | 0.1 |
 | clampstep | 3 | 0.1 | 0.0 |
 | detdelay | 1 | 0.0 | 0.0 |
 | detramp | 3 | 0.1 | 0.0 |
 | iq | 1 | 0.0 | 0.0 |
-| model | 3 | 28.0 | 9.8 |
-| pce | 3 | 21.9 | 7.6 |
-| rect | 3 | 7.8 | 2.8 |
-| release | 3 | 11.9 | 4.1 |
-| sense | 4 | 34.2 | 8.9 |
-| snap | 3 | 24.1 | 8.1 |
-| startup | 6 | 39.9 | 11.1 |
+| model | 3 | 24.7 | 8.6 |
+| pce | 3 | 21.4 | 7.2 |
+| rect | 3 | 5.8 | 2.1 |
+| release | 3 | 10.6 | 3.7 |
+| sense | 4 | 32.4 | 8.6 |
+| snap | 3 | 21.7 | 7.3 |
+| startup | 6 | 31.9 | 8.5 |
 | switchdc | 2 | 0.0 | 0.0 |
-| thresh | 93 | 5.1 | 0.1 |
-| all | 138 | 207.6 | |
+| thresh | 93 | 5.8 | 0.1 |
+| all | 138 | 185.0 | |
 
 ## store: verdict PASS
 
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 8 |
-| lvs | 1 |
+| drc | 13 |
+| lvs | 2 |
 | pex | 1 |
 | lef | 0 |
-| spec | 2 |
+| spec | 3 |
 | rebuilt | 0 |
 | goals | 0 |
 | faults | 0 |
 
 | bench | runs | minutes, all runs | minutes, longest run |
 |---|---|---|---|
-| storecap | 3 | 0.0 | 0.0 |
-| all | 3 | 0.0 | |
+| storecap | 3 | 0.1 | 0.0 |
+| all | 3 | 0.1 | |
 
 ## switch: verdict PASS
 
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 5 |
-| lvs | 1 |
-| pex | 1 |
+| drc | 8 |
+| lvs | 2 |
+| pex | 2 |
 | lef | 0 |
-| spec | 1 |
+| spec | 2 |
 | rebuilt | 0 |
 | goals | 0 |
 | faults | 0 |
@@ -151,4 +151,4 @@ Made by `python3 doc/cost_table.py` from the CI run of c67089f. A run's time is 
 | switchdc | 2 | 0.0 | 0.0 |
 | all | 2 | 0.0 | |
 
-All bench runs: 208 minutes (the faults' reruns are in the faults check's seconds above).
+All bench runs: 186 minutes (the faults' reruns are in the faults check's seconds above).

@@ -757,3 +757,45 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     solution of the solver; det-lay helper's run). It did not recur on the extraction with the
     units joined (pex_ports --series, note 70), the one the detector's configuration uses; the
     chain does not simulate the drawn detector (note 69).
+76. **CI time: what was cut and what could not be.** Read before cutting (scratch runs on this
+    machine, decks as signoff wrote them, run by hand): a 0.3 us sense run at 10 ps (typ) takes
+    30,008 time points, every one at the 10 ps maximum (the step is set by the maximum, not by the
+    error control), 2.7 Newton iterations each, 72 % of its time in loading the devices; the
+    same run with the detector emptied took 54 % less, with the clamp emptied 32 % less, and with
+    the detector's five res_xhigh_po as plain resistors 23 % less (the kit's body resistor is an
+    expression of its voltages). Those are the kit's models and the cells' devices: not changed.
+    ngspice's bypass option ran 10 % faster but ended the sense run at typ unsettled at 1.2989 V
+    against 1.3499 V settled: refused. KLU was no faster. Run lengths read from waveforms at the
+    three corners: the clamp run's highest VOUT comes at 10.7 / 15.0 / 8.1 us (typ / slow_cold /
+    fast_hot) of its 16 us, the snap run's one opening at slow_cold at 11.0 us of 15, the release
+    run's VLOAD still falls at 8 us, and the sense run proper still moves 0.8 mV in its last
+    microsecond at typ and slow_cold (a 2 us run proper would have moved 0.99 mV at slow_cold,
+    against the 1 mV rule): none of these can be shortened. Cut in a8bd5ea: the -14 dBm
+    start-up to 21 us (t_up at most 10.2 us; 6 us past the 15 us limit, the settled state judged
+    by sense); the project's own rows reordered so that the snap, brown-out, release and rect
+    runs start before the short block benches (signoff starts the runs in the order of the rows:
+    seen in the first run folders of a scratch run); the six block configurations run beside the
+    chain's in `make signoff`; the planted sense_short cut to 1.2 us. The CI run of a8bd5ea (8
+    cores, empty HOME, one helper's runs on up to three cores beside it): `make test` 1562 s,
+    .ci/run 1582 s (26.4 min); 185 bench-minutes; the longest chain run, the model bench at
+    fast_hot, 8.6 min; every row as in the CI run of c67089f except the mismatch rows (note 77).
+77. **Two builds of the same drawing gave the detector's mismatch rows different figures.** The
+    CI run of a8bd5ea read close_threshold at fast_hot as 0.9955-1.0957 V and hysteresis's lower
+    end as 0.1076 V (0.124, 0.118, 0.114 V in the three CI runs before, on the same cells). The
+    thresh bench at fast_hot, 30 samples, on this checkout's build and on the CI clone's build
+    (`signoff sim ... thresh --corner fast_hot --samples 30`, /tmp/th_main and /tmp/th_ci): the
+    decks were the same but for the order of the clamp's extracted capacitors, which Magic
+    writes in another order on each build, and 18 of 30 samples moved, sample 7 by 50 mV (1.0574
+    against 1.0080 V). Sample 7 moved as much with reltol 0.9e-3 or 1.1e-3 in place of the
+    default: its closing dwells for some 20 us with O2 mid-way (0.32 V) while the driver's
+    first inverter draws current from VOUT, so VOUT jitters by some 35 mV through 100 kohm and
+    the bench's reading 2 us before VLOAD's crossing falls on the jitter. The decision is then
+    set by numerical noise: the orders of the netlist gave ngspice's matrix different rounding.
+    Fix for the sign-off's repeatability: layout/pex_ports.py and layout/robeh_mult_pockets.py
+    write each subcircuit's capacitors sorted by nodes and value (two builds now give the same
+    files, checked by `cmp` on two scratch builds; pytest case
+    test_sort_caps_gives_one_order_for_any_order_of_the_same_capacitors). On the sorted build
+    (/tmp/th_sorted): close threshold 1.0216-1.0787 / 1.0327-1.0775 / 0.9988-1.0942 V and
+    hysteresis at least 0.142 / 0.163 / 0.108 V (typ / slow_cold / fast_hot), met. Not mended
+    in this issue: the dwell itself, a regeneration too weak at fast_hot in some mismatch
+    samples, which makes the figure of such a sample uncertain by tens of millivolts.

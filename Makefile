@@ -4,8 +4,8 @@
 #               (prints V_L after the switch at -14 dBm into 1 uA)
 #   make test   pytest (the design script's and the measurement code's tests), the layout, and
 #               the whole sign-off of the five configurations
-#   make layout     the multiplier's, the match's, the switch's, the store's and the clamp's
-#                   layout and extraction, into build/layout/
+#   make layout     the multiplier's, the match's, the switch's, the store's, the clamp's and the
+#                   detector's layout and extraction, into build/layout/
 #   make model      the Verilog-A model compiled by OpenVAF, build/model/robeh.osdi
 #   make sweep      the model from -20 to 0 dBm and back at the three corners, parameters from
 #                   block runs at each corner (build/sweep/; doc/sweep.md records it)
@@ -105,8 +105,6 @@ layout:
 	  if grep -q "^Error" build/layout.new/det_pex.log || ! test -s build/layout.new/pex/robeh_det_flat.spice; then tail -20 build/layout.new/det_pex.log; exit 1; fi
 	$(PYTHON) layout/pex_ports.py --merge --series --xhigh-tc build/layout.new robeh_det VOUT VREF GATE VSS
 	@if grep -q VSUBS build/layout.new/robeh_det.pex.spice; then echo "layout: robeh_det's substrate is not on VSS"; exit 1; fi
-# the detector's devices for its LVS (signoff/det.toml): its schematic less the estimated wire loads
-	sed '/^CW/d' cells/robeh_det.spice > build/layout.new/robeh_det.lvs.spice
 	OUT=build/layout.new magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/robeh_clamp.tcl < /dev/null > build/layout.new/clamp_draw.log 2>&1; \
 	  if grep -q "^Error" build/layout.new/clamp_draw.log || ! test -s build/layout.new/robeh_clamp.gds; then tail -20 build/layout.new/clamp_draw.log; exit 1; fi
 	for c in robeh_clamp_sense robeh_clamp_shunt; do \

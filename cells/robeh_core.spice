@@ -8,4 +8,7 @@ xstore VOUT VSS robeh_store
 xclamp VOUT VSS robeh_clamp
 xdet   VOUT VREF GATE VSS robeh_det
 xsw    VOUT GATE VLOAD robeh_switch
+* GATE's wire from the detector to the switch, which neither cell's extraction holds (an
+* estimate: some 100 um of metal between the two cells)
+CWG GATE VSS 20f
 .ends robeh_core

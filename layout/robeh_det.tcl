@@ -5,15 +5,19 @@
 # Writes $OUT/robeh_det.gds (default build/layout).
 #
 # Floor plan, bottom to top: a band of MIMs and resistors (the divider's unit array and the XRS and
-# XRQ snakes, each in its generator's p-tap ring), each MIM beside the resistor it works with; the
+# XRQ snakes, each in its generator's p-tap ring), each MIM beside the resistor or the devices it
+# works with; the
 # lower channel (metal-3 tracks, one a net), which takes the sources and drains and the gates
 # contacted below (metal-2 drops), the resistor taps (metal-1 risers) and the MIM plates (metal-4
 # risers); the transistor row; the upper channel (metal-2 tracks), which takes the short gates,
 # contacted above (metal-1 risers). A net on both channels is joined by one metal-4 link over the
 # row, next to its devices. Each transistor is the kit's generator's, in its own tap ring; the
 # rings of a group are joined along their lower sides: p-taps on VSS, n-wells on VOUT. The pair
-# XM1/XM2 and the mirror XM3/XM4 are each split into two fingers, ABBA (common centroid), with a
-# dummy at each end, each a group of its own.
+# XM1/XM2 and the mirror XM3/XM4 are each split into two fingers, ABBA (common centroid), each a
+# group of its own, side by side with the second stage's inputs between them (XMP5 at the
+# mirror's inner end, XMN5 at the pair's, in place of the inner dummies; a dummy at each outer
+# end), so that O1, which the starved first stage slews, is one short track. The keeper's GATE
+# end XMK4 stands next to the driver, XCGV under it.
 #
 # Sizes (the reasons are beside the devices in cells/robeh_det.spice):
 set LU   116.25  ;# um, the divider's unit resistor (res_xhigh_po_0p35)
@@ -33,21 +37,20 @@ set MOS {
   {XM4a  pfet_01v8_lvt  1.5  3    O1   NA   VOUT mirror b}
   {XM4b  pfet_01v8_lvt  1.5  3    O1   NA   VOUT mirror b}
   {XM3b  pfet_01v8_lvt  1.5  3    NA   NA   VOUT mirror b}
-  {XDP2  pfet_01v8_lvt  1.5  3    VOUT VOUT VOUT mirror b}
-  {XDN1  nfet_01v8_lvt  2    4    VSS  VSS  VSS  pair   b}
+  {XMP5  pfet_01v8_lvt  0.5  2    O2   O1   N5   mirror b}
+  {XMN5  nfet_01v8_lvt  1    0.35 O2   O1   N6   pair   t}
   {XM1a  nfet_01v8_lvt  2    4    NA   VREF NT   pair   b}
   {XM2a  nfet_01v8_lvt  2    4    O1   TAP  NT   pair   b}
   {XM2b  nfet_01v8_lvt  2    4    O1   TAP  NT   pair   b}
   {XM1b  nfet_01v8_lvt  2    4    NA   VREF NT   pair   b}
   {XDN2  nfet_01v8_lvt  2    4    VSS  VSS  VSS  pair   b}
-  {XMT   nfet_01v8_lvt  5    1    NT   NB   VSS  n2     b}
-  {XMN5  nfet_01v8_lvt  1    0.35 O2   O1   N6   n2     t}
+  {XMT   nfet_01v8_lvt  8    1    NT   NB   VSS  n2     b}
   {XMN6  nfet_01v8_lvt  8    0.5  N6   NB   VSS  n2     t}
   {XMNR  nfet_01v8_lvt  1    0.5  O2   BRB  VSS  n2     t}
   {XMNQ  nfet_01v8_lvt  4    1    BRB  NB   VSS  n2     b}
   {XMNB  nfet_01v8_lvt  0.5  1    NB   NB   VSS  n2     b}
+  {XMSU  nfet_01v8      0.42 1    NBP  BRB  VSS  n2     b}
   {XMF   nfet_01v8_lvt  6    0.3  NBP  VREF S    n2     t}
-  {XMP5  pfet_01v8_lvt  0.5  2    O2   O1   N5   p2     b}
   {XMPR  pfet_01v8_lvt  1    0.5  N5   BRB  VOUT p2     t}
   {XMPQ  pfet_01v8_lvt  0.5  8    BRB  NBP  VOUT p2     b}
   {XMPF  pfet_01v8_lvt  0.5  8    NB   NBP  Q    p2     b}
@@ -55,27 +58,28 @@ set MOS {
   {XMPB  pfet_01v8_lvt  1    4    NBP  NBP  VOUT p2     b}
   {XMPA  pfet_01v8_lvt  0.75 0.5  X1   O2   VOUT p2     t}
   {XMPB2 pfet_01v8_lvt  1    0.5  X2   X1   VOUT p2     t}
-  {XMPD  pfet_01v8_lvt  4.5  0.5  GATE X2   VOUT p2     t}
+  {XMPD  pfet_01v8_lvt  8.5  0.5  GATE X2   VOUT p2     t}
   {XMNA  nfet_01v8_lvt  0.5  0.5  X1   O2   VSS  n3     t}
   {XMNB2 nfet_01v8_lvt  1    0.5  X2   X1   VSS  n3     t}
   {XMND  nfet_01v8      1    0.15 GATE X2   VSS  n3     t}
   {XMS   nfet_01v8      1    0.15 NM   GATE VSS  n3     t}
-  {XMK1  pfet_01v8_hvt  1    8    K1   VSS  VOUT p3     b}
-  {XMK2  pfet_01v8_hvt  1    8    K2   VSS  K1   p3     b}
-  {XMK3  pfet_01v8_hvt  1    8    K3   VSS  K2   p3     b}
   {XMK4  pfet_01v8_hvt  1    8    GATE VSS  K3   p3     b}
+  {XMK3  pfet_01v8_hvt  1    8    K3   VSS  K2   p3     b}
+  {XMK2  pfet_01v8_hvt  1    8    K2   VSS  K1   p3     b}
+  {XMK1  pfet_01v8_hvt  1    8    K1   VSS  VOUT p3     b}
 }
 # the band below the lower channel, left to right: MIMs (cap name w l top-plate bottom-plate)
 # and resistors (div, or snake name stripe-length stripes end-net end-net)
 set BAND {
-  {cap XCGV 17  17  GATE VOUT}
   {cap XCK  4   4   TAP  X2}
   {cap XCT  7.5 7.5 TAP  VOUT}
   {div}
-  {cap XCQ  7   7   Q    VSS}
+  {cap XCQ  10  10  Q    VSS}
   {snake xrq L_Q NX_Q VOUT Q}
-  {cap XCBR 2   2   BRB  VOUT}
+  {cap XCBR 5   5   BRB  VOUT}
   {cap XCKO 2   2   O2   X2}
+  {cap XCNV 8.5 8.5 NBP  VOUT}
+  {cap XCGV 20  20  GATE VOUT}
   {snake xrs L_S NX_S S VSS}
 }
 # Layout choices (um):
@@ -87,12 +91,13 @@ set CH_GAP   1.2   ;# channel to the rows beside it
 set PITCH_L  1.0   ;# lower-channel track pitch
 set PITCH_U  0.8   ;# upper-channel track pitch
 set LINK_SP  0.8   ;# least distance between two metal-4 links, or a link and a MIM riser
-set BAND_X0  0.3   ;# the band's left edge (clears its taps of the drops)
+set BAND_X0  1.6   ;# the band's left edge (clears its taps of the drops)
 # lower-channel tracks, bottom up: the nets that the band reaches first, then the rest; NA and O1
 # (the comparator's first stage, whose capacitance slows it near its threshold) nearest the row,
-# each between two tracks that do not run beside it (K1-K3 at the far right). Upper-channel tracks:
+# each between two tracks that do not run beside it (K1-K3 at the far right). Upper-channel tracks,
+# O1 nearest the row (its link short):
 set LOWER {TAP Q NM S GATE VREF NT N6 NB VSS X1 NBP VOUT BRB N5 X2 O2 K1 NA K2 O1 K3}
-set UPPER {VREF NB O1 BRB O2 X1 X2 GATE}
+set UPPER {O1 VREF NB BRB O2 X1 X2 GATE}
 
 set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/layout"}]
 file mkdir $out

@@ -34,9 +34,13 @@ Bbs BS 0 V = (v(ANT)-0.5*v(SRC))*sin(2*3.141592653589793*f_rf*time)
 .control
 * one thread a run, so that a run repeats to the last digit
 set num_threads=1
-* three estimating passes, each restart 5 mV below its estimate
+* three estimating passes, each restart 5 mV below its estimate; a pass whose steps shrink by
+* less than 5 % is extrapolated at that ratio (near the end state the chain's approach is no clean
+* exponential, and Aitken's step ran away: 1.263 V from a pass at 1.2026 V rising 0.5 mV a step,
+* with the end state near 1.207 V, doc/failures.md note 78)
 set settle_passes = 3
 set settle_offset = 0.005
+set settle_ratio_max = 0.95
 .include lib/settle.spice
 tran 10p 4u 0 10p
 * the drift rule on VLOAD over the last 1 us

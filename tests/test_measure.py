@@ -21,7 +21,7 @@ BENCHES = os.path.join(ROOT, "benches")
 
 # the measurement includes; every one is used by a bench and run by a case
 MEASURES = ["figure.spice", "mean.spice", "pin.spice", "cross.spice", "window.spice",
-            "worst.spice", "drift.spice", "yin.spice", "cycles.spice"]
+            "worst.spice", "drift.spice", "yin.spice", "cycles.spice", "settle.spice"]
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -223,6 +223,25 @@ def test_drift_truncated_or_missing_gives_no_figure():
         for name in ("drift_mv", "settled", "mean", "conv", "est"):
             word(f, f"{tag}_{name}")
     assert [as_number(x) for x in f["drift_mv"][4:]] == [None, None]
+
+
+# ---- the estimating passes (settle.spice) ----------------------------------------------------
+def _rc_mean(a, b, tau):
+    """Mean of 1.2 - 0.2 exp(-t/tau) over [a, b]."""
+    return 1.2 - 0.2 * tau * (math.exp(-a / tau) - math.exp(-b / tau)) / (b - a)
+
+
+def test_settle_extrapolates_an_exponential_and_caps_a_slow_one():
+    f = run_case("settle")
+    # tau 1 us: Aitken's extrapolation of the window means is exact
+    assert number(f, "fast_est") == pytest.approx(1.2, abs=1e-4)
+    assert number(f, "fast_next") == pytest.approx(1.195, abs=1e-4)
+    # tau 20 us: the steps' ratio 0.966 is above settle_ratio_max, the step is taken at 0.95
+    w2, w3 = (_rc_mean(a, a + 1e-7, 20e-6) for a in (1.1e-6, 1.8e-6))
+    capped = w3 + (w3 - w2) * 0.95 / 0.05
+    assert capped < 1.2 - 0.05
+    assert number(f, "slow_est") == pytest.approx(capped, abs=2e-4)
+    assert number(f, "slow_next") == pytest.approx(capped - 0.005, abs=2e-4)
 
 
 # ---- the switch's cycles (cycles.spice) -------------------------------------------------------

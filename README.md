@@ -16,12 +16,9 @@ by divider ratio), with a keeper that needs no comparator to hold it open, a dri
 regenerates through each transition, and a fall path on its bias that opens the switch in time
 at the cold corner.
 
-The multiplier, the match, the switch, the store and the clamp are drawn (one short Magic Tcl
-script a cell, placing the kit's device generators) and the chain's rows judge their extractions,
-with each pocket's junction from the kit at the corner. The detector is drawn too but not built:
-on its extraction its delays miss at the cold corner (the drawn wiring on its starved first stage
-and bias), so the chain keeps its hand-written transistor netlist with estimated wire loads
-(signoff/pending, layout-det). Each block's operation is on
+Every cell is drawn (one short Magic Tcl script a cell, placing the kit's device generators) and
+the chain's rows judge their extractions, with each pocket's junction from the kit at the corner
+and the detector's resistors at the corner's temperature. Each block's operation is on
 its block page in doc/ (robeh_mult.md, robeh_clamp.md, robeh_det.md, robeh_switch.md,
 robeh_store.md). An envelope-domain Verilog-A model
 (model/robeh.va, OpenVAF), whose parameters come from block runs of the cells at each corner,
@@ -37,7 +34,7 @@ follows the transistors and sweeps the available power; the datasheet is doc/dat
         VOUT +-- robeh_store (drawn): 10 pF MIM -- VSS
              +-- robeh_clamp (drawn): PTAT level, hvt sense pfet, threshold sink, 25:1 nfet mirror
              |     into the shunt -- VSS
-             +-- robeh_det (drawn, not built): 36 Mohm two-ratio divider, VREF-biased comparator with a fall path
+             +-- robeh_det (drawn): 36 Mohm two-ratio divider, VREF-biased comparator with a fall path
              |     on its bias, bias-ready flag, regenerating driver, keeper -- GATE
              |       VREF <-- 10 kohm <-- 0.5 V (bench)
              +-- robeh_switch (drawn): 240 um hvt PMOS, source and bulk on VOUT -- VLOAD --> load, C_L 1 pF
@@ -50,6 +47,8 @@ follows the transistors and sweeps the available power; the datasheet is doc/dat
 ![robeh_store layout](doc/robeh_store_layout.png)
 
 ![robeh_clamp layout](doc/robeh_clamp_layout.png)
+
+![robeh_det layout](doc/robeh_det_layout.png)
 
 robeh_mult as drawn by `make layout` (100.2 x 77.4 um; RF-side MIMs above, the six diode tiles
 with their pockets, VSS-side MIMs below); robeh_match (5.0 x 5.6 um, the kit's least MIM) is

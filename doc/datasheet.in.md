@@ -30,7 +30,7 @@ no supply of its own.
         VOUT +-- robeh_store (drawn): 10 pF MIM -- VSS
              +-- robeh_clamp (drawn): PTAT level, hvt sense pfet, threshold sink, 25:1 nfet mirror
              |     into the shunt -- VSS
-             +-- robeh_det (drawn, not built): 36 Mohm two-ratio divider, VREF-biased comparator with a fall path
+             +-- robeh_det (drawn): 36 Mohm two-ratio divider, VREF-biased comparator with a fall path
              |     on its bias, bias-ready flag, regenerating driver, keeper -- GATE
              |       VREF <-- 10 kohm <-- 0.5 V (bench)
              +-- robeh_switch (drawn): 240 um hvt PMOS, source and bulk on VOUT -- VLOAD --> load, C_L
@@ -111,14 +111,13 @@ slow_cold and +62 mV at fast_hot (`python3 design/robeh_design.py --predict`, 20
 ## Electrical characteristics
 
 Over the operating conditions, 900 MHz, -14 dBm, 1 uA and C_L = 1 pF unless stated. Source:
-"extracted" is the chain with the multiplier, the match, the switch, the store and the clamp as
-drawn and extracted (capacitance; each pocket's junction from the kit at the corner) and the
-detector as its schematic with estimated wire loads (drawn, not built: its extraction misses the
-slow_cold delay rows, see "Parts and faults still open"; signoff labels such rows "on the
-schematic", since one block is a schematic); "schematic" is a block alone as its hand-written
+"extracted" is the chain with every cell as drawn and extracted (capacitance; each pocket's
+junction from the kit at the corner; the detector's res_xhigh_po lengths times the resistance
+factor of the corner, as in its schematic), GATE's wire between the detector
+and the switch an estimate (20 fF); "schematic" is a block alone as its hand-written
 transistor netlist; "clamp, extracted" and "switch, extracted" are those blocks alone from their
-extractions; "detector schematic, others extracted" is the detector's schematic with the
-extracted clamp, switch and store beside it; "model" is the Verilog-A model.
+extractions; "blocks, extracted" is the detector with the clamp, switch and store beside it, all
+from their extractions; "model" is the Verilog-A model.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
@@ -126,21 +125,21 @@ extracted clamp, switch and store beside it; "model" is the Verilog-A model.
 | V_L after the switch, -17 dBm (sensitivity_m17, stretch) | typ only | | {{sensitivity_m17.typ}} | | >= 1.0 | V | extracted |
 | Power conversion efficiency (pce) | -10 dBm, 100 kohm after the switch | {{pce.least}} | {{pce.typ}} | {{pce.greatest}} | >= 12 | % | extracted |
 | Input reflection at the antenna port (reflection, stretch) | typ only | | {{reflection.typ}} | | <= -10 | dB | extracted |
-| Close threshold, VOUT rising (close_threshold) | untrimmed, 30 mismatch samples a corner; min, max: mean -/+ 3 sigma; typ: mean - 3 sigma / mean + 3 sigma at typ | {{close_threshold.least}} | {{close_threshold.typ}} | {{close_threshold.greatest}} | 0.975 to 1.125 | V | detector schematic, others extracted |
-| Hysteresis, close less open threshold (hysteresis) | as the close threshold | {{hysteresis.least}} | {{hysteresis.typ}} | {{hysteresis.greatest}} | >= 0.1 | V | detector schematic, others extracted |
+| Close threshold, VOUT rising (close_threshold) | untrimmed, 30 mismatch samples a corner; min, max: mean -/+ 3 sigma; typ: mean - 3 sigma / mean + 3 sigma at typ | {{close_threshold.least}} | {{close_threshold.typ}} | {{close_threshold.greatest}} | 0.975 to 1.125 | V | blocks, extracted |
+| Hysteresis, close less open threshold (hysteresis) | as the close threshold | {{hysteresis.least}} | {{hysteresis.typ}} | {{hysteresis.greatest}} | >= 0.1 | V | blocks, extracted |
 | Start-up time: VLOAD above 0.9 V for good (startup) | from empty storage | {{startup.least}} | {{startup.typ}} | {{startup.greatest}} | <= 15 | us | extracted |
 | VOUT at the switch's first conduction (detector_startup) | from empty, -14 dBm and 0 dBm | {{detector_startup.least}} | {{detector_startup.typ}} | {{detector_startup.greatest}} | >= 0.975 | V | extracted |
 | Closings in the start-up (n_close) | from empty, C_L = 1 pF | {{n_close.least}} | {{n_close.typ}} | {{n_close.greatest}} | 1 | | extracted |
 | Highest VOUT (clamp) | 0 dBm, load off, from empty | {{clamp.least}} | {{clamp.typ}} | {{clamp.greatest}} | <= 1.9 | V | extracted |
 | Largest voltage across a MOS device (vdev_max, stretch) | 0 dBm, load off | {{vdev_max.least}} | {{vdev_max.typ}} | {{vdev_max.greatest}} | <= 1.95 | V | extracted |
-| Detector plus clamp current (quiescent) | VOUT held at 1.0 V, typ only | | {{quiescent.typ}} | | <= 100 | nA | detector schematic, others extracted |
+| Detector plus clamp current (quiescent) | VOUT held at 1.0 V, typ only | | {{quiescent.typ}} | | <= 100 | nA | blocks, extracted |
 | Clamp loop phase margin (clamp_stability) | 10 pF store, 1 uA to the 0 dBm current | {{clamp_stability.least}} | {{clamp_stability.typ}} | {{clamp_stability.greatest}} | >= 45 | deg | clamp, extracted |
 | Clamp current at 1.85 V (clamp_sink) | block alone, slow_cold | {{clamp_sink.least}} | | | >= 150 | uA | clamp, extracted |
 | Switch drop (switch_drop) | 11 uA, VOUT 1.0 V, GATE 0 V, slow_cold | | | {{switch_drop.greatest}} | <= 20 | mV | switch, extracted |
 | Switch leakage (switch_leak) | Vsg 50 mV, VOUT 1.0 V, fast_hot | | | {{switch_leak.greatest}} | <= 100 | nA | switch, extracted |
 | Clamp current at the -14 dBm operating point (clamp_op) | VOUT 1.35 V, block alone, typ | | {{clamp_op.typ}} | | <= 100 | nA | clamp, extracted |
-| Detector delay, closing (det_delay_close) | 100 mV past the threshold, slow_cold | | | {{det_delay_close.greatest}} | <= 1 | us | detector schematic, others extracted |
-| Detector delay, opening (det_delay_open) | 100 mV past the threshold, slow_cold | | | {{det_delay_open.greatest}} | <= 1 | us | detector schematic, others extracted |
+| Detector delay, closing (det_delay_close) | 100 mV past the threshold, slow_cold | | | {{det_delay_close.greatest}} | <= 1 | us | blocks, extracted |
+| Detector delay, opening (det_delay_open) | 100 mV past the threshold, slow_cold | | | {{det_delay_open.greatest}} | <= 1 | us | blocks, extracted |
 | Recovery after 40 us without RF (brownout) | typ only | | {{brownout.typ}} | | <= 15 | us | extracted |
 | Lowest VLOAD on a step from 0 dBm to -14 dBm (clamp_release) | 1 uA behind the closed switch | {{clamp_release.least}} | {{clamp_release.typ}} | {{clamp_release.greatest}} | >= 0.9 | V | extracted |
 | Model against transistors, V_L (model_agreement) | -14 dBm, every corner | | | {{model_agreement.greatest}} | <= 40 | mV | model and extracted |
@@ -273,11 +272,7 @@ From signoff/pending, with the best figures of the sign-off run {{RUN}}.
 | sensitivity_m17 (stretch) | V_L >= 1.0 V at -17 dBm | {{sensitivity_m17.typ}} V | typ |
 | reflection (stretch) | <= -10 dB | {{reflection.typ}} dB | typ |
 
-Parts and faults still open (signoff/pending): the detector is drawn but not built (layout-det):
-on its drawing's extraction the closing and opening delays at slow_cold are 1.74 and 1.87 us
-against the 1 us rows, and vsg_dead_fast 0.60 V against 0.05 V, where its schematic with
-estimated wire loads gives the figures of the table above; the chain therefore simulates the
-detector as that schematic (doc/robeh_det.md, Layout). Also open: the load's supply below the open threshold with the switch closed at slow_cold
+Parts and faults still open (signoff/pending): the load's supply below the open threshold with the switch closed at slow_cold
 (fault-W1, "The load's supply while the switch is closed").
 
 ## Curves
@@ -333,12 +328,12 @@ robeh_clamp: the sense (feed and level stacks, follower, ref and start-up MIMs, 
 diode) and the shunt as two subcells joined at GATE, the diode beside the shunt
 (layout/robeh_clamp.tcl; 2705 um2).
 
-![The detector's layout (drawn, not built)](robeh_det_layout.png)
+![The detector's layout](robeh_det_layout.png)
 
-robeh_det as drawn, not yet built (its extraction misses the slow_cold delay rows): the divider
-from one 116.25 um unit resistor repeated, the bias and fall-path snakes and the MIMs in a band
-below one transistor row; the pair and the mirror each ABBA with dummies (layout/robeh_det.tcl;
-30909 um2).
+robeh_det: the divider from one 116.25 um unit resistor repeated, the bias and fall-path snakes
+and the MIMs in a band below one transistor row; the mirror and the pair each ABBA, side by side
+with the second stage's inputs between them and a dummy at each outer end
+(layout/robeh_det.tcl; 33627 um2).
 
 ## The model
 

@@ -799,3 +799,43 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     hysteresis at least 0.142 / 0.163 / 0.108 V (typ / slow_cold / fast_hot), met. Not mended
     in this issue: the dwell itself, a regeneration too weak at fast_hot in some mismatch
     samples, which makes the figure of such a sample uncertain by tens of millivolts.
+78. **The detector built from its drawing: what its wiring cost, and what that cost the chain.**
+    Note 69's drawing left det_delay_close / det_delay_open at 1.74 / 1.87 us and vsg_dead_fast
+    at 0.62 V at slow_cold on its extraction. The det-build helper's branch (commit a993375),
+    each step read on the extraction or on the schematic with the extraction's capacitors as
+    loads, in scratch runs whose folders were not kept: O1 made local (the second stage's
+    inputs XMP5 / XMN5 between the mirror and the pair in place of the inner dummies, 17.4 ->
+    11.7 fF) and the tail 10 -> 16 x the NB leg (13 x left the close delay at 1.33 us); XCNV
+    (145 fF, NBP to VOUT) so that NBP follows a fall of VOUT, with the start-up pull-down XMSU
+    (gate BRB) because XCNV alone held the bias off on the rise (first closing after 12 us);
+    XCQ 7 x 7 -> 10 x 10 um (the fall path's lag lasts to the open threshold); XCGV 17 x 17 ->
+    20 x 20 um under the driver and XCBR 2 x 2 -> 5 x 5 um (at 0 dBm, slow_cold, GATE lagged
+    VOUT by 50 mV from VOUT = 0.69 V); XMPD 4.5 -> 8.5 um (the larger XCGV held GATE on the fall).
+    Read again here on the merge with main (sorted capacitors, note 77), `signoff sim` one
+    bench at one corner (folders under /work/hw/runs/m, not kept): det_delay_close /
+    det_delay_open 0.971 / 0.826 us at slow_cold, vsg_dead_fast 0.025 V, the threshold rows,
+    detector_startup and n_close at 0 dBm at the three corners, snap at slow_cold and the
+    block configuration det.toml all met. Costs, against the chain on the schematic with
+    estimated wire loads (the CI run of a8bd5ea, and `signoff sim` of the iq bench on it at
+    slow_cold and fast_hot): (1) the own current, the quiescent row's figure, 91.8 / 52.5 /
+    255.6 nA at typ / slow_cold / fast_hot against 71.6 / 41.1 / 210.0 nA (the limit, 100 nA, is
+    at typ), by the tail's 16 x and, closed at fast_hot, XMPD's leakage: about 9 mV of V_L at
+    fast_hot, which the 0.2 V of margin there pays. (2) The start-up from empty at -14 dBm, 7.27 -> 7.95 us at typ and
+    10.23 -> 11.89 us at slow_cold (limit 15 us). Cause, read on the cell's schematic under a
+    0.1 V/us ramp from 0 V (scratch decks beside the runs): while BRB is high, XMSU pulls NBP to
+    0.16 V and every pfet mirror conducts tens of nA; when BRB clears (VOUT about 0.68 V typ),
+    XCNV holds that overdrive on NBP and only XMPB's excess current relaxes it, so the tail
+    peaks at 417 nA and the detector draws 229 nA at VOUT = 0.9 V (the schematic before: tail
+    67 nA, 123 nA), some 10 % of the charging current at -14 dBm. Tried on the same ramps and not
+    taken: XMSU 0.42 x 4 / x 10 um (tail peak 424 / 344 nA; x 10 closed at 1.036 V at
+    slow_cold), XMSU's source on NB (the bias came up only at 1.2 V at slow_cold), a capacitive
+    replica (a 4 x 4 um MIM into a diode nfet mirrored 4.8 x onto NBP in place of XMSU: up only
+    at 1.15 V at slow_cold), XCNV 6 x 6 / 4 x 4 um (tail peak 259 / 188 nA; not read on the
+    extraction, where vsg_dead_fast at slow_cold is what XCNV buys). A start-up that overdrives
+    the bias less is left open (doc/robeh_det.md). (3) The sense run at fast_hot ended
+    unsettled: its third estimating pass, 5 mV below an end state near 1.207 V, rose 0.5 mV a
+    step with a ratio of 0.99 between the steps, and Aitken's extrapolation ran away to 1.263 V,
+    so the run proper started 50 mV high and drifted 5.4 mV in its last microsecond. The chain's
+    approach near its end state is no clean exponential; the sense bench now takes a step whose
+    ratio is at least 0.95 at that ratio (settle_ratio_max, as the rect bench already did), and
+    settle.spice has a case of its own with known answers (tests/cases/settle.sp).

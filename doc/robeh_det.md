@@ -22,20 +22,26 @@ so TAP follows fast ramps instead of lagging through 10 Mohm.
 
 **Bias from VREF.** The follower XMF (gate VREF) puts VREF - Vgs (0.1 to 0.27 V over the corners)
 across XRS, about 3 nA at typ (1.5 nA at slow_cold, 6 nA at fast_hot); XMPB carries it and
-mirrors it into the NB leg (XMPN, XMNB); XMT mirrors NB into the comparator's tail (10 x),
+mirrors it into the NB leg (XMPN, XMNB); XMT mirrors NB into the comparator's tail (16 x),
 XMN6 into the second stage's pull-down (32 x). Neither end of XRS moves with VOUT, so once up the
-bias holds on fast rises and falls of VOUT alike.
+bias holds on fast rises and falls of VOUT alike. NBP, the pfets' gate, must follow VOUT down on a
+fall, and only XMF (1.5 nA at slow_cold) pulls it down: XCNV (145 fF MIM, NBP to VOUT) carries it
+with VOUT instead, so that its wiring to VSS (about 10 fF as drawn, 3 nA at 0.3 V/us) no longer
+has to be discharged by XMF. XCNV also lifts NBP with VOUT while the bias starts, which would keep
+the pfets off; XMSU (gate BRB) pulls NBP down while the bias-ready flag is high, so that XMPN
+charges NB at once, and lets go when XMNQ clears the flag.
 
 **Comparator and driver.** The pair XM1 (VREF) / XM2 (TAP), lvt, 4 x 4 um each, with the pfet
 mirror XM3/XM4: below the threshold the tail goes to XM1 and the mirror pulls O1 to VOUT (open).
 The second stage XMP5/XMN5 (weak lvt pfet against a stronger lvt nfet, pull-down through XMN6)
 gives O2, high to close. Three inverters O2 -> X1 -> X2 -> GATE grow towards GATE, so that O2
-carries two small gates only. GATE carries the switch's gate (about 0.3 pF) and XCGV (0.58 pF to
-VOUT), which makes GATE follow a rise of VOUT while no transistor conducts.
+carries two small gates only. GATE carries the switch's gate (about 0.3 pF) and XCGV (0.8 pF to
+VOUT), which makes GATE follow a rise of VOUT while no transistor conducts, against GATE's wiring
+to VSS (13 fF in the cell, 20 fF estimated for the wire to the switch).
 
 **Safe rails while the bias is absent** (VOUT low, or NB still charging after a fast rise). BRB,
-the bias-ready flag, rests on VOUT (XCBR, XMPQ) until NB carries about a thirtieth of its
-current; while it is high XMPR cuts the second stage's pull-up and XMNR holds O2 on VSS, so the
+the bias-ready flag, rests on VOUT (XCBR, 50 fF against its 10 fF of wiring to VSS, and XMPQ)
+until NB carries about a thirtieth of its current; while it is high XMPR cuts the second stage's pull-up and XMNR holds O2 on VSS, so the
 driver chain holds X2 on VSS and GATE on VOUT (with XCGV and the keeper). NB rests on VSS (tail
 off). When the flag clears, the mirror node NA may still be settling and O1 floating half-way:
 XMP5 is weak against XMN5 and XMN6, so O2 stays on VSS. With bias, below the threshold the pair
@@ -54,39 +60,63 @@ the store).
 
 ![robeh_det layout](robeh_det_layout.png)
 
-`layout/robeh_det.tcl` (`make layout`; 189.6 x 163.1 um, build/layout/robeh_det.gds) places the
+`layout/robeh_det.tcl` (`make layout`; 205.6 x 163.6 um, build/layout/robeh_det.gds) places the
 kit's generators in three bands. Below: the MIMs and the resistors side by side, each MIM next to
-the resistor it works with (XCT and XCK beside the divider's tap, XCQ beside XRQ), bottom plates
-as in the schematic. The divider is one array of 52 units of 116.25 um in one p-tap ring: a dummy,
-XRA's 22, XRC's 20, XRM's 8 and a dummy, joined in series at alternate ends, the ratios set by the
-counts; XRS and XRQ are the generator's snakes (78 and 12 stripes). Above them the lower channel
-(metal-3 tracks), the transistors in one row, and the upper channel (metal-2 tracks) for the
+the resistor or the devices it works with (XCK and XCT beside the divider's tap, XCQ beside XRQ,
+XCBR, XCKO, XCNV and XCGV under the bias pfets and the driver), bottom plates as in the schematic.
+The divider is one array of 52 units of 116.25 um in one p-tap ring: a dummy, XRA's 22, XRC's
+20, XRM's 8 and a dummy, joined in series at alternate ends, the ratios set by the counts; XRS
+and XRQ are the generator's snakes (78 and 12 stripes). Above them the lower channel (metal-3
+tracks), the transistors in one row, and the upper channel (metal-2 tracks) for the
 short-channel gates; a net on both channels is joined by one metal-4 link next to its gates. The
-pair XM1/XM2 (ABBA, two 2 x 4 um fingers each) and the mirror XM3/XM4 (ABBA, 1.5 x 3 um fingers)
-each have a dummy at both ends and a ring of their own; p-taps are on VSS, n-wells on VOUT. The
-simulated extraction (capacitance only, `layout/pex_ports.py --merge --series --xhigh-tc`) joins
-each segment's units back into one instance, their inner nodes' capacitors shared between the
-segment's ends (54 units made the chain's start-up run overrun its 30-minute time-out), and writes
-each res_xhigh_po length as {L*xhigh_tc}, as the schematic does. signoff/det.toml: DRC and LVS
-pass, and the close threshold of the extracted cell alone (benches/detthresh.sp, 1 V/ms) is 1.0605
-/ 1.0616 / 1.0614 V at typ / slow_cold / fast_hot (schematic 1.0567 / 1.0557 / 1.0585 V).
+mirror XM3/XM4 (ABBA, 1.5 x 3 um fingers) and the pair XM1/XM2 (ABBA, two 2 x 4 um fingers each)
+stand side by side with the second stage's inputs between them: XMP5 closes the mirror's ring on
+the right and XMN5 opens the pair's on the left, in place of the inner dummies, so that O1 is one
+short track and one short link; the outer dummies stay. The keeper's first device XMK4 (on GATE)
+stands next to the driver. p-taps are on VSS, n-wells on VOUT. The simulated extraction
+(capacitance only, `layout/pex_ports.py --merge --series --xhigh-tc`) joins each segment's units
+back into one instance, their inner nodes' capacitors shared between the segment's ends (54 units
+made the chain's start-up run overrun its 30-minute time-out), and writes each res_xhigh_po
+length as {L*xhigh_tc}, as the schematic does. The schematic holds no wire loads: every row runs
+on this extraction; GATE's wire to the switch, outside both cells, is an estimate in
+cells/robeh_core.spice (CWG, 20 fF). signoff/det.toml: DRC and LVS (against cells/robeh_det.spice)
+pass, and the close threshold of the extracted cell alone (benches/detthresh.sp, 1 V/ms) is
+1.0575 / 1.0576 / 1.0584 V at typ / slow_cold / fast_hot (`signoff run signoff/det.toml` on the
+merge, scratch folder).
 
-The wiring costs the comparator speed. The first stage's output O1 carries 17 fF of wiring (NA 17
-fF, NBP 25 fF, NB 26 fF, TAP 22 fF), against the 2 fF that the schematic's wire loads had assumed,
-and the first stage slews O1 with half of a 14 nA tail at slow_cold. From the extraction
-(build/det-lay/H_*): detdelay close / open 0.947 / 0.848 us at typ, 1.737 / 1.866 us at slow_cold
-(limit 1 us: missed), 0.567 / 0.461 us at fast_hot (schematic without wire loads 0.319 / 0.298,
-0.738 / 0.442, 0.216 / 0.182 us); detramp vsg_dead_fast 0.027 / 0.599 / 0.013 V (limit 0.05 V,
-missed at slow_cold; schematic 0.011 / 0.016 / 0.006 V): on the 0.3 V/us fall NBP, a pfet gate
-held by 1.5 nA that must follow VOUT, lags through its capacitance to VSS. With O1's and NBP's
-extracted capacitors removed, both rows pass at slow_cold (0.755 / 0.838 us, 0.048 V, on the
-unjoined extraction): the cell needs a first stage and a bias that tolerate some 20 fF on O1 and
-NBP, or a denser placement than one row. The slow threshold rows pass on the extraction (thresh,
-30 samples, mean +/- 3 sigma: close threshold 1.0295-1.0866 / 1.0389-1.0794 / 1.0262-1.0786 V at
-typ / slow_cold / fast_hot, hysteresis at least 0.152 / 0.170 / 0.132 V, vsg_dead at most 0.0095 /
-0.0298 / 0.0027 V, two closings; typ and slow_cold on the unjoined extraction), and so does the
-start-up at typ (-14 dBm, 1 uA: 7.89 us, closing at 1.181 V, one closing; schematic 7.12 us, 1.152
-V). The own current is 71.5 / 69.6 nA open / closed at typ and 154.6 / 209.6 nA at fast_hot.
+Extracted wiring on the nodes that set the speed (fF): O1 11.7, NA 16.5, NB 25.5, NBP 36.3 (19.9 of
+it to VOUT, 9.5 to VSS), BRB 21.7 (9.5 to VSS), TAP 34.7, O2 28.4, GATE 56.1 (39.6 to VOUT, 13.1
+to VSS). The first drawing (one row, O1 and the second stage at opposite ends, XCGV at the band's
+left end) had O1 17.4, NBP 25.3 (12.6 to VOUT, 8.0 to VSS) and GATE 60.9 fF (21.1 to VSS), and
+missed det_delay_close / det_delay_open (1.74 / 1.87 us) and vsg_dead_fast (0.62 V) at slow_cold
+(the det-build helper's scratch runs). What it took (each step read by that helper on the
+schematic with the extraction's capacitors as loads or on the extraction; the run names in
+brackets are its scratch folders, not kept):
+
+- O1. Its wiring is slewed by the tail: the close delay was 1.5 us of O1 falling 0.63 V (from
+  VOUT to where XMN5 lets go) at 0.37 V/us. Moving XMP5 and XMN5 between the mirror and the pair
+  and dropping the inner dummies took O1 from 17.4 to 11.7 fF (a channel track costs about
+  0.1 fF/um, mostly its fringe to the substrate, so the track's length is what counts); the tail
+  went from 10 x to 16 x the NB leg (XMT 5 -> 8 um): with 13 x and 13.7 fF on O1 the close delay
+  was 1.33 us (L4_blocks), with 16 x and 12.2 fF 0.97 us (L5_blocks).
+- NBP. XCNV, 145 fF to VOUT: without it vsg_dead_fast was still 0.25 V with O1's wiring removed
+  altogether (S_su_noO1). On its own XCNV delayed the bias at start-up so much that detramp's
+  first closing came after 12 us (n_close_first 0, S_nv50); XMSU restores it (S_su_nv50).
+- The fall path. With the drawn wiring the opening on the 0.3 V/us fall still came late at
+  slow_cold (vsg_dead_fast 0.11 to 0.17 V, L4/L5): XCQ 7 x 7 -> 10 x 10 um (tau 1 -> 2 us) keeps
+  Q's lag, and XMPF's boost, up to the open threshold (0.040 V, L6).
+- GATE on the 0 dBm rise. With the extracted GATE wiring and the 20 fF wire to the switch, GATE
+  lagged VOUT by 50 mV from VOUT = 0.69 V at slow_cold, before the driver woke (detector_startup
+  0.686 V, C_startup_0_slow_cold): XCGV 17 x 17 -> 20 x 20 um, XCBR 2 x 2 -> 5 x 5 um (BRB had
+  sat at half VOUT on its wiring, so XMNR let O2 float and the driver woke late), and XCGV moved
+  under the driver with the keeper's GATE end beside it (GATE's wiring to VSS 16.5 -> 13.1 fF).
+  The larger XCGV then held GATE down on the 0.3 V/us fall (vsg_dead_fast 0.18 V, G4): XMPD 4.5 ->
+  8.5 um (7 um: 0.08 V, G5; 8.5 um: 0.025 V, G7).
+- Tried and dropped: XMP5 0.42 x 1 um (a smaller gate on O1) closed the switch at VOUT = 0.76 V on
+  the ramp from 0 V at typ (L3); XMF's bias 2 or 3 x with the mirrors scaled (NBP's fall) slowed the
+  bias's start so much that the first closing came after 12 us (S_f2n_pex0, S_f3n_pex0); an nfet
+  clamp of O1's high level to NT halved the close delay but closed at VOUT = 0.83 V on the ramp at
+  typ (S_cl2_pex0).
 
 ## The opening path on a fall (design review V7)
 
@@ -99,8 +129,8 @@ about 0.7 V (NA = VOUT - 0.54 V, NT = 0.08 V), and the driver's nfet can no long
 so the decision has to be taken by VOUT of about 0.75 V, some 0.4 us after TAP crosses VREF.
 
 The fall path adds a second, quarter-size mirror XMPF (0.5 x 8 um, gate NBP) into the NB leg,
-whose source is not VOUT but a node Q that follows VOUT through XRQ (10 Mohm) with XCQ (98 fF)
-to VSS, a time constant of 1 us. At rest Q sits a few mV below VOUT and XMPF adds a quarter to
+whose source is not VOUT but a node Q that follows VOUT through XRQ (10 Mohm) with XCQ (200 fF
+since the cell was built; 98 fF before) to VSS, a time constant of 2 us. At rest Q sits a few mV below VOUT and XMPF adds a quarter to
 the NB leg. On a fall Q lags above VOUT while NBP follows VOUT, so XMPF's source-gate voltage grows
 by the lag and its current by exp(lag / n phi_t): 0.3 V/us gives about 0.3 V of lag. The NB leg,
 and with it the tail and XMN6, grow together, so the pair and the second stage both speed up.
@@ -112,7 +142,60 @@ XMPA (X1's pull-up, 1.5 -> 0.75 um) and XMPD (GATE's pull-up, 6 -> 4.5 um) were 
 same time: closed at fast_hot they leaked 44 and 61 nA, which pays for the fall path's static
 quarter there.
 
-## Figures (signoff sim, schematic; run folders under build/det/)
+## Figures (on the extraction)
+
+`signoff sim signoff/robeh.toml BENCH --corner C`, one bench at one corner, on the extraction of
+this drawing as merged with the sorted capacitors (doc/failures.md notes 77 and 78; scratch
+folders, not kept). The rows that CI runs are in the README from its named run.
+
+| Row (bench) | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| det_delay_close (detdelay), us | <= 1 at slow_cold | 0.354 | 0.971 | 0.354 |
+| det_delay_open (detdelay), us | <= 1 at slow_cold | 0.400 | 0.826 | 0.250 |
+| vsg_dead_fast (detramp), V | <= 0.05 | 0.017 | 0.025 | 0.008 |
+| v_close_fast (detramp), V | >= 0.975 | 1.065 | 1.098 | 1.065 |
+| n_close_first (detramp) | 1 | 1 | 1 | 1 |
+| close_threshold (thresh, 3 sigma of 30), V | 0.975 to 1.125 | 1.026 to 1.083 | 1.030 to 1.083 | 1.014 to 1.076 |
+| hysteresis (thresh, 3 sigma of 30), V | >= 0.1 | 0.148 | 0.168 | 0.123 |
+| vsg_dead (thresh, 30 samples), V | <= 0.05 | 0.0068 | 0.0174 | 0.0012 |
+| thresh_closings, hysteresis_nominal (thresh) | 2; >= 0.1 V | 2; 0.161 | 2; 0.173 | 2; 0.156 |
+| detector_startup at 0 dBm (startup), V | >= 0.975 | 1.253 | 1.354 | 1.312 |
+| detector_startup at -14 dBm (startup), V | >= 0.975 | 1.144 | 1.151 | 1.137 |
+| startup at -14 dBm, us | <= 15 | 7.95 | 11.89 | 6.78 |
+| own current with the clamp, iq bench open / closed, nA | quiescent <= 100 at typ | 91.8 / 90.0 | 52.5 / 49.7 | 184.5 / 255.6 |
+| the first drawing (the det-build helper's scratch runs, not kept) | | | | |
+| det_delay_close / det_delay_open, us | <= 1 at slow_cold | 0.947 / 0.848 | 1.737 / 1.866 | 0.567 / 0.461 |
+| vsg_dead_fast, V | <= 0.05 | 0.027 | 0.621 | 0.013 |
+| close_threshold (3 sigma of 30), V | 0.975 to 1.125 | 1.029 to 1.091 | 1.040 to 1.081 | 1.022 to 1.085 |
+| hysteresis (3 sigma of 30), V | >= 0.1 | 0.148 | 0.169 | 0.135 |
+| vsg_dead (30 samples), V | <= 0.05 | 0.0097 | 0.0300 | 0.0027 |
+| own current, open / closed, nA | | 71.5 / 69.6 | 41.0 / 37.9 | 154.6 / 209.6 |
+
+The delays are read on the bench's time grid, at most 0.2 us a step near the steps of VOUT:
+0.971 us at slow_cold is 3 % inside the limit. The own current grew by the tail (16 x against 10
+x the NB leg) and, closed at fast_hot, by XMPD's leakage (8.5 against 4.5 um): the quiescent
+row 91.8 / 52.5 / 255.6 nA at typ / slow_cold / fast_hot against 71.6 / 41.1 / 210.0 nA on the
+schematic with its estimated wire loads.
+
+**The start-up costs current.** While the bias-ready flag BRB is high, XMSU pulls NBP to some
+0.16 V, and every pfet mirror conducts tens of nA; when the flag clears, XCNV holds that
+overdrive on NBP and only XMPB's excess current relaxes it. Under a 0.1 V/us ramp from 0 V (the
+cell's schematic, typ) the tail peaks at 417 nA near VOUT = 0.7 V and the cell draws 229 nA at
+0.9 V (the schematic before XCNV and XMSU: 67 and 123 nA). At -14 dBm that is some 10 % of the
+charging current: the start-up from empty takes 7.95 / 11.89 us at typ / slow_cold against 7.27
+/ 10.23 us before (limit 15 us). A start-up that releases NBP without the overdrive (a weaker or
+replica-limited XMSU, a smaller XCNV) was tried on the schematic and not taken
+(doc/failures.md note 78).
+
+The close threshold's 3-sigma bounds move by some 10 mV between draws of the same netlist's
+mismatch: the threshold rows read VOUT 2 us before the switch's first closing, and on the 100
+kohm source the closing does not always go through at the first attempt (O2 rises half-way, the
+second stage's and the driver's current pull VOUT down by tens of mV through the source, TAP
+follows and the comparator backs off for a few microseconds; doc/failures.md note 77). A second
+stage that snaps (positive feedback before X2 moves) would remove the hesitation; it is not in
+this cell.
+
+## Figures before the cell was built (signoff sim, schematic with estimated wire loads; run folders under build/det/)
 
 | Row (bench) | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|

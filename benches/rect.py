@@ -66,7 +66,9 @@ def main():
         print(f"rect: {e}", file=sys.stderr)
         return 1
     try:
-        write(run_dir, ".spiceinit", ["set num_threads=1"])
+        # one thread a run, and the kit's compatibility mode, as sign-off's runs and model.py
+        # (a MOS instance of nf fingers binned by W/nf; doc/failures.md note 79)
+        write(run_dir, ".spiceinit", ["set num_threads=1", "set ngbehavior=hsa"])
         f = run("iq", os.path.join(ROOT, "benches", "iq.sp"), run_dir)
         i_own = number(f, "iq_na", "iq") * 1e-9
         isink = i_l + max(i_own, 0.0)

@@ -1,7 +1,7 @@
 sense: the chain at {pav_dbm} dBm into {iload} A behind the switch with C_L = 1 pF
 * The switch starts latched closed with VOUT below the end state and above the 0.9 V open
 * threshold. Three 2 us passes at a 20 ps step estimate the end state (lib/settle.spice); the run
-* proper starts 5 mV below the third estimate (never below 0.92 V) and lasts 4 us at 10 ps.
+* proper starts 10 mV below the third estimate (never below 0.92 V) and lasts 4 us at 10 ps.
 * vload: the mean of the last 1 us, or the word unsettled when the means of its first and last
 * 100 ns differ by more than 1 mV (lib/drift.spice); settled = 1 or 0 says which.
 * When the chain has lost the load at the end (VOUT below the 0.9 V open threshold, where the
@@ -34,12 +34,14 @@ Bbs BS 0 V = (v(ANT)-0.5*v(SRC))*sin(2*3.141592653589793*f_rf*time)
 .control
 * one thread a run, so that a run repeats to the last digit
 set num_threads=1
-* three estimating passes, each restart 5 mV below its estimate; a pass whose steps shrink by
-* less than 5 % is extrapolated at that ratio (near the end state the chain's approach is no clean
-* exponential, and Aitken's step ran away: 1.263 V from a pass at 1.2026 V rising 0.5 mV a step,
-* with the end state near 1.207 V, doc/failures.md note 78)
+* three estimating passes, each restart 10 mV below its estimate (the run proper's end state at
+* 10 ps lies 5 to 10 mV below the passes' at 20 ps: from 5 mV below, fast_hot still drifted
+* 1.05 mV in the last microsecond); a pass whose steps shrink by less than 5 % is extrapolated
+* at that ratio (near the end state the chain's approach is no clean exponential, and Aitken's
+* step ran away: 1.263 V from a pass at 1.2026 V rising 0.5 mV a step, with the end state near
+* 1.207 V). doc/failures.md note 78.
 set settle_passes = 3
-set settle_offset = 0.005
+set settle_offset = 0.010
 set settle_ratio_max = 0.95
 .include lib/settle.spice
 tran 10p 4u 0 10p

@@ -2,8 +2,8 @@
 * .control block. The deck defines .param vst (the start of VOUT, in the .ic of VOUT and of the
 * multiplier's stage nodes). Each 2 us pass, at a 20 ps step, estimates the end state of VOUT by
 * Aitken's extrapolation of three 100 ns means and restarts 8 mV below it (never below the floor,
-* never above 1.6 V), so the run proper (at 10 ps, whose end state lies about 5 mV below the
-* 20 ps one) starts a few mV below its end state. The floor is the variable settle_floor where
+* never above 1.6 V), so the run proper (at 10 ps, whose end state lies some 5 to 10 mV below
+* the 20 ps one) starts a few mV below its end state. The floor is the variable settle_floor where
 * the deck sets it (set settle_floor = 0.3: a run with no switch, whose end state may lie below
 * the open threshold), else 0.92 V; the passes are the variable settle_passes where set, else 2, at the step
 * settle_step where set, else 20 ps; each restart lies settle_offset below the estimate where set,

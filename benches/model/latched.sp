@@ -27,8 +27,10 @@ xload VLOAD 0 robeh_iload i={iload}
 .control
 pre_osdi robeh.osdi
 set num_threads=1
+* as benches/sense.sp: each restart 10 mV below its estimate, a slow pass taken at the ratio 0.95
 set settle_passes = 3
-set settle_offset = 0.005
+set settle_offset = 0.010
+set settle_ratio_max = 0.95
 .include ../lib/settle.spice
 tran 10p 4u 0 10p
 * the drift rule on VLOAD over the last 1 us

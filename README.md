@@ -222,13 +222,14 @@ doc/datasheet.in.md and a sign-off run.
 
 The project needs `signoff`, the sign-off tool of this machine's set-up, with ngspice 45, Magic,
 OpenVAF and the SKY130 kit at `$PDK_ROOT/sky130A`. `signoff run signoff/robeh.toml` judges every row of the
-specification at every corner (the multiplier, match, switch and store as extracted, the clamp and detector as
-schematics); `signoff run signoff/multiplier.toml` judges the drawn multiplier alone (DRC in
+specification at every corner (every cell as extracted); `signoff run signoff/multiplier.toml` judges the drawn multiplier alone (DRC in
 KLayout's deck and Magic's full rules, LVS, its RF-node capacitance against the design script, a
 planted layout fault), `signoff run signoff/match.toml` the drawn match (DRC, LVS, its
 capacitance against its schematic), `signoff run signoff/switch.toml` the drawn switch (DRC, LVS,
-its drop and leakage as extracted) and `signoff run signoff/store.toml` the drawn store (DRC,
-LVS, its capacitance against its schematic). Each prints its verdict on its last line, and only the verdict SIGNOFF PASS is signed off.
+its drop and leakage as extracted), `signoff run signoff/store.toml` the drawn store (DRC,
+LVS, its capacitance against its schematic), `signoff run signoff/clamp.toml` the drawn clamp
+(DRC, LVS, its sink at 1.85 V as extracted) and `signoff run signoff/det.toml` the drawn
+detector (DRC, LVS, its close threshold as extracted). Each prints its verdict on its last line, and only the verdict SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), which
 `.ci/run` prints. While working, one bench at one corner:
 `signoff sim signoff/robeh.toml sense --corner typ --at pav_dbm=-14 --at iload=1e-6`.
@@ -239,8 +240,8 @@ ROBEH has no digital logic, so it has no RTL, logic bench or OpenROAD flow.
 
 - `cells/`: one block a file (robeh_match, robeh_mult, robeh_store, robeh_clamp, robeh_det,
   robeh_switch) and robeh_core, the level above, which the chain decks include.
-- `layout/`: the layout scripts of the multiplier, the match, the switch and the store, the
-  extraction, pocket and port scripts, the pictures' script.
+- `layout/`: the layout scripts of the multiplier, the match, the switch, the store, the clamp
+  and the detector, the extraction, pocket and port scripts, the pictures' script.
 - `benches/`: plain ngspice decks, one a bench; `benches/lib/`: the antenna source, inductor,
   reference and loads (robeh_bench.spice), the settling passes, and the measurement includes
   (input power at RF, crossings, windows, worst-of picks, the drift rule, figure printing) that

@@ -838,4 +838,34 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     so the run proper started 50 mV high and drifted 5.4 mV in its last microsecond. The chain's
     approach near its end state is no clean exponential; the sense bench now takes a step whose
     ratio is at least 0.95 at that ratio (settle_ratio_max, as the rect bench already did), and
-    settle.spice has a case of its own with known answers (tests/cases/settle.sp).
+    settle.spice has a case of its own with known answers (tests/cases/settle.sp). With that
+    alone the run proper at fast_hot still drifted 1.053 mV (the rule is 1 mV): it started 5 mV
+    below the passes' estimate of 1.2120 V and ended at 1.2006 V, still falling, for its end
+    state at 10 ps lies 5 to 10 mV below the passes' at 20 ps. Each restart is now 10 mV below
+    its estimate (-14 dBm, 1 uA, scratch runs of the sense bench with 5 / 8 / 10 mV: drift
+    -1.053 / -0.889 / -0.717 mV at fast_hot, +0.150 / +0.301 / +0.404 mV at slow_cold,
+    +0.005 / -0.084 / -0.244 mV at typ; V_L 1.1985 / 1.1489 / 1.3490 V at fast_hot / slow_cold
+    / typ with 10 mV, against 1.2145 V at fast_hot on the chain before, read the same way). The
+    model's latched run, which follows the sense bench's procedure, takes the same two settings.
+    The figure of a settled run thus depends on the start by up to some 4 mV (slow_cold 1.1527
+    V from 5 mV, 1.1489 V from 10 mV); the 1 mV drift rule bounds the end's slope, not that.
+79. **The project's own ngspice runs binned multi-finger devices by their whole width.** With the
+    detector built, the rect bench stopped at fast_hot: its iq run (benches/rect.py runs ngspice
+    itself, with a .spiceinit of its own) refused the extracted pair instance (w=4 l=4 nf=2,
+    two 2 um fingers, as layout/pex_ports.py --merge writes fingers) with "Vsat at current
+    temperature = -28437.7 is not positive" (nlowvt_model.19). Read on one-device decks at the
+    corners' headers (scratch, beside the runs): by default ngspice picks a MOS bin by the
+    instance's w and then evaluates that bin's size terms at the finger width w/nf, outside
+    the bin (the 4 um bin with 2 um fingers: 76 nA against 91 nA at typ, a negative vsat at 85
+    C); with `set ngbehavior=hsa`, which the kit's libs.tech/ngspice/spinit sets ("assert BSIM
+    compatibility mode with nf vs. W") and sign-off's runs set, the bin is the finger's and w=4
+    nf=2 equals two 2 um devices to the digit. Sign-off's rows were never affected; the runs
+    that benches/rect.py and benches/model.py make themselves were: the switch (w=240 nf=48)
+    and the clamp's shunt (w=60 nf=12) in their iq and block runs, by some 2 to 120 % in current
+    at a bias (the switch at fast_hot, Vgs 0.4 V: 89.6 against 41.1 nA). Both benches now set
+    the kit's mode in their .spiceinit. The multiplier's extraction has one instance a finger
+    and was never affected. Not changed: the design script's own decks
+    (design/robeh_extract.py) write each candidate diode as one instance of nf fingers and run
+    without the kit's mode, so its map of candidate diodes is binned by their whole width; the
+    drawn design's prediction (design/robeh_rect.py, one instance a drawn finger) is not.
+    Listed in signoff/pending (design-binning) until the map is rerun in the kit's mode.

@@ -212,7 +212,7 @@ def draw_startup(wave, figures_note, path):
     ax.set_xlim(0, t[-1])
     ax.set_ylim(-0.05, max(1.4, float(np.max(wave["vout"])) + 0.1))
     ax.set_title("Start-up from empty, typ: -14 dBm available, 1 uA and 1 pF behind the switch\n"
-                 "(extracted multiplier, the other blocks schematic)", fontsize=9)
+                 "(every cell as drawn and extracted)", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(loc="center right", fontsize=8)
     stamp(fig, figures_note)
@@ -247,7 +247,7 @@ def draw_hysteresis(wave, figures_note, path):
     ax.text(1.07, 0.35, "At each transition the 1 uA load, drawn through the\n"
             "bench's 100 kohm source, steps VOUT by about 0.1 V:\n"
             "down as the switch closes, up as it opens.", fontsize=8, color="0.3")
-    ax.set_title("Load switch against the output, typ (schematic, nominal sample)\n"
+    ax.set_title("Load switch against the output, typ (extracted detector, switch, clamp and store; nominal sample)\n"
                  "thresh ramp 0 -> 1.4 -> 0.3 V at 1 V/ms through 100 kohm, 1 uA behind the "
                  "switch", fontsize=9)
     ax.grid(alpha=0.3)
@@ -272,7 +272,7 @@ def draw_vl_pce(sweep, values, figures_note, path):
                           color=c)
                 ax_p.plot(s["pav_dbm"][cyc], s["pce_pct"][cyc], ls="none", marker="x", ms=5,
                           color=c)
-    # the transistor figures of the sign-off run (extracted multiplier, other blocks schematic)
+    # the transistor figures of the sign-off run (every cell as extracted)
     marks = [
         ("sensitivity", {"pav_dbm": -14, "iload": 1e-6}, ax_v, "o", "V_L, -14 dBm, 1 uA"),
         ("sensitivity_m17", {"pav_dbm": -17, "iload": 1e-6}, ax_v, "s", "V_L, -17 dBm, 1 uA"),

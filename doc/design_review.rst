@@ -128,7 +128,7 @@ clone of commit d672906, 2026-12-24). doc/failures.md holds the attempts behind 
      - Per-bench cost table from CI's run; 0 dBm start-up a few microseconds; faults on short
        benches; the multiplier's row and fault on capacitance and LVS.
      - doc/cost.md; the README's CI time.
-     - doc/cost.md; the 0 dBm start-up runs 4 us (1.9 CPU-min); faults on short benches or typical-only rows (clamp_open, switch_default_on, no_hysteresis on block benches; sense_short now on the typical-only row sense_settled_typ; bessel_slip on pytest; clamp_sense_width on clamp_leak; the six faults took 113 s of wall time); the multiplier's row and fault on capacitance and LVS (under 20 s).
+     - doc/cost.md, from the CI run of 89f4d13: .ci/run 25.9 min on 8 cores, 178 bench-minutes, the longest chain run 8.3 min (the -14 dBm start-up); the 0 dBm start-up runs 4 us (about 2 CPU-min); faults on short benches or typical-only rows (clamp_open on clamp_sink, switch_default_on and no_hysteresis on the nominal thresh rows, sense_short on sense_settled_typ with a 1.2 us run, bessel_slip on pytest, clamp_sense_width on clamp_op; the six faults took 84 s of wall time); the multiplier's row and fault on capacitance and LVS (under 20 s).
 
 Third review (V1 to V9, the corners, the drawn multiplier and the model). Figures from the runs
 named in each row and, where the row says so, the sign-off run of the README (the CI run of
@@ -210,14 +210,15 @@ cf67dfd).
        two leaking devices narrowed to pay for it at fast_hot (note 64, thirteen recorded
        attempts).
      - detdelay and detramp at every corner; the own current (iq) at every corner.
-     - det_delay_open 0.276 / 0.606 / 0.259 us and vsg_dead_fast 0.024 / 0.039 / 0.014 V (typ /
-       slow_cold / fast_hot; 1.103 us and 0.811 V at slow_cold before); own current closed
-       72.1 / 38.3 / 219.3 nA (66.5 / 36.3 / 221.4 before): up 2 nA at slow_cold, which costs
-       under 1 mV of V_L there (sense -3.9 mV, within V8's 5 mV). Falls of 1 V/us or faster
-       at slow_cold still keep the switch closed to their bottom (scratch runs, note 64). These
-       are the schematic's figures with its estimated wire loads (0.760 / 0.584 us and 0.039 V
-       at slow_cold in the CI run of c67089f); the drawn detector's extraction misses them at
-       slow_cold (1.74 / 1.87 us, 0.60 V, note 69), so it is not built (V9).
+     - On the drawn detector's extraction, in the CI run of 89f4d13: det_delay_close /
+       det_delay_open 0.971 / 0.826 us at slow_cold, vsg_dead_fast 0.017 / 0.025 / 0.008 V (typ /
+       slow_cold / fast_hot). The drawing first missed them (1.74 / 1.87 us, 0.62 V, note 69);
+       built after O1 was made local, the tail raised to 16 x and NBP tied to VOUT by a MIM with
+       a start-up pull-down (note 78). Own current, the quiescent row's figure, 91.8 / 52.5 /
+       255.6 nA at typ / slow_cold / fast_hot (CI run at typ; scratch iq runs at the others)
+       against 71.6 / 41.1 / 210.0 nA on the schematic with its estimated wire loads: at
+       fast_hot it costs some 9 mV of V_L, paid by the 0.2 V of margin there. On the schematic
+       (CI run of c67089f): 0.760 / 0.584 us and 0.039 V at slow_cold.
    * - V8
      - Drawing could undo the rectifier's margin unseen.
      - serious
@@ -226,25 +227,28 @@ cf67dfd).
        simulated from its extraction in every chain row; sense, pce, startup, detector_startup
        and clamp set beside the earlier named runs.
      - signoff/match.toml, switch.toml, store.toml, clamp.toml (DRC, LVS, each its row); every
-       chain row on the extractions; the five rows against the CI runs of 4bb7ace and cf67dfd.
-     - CI run of c67089f (the clamp drawn) against that of cf67dfd: sense 1.350 / 1.151 / 1.214 V
-       (typ / slow_cold / fast_hot; -2 / -1 / 0 mV), pce 0 / 3.82 / 0 % (the same), startup
-       7.27 / 10.23 / 6.32 us (+0.06 / +0.11 / +0.08 us), detector_startup at least 1.101 V
-       (-3.5 mV), clamp 1.532 / 1.535 / 1.524 V (-1 / -1 / +3 mV): each within 5 mV or its
-       row's margin. Against 4bb7ace: sense +63 / -2 / +47 mV (the clamp's sharper knee, W3);
-       startup 0.4 to 1.0 us slower (note 66).
+       chain row on the extractions; the five rows against the CI runs of cf67dfd and a8bd5ea.
+     - CI run of 89f4d13 (every cell drawn and built) against that of a8bd5ea (the detector a
+       schematic with estimated wire loads): sense 1.349 / 1.149 / 1.198 V (typ / slow_cold /
+       fast_hot; -1 / -2 / -16 mV), pce 0 / 3.81 / 0 % (-0.01 at slow_cold), startup 7.95 /
+       11.89 / 6.78 us (+0.68 / +1.65 / +0.46 us), detector_startup at least 1.137 V (+36 mV),
+       clamp 1.532 / 1.535 / 1.524 V (the same). Sense at fast_hot and startup are worse by more
+       than 5 mV or their margin's noise: the built detector's own current and its start-up's
+       overdrive (note 78, each figure and its cause). The sense bench now restarts 10 mV below
+       its estimates (note 78): its figure depends on that start by up to some 4 mV. Against the
+       CI run of c67089f the figures of a8bd5ea were within 1 mV.
    * - V9
      - Cells drawn before their design is settled.
      - serious
      - A cell is drawn once its rows pass at the corners and crossings: the switch and the
-       store, then the clamp once its loop was closed, in this issue; the detector is drawn, but
-       its extraction misses the slow_cold delay rows, so it is not built and the chain keeps
-       its schematic with estimated wire loads.
+       store, then the clamp once its loop was closed, then the detector, whose first drawing
+       missed the slow_cold delay rows on its extraction and was built once its first stage,
+       bias and driver carried the drawn wiring (note 78).
      - signoff/switch.toml, store.toml, clamp.toml and det.toml (DRC, LVS, one row each on the
-       block alone); signoff/pending (layout-det) with its reason.
-     - switch, store, clamp and det SIGNOFF PASS in the CI run of c67089f (clamp_sink 361.0 uA
-       on the extraction; the detector's close threshold on its extraction 1.0605-1.0616 V);
-       layout-det in signoff/pending (note 69).
+       block alone); every chain row on the extractions.
+     - switch, store, clamp and det SIGNOFF PASS in the CI run of 89f4d13 (clamp_sink 361.0 uA
+       on the extraction; the detector's close threshold on its extraction 1.0575-1.0583 V); no
+       cell left unbuilt (layout-det off signoff/pending).
 
 Fourth review (W1 to W4, the drawn rectifier and match). Figures from the runs named in each row
 (working tree of 2026-12-25) and, where the row says so, the sign-off run of the README.

@@ -56,8 +56,8 @@ doc/robeh_match_layout.png.
 
 ## Results
 
-The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit c67089f
-(2026-12-25, 8 cores, empty HOME; `make test` took 2087 s, .ci/run about 35 min):
+The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit 89f4d13
+(2026-12-25, 8 cores, empty HOME; `make test` took 1529 s, .ci/run 1551 s, 25.9 min):
 `signoff run signoff/multiplier.toml`, `signoff/match.toml`, `signoff/switch.toml`,
 `signoff/store.toml`, `signoff/clamp.toml` and `signoff/det.toml` each end **SIGNOFF PASS**, and
 `signoff run signoff/robeh.toml` ends **SIGNOFF OPEN** (not signed off: every item it failed is
@@ -65,67 +65,60 @@ on the pending list, `signoff/pending`, which `.ci/run` prints; faults 6 of 6 ca
 SIGNOFF PASS is signed off. The tables are signoff's spec/table.md of those runs. "Worst" is the
 figure at the corner named in "Where"; mismatch rows give mean +/- 3 sigma of 30 samples a corner.
 
-Netlists: every chain row ran on the multiplier, the match, the switch, the store and the clamp as
-drawn and extracted (capacitance; each pocket's junction from the kit at the corner) and on the
-detector as its schematic with estimated wire loads (drawn, not built: signoff/pending,
-layout-det), which is why signoff labels the chain rows "on the schematic"; the clamp's block
-rows (clampiv, clampstep, clampstab) on its extraction; the detector's block rows (thresh,
-detdelay, detramp, iq) on its schematic beside the extracted clamp, switch and store; the
-switch's drop and leakage rows on its extraction; model_agreement on the Verilog-A model against
-the same chain. signoff/det.toml's row is the drawn detector's close threshold on its extraction.
-
-Three CI runs of the same cells (commits 1df6f64, c67089f and a2385fa; the later two adding only
-the clampstab row's as_printed key and records) gave close_threshold's 3-sigma range at fast_hot
-as 1.0158-1.081, 1.0059-1.0944 and 1.0029-1.0895 V, and hysteresis's lower end as 0.124, 0.118
-and 0.114 V, every other row alike: the mismatch samples' seeds are fixed, but Magic writes the
-extractions' capacitors in a different order on each build (the same capacitors, checked by
-sorting), and whether that moves the samples' slow-ramp crossings by so much is not traced; all
-are within 0.975-1.125 V and above 0.1 V. The CI run of a2385fa (records only after c67089f)
-ended as that of c67089f (robeh SIGNOFF OPEN, the six others PASS) with `make test` in 1930 s.
+Netlists: every chain row ran on every cell as drawn and extracted (capacitance; each pocket's
+junction from the kit at the corner; the detector's res_xhigh_po lengths times the corner's
+resistance factor), with GATE's wire between the detector and the switch an estimate (20 fF in
+cells/robeh_core.spice); the clamp's block rows (clampiv, clampstep, clampstab) and the
+detector's (thresh, detdelay, detramp, iq) on the extractions; model_agreement on the Verilog-A
+model against the same chain. Some rows' own descriptions (close_threshold, hysteresis,
+quiescent) still say "schematic": they are the specification's words, and those rows too ran on
+the extraction. The capacitors of every extraction are written in one sorted order (note 77),
+so two builds of the same drawing give the same figures; before that, three CI runs of the same
+cells had given close_threshold's lower 3-sigma end at fast_hot between 1.003 and 1.016 V.
 
 signoff/robeh.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after the switch into 1 uA beyond the IP's own current, -14 dBm available (extracted multiplier) | at least 1 | 1.1512 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.1512 | 1.3499 | met on the schematic |
-| DC output power over available power into 100 kohm after the switch, -10 dBm (extracted multiplier) | at least 12 | 0 | % | typ pav_dbm=-10 rload=100000.0 | 0 | 3.8236 | missed on the schematic |
-| Output at which the load switch closes, rising (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.975, at most 1.125 | 1.0944 | V | fast_hot, 3sigma of 30 samples | 1.0059 | 1.0944 | met on the schematic |
-| Close threshold less open threshold (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.1 | 0.11844 | V | fast_hot, 3sigma of 30 samples | 0.11844 | 0.18547 | met on the schematic |
-| From empty storage with 1 uA behind the switch: time after which the switched output stays above 0.9 V | at most 15 | 10.233 | us | slow_cold iload=1e-06 pav_dbm=-14 | 6.3182 | 10.233 | met on the schematic |
-| Highest output voltage at 0 dBm available with the load off, from empty storage | at most 1.9 | 1.5347 | V | slow_cold pav_dbm=0 | 1.5236 | 1.5347 | met on the schematic |
-| Detector plus clamp current at an output held at 1.0 V (schematic, taken from a transient) | at most 100 | 71.609 | nA | typ | 71.609 | 71.609 | met on the schematic |
-| Verilog-A model against the transistors: output after the switch at -14 dBm, parameters from block simulations at the same corner | at most 40 | 35.8 | mV | fast_hot iload=1e-06 pav_dbm=-14 | 9.32 | 35.8 | met on the schematic |
-| Output after the switch into 1 uA at -14 dBm, typical corner | at least 1 | 1.3499 | V | typ iload=1e-06 pav_dbm=-14 | 1.3499 | 1.3499 | met on the schematic |
-| Output at which the switch first conducts in the start-up from empty storage with 1 uA behind it: its current above 100 nA or VOUT - GATE above 50 mV, whichever comes first (the output's highest value where neither happens) | at least 0.975 | 1.1012 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.1012 | 1.5027 | met on the schematic |
+| Output after the switch into 1 uA beyond the IP's own current, -14 dBm available (extracted multiplier) | at least 1 | 1.1488 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.1488 | 1.349 | met |
+| DC output power over available power into 100 kohm after the switch, -10 dBm (extracted multiplier) | at least 12 | 0 | % | typ pav_dbm=-10 rload=100000.0 | 0 | 3.8091 | missed |
+| Output at which the load switch closes, rising (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.975, at most 1.125 | 1.014 | V | fast_hot, 3sigma of 30 samples | 1.014 | 1.0834 | met |
+| Close threshold less open threshold (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.1 | 0.12294 | V | fast_hot, 3sigma of 30 samples | 0.12294 | 0.17834 | met |
+| From empty storage with 1 uA behind the switch: time after which the switched output stays above 0.9 V | at most 15 | 11.887 | us | slow_cold iload=1e-06 pav_dbm=-14 | 6.7822 | 11.887 | met |
+| Highest output voltage at 0 dBm available with the load off, from empty storage | at most 1.9 | 1.5347 | V | slow_cold pav_dbm=0 | 1.5235 | 1.5347 | met |
+| Detector plus clamp current at an output held at 1.0 V (schematic, taken from a transient) | at most 100 | 91.784 | nA | typ | 91.784 | 91.784 | met |
+| Verilog-A model against the transistors: output after the switch at -14 dBm, parameters from block simulations at the same corner | at most 40 | 26.86 | mV | fast_hot iload=1e-06 pav_dbm=-14 | 9.49 | 26.86 | met |
+| Output after the switch into 1 uA at -14 dBm, typical corner | at least 1 | 1.349 | V | typ iload=1e-06 pav_dbm=-14 | 1.349 | 1.349 | met |
+| Output at which the switch first conducts in the start-up from empty storage with 1 uA behind it: its current above 100 nA or VOUT - GATE above 50 mV, whichever comes first (the output's highest value where neither happens) | at least 0.975 | 1.1369 | V | fast_hot iload=1e-06 pav_dbm=-14 | 1.1369 | 1.3539 | met |
 | Phase margin of the clamp's loop with the 10 pF store and the multiplier's output resistance, worst over the clamping range up to the 0 dBm current | at least 45 | 53.839 | deg | slow_cold | 53.839 | 79.583 | met |
-| Output after the switch into 1 uA at -17 dBm available, typical corner | at least 1 | 2.8273e-05 | V | typ iload=1e-06 pav_dbm=-17 | 2.8273e-05 | 2.8273e-05 | missed on the schematic (stretch) |
-| Input reflection at the antenna port at -14 dBm, typical corner | at most -10 | -5.0303 | dB | typ iload=1e-06 pav_dbm=-14 | -5.0303 | -5.0303 | missed on the schematic (stretch) |
-| The sense run ends settled: its last microsecond moved by at most 1 mV, or the chain had visibly lost the load | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
-| As sense_settled, typical corner | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
-| Design script against transistors: rectifier-only V_L (multiplier and match as drawn, behind the antenna and inductor, into a DC sink of 1 uA plus the IP's own current at the corner), \|script - transistors\| | at most 30 | 4.67 | mV | slow_cold iload=1e-06 pav_dbm=-14 | 0.48 | 4.67 | met on the schematic |
-| The switch closes once in the start-up from empty, with C_L = 1 pF beside the 1 uA load | at least 1, at most 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met on the schematic |
-| Largest VOUT - GATE while VOUT is below 0.85 V, on the ramp up from 0 and on each return through 0.3-0.8 V, every corner and every mismatch sample | at most 0.05 | 0.024993 | V | slow_cold sample 27 | 0.00028847 | 0.024993 | met on the schematic |
-| After 40 us without RF, time from the RF's return after which the switched output stays above 0.9 V (the start-up limit) | at most 15 | 3.3642 | us | typ iload=1e-06 pav_dbm=-14 | 3.3642 | 3.3642 | met on the schematic |
-| Settled at 0 dBm with 1 uA behind the closed switch, then stepped to -14 dBm: the switched output stays above 0.9 V | at least 0.9 | 1.2953 | V | fast_hot iload=1e-06 pav_dbm=-14 | 1.2953 | 1.3891 | met on the schematic |
-| Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.5347 | V | slow_cold pav_dbm=0 | 1.5236 | 1.5347 | met on the schematic (stretch) |
+| Output after the switch into 1 uA at -17 dBm available, typical corner | at least 1 | 2.7625e-05 | V | typ iload=1e-06 pav_dbm=-17 | 2.7625e-05 | 2.7625e-05 | missed (stretch) |
+| Input reflection at the antenna port at -14 dBm, typical corner | at most -10 | -5.0304 | dB | typ iload=1e-06 pav_dbm=-14 | -5.0304 | -5.0304 | missed (stretch) |
+| The sense run ends settled: its last microsecond moved by at most 1 mV, or the chain had visibly lost the load | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met |
+| As sense_settled, typical corner | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met |
+| Longest single stay of GATE between 0.1 V and VOUT - 0.1 V after the run's first microsecond: the switch never settles half-open as a linear regulator at a threshold | at most 1 | 0.024115 | us | slow_cold pav_dbm=-12 rload=100000.0 | 0.0075278 | 0.024115 | met |
+| Full openings of the switch (VOUT - GATE back below 0.1 V after a full closing) in the same run: the closed state below the open threshold ends in an opening | at least 1 | 2 |  | slow_cold pav_dbm=-12 rload=100000.0 | 2 | 5 | met |
+| After 40 us without RF, time from the RF's return after which the switched output stays above 0.9 V (the start-up limit) | at most 15 | 4.0107 | us | typ iload=1e-06 pav_dbm=-14 | 4.0107 | 4.0107 | met |
+| Settled at 0 dBm with 1 uA behind the closed switch, then stepped to -14 dBm: the switched output stays above 0.9 V | at least 0.9 | 1.2845 | V | fast_hot iload=1e-06 pav_dbm=-14 | 1.2845 | 1.3832 | met |
+| Design script against transistors: rectifier-only V_L (multiplier and match as drawn, behind the antenna and inductor, into a DC sink of 1 uA plus the IP's own current at the corner), \|script - transistors\| | at most 30 | 3.92 | mV | slow_cold iload=1e-06 pav_dbm=-14 | 0.19 | 3.92 | met |
+| The switch closes once in the start-up from empty, with C_L = 1 pF beside the 1 uA load | at least 1, at most 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met |
+| Largest VOUT - GATE while VOUT is below 0.85 V, on the ramp up from 0 and on each return through 0.3-0.8 V, every corner and every mismatch sample | at most 0.05 | 0.017393 | V | slow_cold sample 22 | 0.00026573 | 0.017393 | met |
+| Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.5347 | V | slow_cold pav_dbm=0 | 1.5235 | 1.5347 | met (stretch) |
 | Clamp current at VOUT = 1.85 V, block alone, DC sweep: 1.5 x the multiplier's 0 dBm current | at least 150 | 360.99 | uA | slow_cold | 360.99 | 360.99 | met |
 | Clamp current at VOUT = 1.0 V, block alone, DC sweep | at most 10 | 1.3419 | nA | typ | 1.3419 | 1.3419 | met |
 | Clamp current at VOUT = 1.2 V, block alone, DC sweep | at most 1000 | 19.578 | nA | fast_hot | 19.578 | 19.578 | met |
 | Clamp current at VOUT = 1.35 V, block alone, DC sweep: the chain's -14 dBm operating point at typ, within the IP's own-current budget of 100 nA | at most 100 | 48.935 | nA | typ | 48.935 | 48.935 | met |
 | Largest difference of VOUT between the loop bench's split copy (the clamp's sense and shunt instantiated apart, joined at GATE) and the whole clamp at the same current, 1 uA to 150 uA (DC) | at most 1 | 0.01433 | mV | fast_hot | 2.4497e-07 | 0.01433 | met |
 | Lowest VOUT when 0 dBm (150 uA, shunt clamping) steps to -14 dBm (1.25 V behind 100 kohm) with 1 uA on VOUT and 10 pF: block-level release | at least 0.9 | 1.1494 | V | fast_hot | 1.1494 | 1.1511 | met |
-| As vsg_dead, for the nominal sample at each corner | at most 0.05 | 0.023795 | V | slow_cold | 0.0007547 | 0.023795 | met on the schematic |
-| Closings of the switch on the slow ramp 0 -> 1.4 -> 0.3 -> 1.4 -> 0.6 V fed through 100 kohm with the store: one on each rise, none from chatter at the threshold (nominal sample at each corner) | at least 2, at most 2 | 2 |  | typ | 2 | 2 | met on the schematic |
-| As the hysteresis row, for the nominal sample at each corner | at least 0.1 | 0.15381 | V | typ | 0.15381 | 0.16806 | met on the schematic |
-| VOUT - GATE below 0.85 V on 0.3 V/us ramps from 0 V and on a fast return through 0.3 V | at most 0.05 | 0.039255 | V | slow_cold | 0.014421 | 0.039255 | met on the schematic |
-| VOUT at the first closing on a 0.3 V/us ramp from 0 V: no closing below the close threshold's lower limit | at least 0.975 | 1.0678 | V | fast_hot | 1.0678 | 1.1421 | met on the schematic |
-| One closing in the first rising pass at 0.3 V/us and its hold | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Longest single stay of GATE between 0.1 V and VOUT - 0.1 V after the run's first microsecond: the switch never settles half-open as a linear regulator at a threshold | at most 1 | 0.031986 | us | slow_cold pav_dbm=-12 rload=100000.0 | 0.0094998 | 0.031986 | met on the schematic |
-| Full openings of the switch (VOUT - GATE back below 0.1 V after a full closing) in the same run: the closed state below the open threshold ends in an opening | at least 1 | 1 |  | slow_cold pav_dbm=-12 rload=100000.0 | 1 | 5 | met on the schematic |
+| As vsg_dead, for the nominal sample at each corner | at most 0.05 | 0.016196 | V | slow_cold | 0.00053531 | 0.016196 | met |
+| Closings of the switch on the slow ramp 0 -> 1.4 -> 0.3 -> 1.4 -> 0.6 V fed through 100 kohm with the store: one on each rise, none from chatter at the threshold (nominal sample at each corner) | at least 2, at most 2 | 2 |  | typ | 2 | 2 | met |
+| As the hysteresis row, for the nominal sample at each corner | at least 0.1 | 0.1558 | V | fast_hot | 0.1558 | 0.17306 | met |
+| VOUT - GATE below 0.85 V on 0.3 V/us ramps from 0 V and on a fast return through 0.3 V | at most 0.05 | 0.024846 | V | slow_cold | 0.007826 | 0.024846 | met |
+| VOUT at the first closing on a 0.3 V/us ramp from 0 V: no closing below the close threshold's lower limit | at least 0.975 | 1.0645 | V | typ | 1.0645 | 1.0976 | met |
+| One closing in the first rising pass at 0.3 V/us and its hold | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met |
 | Load switch drop at 11 uA, VOUT = 1.0 V, GATE = 0 V, block alone | at most 20 | 14.171 | mV | slow_cold | 14.171 | 14.171 | met |
 | Load switch leakage into VLOAD = 0 V at Vsg = 50 mV, VOUT = 1.0 V, block alone (the keeper's 50 mV) | at most 100 | 1.0315 | nA | fast_hot | 1.0315 | 1.0315 | met |
-| Detector delay, VOUT stepped from 1.0 V to 1.15 V (100 mV past the close threshold) to GATE at VOUT/2 | at most 1 | 0.75987 | us | slow_cold | 0.75987 | 0.75987 | met on the schematic |
-| Detector delay, VOUT stepped from 1.0 V (closed) to 0.8 V (100 mV past the open threshold) to GATE at VOUT/2 | at most 1 | 0.58362 | us | slow_cold | 0.58362 | 0.58362 | met on the schematic |
+| Detector delay, VOUT stepped from 1.0 V to 1.15 V (100 mV past the close threshold) to GATE at VOUT/2 | at most 1 | 0.97093 | us | slow_cold | 0.97093 | 0.97093 | met |
+| Detector delay, VOUT stepped from 1.0 V (closed) to 0.8 V (100 mV past the open threshold) to GATE at VOUT/2 | at most 1 | 0.82565 | us | slow_cold | 0.82565 | 0.82565 | met |
 
 signoff/multiplier.toml:
 
@@ -162,20 +155,22 @@ signoff/det.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Close threshold of the extracted detector alone (nominal sample at each corner): VOUT where GATE falls through VOUT/2 on a 1 V/ms ramp from 0 V, ideal source, nothing on GATE; the limits of the IP's close_threshold row | at least 0.975, at most 1.125 | 1.0616 | V | slow_cold | 1.0605 | 1.0616 | met |
+| Close threshold of the extracted detector alone (nominal sample at each corner): VOUT where GATE falls through VOUT/2 on a 1 V/ms ramp from 0 V, ideal source, nothing on GATE; the limits of the IP's close_threshold row | at least 0.975, at most 1.125 | 1.0583 | V | fast_hot | 1.0575 | 1.0583 | met |
 
-In short, on the design of doc/failures.md notes 52, 62 and 64 with the 207 nH inductor and the
-clamp drawn: sensitivity is met at every corner (1.350 / 1.151 / 1.214 V at typ / slow_cold /
-fast_hot; the least available power holding 1.0 V into 1 uA is in doc/sensitivity.md, run before
-the clamp was drawn); the drawn clamp's loop holds 53.8 degrees at worst on its extraction, the
-clamp peaks at 1.535 V at 0 dBm; the detector (schematic) opens in 0.584 us at slow_cold and
-keeps VOUT - GATE at 39 mV on the 0.3 V/us fall; model_agreement is met at every corner
-(35.8 mV at worst, fast_hot); the design script predicts the rectifier alone within 4.7 mV. pce
-is missed (0 % at typ and fast_hot, where the switch cycles; 3.82 % at slow_cold; bound in note
-57); the detector's drawing misses its slow_cold delays on its extraction (1.74 / 1.87 us, note
-69), and the load's supply below the open threshold at slow_cold (fault-W1, note 63) is open. The
-stretch rows at -17 dBm and for the reflection are missed. CI took 35 min on 8 cores, over its
-30-minute aim, and the slowest chain run 11.1 min, over 10 (doc/cost.md; note 73).
+In short, on the design of doc/failures.md notes 52, 62, 64 and 78, every cell drawn and built:
+sensitivity is met at every corner (1.349 / 1.149 / 1.198 V at typ / slow_cold / fast_hot; the
+least available power holding 1.0 V into 1 uA is in doc/sensitivity.md, run before the clamp and
+the detector were drawn); the clamp's loop holds 53.8 degrees at worst on its extraction, the
+clamp peaks at 1.535 V at 0 dBm; the drawn detector closes in 0.971 us and opens in 0.826 us at
+slow_cold (limit 1 us) and keeps VOUT - GATE at 25 mV on the 0.3 V/us fall; model_agreement is
+met at every corner (26.9 mV at worst, fast_hot); the design script predicts the rectifier alone
+within 3.9 mV. What building the detector cost (note 78): its own current with the clamp's, 91.8
+nA at typ against the 100 nA row (71.6 before), and the start-up from empty, 11.89 us at
+slow_cold against 10.23 us before (limit 15 us), and 16 mV of V_L at fast_hot. pce is missed (0 %
+at typ and fast_hot, where the switch cycles; 3.81 % at slow_cold; bound in note 57), and the
+load's supply below the open threshold at slow_cold (fault-W1, note 63) is open. The stretch rows
+at -17 dBm and for the reflection are missed. CI took 25.9 min on 8 cores, and the slowest chain
+run 8.3 min (doc/cost.md).
 
 ## Use
 
@@ -189,10 +184,11 @@ Two commands, from the project's root:
                  # configurations
 
 `.ci/run` installs what the tests use and runs `make test` on a clean clone with an empty HOME
-(its run on a clean clone of commit c67089f, 2026-12-25, 8 cores: `make test` 2087 s, about
-35 min in all, over the 30-minute aim; doc/cost.md gives each bench's share: 208 bench-minutes in
-all, the longest RF run the -14 dBm start-up at 11.1 min, over the 10 CPU-min a chain run may
-cost (note 73); on a 2-core machine expect about 110 min).
+(its run on a clean clone of commit 89f4d13, 2026-12-25, 8 cores: `make test` 1529 s, .ci/run
+1551 s, 25.9 min in all, within the 30-minute aim; doc/cost.md gives each bench's share: 178
+bench-minutes in all, the longest chain run the -14 dBm start-up at slow_cold at 8.3 min, within
+the 10 CPU-min a chain run may cost; on a 2-core machine expect about 95 min, from the
+bench-minutes, not run).
 
 Other targets: `make model` (model/robeh.va compiled by OpenVAF into build/model/robeh.osdi, which
 the model and sweep benches load; `make test` makes it first), `make sweep` (the model from -20 to

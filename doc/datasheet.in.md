@@ -198,7 +198,7 @@ threshold (0.90 V by design). The switch first conducts at VOUT = {{detector_sta
 >= 0.975 V), and VLOAD stays above 0.9 V after {{startup.typ}} us at typ (row startup).
 
 At the closing the store charges C_L and the switch's gate: VOUT dips (with C_L = 1 pF, from
-1.157 V to 0.994 V at typ, as in the figure of the start-up under Curves) and recovers. With a larger C_L the dip goes below
+1.143 V to 0.973 V at typ in the sign-off run's waveform, as in the figure of the start-up under Curves) and recovers. With a larger C_L the dip goes below
 the open threshold, and the detector's opening delay rides it out up to a point; the switch
 closes once (row n_close) as long as C_L is within the figure of "Load capacitance".
 
@@ -216,7 +216,8 @@ past the threshold; row vsg_dead_fast, the switch open by 0.3 V/us falls: {{vsg_
 V at worst). Limits, outside the rows: at slow_cold a fall of 1 V/us or faster keeps the switch
 closed to the bottom of the fall (the decision comes at VOUT of about 0.6 V, where the driver can
 no longer lift GATE), and falls of 0.05 to 0.3 V/us open at VOUT of 0.79 to 0.72 V (scratch runs
-of the detector's ramp bench, doc/robeh_det.md). A load that holds VOUT just above the open
+of the detector's ramp bench on its schematic before it was built, not repeated on the
+extraction; doc/robeh_det.md). A load that holds VOUT just above the open
 threshold keeps the switch closed with VLOAD well below it at slow_cold (see "The load's supply
 while the switch is closed").
 

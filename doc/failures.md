@@ -849,6 +849,11 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     model's latched run, which follows the sense bench's procedure, takes the same two settings.
     The figure of a settled run thus depends on the start by up to some 4 mV (slow_cold 1.1527
     V from 5 mV, 1.1489 V from 10 mV); the 1 mV drift rule bounds the end's slope, not that.
+    The CI run of 89f4d13 (the detector built, 8 cores, empty HOME): every configuration as
+    before (robeh SIGNOFF OPEN on pce alone, the six block configurations PASS, faults 6 of 6),
+    `make test` 1529 s, .ci/run 1551 s, 178 bench-minutes, the longest chain run 8.3 min; the
+    figures above at typ and the delay, ramp, threshold and start-up rows at every corner
+    repeated there to the digit.
 79. **The project's own ngspice runs binned multi-finger devices by their whole width.** With the
     detector built, the rect bench stopped at fast_hot: its iq run (benches/rect.py runs ngspice
     itself, with a .spiceinit of its own) refused the extracted pair instance (w=4 l=4 nf=2,

@@ -146,7 +146,8 @@ quarter there.
 
 `signoff sim signoff/robeh.toml BENCH --corner C`, one bench at one corner, on the extraction of
 this drawing as merged with the sorted capacitors (doc/failures.md notes 77 and 78; scratch
-folders, not kept). The rows that CI runs are in the README from its named run.
+folders, not kept). The rows that CI runs gave the same figures in the CI run of 89f4d13 (the
+README's tables).
 
 | Row (bench) | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|

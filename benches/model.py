@@ -164,11 +164,8 @@ def main(argv):
         return 1
     try:
         prepare_osdi(run_dir)
-        # one thread a run (ngspice reads .spiceinit from the folder it runs in), and the kit's
-        # compatibility mode (its libs.tech/ngspice/spinit; sign-off's runs set it too): a MOS
-        # instance of nf fingers is binned by its finger width W/nf, not by W (without it the
-        # extracted detector's pair, w=4 nf=2, took the bin of 4 um fingers and a negative vsat
-        # at 85 C, doc/failures.md note 79)
+        # one thread a run (ngspice reads .spiceinit from the folder it runs in); the kit's
+        # compatibility mode, as its spinit: an instance of nf fingers binned by W/nf
         write(run_dir, ".spiceinit", ["set num_threads=1", "set ngbehavior=hsa"])
         p = blocks(run_dir, i_l)
         # pass 1: the RF node with VOUT at a first guess (1.2 V), the model from empty

@@ -66,8 +66,7 @@ def main():
         print(f"rect: {e}", file=sys.stderr)
         return 1
     try:
-        # one thread a run, and the kit's compatibility mode, as sign-off's runs and model.py
-        # (a MOS instance of nf fingers binned by W/nf; doc/failures.md note 79)
+        # one thread a run; the kit's compatibility mode (nf fingers binned by W/nf)
         write(run_dir, ".spiceinit", ["set num_threads=1", "set ngbehavior=hsa"])
         f = run("iq", os.path.join(ROOT, "benches", "iq.sp"), run_dir)
         i_own = number(f, "iq_na", "iq") * 1e-9

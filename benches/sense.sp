@@ -34,12 +34,8 @@ Bbs BS 0 V = (v(ANT)-0.5*v(SRC))*sin(2*3.141592653589793*f_rf*time)
 .control
 * one thread a run, so that a run repeats to the last digit
 set num_threads=1
-* three estimating passes, each restart 10 mV below its estimate (the run proper's end state at
-* 10 ps lies 5 to 10 mV below the passes' at 20 ps: from 5 mV below, fast_hot still drifted
-* 1.05 mV in the last microsecond); a pass whose steps shrink by less than 5 % is extrapolated
-* at that ratio (near the end state the chain's approach is no clean exponential, and Aitken's
-* step ran away: 1.263 V from a pass at 1.2026 V rising 0.5 mV a step, with the end state near
-* 1.207 V). doc/failures.md note 78.
+* three estimating passes, each restart 10 mV below its estimate (the 10 ps end state lies 5 to
+* 10 mV below the 20 ps one); a slow pass is extrapolated at the step ratio 0.95
 set settle_passes = 3
 set settle_offset = 0.010
 set settle_ratio_max = 0.95

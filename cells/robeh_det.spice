@@ -28,9 +28,8 @@ XMPN NB NBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.5
 * through it instead of lagging on its wiring to VSS (some 10 fF as drawn), which the 1.5 nA of XMF
 * (slow_cold) cannot carry down at 0.3 V/us
 XCNV NBP VOUT sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* start-up: while BRB is high (bias not ready) XMSU pulls NBP down, so that XMPN charges NB at
-* once instead of through XMF's 1.5 nA and XCNV; off (gate on VSS) once XMNQ clears the flag.
-* Standard nfet 0.42 x 1 um, off at rest (gate on VSS)
+* start-up: while BRB is high XMSU pulls NBP down, so that XMPN charges NB at once; off once XMNQ
+* pulls BRB to VSS. Least width, L = 1 um: it need only beat XCNV's 22 nA at 0.15 V/us
 XMSU NBP BRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * fall path: a quarter-size mirror into the NB leg whose source Q follows VOUT through XRQ/XCQ
 * (tau 2 us); on a fall Q lags above VOUT and this leg grows as exp(lag / n phi_t), so the tail

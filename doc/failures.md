@@ -832,7 +832,8 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     replica (a 4 x 4 um MIM into a diode nfet mirrored 4.8 x onto NBP in place of XMSU: up only
     at 1.15 V at slow_cold), XCNV 6 x 6 / 4 x 4 um (tail peak 259 / 188 nA; not read on the
     extraction, where vsg_dead_fast at slow_cold is what XCNV buys). A start-up that overdrives
-    the bias less is left open (doc/robeh_det.md). (3) The sense run at fast_hot ended
+    the bias less is left open (doc/robeh_det.md). No prediction was written before any of
+    these runs, the helper's moves or the start-up variants: each was read from its run. (3) The sense run at fast_hot ended
     unsettled: its third estimating pass, 5 mV below an end state near 1.207 V, rose 0.5 mV a
     step with a ratio of 0.99 between the steps, and Aitken's extrapolation ran away to 1.263 V,
     so the run proper started 50 mV high and drifted 5.4 mV in its last microsecond. The chain's

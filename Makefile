@@ -3,7 +3,7 @@
 #               typical corner
 #               (prints V_L after the switch at -14 dBm into 1 uA)
 #   make test   pytest (the design script's and the measurement code's tests), the layout, and
-#               the whole sign-off of the five configurations
+#               the whole sign-off of the eight configurations
 #   make layout     the multiplier's, the match's, the switch's, the store's, the clamp's and the
 #                   detector's layout and extraction, into build/layout/
 #   make model      the Verilog-A model compiled by OpenVAF, build/model/robeh.osdi
@@ -41,10 +41,10 @@ chain: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The six block configurations run one after another beside the chain's (they take a core for
-# about two minutes, the chain's all eight for about 25), each into its own log, printed when
-# the chain's run is done; any of the seven that fails fails the target.
-BLOCK_CONFIGS := multiplier match switch store clamp det
+# The chain at ff in the cold (signoff/robeh_cold.toml) and the six block configurations run one
+# after another beside the chain's, each into its own log, printed when the chain's run is done;
+# any of the eight that fails fails the target.
+BLOCK_CONFIGS := robeh_cold multiplier match switch store clamp det
 signoff: layout model
 	@mkdir -p build/signoff_logs
 	@( rc=0; for b in $(BLOCK_CONFIGS); do \

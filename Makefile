@@ -12,8 +12,9 @@
 #   make sensitivity  outside CI: at each corner the least available power that holds 1.0 V into
 #                   1 uA, to 0.25 dBm (doc/sensitivity.md records it)
 #   make crossings  outside CI: each block's shortest bench at the crossings, the inductor's
-#                   +/- 2 % edges at every corner, and the clamp bench at +10 dBm at the three
-#                   corners (doc/crossings.md records them)
+#                   +/- 2 % edges at every corner, the clamp bench at +10 dBm at the three
+#                   corners, and sense at the nine crossings of ss, tt and ff with -40, 27 and
+#                   85 C (doc/crossings.md records them)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/robeh.toml
@@ -63,6 +64,7 @@ crossings: layout
 	crossings/inductor_edges.sh typ | tee -a build/crossings/inductor.txt
 	crossings/inductor_edges.sh fast_hot | tee -a build/crossings/inductor.txt
 	-$(SIGNOFF) sim $(CONFIG) clamp --corner typ,slow_cold,fast_hot --at pav_dbm=10 -j 3 --out build/crossings/clamp_p10 | tee build/crossings/clamp_p10.txt
+	-$(SIGNOFF) run crossings/robeh_sense_crossings.toml -v --out build/crossings/sense9 | tee build/crossings/sense9.txt
 
 test: pytest signoff
 

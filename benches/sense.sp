@@ -1,7 +1,9 @@
 sense: the chain at {pav_dbm} dBm into {iload} A behind the switch with C_L = 1 pF
 * The switch starts latched closed with VOUT below the end state and above the 0.9 V open
 * threshold. Three 2 us passes at a 20 ps step estimate the end state (lib/settle.spice); the run
-* proper starts 10 mV below the third estimate (never below 0.92 V) and lasts 4 us at 10 ps.
+* proper starts 10 mV below the third estimate (never below 0.92 V) and lasts 4 us at 10 ps;
+* where it ends unsettled with the load held, it runs once more from its last 100 ns, and the
+* figures are that second run's.
 * vload: the mean of the last 1 us, or the word unsettled when the means of its first and last
 * 100 ns differ by more than 1 mV (lib/drift.spice); settled = 1 or 0 says which.
 * When the chain has lost the load at the end (VOUT below the 0.9 V open threshold, where the
@@ -45,6 +47,28 @@ tran 10p 4u 0 10p
 let dr_v = v(VLOAD)
 let dr_t2 = 4e-6
 .include lib/drift.spice
+* unsettled with the load held: once more from the last 100 ns, every inner node then at its
+* operating point for that VOUT (the clamp's bias settles over tens of us from a start off it)
+let rp_again = 0
+let rp_vend = v(VOUT)[length(v(VOUT))-1]
+if dr_ok
+  if dr_settled lt 0.5
+    if dr_b ge 0.5*rp_vend
+      if dr_b ge 0.9
+        let rp_again = 1
+      end
+    end
+  end
+end
+if rp_again
+  echo "run proper unsettled: once more from VOUT = $&dr_b"
+  alterparam vst = $&dr_b
+  reset
+  tran 10p 4u 0 10p
+  let dr_v = v(VLOAD)
+  let dr_t2 = 4e-6
+  .include lib/drift.spice
+end
 let mn_v = v(VOUT)
 let mn_t1 = 3e-6
 let mn_t2 = 4e-6

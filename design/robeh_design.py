@@ -42,7 +42,7 @@ R_SWITCH = 20e-3 / 11e-6        # load switch: <= 20 mV at 11 uA (its budget)
 I_OWN_BUDGET = 100e-9          # the IP's own current at typ (quiescent row), for the optimum
 V_SIZING = 1.03                 # V_L in the optimum (16)
 
-CORNER_ORDER = ("typ", "slow_cold", "fast_hot")
+CORNER_ORDER = mp.CORNERS                # the sign-off corners, then ff in the cold
 
 
 def optimum_width(kit, n, l_d):
@@ -93,7 +93,7 @@ def main_rect(corner, p_dbm, i_sink):
     rect_NAME = value lines: the drawn multiplier and match (design/robeh_rect.py, its diode law
     from a block run at the corner) behind the antenna and the bench's inductor, into a DC sink
     of i_sink. The cells must be drawn (make layout): the script predicts the drawn tile."""
-    if corner not in ex.SIGNOFF_CORNERS:
+    if corner not in ex.SIGNOFF_CORNERS and corner not in ex.CROSSINGS:
         print(f"rect: unknown corner {corner!r}")
         return 2
     try:
@@ -169,7 +169,7 @@ def report_errors(log=print):
     out = {}
     for name, r in (("drawn rectifier (design/robeh_rect.py)", RECORDED_DRAWN),
                     ("schematic chain (the papers' model, replaced)", RECORDED_SCHEMATIC)):
-        errs = {c: r["model"][c] - r["transistors"][c] for c in CORNER_ORDER}
+        errs = {c: r["model"][c] - r["transistors"][c] for c in r["model"]}
         log(f"  {name}: " + ", ".join(f"{c} {1e3 * e:+.1f} mV" for c, e in errs.items()))
         log(f"    {r['chain']}; {r['run']}")
         out[name] = errs
@@ -203,7 +203,7 @@ def drawn(kit, laws, tile, log=print):
             fails.append(("sense", c, f["v_sense"], mp.V_SENSE_MIN))
         if f["v_pce"] < mp.V_PCE_MIN or not f["in_law"]:
             fails.append(("pce", c, f["v_pce"], mp.V_PCE_MIN))
-    log(f"  C_in spread over the corners: +/- {100 * spread:.1f} % ((slow_cold - fast_hot)/2 over"
+    log(f"  C_in spread over the corners: +/- {100 * spread:.1f} % ((largest - least)/2 over"
         f" typ), against the inductor's +/- {100 * mp.L_TOL:.0f} %")
     log("  V_L at -14 dBm per +1 fF on RF (a pad, its protection or wiring that the tuning does"
         " not hold): " + ", ".join(

@@ -22,7 +22,9 @@ import robeh_extract as ex
 import robeh_model as m
 import robeh_rect as rr
 
-CORNERS = ex.SIGNOFF_CORNERS
+# The corners that a design is judged at: the sign-off corners and fast transistors in the cold
+# (signoff/robeh_cold.toml), where the tank is detuned as at fast_hot without the hot diodes.
+CORNERS = ex.SIGNOFF_CORNERS + ("ff_cold", "ff_cool")
 R_ANT, Q_L = 50.0, 10.0
 P_SENSE_DBM, I_LOAD, V_SENSE_MIN = -14.0, 1e-6, 1.03     # sensitivity budget, after the switch
 P_PCE_DBM, R_LOAD, V_PCE_MIN = -10.0, 100e3, 1.12        # pce budget (12 % needs 1.095 V)
@@ -30,8 +32,11 @@ ROW_SENSE, ROW_PCE = 1.0, 0.12                            # the rows' limits
 R_SWITCH = 20e-3 / 11e-6        # the load switch's budget: <= 20 mV at 11 uA
 # The IP's own current at 1.0 V (detector, clamp and switch; the larger of the open and closed
 # holds), as the rect bench's iq run measured it at each corner: signoff sim of the rect bench,
-# commit 1f5f340 (2026-12-24). The rect bench itself passes its own run's figure to the script.
-I_OWN = {"typ": 68.2e-9, "slow_cold": 39.3e-9, "fast_hot": 222.6e-9}
+# commit 1f5f340 (2026-12-24), and at ff_cold and ff_cool signoff sim of signoff/robeh_cold.toml's
+# rect bench on 6eabd05's cells (2026-12-26). The rect bench itself passes its own run's figure
+# to the script.
+I_OWN = {"typ": 68.2e-9, "slow_cold": 39.3e-9, "fast_hot": 222.6e-9,
+         "ff_cold": 59.4e-9, "ff_cool": 67.8e-9}
 L_TOL = 0.02                    # the inductor's part class, +/- 2 %
 
 # The map's grid around the drawn tile (robeh_rect.variant): N, diode width over the drawn
@@ -50,7 +55,7 @@ def v_ant(p_dbm):
     return m.source_peak_voltage(m.dbm_to_watt(p_dbm), R_ANT)
 
 
-def calibrate_all(tile, workers=3):
+def calibrate_all(tile, workers=5):
     """The diode law at each corner, from its block run (robeh_rect.calibrate), in parallel."""
     def one(corner):
         folder = os.path.join(ex.BUILD, "rect", corner)
@@ -133,9 +138,9 @@ def best_inductor(rects, grid=L_GRID, edges=(1.0,)):
 
 def c_in_spread(rects):
     """C_in at each corner at the -14 dBm point (small signal is not the working point), and the
-    spread (slow_cold - fast_hot)/2 over typ, against the inductor's +/- 2 %."""
+    spread (largest - least)/2 over typ, against the inductor's +/- 2 %."""
     c = {k: r.solve(0.7, I_LOAD + I_OWN[k])["c_in"] for k, r in rects.items()}
-    return c, (c["slow_cold"] - c["fast_hot"]) / 2.0 / c["typ"]
+    return c, (max(c.values()) - min(c.values())) / 2.0 / c["typ"]
 
 
 def design_figures(rects, l_match):

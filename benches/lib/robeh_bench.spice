@@ -5,10 +5,14 @@
 .func vant(p) {sqrt(8*50*1e-3*exp(p/10*log(10)))}
 
 * Series inductor of the L-match: lumped, Q = 10 at 900 MHz (series R = omega L / Q); outside
-* the core (the specification's Circuit). 207 nH gives the best worst-corner V_L of the drawn
-* rectifier at -14 dBm with the part's +/- 2 % edges (design/robeh_design.py --predict; the RF
-* node is 134-151 fF over the corners, so it sits between fast_hot's and slow_cold's resonance).
-.param l_match = 207n
+* the core (the specification's Circuit). Tuned over the sign-off corners and ff at -40 and
+* -20 C: the RF node is 151 fF with slow transistors and 134 fF with fast ones at any
+* temperature, and in the cold no hot diode current makes up for a tank tuned to the slow node.
+* The design script's best worst-corner V_L at -14 dBm is at 211.5 nH (design/robeh_design.py
+* --predict); 211 nH evens its two worst corners on transistors, slow_cold and ff at -40 C.
+* Those corners take the tuning window, not the part's tolerance: the script's worst V_L is
+* 1.02 V at +/- 0.25 %, 0.99 V at +/- 0.5 % and 0.86 V at +/- 2 % (ff at -40 C).
+.param l_match = 211n
 .param f_rf = 900meg
 
 * Antenna: a 900 MHz sine of peak v(ENV) (volts, set by the deck, e.g. {vant(pav_dbm)}) behind

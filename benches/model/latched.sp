@@ -3,7 +3,9 @@ model: the Verilog-A model through the sense bench's procedure, into a current l
 * parameters of the blocks at this corner (params.spice: the .model card, pav_dbm and iload).
 * As benches/sense.sp reads the transistors: the switch starts latched closed (the detector's
 * state at 1), VOUT and VLOAD at vst; the three estimating passes of lib/settle.spice (2 us at
-* 20 ps) set vst a few mV below the end state; the run proper lasts 4 us at 10 ps.
+* 20 ps) set vst a few mV below the end state; the run proper lasts 4 us at 10 ps. The sense
+* bench's second run for an unsettled end is left out: the model's clamp is a static I-V, with
+* no slow bias node.
 *   vl_model: the mean of VLOAD over the last 1 us, or the word unsettled when the means of its
 *     first and last 100 ns differ by more than 1 mV (lib/drift.spice); model_settled says which.
 *   model_load_lost: 1 when the chain has lost the load at the end (VOUT below the 0.9 V open

@@ -875,3 +875,40 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     without the kit's mode, so its map of candidate diodes is binned by their whole width; the
     drawn design's prediction (design/robeh_rect.py, one instance a drawn finger) is not.
     Listed in signoff/pending (design-binning) until the map is rerun in the kit's mode.
+
+## Fast transistors in the cold
+
+80. **The rated output failed with fast transistors in the cold: a tank tuned for the three
+    sign-off corners.** The 207 nH inductor was chosen for the best worst-corner V_L of typ,
+    slow_cold and fast_hot with the part's +/- 2 % edges. It resonates at 900 MHz with the slow
+    transistors' 151 fF RF node; the fast transistors' node is 134 fF at any temperature, which
+    puts the tank near 960 MHz. At fast_hot the hot diodes' current makes up for it; ff in the
+    cold has the detuned tank without it, and no sign-off corner paired them. Shown by `signoff
+    run signoff/robeh_cold.toml` on 6eabd05's cells (every cell drawn and extracted), 2026-12-26:
+    at ff -40 C the sense run ends unsettled and falling (VOUT 0.905 V over its last 1 us, VLOAD
+    down to 0.900 V), at ff -20 C VLOAD 0.984 V; startup passed in its 21 us window at both
+    (12.2 and 10.7 us). The rect bench at ff -40 C on the same cells: the rectifier alone
+    0.874 V into 1 uA plus 59.4 nA, the design script 0.873 V (0.46 mV apart); at ff -20 C
+    0.975 V and 0.970 V.
+    The cause is the tuning window, not the structure. The design script now judges a design
+    at ff -40 C and -20 C beside the sign-off corners (design/robeh_map.py CORNERS, with the own
+    current of the rect bench's iq run there). On the drawn tile its best worst-corner V_L is
+    1.062 V at 211.5 nH (slow_cold and ff -40 C even); with the part's +/- 2 % edges no inductor
+    gives more than 0.861 V. The map over the same five corners (a scratch run of
+    design/robeh_map.py's designs near the tile: N 4, 6, 8, diode width 0.67-2.5 x, coupling
+    plates 0.6 and 1 x, each with its own inductor; its candidate diodes are binned as note 79
+    says) gives at best 1.054 V (N 6, 5 um diodes, 232 nH) nominal and 0.860 V with the edges:
+    the RF node's spread over process (+/- 6 %) takes the tank's whole window at Q = 10, and no
+    design near the tile widens it. The drawn tile is kept and the inductor retuned.
+    Attempt 1, 211.5 nH (the script's best; transistor sense runs, signoff sim of the working
+    tree): slow_cold 1.035 V, ff -40 C 1.077 V, ff -20 C 1.166 V, fast_hot 1.312 V; at typ the
+    run ended unsettled at 1.364 V (4.9 mV over its last 0.9 us). At typ the higher V_A puts
+    VOUT on the clamp's knee, where the clamp's bias, lifted through its capacitor, settles
+    over tens of us: a run proper that starts off the end state does not settle in 4 us.
+    Attempt 2, 211 nH (evens slow_cold and ff -40 C on transistors), and the sense bench runs
+    its run proper once more from its last 100 ns where it ends unsettled with the load held,
+    every inner node then at its operating point for that VOUT: typ 1.359 V (settled on the
+    second run, 0.92 mV), slow_cold 1.053 V, fast_hot 1.302 V, ff -40 C 1.056 V; at ff -40 C
+    startup 10.0 us, rect_error 6.9 mV. Both worst corners hold some 53 mV above 1.0 V; the
+    price is the part's tolerance: the script's worst V_L is 0.99 V at +/- 0.5 % of 211 nH and
+    0.86 V at +/- 2 %, where 207 nH held 1.08 V at the three sign-off corners.

@@ -8,8 +8,8 @@
 * the core (the specification's Circuit). Tuned over the sign-off corners and ff at -40 and
 * -20 C: the RF node is 151 fF with slow transistors and 134 fF with fast ones at any
 * temperature, and in the cold no hot diode current makes up for a tank tuned to the slow node.
-* The design script's best worst-corner V_L at -14 dBm is at 211.5 nH (design/robeh_design.py
-* --predict); 211 nH evens its two worst corners on transistors, slow_cold and ff at -40 C.
+* The design script puts the best worst-corner V_L at -14 dBm at 211-212 nH (design/robeh_design.py
+* --predict); 211 nH evens the two worst corners on transistors, slow_cold and ff at -40 C.
 * Those corners take the tuning window, not the part's tolerance: the script's worst V_L is
 * 1.02 V at +/- 0.25 %, 0.99 V at +/- 0.5 % and 0.86 V at +/- 2 % (ff at -40 C).
 .param l_match = 211n

@@ -4,7 +4,7 @@
 Usage, from the project's root:
     python3 doc/datasheet_fill.py RUNDIR --run TEXT --sweep TEXT [SWEEPDIR] > doc/datasheet.md
 RUNDIR is the folder of `signoff run signoff/robeh.toml` (build/signoff/robeh): its
-spec/values.csv gives {{ROW.least}}, {{ROW.typ}} and {{ROW.greatest}} (the least and greatest
+spec/values.csv, with that of signoff/robeh_cold.toml's run beside it (RUNDIR/../robeh_cold), gives {{ROW.least}}, {{ROW.typ}} and {{ROW.greatest}} (the least and greatest
 value of the row over every corner and sample, the values at the typical corner joined by " / "
 in the file's order), and the model bench's command.log of each corner (spec/model/CORNER_*/)
 gives {{MODEL_TABLE}}, and the rect bench's gives {{RECT_TABLE}}; the sense and pce runs' run.log
@@ -13,7 +13,8 @@ sees while the switch is closed; doc/sensitivity.md (make sensitivity) gives {{S
 gives {{SWEEP_ROWS}}, the model's rows of the electrical characteristics. TEXT names the run
 ({{RUN}}) and the sweep ({{SWEEP}}). A placeholder
 whose row has no value in the run is printed as "no value"; a placeholder that names no row of
-signoff/robeh.limits.toml or signoff/robeh.toml, or a missing file, fails.
+signoff/robeh.limits.toml, signoff/robeh.toml or signoff/robeh_cold.toml, or a missing file,
+fails.
 """
 import csv
 import glob
@@ -215,15 +216,21 @@ def main(argv):
     values = os.path.join(run_dir, "spec", "values.csv")
     if not os.path.isfile(values):
         raise SystemExit(f"datasheet_fill: {values} is missing")
+    # the chain at ff, -40 C (signoff/robeh_cold.toml) ran beside it, into robeh_cold/
+    cold = os.path.join(os.path.dirname(os.path.abspath(run_dir)), "robeh_cold", "spec",
+                        "values.csv")
+    if not os.path.isfile(cold):
+        raise SystemExit(f"datasheet_fill: {cold} is missing")
     rows = {}
-    with open(values) as fh:
-        for r in csv.DictReader(fh):
-            rows.setdefault(r["row"], []).append(r)
+    for path in (values, cold):
+        with open(path) as fh:
+            for r in csv.DictReader(fh):
+                rows.setdefault(r["row"], []).append(r)
     with open(TEMPLATE) as fh:
         text = fh.read()
 
     known = set()
-    for cfg in ("robeh.limits.toml", "robeh.toml"):
+    for cfg in ("robeh.limits.toml", "robeh.toml", "robeh_cold.toml"):
         with open(os.path.join(ROOT, "signoff", cfg)) as fh:
             known |= set(re.findall(r'^\[\[spec\]\]\s*\nname\s*=\s*"(\w+)"', fh.read(), re.M))
 

@@ -299,3 +299,9 @@ Fourth review (W1 to W4, the drawn rectifier and match). Figures from the runs n
      - `make sensitivity` (doc/sensitivity.md, doc/sensitivity_table.py and its cases in
        tests/test_sensitivity_table.py).
      - doc/sensitivity.md and the datasheet's "Sensitivity in dBm".
+   * - FC1
+     - Rated output below 1.0 V, ff at -40 and -20 C.
+     - serious
+     - Inductor retuned to 211 nH (note 80).
+     - signoff/robeh_cold.toml; sense at the crossings.
+     - 1.056 V ff -40 C, 1.053 V slow_cold (CI of 534cd79).

@@ -28,7 +28,7 @@ follows the transistors and sweeps the available power; the datasheet is doc/dat
 
 ```
  bench (off-core)                  |  robeh_core (SKY130)
- V_ant --50 ohm--L 207 nH (Q=10)-- RF -+-- robeh_match (drawn): 9 fF MIM shunt -- VSS
+ V_ant --50 ohm--L 211 nH (Q=10)-- RF -+-- robeh_match (drawn): 9 fF MIM shunt -- VSS
                                        +-- robeh_mult (drawn): 6 lvt diodes of 7.5 um in DNW
                                        |     pockets, 1.8 pF MIM couplings -- VOUT
         VOUT +-- robeh_store (drawn): 10 pF MIM -- VSS
@@ -56,10 +56,12 @@ doc/robeh_match_layout.png.
 
 ## Results
 
-The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit 89f4d13
-(2026-12-25, 8 cores, empty HOME; `make test` took 1529 s, .ci/run 1551 s, 25.9 min):
-`signoff run signoff/multiplier.toml`, `signoff/match.toml`, `signoff/switch.toml`,
-`signoff/store.toml`, `signoff/clamp.toml` and `signoff/det.toml` each end **SIGNOFF PASS**, and
+The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit 534cd79
+(2026-12-26, 8 cores, empty HOME; `make test` took 3283 s, .ci/run 55.4 min, on a machine that
+ran every bench 2 to 3 times slower than the runs of the day before):
+`signoff run signoff/robeh_cold.toml`, `signoff/multiplier.toml`, `signoff/match.toml`,
+`signoff/switch.toml`, `signoff/store.toml`, `signoff/clamp.toml` and `signoff/det.toml` each end
+**SIGNOFF PASS**, and
 `signoff run signoff/robeh.toml` ends **SIGNOFF OPEN** (not signed off: every item it failed is
 on the pending list, `signoff/pending`, which `.ci/run` prints; faults 6 of 6 caught). Only
 SIGNOFF PASS is signed off. The tables are signoff's spec/table.md of those runs. "Worst" is the
@@ -80,29 +82,29 @@ signoff/robeh.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after the switch into 1 uA beyond the IP's own current, -14 dBm available (extracted multiplier) | at least 1 | 1.1488 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.1488 | 1.349 | met |
-| DC output power over available power into 100 kohm after the switch, -10 dBm (extracted multiplier) | at least 12 | 0 | % | typ pav_dbm=-10 rload=100000.0 | 0 | 3.8091 | missed |
+| Output after the switch into 1 uA beyond the IP's own current, -14 dBm available (extracted multiplier) | at least 1 | 1.0527 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.0527 | 1.3587 | met |
+| DC output power over available power into 100 kohm after the switch, -10 dBm (extracted multiplier) | at least 12 | 0 | % | typ pav_dbm=-10 rload=100000.0 | 0 | 3.4983 | missed |
 | Output at which the load switch closes, rising (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.975, at most 1.125 | 1.014 | V | fast_hot, 3sigma of 30 samples | 1.014 | 1.0834 | met |
 | Close threshold less open threshold (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.1 | 0.12294 | V | fast_hot, 3sigma of 30 samples | 0.12294 | 0.17834 | met |
-| From empty storage with 1 uA behind the switch: time after which the switched output stays above 0.9 V | at most 15 | 11.887 | us | slow_cold iload=1e-06 pav_dbm=-14 | 6.7822 | 11.887 | met |
-| Highest output voltage at 0 dBm available with the load off, from empty storage | at most 1.9 | 1.5347 | V | slow_cold pav_dbm=0 | 1.5235 | 1.5347 | met |
+| From empty storage with 1 uA behind the switch: time after which the switched output stays above 0.9 V | at most 15 | 13.22 | us | slow_cold iload=1e-06 pav_dbm=-14 | 6.2708 | 13.22 | met |
+| Highest output voltage at 0 dBm available with the load off, from empty storage | at most 1.9 | 1.5328 | V | slow_cold pav_dbm=0 | 1.5212 | 1.5328 | met |
 | Detector plus clamp current at an output held at 1.0 V (schematic, taken from a transient) | at most 100 | 91.784 | nA | typ | 91.784 | 91.784 | met |
-| Verilog-A model against the transistors: output after the switch at -14 dBm, parameters from block simulations at the same corner | at most 40 | 26.86 | mV | fast_hot iload=1e-06 pav_dbm=-14 | 9.49 | 26.86 | met |
-| Output after the switch into 1 uA at -14 dBm, typical corner | at least 1 | 1.349 | V | typ iload=1e-06 pav_dbm=-14 | 1.349 | 1.349 | met |
-| Output at which the switch first conducts in the start-up from empty storage with 1 uA behind it: its current above 100 nA or VOUT - GATE above 50 mV, whichever comes first (the output's highest value where neither happens) | at least 0.975 | 1.1369 | V | fast_hot iload=1e-06 pav_dbm=-14 | 1.1369 | 1.3539 | met |
+| Verilog-A model against the transistors: output after the switch at -14 dBm, parameters from block simulations at the same corner | at most 40 | 32.83 | mV | fast_hot iload=1e-06 pav_dbm=-14 | 3.78 | 32.83 | met |
+| Output after the switch into 1 uA at -14 dBm, typical corner | at least 1 | 1.3587 | V | typ iload=1e-06 pav_dbm=-14 | 1.3587 | 1.3587 | met |
+| Output at which the switch first conducts in the start-up from empty storage with 1 uA behind it: its current above 100 nA or VOUT - GATE above 50 mV, whichever comes first (the output's highest value where neither happens) | at least 0.975 | 1.1431 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.1431 | 1.349 | met |
 | Phase margin of the clamp's loop with the 10 pF store and the multiplier's output resistance, worst over the clamping range up to the 0 dBm current | at least 45 | 53.839 | deg | slow_cold | 53.839 | 79.583 | met |
-| Output after the switch into 1 uA at -17 dBm available, typical corner | at least 1 | 2.7625e-05 | V | typ iload=1e-06 pav_dbm=-17 | 2.7625e-05 | 2.7625e-05 | missed (stretch) |
-| Input reflection at the antenna port at -14 dBm, typical corner | at most -10 | -5.0304 | dB | typ iload=1e-06 pav_dbm=-14 | -5.0304 | -5.0304 | missed (stretch) |
+| Output after the switch into 1 uA at -17 dBm available, typical corner | at least 1 | 3.6728e-05 | V | typ iload=1e-06 pav_dbm=-17 | 3.6728e-05 | 3.6728e-05 | missed (stretch) |
+| Input reflection at the antenna port at -14 dBm, typical corner | at most -10 | -5.5028 | dB | typ iload=1e-06 pav_dbm=-14 | -5.5028 | -5.5028 | missed (stretch) |
 | The sense run ends settled: its last microsecond moved by at most 1 mV, or the chain had visibly lost the load | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met |
 | As sense_settled, typical corner | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met |
-| Longest single stay of GATE between 0.1 V and VOUT - 0.1 V after the run's first microsecond: the switch never settles half-open as a linear regulator at a threshold | at most 1 | 0.024115 | us | slow_cold pav_dbm=-12 rload=100000.0 | 0.0075278 | 0.024115 | met |
+| Longest single stay of GATE between 0.1 V and VOUT - 0.1 V after the run's first microsecond: the switch never settles half-open as a linear regulator at a threshold | at most 1 | 0.024782 | us | slow_cold pav_dbm=-12 rload=100000.0 | 0.007468 | 0.024782 | met |
 | Full openings of the switch (VOUT - GATE back below 0.1 V after a full closing) in the same run: the closed state below the open threshold ends in an opening | at least 1 | 2 |  | slow_cold pav_dbm=-12 rload=100000.0 | 2 | 5 | met |
-| After 40 us without RF, time from the RF's return after which the switched output stays above 0.9 V (the start-up limit) | at most 15 | 4.0107 | us | typ iload=1e-06 pav_dbm=-14 | 4.0107 | 4.0107 | met |
-| Settled at 0 dBm with 1 uA behind the closed switch, then stepped to -14 dBm: the switched output stays above 0.9 V | at least 0.9 | 1.2845 | V | fast_hot iload=1e-06 pav_dbm=-14 | 1.2845 | 1.3832 | met |
-| Design script against transistors: rectifier-only V_L (multiplier and match as drawn, behind the antenna and inductor, into a DC sink of 1 uA plus the IP's own current at the corner), \|script - transistors\| | at most 30 | 3.92 | mV | slow_cold iload=1e-06 pav_dbm=-14 | 0.19 | 3.92 | met |
+| After 40 us without RF, time from the RF's return after which the switched output stays above 0.9 V (the start-up limit) | at most 15 | 3.8966 | us | typ iload=1e-06 pav_dbm=-14 | 3.8966 | 3.8966 | met |
+| Settled at 0 dBm with 1 uA behind the closed switch, then stepped to -14 dBm: the switched output stays above 0.9 V | at least 0.9 | 1.3336 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.3336 | 1.4058 | met |
+| Design script against transistors: rectifier-only V_L (multiplier and match as drawn, behind the antenna and inductor, into a DC sink of 1 uA plus the IP's own current at the corner), \|script - transistors\| | at most 30 | 6.3 | mV | slow_cold iload=1e-06 pav_dbm=-14 | 0.09 | 6.3 | met |
 | The switch closes once in the start-up from empty, with C_L = 1 pF beside the 1 uA load | at least 1, at most 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met |
 | Largest VOUT - GATE while VOUT is below 0.85 V, on the ramp up from 0 and on each return through 0.3-0.8 V, every corner and every mismatch sample | at most 0.05 | 0.017393 | V | slow_cold sample 22 | 0.00026573 | 0.017393 | met |
-| Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.5347 | V | slow_cold pav_dbm=0 | 1.5235 | 1.5347 | met (stretch) |
+| Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.5328 | V | slow_cold pav_dbm=0 | 1.5212 | 1.5328 | met (stretch) |
 | Clamp current at VOUT = 1.85 V, block alone, DC sweep: 1.5 x the multiplier's 0 dBm current | at least 150 | 360.99 | uA | slow_cold | 360.99 | 360.99 | met |
 | Clamp current at VOUT = 1.0 V, block alone, DC sweep | at most 10 | 1.3419 | nA | typ | 1.3419 | 1.3419 | met |
 | Clamp current at VOUT = 1.2 V, block alone, DC sweep | at most 1000 | 19.578 | nA | fast_hot | 19.578 | 19.578 | met |
@@ -119,6 +121,16 @@ signoff/robeh.toml:
 | Load switch leakage into VLOAD = 0 V at Vsg = 50 mV, VOUT = 1.0 V, block alone (the keeper's 50 mV) | at most 100 | 1.0315 | nA | fast_hot | 1.0315 | 1.0315 | met |
 | Detector delay, VOUT stepped from 1.0 V to 1.15 V (100 mV past the close threshold) to GATE at VOUT/2 | at most 1 | 0.97093 | us | slow_cold | 0.97093 | 0.97093 | met |
 | Detector delay, VOUT stepped from 1.0 V (closed) to 0.8 V (100 mV past the open threshold) to GATE at VOUT/2 | at most 1 | 0.82565 | us | slow_cold | 0.82565 | 0.82565 | met |
+
+signoff/robeh_cold.toml:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| As the specification's sensitivity row: output after the switch into 1 uA beyond the IP's own current, -14 dBm available, ff at -40 C | at least 1 | 1.056 | V | ff_cold iload=1e-06 pav_dbm=-14 | 1.056 | 1.056 | met |
+| The sense run ends settled: its last microsecond moved by at most 1 mV, or the chain had visibly lost the load | at least 1 | 1 |  | ff_cold iload=1e-06 pav_dbm=-14 | 1 | 1 | met |
+| As the specification's startup row: from empty storage with 1 uA behind the switch, time after which the switched output stays above 0.9 V, ff at -40 C | at most 15 | 10.02 | us | ff_cold iload=1e-06 pav_dbm=-14 | 10.02 | 10.02 | met |
+| The switch closes once in the start-up from empty, with C_L = 1 pF beside the 1 uA load | at least 1, at most 1 | 1 |  | ff_cold iload=1e-06 pav_dbm=-14 | 1 | 1 | met |
+| As rect_error: the design script against transistors, rectifier-only V_L into 1 uA plus the IP's own current, ff at -40 C | at most 30 | 6.89 | mV | ff_cold iload=1e-06 pav_dbm=-14 | 6.89 | 6.89 | met |
 
 signoff/multiplier.toml:
 
@@ -157,20 +169,26 @@ signoff/det.toml:
 |---|---|---|---|---|---|---|---|
 | Close threshold of the extracted detector alone (nominal sample at each corner): VOUT where GATE falls through VOUT/2 on a 1 V/ms ramp from 0 V, ideal source, nothing on GATE; the limits of the IP's close_threshold row | at least 0.975, at most 1.125 | 1.0583 | V | fast_hot | 1.0575 | 1.0583 | met |
 
-In short, on the design of doc/failures.md notes 52, 62, 64 and 78, every cell drawn and built:
-sensitivity is met at every corner (1.349 / 1.149 / 1.198 V at typ / slow_cold / fast_hot; the
-least available power holding 1.0 V into 1 uA is in doc/sensitivity.md, run before the clamp and
-the detector were drawn); the clamp's loop holds 53.8 degrees at worst on its extraction, the
-clamp peaks at 1.535 V at 0 dBm; the drawn detector closes in 0.971 us and opens in 0.826 us at
-slow_cold (limit 1 us) and keeps VOUT - GATE at 25 mV on the 0.3 V/us fall; model_agreement is
-met at every corner (26.9 mV at worst, fast_hot); the design script predicts the rectifier alone
-within 3.9 mV. What building the detector cost (note 78): its own current with the clamp's, 91.8
-nA at typ against the 100 nA row (71.6 before), and the start-up from empty, 11.89 us at
-slow_cold against 10.23 us before (limit 15 us), and 16 mV of V_L at fast_hot. pce is missed (0 %
-at typ and fast_hot, where the switch cycles; 3.81 % at slow_cold; bound in note 57), and the
-load's supply below the open threshold at slow_cold (fault-W1, note 63) is open. The stretch rows
-at -17 dBm and for the reflection are missed. CI took 25.9 min on 8 cores, and the slowest chain
-run 8.3 min (doc/cost.md).
+In short, on the design of doc/failures.md notes 52, 62, 64, 78 and 80, every cell drawn and
+built, with the off-core inductor retuned to 211 nH over fast transistors in the cold (note 80):
+sensitivity is met at every corner (1.359 / 1.053 / 1.302 V at typ / slow_cold / fast_hot) and at
+ff, -40 C (1.056 V, signoff/robeh_cold.toml), and doc/crossings.md has sense at the other
+crossings of ss, tt and ff with -40, 27 and 85 C and at ff, -20 C; the price of that tuning is
+the inductor's tolerance (the design script holds 1.02 V at every corner with the part within
++/- 0.25 %, 0.99 V within +/- 0.5 % and 0.86 V within +/- 2 %; the datasheet's Operating
+conditions). The least available power
+holding 1.0 V into 1 uA (doc/sensitivity.md) was run on the 207 nH tank and is not run again.
+The clamp's loop holds 53.8 degrees at worst on its extraction, the clamp peaks at 1.533 V at 0
+dBm; the drawn detector closes in 0.971 us and opens in 0.826 us at slow_cold (limit 1 us) and
+keeps VOUT - GATE at 25 mV on the 0.3 V/us fall; model_agreement is met at every corner (32.8
+mV at worst, fast_hot); the design script predicts the rectifier alone within 6.9 mV (ff, -40
+C). The start-up from empty takes 13.22 us at slow_cold (limit 15 us) and 10.02 us at ff, -40 C.
+Own current with the clamp's: 91.8 nA at typ against the 100 nA row. pce is missed (0 % at typ
+and fast_hot, where the switch cycles; 3.50 % at slow_cold; bound in note 57), and the load's
+supply below the open threshold at slow_cold (fault-W1, note 63) is open. The stretch rows at
+-17 dBm and for the reflection are missed. CI took 55.4 min on 8 cores of a machine 2 to 3 times
+slower than the day before's, and the slowest chain run, the sense run at typ, 28.4 min
+(doc/cost.md).
 
 ## Use
 
@@ -180,31 +198,36 @@ Two commands, from the project's root:
                  # the design script on them, and run the chain at the typical corner; prints V_L
                  # after the switch at -14 dBm into 1 uA
     make test    # pytest (the design script's published answers, the drawn-rectifier model's and
-                 # the measurement code's cases), the layout, and the sign-off of the seven
+                 # the measurement code's cases), the layout, and the sign-off of the eight
                  # configurations
 
 `.ci/run` installs what the tests use and runs `make test` on a clean clone with an empty HOME
-(its run on a clean clone of commit 89f4d13, 2026-12-25, 8 cores: `make test` 1529 s, .ci/run
-1551 s, 25.9 min in all, within the 30-minute aim; doc/cost.md gives each bench's share: 178
-bench-minutes in all, the longest chain run the -14 dBm start-up at slow_cold at 8.3 min, within
-the 10 CPU-min a chain run may cost; on a 2-core machine expect about 95 min, from the
-bench-minutes, not run).
+(its run on a clean clone of commit 534cd79, 2026-12-26, 8 cores: `make test` 3283 s, .ci/run
+55.4 min in all, over the 30-minute aim; doc/cost.md gives each bench's share: 438 bench-minutes
+in all, the longest chain run the sense run at typ at 28.4 min, whose run proper runs twice there.
+That machine ran every bench 2 to 3 times slower than the CI run of 89f4d13 the day before (25.9
+min, 178 bench-minutes; thresh's 93 runs 14.2 against 4.8 min): the work added since (the chain
+at ff, -40 C, 47 bench-minutes here, and the sense run's second run at typ) is some 30
+bench-minutes at the earlier speed. On a 2-core machine of this speed expect over 3 hours, past
+CI's 120 minutes; at the earlier speed about 105 min, from the bench-minutes, not run).
 
 Other targets: `make model` (model/robeh.va compiled by OpenVAF into build/model/robeh.osdi, which
 the model and sweep benches load; `make test` makes it first), `make sweep` (the model from -20 to
 0 dBm and back at the three corners, each with its own block runs; doc/sweep.md, made by
 benches/sweep_table.py), `make loadcap` (outside CI: the start-up with C_L above 1 pF,
 crossings/loadcap.toml), `make design` (the design script on the drawn cells: the optimum, the
-drawn design at every corner, the model's error, the feasibility map; about half an hour on 8
-cores for the map; `python3 design/robeh_design.py --predict` gives the drawn design alone in
-about 2 min), `make layout`
+drawn design at the sign-off corners and ff at -40 and -20 C, the model's error, the
+feasibility map; the map at five corners was not timed through `make design`;
+`python3 design/robeh_design.py --predict` gives the drawn design alone in about 10 min),
+`make layout`
 (each drawn cell by its own script, layout/robeh_mult.tcl, robeh_match.tcl, robeh_switch.tcl,
 robeh_store.tcl, robeh_clamp.tcl and robeh_det.tcl, read back and extracted with capacitance only by layout/robeh_mult_pex.tcl (any
 cell), each pocket's junction put in from the kit's pw2dn over the drawn area and perimeter by
 layout/robeh_mult_pockets.py, the other cells' ports by layout/pex_ports.py, into build/layout/),
 `make crossings` (outside CI: each block's shortest bench at ss hot, ff cold and tt with the
-passives high and low, sense and pce with the inductor at its +/- 2 % edges at every corner, and
-the clamp from empty at +10 dBm at the three corners; doc/crossings.md records them),
+passives high and low, sense and pce with the inductor at its +/- 2 % edges at every corner, the
+clamp from empty at +10 dBm at the three corners, and sense at the crossings of ss, tt and ff with
+-40, 27 and 85 C and at ff, -20 C; doc/crossings.md records them),
 `make sensitivity` (outside CI: the sense bench from -14 to -15 dBm by 0.25 dB at every corner,
 the least available power that holds 1.0 V into 1 uA; doc/sensitivity.md, made by
 doc/sensitivity_table.py). The layout pictures are made by `$PYTHON_EXE layout/robeh_png.py
@@ -218,7 +241,10 @@ doc/datasheet.in.md and a sign-off run.
 
 The project needs `signoff`, the sign-off tool of this machine's set-up, with ngspice 45, Magic,
 OpenVAF and the SKY130 kit at `$PDK_ROOT/sky130A`. `signoff run signoff/robeh.toml` judges every row of the
-specification at every corner (every cell as extracted); `signoff run signoff/multiplier.toml` judges the drawn multiplier alone (DRC in
+specification at every corner (every cell as extracted); `signoff run signoff/robeh_cold.toml`
+the rated output, the start-up and the design script's prediction at fast transistors in the cold
+(ff, -40 C, passives typical), with the specification's limits as its own rows;
+`signoff run signoff/multiplier.toml` judges the drawn multiplier alone (DRC in
 KLayout's deck and Magic's full rules, LVS, its RF-node capacitance against the design script, a
 planted layout fault), `signoff run signoff/match.toml` the drawn match (DRC, LVS, its
 capacitance against its schematic), `signoff run signoff/switch.toml` the drawn switch (DRC, LVS,
@@ -257,9 +283,10 @@ ROBEH has no digital logic, so it has no RTL, logic bench or OpenROAD flow.
 - `tests/`: pytest (design script, the drawn-rectifier model's parts on known answers,
   measurement includes on the decks of tests/cases/, the model and its parameter fits) and the
   planted faults (tests/faults/).
-- `signoff/`: the five configurations (robeh, multiplier, match, switch, store), the locked
-  limits' copy, the pending list;
-  `crossings/`: the crossings configuration and the inductor-edge script (not run by CI).
+- `signoff/`: the eight configurations (robeh, robeh_cold, multiplier, match, switch, store,
+  clamp, det), the locked limits' copy, the pending list;
+  `crossings/`: the crossings configurations (blocks, and sense at the temperature and process
+  crossings), the load-capacitance configuration and the inductor-edge script (not run by CI).
 - `doc/`: the datasheet (datasheet.md, made by datasheet_fill.py from datasheet.in.md; its curves
   startup.png, hysteresis.png and vl_pce.png by datasheet_plots.py), the model's sweep (sweep.md),
   the design review table (design_review.rst), the design failures with cause and fix

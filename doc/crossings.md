@@ -1,11 +1,12 @@
 # Crossings: each block's shortest bench outside the three sign-off corners
 
 `make crossings` runs crossings/robeh_crossings.toml (kept outside signoff/, so CI does not run
-it), crossings/inductor_edges.sh and the clamp at +10 dBm. The block figures below are from
+it), crossings/inductor_edges.sh, the clamp at +10 dBm and crossings/robeh_sense_crossings.toml. The block figures below are from
 `signoff run crossings/robeh_crossings.toml -j 2 --out build/crossings/so` on the working tree of
 commit cf67dfd (2026-12-25; the clamp and detector of doc/failures.md notes 62 and 64, the drawn
 switch from its extraction), with other simulations sharing the machine; that run ends SIGNOFF
-PASS. The inductor's edges are from an earlier run, named in their section.
+PASS. The sense runs at the crossings of process and temperature and the clamp at +10 dBm name
+their runs in their sections.
 
 Corners: ss_hot (ss, 85 C), ff_cold (ff, -40 C), tt_rc_high (tt, 27 C, resistors and capacitors
 high), tt_rc_low (tt, 27 C, both low); each row with the sign-off row's limit.
@@ -30,38 +31,52 @@ before its redesign, 29.3 to 42.7 degrees). The thresholds here are the nominal 
 mismatch run stays at the three sign-off corners. The clamp's +10 dBm runs are in their own
 section below.
 
-## The inductor's part class: 207 nH +/- 2 %, Q = 10
+## The rated output at the crossings of process and temperature
 
-sense (-14 dBm, 1 uA) and pce (-10 dBm, 100 kohm) with the series inductor at its edges, the
-extracted multiplier and match (crossings/inductor_edges.sh at each corner, on the sources of
-commit 1c19c77, 2026-12-24, with the design script's map sharing the machine): the clamp and the
-detector before their redesign (notes 62, 64) and the switch and store as schematics; not run
-again on this issue's design:
+V_L after the switch at -14 dBm into 1 uA (the sense bench: switch latched closed, settled
+within 1 mV), resistors and capacitors typical, every cell as drawn and extracted, with the
+211 nH tank. Seven crossings and ff at -20 C from `signoff run crossings/robeh_sense_crossings.toml
+-j 8 -v --out build/crossings/sense9` on the working tree of commit 534cd79 (2026-12-26; that
+run ends SIGNOFF PASS, every run settled); tt at 27 C is the sign-off corner typ and ff at -40 C
+signoff/robeh_cold.toml's ff_cold, both from the CI run of 534cd79.
 
-| Corner | Inductor | sense: V_L after the switch | pce |
-|---|---|---|---|
-| slow_cold | 202.9 nH (-2 %) | 1.1685 V | 4.07 % (VLOAD 0.638 V) |
-| slow_cold | 211.1 nH (+2 %) | 1.0626 V | 3.50 % (VLOAD 0.592 V) |
-| typ | 202.9 nH (-2 %) | 1.2326 V | 0 % (the switch cycles within the run) |
-| typ | 211.1 nH (+2 %) | unsettled: VLOAD 1.312 V, falling 1.4 mV in its last us | 0 % (the switch cycles) |
-| fast_hot | 202.9 nH (-2 %) | unsettled: VLOAD 1.071 V, falling 1.3 mV in its last us | 0 % (load lost, cycling) |
-| fast_hot | 211.1 nH (+2 %) | 1.2324 V | 0 % (load lost, cycling) |
+| Transistors | -40 C | -20 C | 27 C | 85 C |
+|---|---|---|---|---|
+| ss | 1.1326 V | | 1.1980 V | 1.2373 V |
+| tt | 1.2584 V | | 1.3587 V (typ) | 1.3335 V |
+| ff | 1.0560 V (ff_cold) | 1.1469 V | 1.3009 V | 1.3297 V |
 
-At the nominal 207 nH see the sign-off run of the README. The sensitivity row holds at both
-edges at every corner, with 33 mV over the 1.03 V budget at the worst settled edge (slow_cold,
-+2 %); the two unsettled runs were still above 1.07 V and falling slowly at 4 us, so their end
-states are not known to the millivolt: the fast_hot -2 % edge is the closest to the budget
-(the design script puts it at 1.082 V, doc/failures.md note 56). pce is missed at every edge,
-as at the nominal value (signoff/pending).
+The limit is 1.0 V. The worst is ff at -40 C, 56 mV above it; with resistors and capacitors
+high, ss at -40 C (the sign-off corner slow_cold) gives 1.0527 V. On the 207 nH tank ff at -40 C
+ended unsettled at 0.905 V and ff at -20 C gave 0.984 V (doc/failures.md note 80). ff at -40 C
+with resistors and capacitors low was not run.
 
-The runs before this issue's design moves (185 nH, the 15 um diodes) are in the project's
-history: the cold corner lost the load at both edges.
+## The inductor's tolerance: 211 nH, Q = 10
+
+The tank is tuned over the sign-off corners and ff at -40 and -20 C (doc/failures.md note 80),
+and the RF node's spread over process takes the tuning window. The design script's worst V_L
+after the switch at -14 dBm into 1 uA over typ, slow_cold, fast_hot and ff at -40 C and -20 C
+(`python3 design/robeh_design.py --predict` on the drawn cells, 2026-12-26) with the inductor at
+its edges:
+
+| Inductor tolerance | Worst V_L (script) | At |
+|---|---|---|
+| +/- 0.25 % | 1.017 V | ff, -40 C |
+| +/- 0.5 % | 0.994 V | ff, -40 C |
+| +/- 1 % | 0.950 V | ff, -40 C |
+| +/- 2 % | 0.861 V | ff, -40 C |
+
+On transistors the chain at ff, -40 C ran 16 mV above the script at the nominal value. A +/- 2 %
+part class does not hold the rated output at every corner. crossings/inductor_edges.sh (sense
+and pce at the +/- 2 % edges) was not run on 211 nH; its last runs, on 207 nH at the three
+sign-off corners, are in this file as of commit 6eabd05.
 
 ## The clamp in a strong field: +10 dBm from empty
 
 A tag near a reader sees more than the 0 dBm of the clamp row. `signoff sim signoff/robeh.toml
 clamp --corner typ,slow_cold,fast_hot --at pav_dbm=10 -j 3` (the clamp bench: the chain from
-empty, load off, 16 us), on the working tree of commit cf67dfd, 2026-12-25:
+empty, load off, 16 us), on the working tree of commit cf67dfd, 2026-12-25, with the 207 nH tank;
+not run again on 211 nH:
 
 | Corner | Highest VOUT in the run (vdev_max) | VOUT at the end | Still rising in the last us | Extrapolated end state |
 |---|---|---|---|---|

@@ -4,7 +4,8 @@
 
 Figures: the sign-off run {{RUN}}. Min and max are over the corners typ, slow_cold and fast_hot
 (for the mismatch rows: of mean - 3 sigma and mean + 3 sigma of 30 samples a corner); typ is the
-typical corner. Every other figure names the run that made it.
+typical corner. The rows marked "ff, -40 C" are the chain at fast transistors in the cold, passives
+typical (signoff/robeh_cold.toml, run beside it). Every other figure names the run that made it.
 
 ## What it is
 
@@ -24,7 +25,7 @@ no supply of its own.
 
 ```
  bench (off-core)                  |  robeh_core (SKY130)
- V_ant --50 ohm--L 207 nH (Q=10)-- RF -+-- robeh_match (drawn): 9 fF MIM shunt -- VSS
+ V_ant --50 ohm--L 211 nH (Q=10)-- RF -+-- robeh_match (drawn): 9 fF MIM shunt -- VSS
                                        +-- robeh_mult (drawn): 6 lvt diodes of 7.5 um in DNW
                                        |     pockets, 1.8 pF MIM couplings -- VOUT
         VOUT +-- robeh_store (drawn): 10 pF MIM -- VSS
@@ -85,15 +86,20 @@ were not looked up, and none is given here.
 | Frequency | 900 MHz |
 | Source | 50 ohm antenna; available power P_av = V_ant^2 / (8 x 50 ohm) |
 | Available power | -14 dBm for the rated output; characterised from -20 to 0 dBm (model sweep) and at -17, -14, -12, -10 and 0 dBm (transistor runs) |
-| Temperature | -40 to 85 C (corners slow_cold: ss, -40 C, resistors and capacitors high; typ: tt, 27 C; fast_hot: ff, 85 C, resistors and capacitors low) |
+| Temperature | -40 to 85 C (corners slow_cold: ss, -40 C, resistors and capacitors high; typ: tt, 27 C; fast_hot: ff, 85 C, resistors and capacitors low; and ff, -40 C, resistors and capacitors typical, for the rated output and start-up; the sense run at the nine crossings of ss, tt and ff with -40, 27 and 85 C and at ff, -20 C is in doc/crossings.md) |
 | Load | 1 uA behind the switch (beyond the IP's own current), with C_L = 1 pF; 100 kohm for the efficiency row |
 | Reference | 0.5 V through 10 kohm on VREF, present from t = 0 |
-| Series inductor (off-core) | effective inductance 207 nH at 900 MHz, +/- 2 % (part class), Q = 10 at 900 MHz |
+| Series inductor (off-core) | effective inductance 211 nH at 900 MHz, Q = 10 at 900 MHz; tolerance: see below |
 
-The inductor's edges, from the project's "Crossings: each block's shortest bench outside the
-three sign-off corners", section "The inductor's part class" (crossings/inductor_edges.sh at each
-corner, 207 nH +/- 2 %, run on the clamp and detector before doc/failures.md notes 62 and 64, with
-the same multiplier, match and inductor; not run again since): V_L after the switch at -14 dBm into 1 uA is 1.169 / 1.063 V at slow_cold (-2 % / +2 %), 1.233 V / unsettled at 1.312 V at typ, unsettled at 1.071 V / 1.232 V at fast_hot, so the 1.03 V budget holds at every edge that settled, and the two unsettled runs stood above 1.07 V, falling slowly, at 4 us.
+The tank is tuned over the corners above: the RF node is 151 fF with slow transistors and 134 fF
+with fast ones at any temperature, and that spread takes the whole tuning window of an inductor
+of Q = 10. The inductor's tolerance therefore counts: the design script's worst V_L after the
+switch at -14 dBm into 1 uA over typ, slow_cold, fast_hot and ff at -40 C and -20 C is 1.02 V
+with the part within +/- 0.25 %, 0.99 V within +/- 0.5 % and 0.86 V within +/- 2 %, each at ff,
+-40 C (`python3 design/robeh_design.py --predict` on the drawn cells; the chain ran 16 mV above
+the script there, doc/failures.md note 80). A +/- 2 % part class does not hold the rated output at
+every corner: the inductor must be held to about +/- 0.25 % or tuned on the board. No transistor
+run was made at the inductor's edges on 211 nH.
 
 ## RF input
 
@@ -103,8 +109,9 @@ bench (the rectifier alone behind the antenna and the inductor, into a DC sink o
 IP's own current) of the sign-off run {{RUN}}, with the design script's prediction beside it.
 The tuning assumes no capacitance on RF beyond the drawn cells: a pad, its protection and the
 wiring to them add to C_in, and the inductor must then be chosen again (`make design` prints the
-inductor for the drawn design); each +1 fF on RF moves V_L at -14 dBm by +38 mV at typ, -28 mV at
-slow_cold and +62 mV at fast_hot (`python3 design/robeh_design.py --predict`, 207 nH).
+inductor for the drawn design); each +1 fF on RF moves V_L at -14 dBm by +20 mV at typ, -62 mV at
+slow_cold, +62 mV at fast_hot and +69 mV at ff, -40 C (`python3 design/robeh_design.py --predict`,
+211 nH).
 
 {{RECT_TABLE}}
 
@@ -122,12 +129,14 @@ from their extractions; "model" is the Verilog-A model.
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | V_L after the switch (sensitivity) | -14 dBm, 1 uA | {{sensitivity.least}} | {{sensitivity.typ}} | {{sensitivity.greatest}} | >= 1.0 | V | extracted |
+| V_L after the switch, ff, -40 C (sensitivity_ff) | -14 dBm, 1 uA, passives typical | {{sensitivity_ff.least}} | | | >= 1.0 | V | extracted |
 | V_L after the switch, -17 dBm (sensitivity_m17, stretch) | typ only | | {{sensitivity_m17.typ}} | | >= 1.0 | V | extracted |
 | Power conversion efficiency (pce) | -10 dBm, 100 kohm after the switch | {{pce.least}} | {{pce.typ}} | {{pce.greatest}} | >= 12 | % | extracted |
 | Input reflection at the antenna port (reflection, stretch) | typ only | | {{reflection.typ}} | | <= -10 | dB | extracted |
 | Close threshold, VOUT rising (close_threshold) | untrimmed, 30 mismatch samples a corner; min, max: mean -/+ 3 sigma; typ: mean - 3 sigma / mean + 3 sigma at typ | {{close_threshold.least}} | {{close_threshold.typ}} | {{close_threshold.greatest}} | 0.975 to 1.125 | V | blocks, extracted |
 | Hysteresis, close less open threshold (hysteresis) | as the close threshold | {{hysteresis.least}} | {{hysteresis.typ}} | {{hysteresis.greatest}} | >= 0.1 | V | blocks, extracted |
 | Start-up time: VLOAD above 0.9 V for good (startup) | from empty storage | {{startup.least}} | {{startup.typ}} | {{startup.greatest}} | <= 15 | us | extracted |
+| Start-up time, ff, -40 C (startup_ff) | from empty storage, passives typical | | | {{startup_ff.greatest}} | <= 15 | us | extracted |
 | VOUT at the switch's first conduction (detector_startup) | from empty, -14 dBm and 0 dBm | {{detector_startup.least}} | {{detector_startup.typ}} | {{detector_startup.greatest}} | >= 0.975 | V | extracted |
 | Closings in the start-up (n_close) | from empty, C_L = 1 pF | {{n_close.least}} | {{n_close.typ}} | {{n_close.greatest}} | 1 | | extracted |
 | Highest VOUT (clamp) | 0 dBm, load off, from empty | {{clamp.least}} | {{clamp.typ}} | {{clamp.greatest}} | <= 1.9 | V | extracted |
@@ -154,7 +163,9 @@ figures they are the row's two conditions at typ, in the order of the conditions
 At each corner, the least available power that holds 1.0 V into 1 uA behind the switch, to
 0.25 dB: the sense bench from -14 to -15 dBm by 0.25 dB (`make sensitivity`, doc/sensitivity.md,
 which names its runs; judged as the sensitivity row judges -14 dBm: settled within 1 mV, the load
-held).
+held). These runs were made with the 207 nH inductor and are not run again on 211 nH: the retuned
+tank moves every corner (at -14 dBm: slow_cold about 100 mV lower, fast_hot about 100 mV higher),
+so this table does not describe the present tank.
 
 {{SENS_TABLE}}
 
@@ -176,9 +187,9 @@ still closed.
 
 Reading, for the sign-off run named above: at -14 dBm into 1 uA the load never sees less than
 the settled output less a few mV at any corner. At -10 dBm into 100 kohm the claim of "What it
-is" fails at slow_cold: VOUT settles 20 mV above the open threshold, so the detector rightly
-holds the switch closed, and the hvt switch, near its threshold at Vsg = 0.91 V and -40 C, drops
-about 0.29 V at the 6.2 uA the load takes, so the load sees about 0.62 V for the whole run
+is" fails at slow_cold: VOUT settles just above the open threshold, so the detector rightly
+holds the switch closed, and the hvt switch, near its threshold at Vsg of about 0.9 V and -40 C,
+drops some 0.3 V at the 6 uA the load takes, so the load sees about 0.59 V for the whole run
 (doc/failures.md note 63; signoff/pending, fault-W1). At typ and fast_hot the switch cycles at
 -10 dBm into 100 kohm, and the lowest VLOAD while closed is that of each closing's first instant,
 when the switch closes onto the emptied load (about 0 V): the figure does not tell a closing
@@ -198,7 +209,7 @@ threshold (0.90 V by design). The switch first conducts at VOUT = {{detector_sta
 >= 0.975 V), and VLOAD stays above 0.9 V after {{startup.typ}} us at typ (row startup).
 
 At the closing the store charges C_L and the switch's gate: VOUT dips (with C_L = 1 pF, from
-1.143 V to 0.973 V at typ in the sign-off run's waveform, as in the figure of the start-up under Curves) and recovers. With a larger C_L the dip goes below
+1.145 V to 0.973 V at typ in the sign-off run's waveform, as in the figure of the start-up under Curves) and recovers. With a larger C_L the dip goes below
 the open threshold, and the detector's opening delay rides it out up to a point; the switch
 closes once (row n_close) as long as C_L is within the figure of "Load capacitance".
 
@@ -339,7 +350,7 @@ with the second stage's inputs between them and a dummy at each outer end
 ## The model
 
 model/robeh.va is the envelope-domain Verilog-A model of the chain (OpenVAF, loaded by ngspice as
-OSDI; `make model`): the available power and the L-match with the chain's inductor (207 nH,
+OSDI; `make model`): the available power and the L-match with the chain's inductor (211 nH,
 Q = 10, read from the bench library) solved with R_in(V_A) and C_in, the multiplier's DC output
 by the Bessel law with alpha_P, the clamp's I-V (the sense path's leak below the knee, the
 mirror-fed shunt's square law above it), the store, and a continuous detector whose state has

@@ -912,3 +912,14 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     startup 10.0 us, rect_error 6.9 mV. Both worst corners hold some 53 mV above 1.0 V; the
     price is the part's tolerance: the script's worst V_L is 0.99 V at +/- 0.5 % of 211 nH and
     0.86 V at +/- 2 %, where 207 nH held 1.08 V at the three sign-off corners.
+    The CI run of cd8df43 failed: the typ sense run, passes, first run proper and second run,
+    did not finish within signoff's 30 min on a machine that ran every bench 2 to 3 times slower
+    than the day before (thresh's 93 runs 15.0 against 4.8 min), and the planted fault
+    sense_short no longer applied to the changed bench. Fix (534cd79): every chain bench's
+    time-out is 60 min, and sense_short's patch, made again from the bench, cuts the second run
+    too. The CI run of 534cd79 (8 cores, empty HOME, 55.4 min): robeh SIGNOFF OPEN on pce
+    alone, faults 6 of 6, robeh_cold and the six block configurations SIGNOFF PASS; sense 1.359
+    / 1.053 / 1.302 V at typ / slow_cold / fast_hot and 1.056 V at ff -40 C, startup 13.22 us at
+    worst (slow_cold; 11.89 us on 207 nH), model_agreement 32.8 mV at worst (fast_hot; 26.9 mV on
+    207 nH), pce 0 / 3.50 / 0 % (0 / 3.81 / 0 % on 207 nH). The sense run at typ is now the
+    longest chain run (28.4 min there).

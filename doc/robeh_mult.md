@@ -29,8 +29,9 @@ schematic).
 ## The match (cells/robeh_match.spice)
 
 One MIM from RF to VSS, the kit's least plate (2 x 2 um, 9 fF at typ). With the off-core series
-inductor (207 nH, Q = 10) it forms an L-match that steps the antenna voltage up onto the
-multiplier's input; the inductor tunes the node. The MIM is kept least because a MIM on RF is
+inductor (211 nH, Q = 10) it forms an L-match that steps the antenna voltage up onto the
+multiplier's input; the inductor tunes the node between the slow transistors' 151 fF and the
+fast ones' 134 fF, at every temperature (doc/failures.md note 80). The MIM is kept least because a MIM on RF is
 capacitance that is not diode, and it moves some +/- 17 % over the cap corners, which widens the
 tank's spread over the corners. Drawn by layout/robeh_match.tcl; configuration
 signoff/match.toml (DRC, LVS, its capacitance against the schematic).

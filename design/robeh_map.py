@@ -32,9 +32,8 @@ ROW_SENSE, ROW_PCE = 1.0, 0.12                            # the rows' limits
 R_SWITCH = 20e-3 / 11e-6        # the load switch's budget: <= 20 mV at 11 uA
 # The IP's own current at 1.0 V (detector, clamp and switch; the larger of the open and closed
 # holds), as the rect bench's iq run measured it at each corner: signoff sim of the rect bench,
-# commit 1f5f340 (2026-12-24), and at ff_cold and ff_cool signoff sim of signoff/robeh_cold.toml's
-# rect bench on 6eabd05's cells (2026-12-26). The rect bench itself passes its own run's figure
-# to the script.
+# commit 1f5f340 (2026-12-24); ff_cold and ff_cool: the rect bench's iq run at ff, -40 and -20 C
+# (2026-12-26). The rect bench itself passes its own run's figure to the script.
 I_OWN = {"typ": 68.2e-9, "slow_cold": 39.3e-9, "fast_hot": 222.6e-9,
          "ff_cold": 59.4e-9, "ff_cool": 67.8e-9}
 L_TOL = 0.02                    # the inductor's part class, +/- 2 %

@@ -4,14 +4,9 @@
 * Peak antenna voltage for an available power p (dBm) from R_ant = 50 ohm: P_av = V_ant^2/(8 R_ant).
 .func vant(p) {sqrt(8*50*1e-3*exp(p/10*log(10)))}
 
-* Series inductor of the L-match: lumped, Q = 10 at 900 MHz (series R = omega L / Q); outside
-* the core (the specification's Circuit). Tuned over the sign-off corners and ff at -40 and
-* -20 C: the RF node is 151 fF with slow transistors and 134 fF with fast ones at any
-* temperature, and in the cold no hot diode current makes up for a tank tuned to the slow node.
-* The design script puts the best worst-corner V_L at -14 dBm at 211-212 nH (design/robeh_design.py
-* --predict); 211 nH evens the two worst corners on transistors, slow_cold and ff at -40 C.
-* Those corners take the tuning window, not the part's tolerance: the script's worst V_L is
-* 1.02 V at +/- 0.25 %, 0.99 V at +/- 0.5 % and 0.86 V at +/- 2 % (ff at -40 C).
+* Series inductor of the L-match: lumped, Q = 10 at 900 MHz (series R = omega L / Q); off-core.
+* 211 nH: tuned between the slow transistors' 151 fF RF node and the fast ones' 134 fF, evening
+* slow_cold and ff at -40 C (design/robeh_design.py --predict; doc/failures.md note 80).
 .param l_match = 211n
 .param f_rf = 900meg
 

@@ -905,6 +905,9 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     run ended unsettled at 1.364 V (4.9 mV over its last 0.9 us). At typ the higher V_A puts
     VOUT on the clamp's knee, where the clamp's bias, lifted through its capacitor, settles
     over tens of us: a run proper that starts off the end state does not settle in 4 us.
+    The script's figures for each attempt were computed before its run (rectifier-only at
+    slow_cold / ff -40 C: 1.064 / 1.062 V at 211.5 nH, 1.082 / 1.040 V at 211 nH), but were not
+    written into a file before the runs.
     Attempt 2, 211 nH (evens slow_cold and ff -40 C on transistors), and the sense bench runs
     its run proper once more from its last 100 ns where it ends unsettled with the load held,
     every inner node then at its operating point for that VOUT: typ 1.359 V (settled on the

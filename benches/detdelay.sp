@@ -11,10 +11,12 @@ xref VREF 0 robeh_vref
 xdet VOUT VREF GATE 0 robeh_det
 xsw VOUT GATE VLOAD robeh_switch
 xload VLOAD 0 robeh_iload i=1u
+* GATE's wire to the switch, as CWG in robeh_core
+CWG GATE 0 20f
 Ehalf vhalf 0 VOUT 0 0.5
 .save v(VOUT) v(GATE) v(vhalf)
-* all nodes start at 0 V with VOUT; 20 ns steps at most around the two steps
-.tran 0.01u 900u 0 0.2u uic
+* all nodes start at 0 V with VOUT; 5 ns steps at most: halving them moves neither delay by 0.1 %
+.tran 0.01u 900u 0 5n uic
 .meas tran t_close when v(GATE)=v(vhalf) fall=1 td=400u
 .meas tran t_open when v(GATE)=v(vhalf) rise=1 td=800u
 .meas tran dly_close_us param='(t_close-400.01u)*1e6'

@@ -210,9 +210,9 @@ cf67dfd).
        two leaking devices narrowed to pay for it at fast_hot (note 64, thirteen recorded
        attempts).
      - detdelay and detramp at every corner; the own current (iq) at every corner.
-     - On the drawn detector's extraction, in the CI run of 89f4d13: det_delay_close /
-       det_delay_open 0.971 / 0.826 us at slow_cold, vsg_dead_fast 0.017 / 0.025 / 0.008 V (typ /
-       slow_cold / fast_hot). The drawing first missed them (1.74 / 1.87 us, 0.62 V, note 69);
+     - On the drawn detector's extraction: det_delay_close / det_delay_open 1.017 / 0.952 us at
+       slow_cold (5 ns steps; the closing over its budget, DD1), vsg_dead_fast 0.017 / 0.025 /
+       0.008 V (typ / slow_cold / fast_hot; CI run of 89f4d13). The drawing first missed them (1.74 / 1.87 us, 0.62 V, note 69);
        built after O1 was made local, the tail raised to 16 x and NBP tied to VOUT by a MIM with
        a start-up pull-down (note 78). Own current, the quiescent row's figure, 91.8 / 52.5 /
        255.6 nA at typ / slow_cold / fast_hot (CI run at typ; scratch iq runs at the others)
@@ -305,3 +305,9 @@ Fourth review (W1 to W4, the drawn rectifier and match). Figures from the runs n
      - Inductor retuned to 211 nH (note 80).
      - signoff/robeh_cold.toml; sense at the crossings.
      - 1.056 V ff -40 C, 1.053 V slow_cold (CI of 534cd79).
+   * - DD1
+     - Detector delays read on 0.2 us steps: closing 0.971 us printed.
+     - minor
+     - 5 ns steps, GATE's wire added (note 81).
+     - detdelay at slow_cold.
+     - Closing 1.017 us, over its 1 us budget (pending); opening 0.952 us.

@@ -179,7 +179,8 @@ the inductor's tolerance (the design script holds 1.02 V at every corner with th
 conditions). The least available power
 holding 1.0 V into 1 uA (doc/sensitivity.md) was run on the 207 nH tank and is not run again.
 The clamp's loop holds 53.8 degrees at worst on its extraction, the clamp peaks at 1.533 V at 0
-dBm; the drawn detector closes in 0.971 us and opens in 0.826 us at slow_cold (limit 1 us) and
+dBm; at slow_cold the drawn detector opens in 0.952 us and closes in 1.017 us, over the
+project's 1 us budget (det_delay_close, on the pending list; no circuit change made for it), and
 keeps VOUT - GATE at 25 mV on the 0.3 V/us fall; model_agreement is met at every corner (32.8
 mV at worst, fast_hot); the design script predicts the rectifier alone within 6.9 mV (ff, -40
 C). The start-up from empty takes 13.22 us at slow_cold (limit 15 us) and 10.02 us at ff, -40 C.

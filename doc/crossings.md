@@ -28,8 +28,10 @@ high), tt_rc_low (tt, 27 C, both low); each row with the sign-off row's limit.
 
 Every block works at every crossing, the clamp's loop included (it missed at every crossing
 before its redesign, 29.3 to 42.7 degrees). The thresholds here are the nominal sample; the
-mismatch run stays at the three sign-off corners. The clamp's +10 dBm runs are in their own
-section below.
+mismatch run stays at the three sign-off corners. The two detector delay rows were read on
+detdelay's former 0.2 us steps, which read delays short (the drawn detector's by 4.5 to 38 % at
+the sign-off corners, doc/failures.md note 81); they were not run again. The clamp's +10 dBm runs
+are in their own section below.
 
 ## The rated output at the crossings of process and temperature
 

@@ -204,7 +204,8 @@ the bias current is up; a keeper holds GATE on VOUT, so the switch stays open wi
 comparator decision at all. When VOUT passes the close threshold (VREF over the divider's open
 ratio, 1.05 V by design) the comparator and the driver regenerate, the switch closes, and the
 divider's ratio changes, so the switch opens again only when VOUT falls through the open
-threshold (0.90 V by design). The switch first conducts at VOUT = {{detector_startup.least}} to
+threshold (0.90 V by design). The closing takes {{det_delay_close.greatest}} us at slow_cold
+for 100 mV past the threshold (row det_delay_close; over its 1 us budget, see "Rows not met"). The switch first conducts at VOUT = {{detector_startup.least}} to
 {{detector_startup.greatest}} V over the corners at -14 and 0 dBm (row detector_startup, limit
 >= 0.975 V), and VLOAD stays above 0.9 V after {{startup.typ}} us at typ (row startup).
 
@@ -281,6 +282,7 @@ From signoff/pending, with the best figures of the sign-off run {{RUN}}.
 | Row | Limit | Best figure (worst corner) | Where it misses |
 |---|---|---|---|
 | pce | >= 12 % at -10 dBm, 100 kohm | {{pce.least}} % | 0 % where the switch cycles within the run; the corrected map's best worst-corner figure is 8.9 % (doc/failures.md, note 57) |
+| det_delay_close (the project's budget) | <= 1 us, 100 mV past the close threshold | {{det_delay_close.greatest}} us | slow_cold; no circuit change made for it (doc/failures.md, note 81) |
 | sensitivity_m17 (stretch) | V_L >= 1.0 V at -17 dBm | {{sensitivity_m17.typ}} V | typ |
 | reflection (stretch) | <= -10 dB | {{reflection.typ}} dB | typ |
 

@@ -926,3 +926,19 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     worst (slow_cold; 11.89 us on 207 nH), model_agreement 32.8 mV at worst (fast_hot; 26.9 mV on
     207 nH), pce 0 / 3.50 / 0 % (0 / 3.81 / 0 % on 207 nH). The sense run at typ is now the
     longest chain run (28.4 min there).
+
+## The detector's delays on a coarse time step
+
+81. **The detector's closing delay was read 4.5 % short: the bench's 0.2 us largest step.**
+    detdelay read GATE's crossing of VOUT/2 with `.meas ... when` on a run whose largest step
+    was 0.2 us, so a delay of about 1 us was interpolated over some five points, and
+    det_delay_close printed 0.971 us at slow_cold, 3 % inside the project's 1 us budget. Shown
+    by signoff sim of detdelay at each sign-off corner on f896a06's tree, with only the .tran
+    line changed: closing / opening 0.971 / 0.826 us at 0.2 us, 1.012 / 0.939 at 20 ns, 1.017 /
+    0.952 at 5 ns and 1.018 / 0.952 at 2.5 ns (slow_cold); at typ 0.354 / 0.400 against 0.569 /
+    0.520 us, at fast_hot 0.354 / 0.250 against 0.377 / 0.369 us. Fix (19feea9): a 5 ns largest
+    step, where halving moves neither delay by 0.1 %, and GATE's 20 fF wire to the switch, as in
+    robeh_core (under 1 ns). The closing takes 1.017 us at slow_cold, 1.7 % over the budget: it
+    is on the pending list as missed; the budget is not eased and no circuit change was tried
+    for it. The detector's other delay figures in the project's documents (its page's history,
+    doc/crossings.md) were read on the 0.2 us steps and are marked so.

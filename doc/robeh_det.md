@@ -147,12 +147,13 @@ quarter there.
 `signoff sim signoff/robeh.toml BENCH --corner C`, one bench at one corner, on the extraction of
 this drawing as merged with the sorted capacitors (doc/failures.md notes 77 and 78; scratch
 folders, not kept). The rows that CI runs gave the same figures in the CI run of 89f4d13 (the
-README's tables).
+README's tables), except the two detector delays: those are from detdelay with 5 ns steps and
+GATE's 20 fF wire (signoff sim on the tree of 19feea9).
 
 | Row (bench) | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| det_delay_close (detdelay), us | <= 1 at slow_cold | 0.354 | 0.971 | 0.354 |
-| det_delay_open (detdelay), us | <= 1 at slow_cold | 0.400 | 0.826 | 0.250 |
+| det_delay_close (detdelay), us | <= 1 at slow_cold | 0.569 | 1.017 | 0.377 |
+| det_delay_open (detdelay), us | <= 1 at slow_cold | 0.520 | 0.952 | 0.369 |
 | vsg_dead_fast (detramp), V | <= 0.05 | 0.017 | 0.025 | 0.008 |
 | v_close_fast (detramp), V | >= 0.975 | 1.065 | 1.098 | 1.065 |
 | n_close_first (detramp) | 1 | 1 | 1 | 1 |
@@ -172,8 +173,13 @@ README's tables).
 | vsg_dead (30 samples), V | <= 0.05 | 0.0097 | 0.0300 | 0.0027 |
 | own current, open / closed, nA | | 71.5 / 69.6 | 41.0 / 37.9 | 154.6 / 209.6 |
 
-The delays are read on the bench's time grid, at most 0.2 us a step near the steps of VOUT:
-0.971 us at slow_cold is 3 % inside the limit. The own current grew by the tail (16 x against 10
+The delays are read with steps of at most 5 ns (halving them moves neither by 0.1 %), GATE
+loaded by its wire to the switch as in the core. At slow_cold the closing takes 1.017 us, 1.7 %
+over the 1 us budget, and is listed as missed (signoff/pending); the opening takes 0.952 us. Every
+other delay on this page (the first drawing's, the notes on how the cell got here, and the
+sections below) was read on the bench's former 0.2 us steps, which read this drawing's delays
+short: closing / opening by 4.5 / 13 % at slow_cold, 38 / 23 % at typ and 6 / 32 % at fast_hot
+(doc/failures.md note 81). The own current grew by the tail (16 x against 10
 x the NB leg) and, closed at fast_hot, by XMPD's leakage (8.5 against 4.5 um): the quiescent
 row 91.8 / 52.5 / 255.6 nA at typ / slow_cold / fast_hot against 71.6 / 41.1 / 210.0 nA on the
 schematic with its estimated wire loads.

@@ -56,9 +56,9 @@ doc/robeh_match_layout.png.
 
 ## Results
 
-The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit 534cd79
-(2026-12-26, 8 cores, empty HOME; `make test` took 3283 s, .ci/run 55.4 min, on a machine that
-ran every bench 2 to 3 times slower than the runs of the day before):
+The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit 8c25dc7
+(2026-12-26, 8 cores, empty HOME; `make test` took 3567 s, .ci/run 60.1 min, on a machine that
+ran every bench 2 to 3 times slower than the runs of 2026-12-25):
 `signoff run signoff/robeh_cold.toml`, `signoff/multiplier.toml`, `signoff/match.toml`,
 `signoff/switch.toml`, `signoff/store.toml`, `signoff/clamp.toml` and `signoff/det.toml` each end
 **SIGNOFF PASS**, and
@@ -119,8 +119,8 @@ signoff/robeh.toml:
 | One closing in the first rising pass at 0.3 V/us and its hold | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met |
 | Load switch drop at 11 uA, VOUT = 1.0 V, GATE = 0 V, block alone | at most 20 | 14.171 | mV | slow_cold | 14.171 | 14.171 | met |
 | Load switch leakage into VLOAD = 0 V at Vsg = 50 mV, VOUT = 1.0 V, block alone (the keeper's 50 mV) | at most 100 | 1.0315 | nA | fast_hot | 1.0315 | 1.0315 | met |
-| Detector delay, VOUT stepped from 1.0 V to 1.15 V (100 mV past the close threshold) to GATE at VOUT/2 | at most 1 | 0.97093 | us | slow_cold | 0.97093 | 0.97093 | met |
-| Detector delay, VOUT stepped from 1.0 V (closed) to 0.8 V (100 mV past the open threshold) to GATE at VOUT/2 | at most 1 | 0.82565 | us | slow_cold | 0.82565 | 0.82565 | met |
+| Detector delay, VOUT stepped from 1.0 V to 1.15 V (100 mV past the close threshold) to GATE at VOUT/2 | at most 1 | 1.0172 | us | slow_cold | 1.0172 | 1.0172 | missed |
+| Detector delay, VOUT stepped from 1.0 V (closed) to 0.8 V (100 mV past the open threshold) to GATE at VOUT/2 | at most 1 | 0.95247 | us | slow_cold | 0.95247 | 0.95247 | met |
 
 signoff/robeh_cold.toml:
 
@@ -187,8 +187,8 @@ C). The start-up from empty takes 13.22 us at slow_cold (limit 15 us) and 10.02 
 Own current with the clamp's: 91.8 nA at typ against the 100 nA row. pce is missed (0 % at typ
 and fast_hot, where the switch cycles; 3.50 % at slow_cold; bound in note 57), and the load's
 supply below the open threshold at slow_cold (fault-W1, note 63) is open. The stretch rows at
--17 dBm and for the reflection are missed. CI took 55.4 min on 8 cores of a machine 2 to 3 times
-slower than the day before's, and the slowest chain run, the sense run at typ, 28.4 min
+-17 dBm and for the reflection are missed. CI took 60.1 min on 8 cores of a machine 2 to 3 times
+slower than on 2026-12-25, and the slowest chain run, the sense run at typ, 30.4 min
 (doc/cost.md).
 
 ## Use
@@ -203,13 +203,16 @@ Two commands, from the project's root:
                  # configurations
 
 `.ci/run` installs what the tests use and runs `make test` on a clean clone with an empty HOME
-(its run on a clean clone of commit 534cd79, 2026-12-26, 8 cores: `make test` 3283 s, .ci/run
-55.4 min in all, over the 30-minute aim; doc/cost.md gives each bench's share: 438 bench-minutes
-in all, the longest chain run the sense run at typ at 28.4 min, whose run proper runs twice there.
-That machine ran every bench 2 to 3 times slower than the CI run of 89f4d13 the day before (25.9
-min, 178 bench-minutes; thresh's 93 runs 14.2 against 4.8 min): the work added since (the chain
-at ff, -40 C, 47 bench-minutes here, and the sense run's second run at typ) is some 30
-bench-minutes at the earlier speed. On a 2-core machine of this speed expect over 3 hours, past
+(its run on a clean clone of commit 8c25dc7, 2026-12-26, 8 cores: `make test` 3567 s, .ci/run
+60.1 min in all, over the 30-minute aim; doc/cost.md gives each bench's share: 480 bench-minutes
+in all, the longest chain run the sense run at typ at 30.4 min, whose run proper runs twice there.
+That machine ran every bench 2 to 3 times slower than the CI run of 89f4d13 on 2026-12-25 (25.9
+min, 178 bench-minutes; thresh's 93 runs 12.2 against 4.8 min), and the chain's benches 2 to 23 %
+slower than the CI run of 534cd79 earlier on 2026-12-26 (55.4 min, 438 bench-minutes; thresh
+14 % faster): the work
+added since 89f4d13 (the chain at ff, -40 C, 49 bench-minutes here, the sense run's second run
+at typ, and detdelay's 5 ns steps, 1.7 against 0.1 min) is some 30 bench-minutes at the earlier
+speed. On a 2-core machine of this speed expect over 3 hours, past
 CI's 120 minutes; at the earlier speed about 105 min, from the bench-minutes, not run).
 
 Other targets: `make model` (model/robeh.va compiled by OpenVAF into build/model/robeh.osdi, which

@@ -1,17 +1,17 @@
 # Cost of the sign-off run
 
-Made by `python3 doc/cost_table.py` from the CI run of 534cd79 (.ci/run on a clean clone, 8 cores, empty HOME, 2026-12-26: make test 3283 s, .ci/run 55.4 min, on a machine that ran every bench 2 to 3 times slower than the CI run of 89f4d13 the day before). A run's time is the span of its folder's file times (about its CPU time where as many runs ran as there were cores).
+Made by `python3 doc/cost_table.py` from the CI run of 8c25dc7 (.ci/run on a clean clone, 8 cores, empty HOME, 2026-12-26: make test 3567 s, .ci/run 60.1 min, on the same machine as the CI run of 534cd79, which ran every bench 2 to 3 times slower than the CI run of 89f4d13). A run's time is the span of its folder's file times (about its CPU time where as many runs ran as there were cores).
 
 ## clamp: verdict PASS
 
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 12 |
+| drc | 15 |
 | lvs | 3 |
 | pex | 3 |
 | lef | 0 |
-| spec | 6 |
+| spec | 9 |
 | rebuilt | 0 |
 | goals | 0 |
 | faults | 0 |
@@ -26,18 +26,18 @@ Made by `python3 doc/cost_table.py` from the CI run of 534cd79 (.ci/run on a cle
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 14 |
-| lvs | 2 |
-| pex | 2 |
+| drc | 19 |
+| lvs | 4 |
+| pex | 4 |
 | lef | 0 |
-| spec | 5 |
+| spec | 7 |
 | rebuilt | 0 |
 | goals | 0 |
 | faults | 0 |
 
 | bench | runs | minutes, all runs | minutes, longest run |
 |---|---|---|---|
-| detthresh | 3 | 0.1 | 0.0 |
+| detthresh | 3 | 0.1 | 0.1 |
 | all | 3 | 0.1 | |
 
 ## match: verdict PASS
@@ -45,7 +45,7 @@ Made by `python3 doc/cost_table.py` from the CI run of 534cd79 (.ci/run on a cle
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 8 |
+| drc | 12 |
 | lvs | 1 |
 | pex | 1 |
 | lef | 0 |
@@ -64,19 +64,19 @@ Made by `python3 doc/cost_table.py` from the CI run of 534cd79 (.ci/run on a cle
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 22 |
-| lvs | 2 |
-| pex | 2 |
+| drc | 23 |
+| lvs | 3 |
+| pex | 3 |
 | lef | 0 |
-| spec | 21 |
+| spec | 27 |
 | rebuilt | 0 |
 | goals | 0 |
 | faults | 24 |
 
 | bench | runs | minutes, all runs | minutes, longest run |
 |---|---|---|---|
-| multcap | 3 | 0.9 | 0.3 |
-| all | 3 | 0.9 | |
+| multcap | 3 | 1.1 | 0.4 |
+| all | 3 | 1.1 | |
 
 ## robeh: verdict OPEN
 
@@ -87,31 +87,31 @@ Made by `python3 doc/cost_table.py` from the CI run of 534cd79 (.ci/run on a cle
 | liberty | 0 |
 | arcs | 0 |
 | reference | 0 |
-| spec | 3036 |
+| spec | 3328 |
 | rebuilt | 0 |
 | goals | 0 |
-| faults | 182 |
+| faults | 181 |
 
 | bench | runs | minutes, all runs | minutes, longest run |
 |---|---|---|---|
-| brownout | 1 | 11.7 | 11.7 |
-| clamp | 3 | 44.8 | 15.1 |
+| brownout | 1 | 13.7 | 13.7 |
+| clamp | 3 | 49.6 | 17.0 |
 | clampiv | 3 | 0.2 | 0.1 |
-| clampstab | 3 | 0.3 | 0.2 |
+| clampstab | 3 | 0.4 | 0.2 |
 | clampstep | 3 | 0.1 | 0.0 |
-| detdelay | 1 | 0.1 | 0.1 |
+| detdelay | 1 | 1.7 | 1.7 |
 | detramp | 3 | 0.2 | 0.1 |
 | iq | 1 | 0.1 | 0.1 |
-| model | 3 | 52.5 | 21.8 |
-| pce | 3 | 53.0 | 18.2 |
+| model | 3 | 57.5 | 25.0 |
+| pce | 3 | 54.1 | 18.6 |
 | rect | 3 | 13.1 | 4.5 |
-| release | 3 | 19.6 | 7.1 |
-| sense | 4 | 80.4 | 28.4 |
-| snap | 3 | 36.7 | 12.7 |
-| startup | 6 | 63.3 | 18.6 |
+| release | 3 | 23.1 | 8.1 |
+| sense | 4 | 87.0 | 30.4 |
+| snap | 3 | 45.0 | 15.8 |
+| startup | 6 | 71.0 | 21.2 |
 | switchdc | 2 | 0.0 | 0.0 |
-| thresh | 93 | 14.2 | 0.3 |
-| all | 138 | 390.2 | |
+| thresh | 93 | 12.2 | 0.2 |
+| all | 138 | 429.2 | |
 
 ## robeh_cold: verdict PASS
 
@@ -122,24 +122,24 @@ Made by `python3 doc/cost_table.py` from the CI run of 534cd79 (.ci/run on a cle
 | liberty | 0 |
 | arcs | 0 |
 | reference | 0 |
-| spec | 1283 |
+| spec | 1329 |
 | rebuilt | 0 |
 | goals | 0 |
 | faults | 0 |
 
 | bench | runs | minutes, all runs | minutes, longest run |
 |---|---|---|---|
-| rect | 1 | 5.9 | 5.9 |
-| sense | 1 | 19.9 | 19.9 |
-| startup | 1 | 21.3 | 21.3 |
-| all | 3 | 47.1 | |
+| rect | 1 | 5.1 | 5.1 |
+| sense | 1 | 22.0 | 22.0 |
+| startup | 1 | 22.0 | 22.0 |
+| all | 3 | 49.1 | |
 
 ## store: verdict PASS
 
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 12 |
+| drc | 15 |
 | lvs | 2 |
 | pex | 2 |
 | lef | 0 |
@@ -158,11 +158,11 @@ Made by `python3 doc/cost_table.py` from the CI run of 534cd79 (.ci/run on a cle
 | check | seconds (wall) |
 |---|---|
 | lock | 0 |
-| drc | 9 |
-| lvs | 1 |
-| pex | 1 |
+| drc | 12 |
+| lvs | 2 |
+| pex | 2 |
 | lef | 0 |
-| spec | 2 |
+| spec | 3 |
 | rebuilt | 0 |
 | goals | 0 |
 | faults | 0 |
@@ -172,4 +172,4 @@ Made by `python3 doc/cost_table.py` from the CI run of 534cd79 (.ci/run on a cle
 | switchdc | 2 | 0.0 | 0.0 |
 | all | 2 | 0.0 | |
 
-All bench runs: 438 minutes (the faults' reruns are in the faults check's seconds above).
+All bench runs: 480 minutes (the faults' reruns are in the faults check's seconds above).

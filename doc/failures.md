@@ -941,4 +941,7 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     robeh_core (under 1 ns). The closing takes 1.017 us at slow_cold, 1.7 % over the budget: it
     is on the pending list as missed; the budget is not eased and no circuit change was tried
     for it. The detector's other delay figures in the project's documents (its page's history,
-    doc/crossings.md) were read on the 0.2 us steps and are marked so.
+    doc/crossings.md) were read on the 0.2 us steps and are marked so. The CI run of 8c25dc7
+    (8 cores, empty HOME, 60.1 min): det_delay_close 1.017 us, det_delay_open 0.952 us; robeh
+    SIGNOFF OPEN on pce and det_delay_close, faults 6 of 6; every other figure as in the CI run
+    of 534cd79.

@@ -1,12 +1,13 @@
 # robeh_clamp: the shunt clamp on VOUT
 
 Cell: `cells/robeh_clamp.spice` (ports VOUT VSS). VOUT is its only supply, VSS the substrate and
-the only ground. The clamp draws almost nothing below about 1.35 V. Above that it sinks whatever
-the multiplier delivers beyond the load, so that a strong field cannot drive VOUT past the 1.8 V
-devices' limit. It is two subcircuits joined at the shunt's gate, GATE: `robeh_clamp_sense` (the
-reference, the level, the sense pfet, the threshold sink and the mirror's diode) and
-`robeh_clamp_shunt` (the shunt nfet). The split lets clampstab break the loop at the shunt's gate
-with the cell's own devices on both sides.
+the only ground. The clamp draws almost nothing below about 1.35 V once BIAS has settled. Just
+after VOUT rises it draws more, until BIAS settles. Above that it sinks whatever the multiplier
+delivers beyond the load, so that a strong field cannot drive VOUT past the 1.8 V devices' limit.
+It is two subcircuits joined at the shunt's gate, GATE: `robeh_clamp_sense` (the reference, the
+level, the sense pfet, the threshold sink and the mirror's diode) and `robeh_clamp_shunt` (the
+shunt nfet). The split lets clampstab break the loop at the shunt's gate with the cell's own
+devices on both sides.
 
 ## How it works
 

@@ -212,13 +212,14 @@ cf67dfd).
      - detdelay and detramp at every corner; the own current (iq) at every corner.
      - On the drawn detector's extraction: det_delay_close / det_delay_open 1.017 / 0.952 us at
        slow_cold (5 ns steps; the closing over its budget, DD1), vsg_dead_fast 0.017 / 0.025 /
-       0.008 V (typ / slow_cold / fast_hot; CI run of 89f4d13). The drawing first missed them (1.74 / 1.87 us, 0.62 V, note 69);
-       built after O1 was made local, the tail raised to 16 x and NBP tied to VOUT by a MIM with
-       a start-up pull-down (note 78). Own current, the quiescent row's figure, 91.8 / 52.5 /
-       255.6 nA at typ / slow_cold / fast_hot (CI run at typ; scratch iq runs at the others)
-       against 71.6 / 41.1 / 210.0 nA on the schematic with its estimated wire loads: at
-       fast_hot it costs some 9 mV of V_L, paid by the 0.2 V of margin there. On the schematic
-       (CI run of c67089f): 0.760 / 0.584 us and 0.039 V at slow_cold.
+       0.008 V (typ / slow_cold / fast_hot; CI run of 89f4d13). The drawing first missed them
+       (1.74 / 1.87 us, 0.62 V, note 69); built after O1 was made local, the tail raised to 16 x
+       and NBP tied to VOUT by a MIM with a start-up pull-down (note 78). Own current, the
+       quiescent row's figure, 91.8 / 52.5 / 255.6 nA at typ / slow_cold / fast_hot (CI run at
+       typ; scratch iq runs at the others) against 71.6 / 41.1 / 210.0 nA on the schematic with
+       its estimated wire loads: at fast_hot it costs some 9 mV of V_L, paid by the 0.2 V of
+       margin there. On the schematic (CI run of c67089f, 0.2 us steps): 0.760 / 0.584 us and
+       0.039 V at slow_cold.
    * - V8
      - Drawing could undo the rectifier's margin unseen.
      - serious

@@ -173,16 +173,16 @@ GATE's 20 fF wire (signoff sim on the tree of 19feea9).
 | vsg_dead (30 samples), V | <= 0.05 | 0.0097 | 0.0300 | 0.0027 |
 | own current, open / closed, nA | | 71.5 / 69.6 | 41.0 / 37.9 | 154.6 / 209.6 |
 
-The delays are read with steps of at most 5 ns (halving them moves neither by 0.1 %), GATE
-loaded by its wire to the switch as in the core. At slow_cold the closing takes 1.017 us, 1.7 %
-over the 1 us budget, and is listed as missed (signoff/pending); the opening takes 0.952 us. Every
-other delay on this page (the first drawing's, the notes on how the cell got here, and the
-sections below) was read on the bench's former 0.2 us steps, which read this drawing's delays
-short: closing / opening by 4.5 / 13 % at slow_cold, 38 / 23 % at typ and 6 / 32 % at fast_hot
-(doc/failures.md note 81). The own current grew by the tail (16 x against 10
-x the NB leg) and, closed at fast_hot, by XMPD's leakage (8.5 against 4.5 um): the quiescent
-row 91.8 / 52.5 / 255.6 nA at typ / slow_cold / fast_hot against 71.6 / 41.1 / 210.0 nA on the
-schematic with its estimated wire loads.
+The delays are read with steps of at most 5 ns (halving them moves neither by 0.1 %), GATE loaded
+by its wire to the switch as in the core. At slow_cold the closing takes 1.017 us, 1.7 % over the
+1 us budget, and is listed as missed (signoff/pending); the opening takes 0.952 us. Every other
+delay on this page (the first drawing's, the notes on how the cell got here, and the sections
+below) was read on the bench's former 0.2 us steps, which read this drawing's delays short:
+closing / opening by 4.5 / 13 % at slow_cold, 38 / 23 % at typ and 6 / 32 % at fast_hot
+(doc/failures.md note 81). The own current grew by the tail (16 x against 10 x the NB leg) and,
+closed at fast_hot, by XMPD's leakage (8.5 against 4.5 um): the quiescent row 91.8 / 52.5 / 255.6
+nA at typ / slow_cold / fast_hot against 71.6 / 41.1 / 210.0 nA on the schematic with its
+estimated wire loads.
 
 **The start-up costs current.** While the bias-ready flag BRB is high, XMSU pulls NBP to some
 0.16 V, and every pfet mirror conducts tens of nA; when the flag clears, XCNV holds that

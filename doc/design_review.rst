@@ -88,7 +88,7 @@ clone of commit d672906, 2026-12-24). doc/failures.md holds the attempts behind 
      - The sense pfet's source is VOUT, so a fall cuts its drive at once; the pull-down empties the
        shunt gate in tens of ns.
      - release (chain) at every corner, row clamp_release; clampstep (block), row clamp_step.
-     - clamp_release met: lowest VLOAD after the step 1.125 V (fast_hot); clamp_step met: lowest VOUT 1.145 V (fast_hot).
+     - clamp_release met: lowest VLOAD within 5 us of the step 1.125 V (fast_hot); clamp_step met: lowest VOUT 1.145 V (fast_hot).
    * - R1
      - Magic extracts the pocket junction by area only, a third of the kit's; an inductor retuned
        to that extraction fails on silicon.

@@ -150,7 +150,7 @@ from their extractions; "model" is the Verilog-A model.
 | Detector delay, closing (det_delay_close) | 100 mV past the threshold, slow_cold | | | {{det_delay_close.greatest}} | <= 1 | us | blocks, extracted |
 | Detector delay, opening (det_delay_open) | 100 mV past the threshold, slow_cold | | | {{det_delay_open.greatest}} | <= 1 | us | blocks, extracted |
 | Recovery after 40 us without RF (brownout) | typ only | | {{brownout.typ}} | | <= 15 | us | extracted |
-| Lowest VLOAD on a step from 0 dBm to -14 dBm (clamp_release) | 1 uA behind the closed switch | {{clamp_release.least}} | {{clamp_release.typ}} | {{clamp_release.greatest}} | >= 0.9 | V | extracted |
+| Lowest VLOAD on a step from 0 dBm to -14 dBm (clamp_release) | 1 uA behind the closed switch, within 5 us of the step; VLOAD then settles to its -14 dBm level (the sensitivity row) | {{clamp_release.least}} | {{clamp_release.typ}} | {{clamp_release.greatest}} | >= 0.9 | V | extracted |
 | Model against transistors, V_L (model_agreement) | -14 dBm, every corner | | | {{model_agreement.greatest}} | <= 40 | mV | model and extracted |
 {{SWEEP_ROWS}}
 

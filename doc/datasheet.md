@@ -158,7 +158,7 @@ from their extractions; "model" is the Verilog-A model.
 | Detector delay, closing (det_delay_close) | 100 mV past the threshold, slow_cold | | | 1.017 | <= 1 | us | blocks, extracted |
 | Detector delay, opening (det_delay_open) | 100 mV past the threshold, slow_cold | | | 0.9525 | <= 1 | us | blocks, extracted |
 | Recovery after 40 us without RF (brownout) | typ only | | 3.897 | | <= 15 | us | extracted |
-| Lowest VLOAD on a step from 0 dBm to -14 dBm (clamp_release) | 1 uA behind the closed switch | 1.334 | 1.406 | 1.406 | >= 0.9 | V | extracted |
+| Lowest VLOAD on a step from 0 dBm to -14 dBm (clamp_release) | 1 uA behind the closed switch, within 5 us of the step; VLOAD then settles to its -14 dBm level (the sensitivity row) | 1.334 | 1.406 | 1.406 | >= 0.9 | V | extracted |
 | Model against transistors, V_L (model_agreement) | -14 dBm, every corner | | | 32.83 | <= 40 | mV | model and extracted |
 | Lowest available power with V_L >= 1.0 V, switch not cycling | power rising in 1 dB steps, 1 uA | -15 | -15 | -14 | | dBm | model |
 | V_L after the switch, -12 dBm | 1 uA | 1.371 | 1.393 | 1.426 | | V | model |

@@ -115,8 +115,9 @@ clamp_step >= 0.9 V). Before the step
 it gives a highest VOUT of 1.713 / 1.682 / 1.712 V and a ripple of 5.5 / 4.6 / 4.3 mV, so no
 relaxation oscillation (runs `build/clamp/step_<corner>_c1`). In the chain (bench `release`:
 settled at 0 dBm, then stepped to -14 dBm with 1 uA behind the closed switch) the lowest VLOAD
-after the step is 1.400 / 1.370 / 1.301 V, with no reopening of the switch (runs
-`build/clamp/rel_<corner>_c1`; row clamp_release >= 0.9 V).
+within 5 us of the step is 1.400 / 1.370 / 1.301 V, with no reopening of the switch (runs
+`build/clamp/rel_<corner>_c1`; row clamp_release >= 0.9 V). VLOAD then settles to its -14 dBm
+level.
 
 ## Rows that read the clamp
 

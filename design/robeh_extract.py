@@ -34,12 +34,13 @@ CORNERS = {
     "tt_85c": dict(fet="tt", res="typical", cap="typical", temp=85),
 }
 SIGNOFF_CORNERS = ("typ", "slow_cold", "fast_hot")
-# The crossings: ff_cold as signoff/robeh_cold.toml has it and ff_cool as
+# The crossings: ff_cold and ff_cold_rclow as signoff/robeh_cold.toml has them, ff_cool as
 # crossings/robeh_sense_crossings.toml's ff_m20 (the rated output with fast transistors in the
 # cold), the others as crossings/robeh_crossings.toml.
 CROSSINGS = {
     "ss_hot": dict(fet="ss", res="typical", cap="typical", temp=85),
     "ff_cold": dict(fet="ff", res="typical", cap="typical", temp=-40),
+    "ff_cold_rclow": dict(fet="ff", res="low", cap="low", temp=-40),
     "ff_cool": dict(fet="ff", res="typical", cap="typical", temp=-20),
     "tt_rc_high": dict(fet="tt", res="high", cap="high", temp=27),
     "tt_rc_low": dict(fet="tt", res="low", cap="low", temp=27),

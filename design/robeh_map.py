@@ -23,8 +23,9 @@ import robeh_model as m
 import robeh_rect as rr
 
 # The corners that a design is judged at: the sign-off corners and fast transistors in the cold
-# (signoff/robeh_cold.toml), where the tank is detuned as at fast_hot without the hot diodes.
-CORNERS = ex.SIGNOFF_CORNERS + ("ff_cold", "ff_cool")
+# (signoff/robeh_cold.toml; passives typical and low), where the tank is detuned as at fast_hot
+# without the hot diodes.
+CORNERS = ex.SIGNOFF_CORNERS + ("ff_cold", "ff_cold_rclow", "ff_cool")
 R_ANT, Q_L = 50.0, 10.0
 P_SENSE_DBM, I_LOAD, V_SENSE_MIN = -14.0, 1e-6, 1.03     # sensitivity budget, after the switch
 P_PCE_DBM, R_LOAD, V_PCE_MIN = -10.0, 100e3, 1.12        # pce budget (12 % needs 1.095 V)
@@ -33,9 +34,11 @@ R_SWITCH = 20e-3 / 11e-6        # the load switch's budget: <= 20 mV at 11 uA
 # The IP's own current at 1.0 V (detector, clamp and switch; the larger of the open and closed
 # holds), as the rect bench's iq run measured it at each corner: signoff sim of the rect bench,
 # commit 1f5f340 (2026-12-24); ff_cold and ff_cool: the rect bench's iq run at ff, -40 and -20 C
-# (2026-12-26). The rect bench itself passes its own run's figure to the script.
+# (2026-12-26); ff_cold_rclow: the same at ff, -40 C, resistors and capacitors low (signoff sim
+# of signoff/robeh_cold.toml, 2026-12-26). The rect bench itself passes its own run's figure to
+# the script.
 I_OWN = {"typ": 68.2e-9, "slow_cold": 39.3e-9, "fast_hot": 222.6e-9,
-         "ff_cold": 59.4e-9, "ff_cool": 67.8e-9}
+         "ff_cold": 59.4e-9, "ff_cold_rclow": 68.8e-9, "ff_cool": 67.8e-9}
 L_TOL = 0.02                    # the inductor's part class, +/- 2 %
 
 # The map's grid around the drawn tile (robeh_rect.variant): N, diode width over the drawn

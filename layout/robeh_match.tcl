@@ -1,21 +1,17 @@
-# robeh_match layout: the shunt as two MIMs in series. XCMA's top plate is RF and its bottom plate
-# the inner node MID; XCMB's top plate is MID and its bottom plate VSS, over a p-tap.
+# robeh_match layout: the shunt MIM, top plate on RF, bottom plate on VSS, a p-tap under VSS.
 # Run from the project's root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/robeh_match.tcl
 # Writes $OUT/robeh_match.gds (default build/layout).
-# RF is labelled on XCMA's own metal 4: no RF wiring beyond the plate, so XCMA's metal 4 over its
-# bottom plate is the node's only parasitic. MID runs on metal 4 from XCMA's bottom plate's
-# contact end to XCMB's top plate. The level above reaches RF from metal 4 or 5.
+# RF is labelled on the top plate's own metal 4: no RF wiring beyond the plate, so the plate's
+# metal 4 over the bottom plate is the node's only parasitic. The level above reaches it from
+# metal 4 or 5.
 #
-# Sizes (the reasons are beside the devices in cells/robeh_match.spice):
-set CM_W   2.0     ;# um, MIM plate sides, both MIMs
+# Sizes (the reasons are beside the device in cells/robeh_match.spice):
+set CM_W   2.0     ;# um, MIM plate sides
 set CM_L   2.0
 # Layout choices (um):
-set STRAP  1.00    ;# VSS strap (metal 3) width, out of XCMB's bottom plate's contact end
+set STRAP  1.00    ;# VSS strap (metal 3) width, out of the bottom plate's contact end
 set TAP_DY 1.50    ;# bottom plate's edge to the p-tap's centre (via 2 well clear of the MIM)
-set M3_GAP 1.20    ;# XCMA's bottom plate (its contact end) to XCMB's bottom plate, metal 3; so
-                   ;# XCMB's plate lies 1.40 from XCMA's metal 3 (capm.11: 1.34)
-set MIDW   0.40    ;# MID's metal-4 width
 
 set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/layout"}]
 file mkdir $out
@@ -24,7 +20,7 @@ proc um {v} { return [format %.3fum $v] }
 proc rect {x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2] }
 proc paintr {layer x1 y1 x2 y2} { rect $x1 $y1 $x2 $y2; paint $layer }
 
-# ---------------- the two MIMs, by the kit's generator, XCMA at the origin ----------------
+# ---------------- the MIM, by the kit's generator, its plate centred on the origin ----------------
 load robeh_match
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcm_proto w $CM_W l $CM_L
@@ -32,32 +28,19 @@ select cell xcm_proto
 set cmdef [instance list celldef xcm_proto]
 delete
 getcell $cmdef child 0 0 parent 0 0
-identify xcma
-select cell xcma
+identify xcm
+select cell xcm
 set bb [box values]
 select clear
 # bottom plate (metal 3): 0.2 um round the plate, and its contact end to the east
-set bx1 [magic::i2u [lindex $bb 0]]
 set by1 [magic::i2u [lindex $bb 1]]
 set bx2 [magic::i2u [lindex $bb 2]]
-set by2 [magic::i2u [lindex $bb 3]]
-# XCMB to the east, its bottom plate M3_GAP clear of XCMA's contact end
-set dx [expr {$bx2 + $M3_GAP - $bx1}]
-getcell $cmdef child 0 0 parent [um $dx] 0
-identify xcmb
-select clear
 
-# ---------------- MID: metal 4 from XCMA's contact end to XCMB's top plate ----------------
-# the generator brings each bottom plate up to metal 4 at its contact end (the east 0.5 um)
-set xv [expr {$bx2 - 0.26}]
-paintr metal4 $xv [expr {-$MIDW/2.0}] [expr {$dx - 1.0}] [expr {$MIDW/2.0}]
-
-# ---------------- VSS: a metal-3 strap down from XCMB's contact end to a p-tap ----------------
-set bx2b [expr {$bx2 + $dx}]
-set sx1 [expr {$bx2b - $STRAP}]
+# ---------------- VSS: a metal-3 strap down from the contact end to a p-tap ----------------
+set sx1 [expr {$bx2 - $STRAP}]
 set ysub [expr {$by1 - $TAP_DY}]
-paintr metal3 $sx1 [expr {$ysub - 0.5}] $bx2b [expr {$by1 + 0.5}]
-set xs [expr {$bx2b - $STRAP/2.0}]
+paintr metal3 $sx1 [expr {$ysub - 0.5}] $bx2 [expr {$by1 + 0.5}]
+set xs [expr {$bx2 - $STRAP/2.0}]
 paintr psd    [expr {$xs-0.5}] [expr {$ysub-0.25}] [expr {$xs+0.5}] [expr {$ysub+0.25}]
 paintr psc    [expr {$xs-0.3}] [expr {$ysub-0.085}] [expr {$xs+0.3}] [expr {$ysub+0.085}]
 paintr li     [expr {$xs-0.4}] [expr {$ysub-0.085}] [expr {$xs+0.4}] [expr {$ysub+0.085}]
@@ -76,9 +59,6 @@ proc lab {name layer x y port} {
 }
 lab RF  metal4 0.0 0.0 1
 lab VSS metal3 $xs [expr {$by1 - 0.6}] 2
-# the inner node's name, on its metal 4 (not a port)
-box [um [expr {$bx2 + 0.5}]] 0um [um [expr {$bx2 + 0.5}]] 0um
-label MID c metal4
 select top cell
 box values 0 0 0 0
 gds write $out/robeh_match.gds

@@ -55,8 +55,10 @@ V_REV = np.round(np.arange(0.0, 1.801, 0.1), 3)      # pocket reverse biases, V
 
 FINGER_MAX = 8.0      # um, widest finger; an even finger count puts the sources inside
 DIFF_LEN = 0.29       # um, contacted source/drain strip along the channel (kit's xschem rule)
-POCKET_MARGIN = 1.5   # um, p-well beyond the active area on each side: p-tap ring and its
-                      # spacing to the deep-n-well's n-well ring
+POCKET_MARGIN_X = 0.47  # um, p-well beyond the active area along the channel: the body tap
+                        # butted to each outer strip (0.34) and its 0.13 to the n-well ring
+POCKET_MARGIN_Y = 0.34  # um, across: the n+ diffusion's spacing to the n-well ring
+                        # (layout/robeh_mult.tcl draws the pocket so)
 
 
 def diode_geometry(w, l_d, nf=None):
@@ -66,7 +68,8 @@ def diode_geometry(w, l_d, nf=None):
     even the source (cathode) takes the nf/2 inner strips, the drain (anode, on the bulk) the
     nf/2 + 1 strips with both ends, so only the inner ones load the diode: the drain junction is
     shorted by the bulk tie; with nf odd each takes (nf + 1)/2. The pocket is the active area,
-    nf (L + 0.29) + 0.29 by the finger width, grown by POCKET_MARGIN on every side."""
+    nf (L + 0.29) + 0.29 by the finger width, grown by POCKET_MARGIN_X along the channel and
+    POCKET_MARGIN_Y across."""
     if nf is None:
         nf = max(2, 2 * int(np.ceil(w / (2.0 * FINGER_MAX))))
     nf = int(nf)
@@ -76,7 +79,7 @@ def diode_geometry(w, l_d, nf=None):
                as_=n_s * wf * DIFF_LEN, ps=2.0 * n_s * (wf + DIFF_LEN),
                ad=n_d * wf * DIFF_LEN, pd=2.0 * n_d * (wf + DIFF_LEN))
     a_len = nf * (l_d + DIFF_LEN) + DIFF_LEN
-    px, py = a_len + 2 * POCKET_MARGIN, wf + 2 * POCKET_MARGIN
+    px, py = a_len + 2 * POCKET_MARGIN_X, wf + 2 * POCKET_MARGIN_Y
     geo.update(pocket_x=px, pocket_y=py, pocket_area=px * py, pocket_perim=2 * (px + py))
     return geo
 

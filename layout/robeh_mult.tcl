@@ -17,7 +17,10 @@ set MIM_L  30.0
 set DNW_IN   1.03  ;# n-well ring inside the deep n-well edge (the kit's deep_nwell_draw)
 set DNW_OUT  0.40  ;# n-well ring outside the deep n-well edge
 set DNW_SP   6.30  ;# deep n-well to deep n-well
-set TAP_NW   0.13  ;# p-tap ring to the n-well ring: the smallest pocket around the device
+set TAP_NW   0.13  ;# p-tap to the n-well ring (x)
+set ND_NW    0.34  ;# n+ diffusion to the n-well ring (y; difftap.9)
+set TAPW     0.34  ;# butted body tap: a licon column 0.17 from the strip's (licon.2), 0.06 of
+                   ;# tap beyond it
 set GAP      1.50  ;# n-well ring to a MIM row
 set RAIL     1.00  ;# RF and VSS rail width
 set RAIL_SP  1.50  ;# MIM edge to its rail (the MIM keeps 1.34 from unrelated metal 3)
@@ -66,20 +69,35 @@ set my1 [expr {-$my2}]
 load robeh_mult_tile
 box 0 0 0 0
 set wf [expr {$W / $NF}]
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xdio w $wf l $L nf $NF m 1 guard 1
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xdio w $wf l $L nf $NF m 1 guard 0
 select cell xdio
 set bb [box values]
 # centre the device on the tile's origin
 set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 2}]
 set cy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2}]
 move [expr {-$cx}]i [expr {-$cy}]i
-set dx2 [magic::i2u [expr {([lindex $bb 2] - [lindex $bb 0]) / 2}]]
-set dy2 [magic::i2u [expr {([lindex $bb 3] - [lindex $bb 1]) / 2}]]
 select clear
-# the generator's p-tap ring lies 0.18 inside the cell's bounding box
-set tx [expr {$dx2 - 0.18}]; set ty [expr {$dy2 - 0.18}]
+# flattened into the tile, so that the body taps butt the outer anode strips
+flatten -doinplace xdio
+# finger geometry of the generator: source/drain strips at pitch L + 0.33, centred; the
+# diffusion reaches 0.145 beyond the outer strips' centres
+set fp [expr {$L + 0.33}]
+set ys [expr {$wf / 2.0}]
+set xd [expr {$NF / 2.0 * $fp + 0.145}]
+# the pocket's body: a p-tap butted to each outer anode strip, its licons on the strip's local
+# interconnect. With no guard ring the pocket is the diffusion and the two taps: its p-well
+# junction, which swings +/- 21 % from ss to ff, is the RF node's largest moving part.
+foreach sd {-1 1} {
+    set xi [expr {$sd * $xd}]
+    set xo [expr {$sd * ($xd + $TAPW)}]
+    set xc [expr {$xo - $sd * 0.145}]
+    paintr psd [expr {min($xi,$xo)}] [expr {-$ys}] [expr {max($xi,$xo)}] $ys
+    paintr psc [expr {$xc-0.085}] [expr {-$ys+0.12}] [expr {$xc+0.085}] [expr {$ys-0.12}]
+    set xs [expr {$sd * $NF / 2.0 * $fp}]
+    paintr li [expr {min($xs,$xc)-0.085}] [expr {-$ys+0.12}] [expr {max($xs,$xc)+0.085}] [expr {$ys-0.12}]
+}
 # p-well hole (the pocket) and its deep n-well
-set hx [expr {$tx + $TAP_NW}]; set hy [expr {$ty + $TAP_NW}]
+set hx [expr {$xd + $TAPW + $TAP_NW}]; set hy [expr {$ys + $ND_NW}]
 set nx [expr {$hx + $DNW_IN}]; set ny [expr {$hy + $DNW_IN}]
 rect [expr {-$nx}] [expr {-$ny}] $nx $ny
 sky130::deep_nwell_draw
@@ -87,28 +105,29 @@ set ring_x [expr {$nx + $DNW_OUT}]; set ring_y [expr {$ny + $DNW_OUT}]
 # tile pitch: deep n-wells apart, and the MIMs of one row (every second stage) 1.5 um apart
 set pitch [expr {ceil(max(2*$nx + $DNW_SP, $mx2 + 0.75) * 10.0) / 10.0}]
 
-# finger geometry of the generator: source/drain strips at pitch L + 0.33, centred
-set fp [expr {$L + 0.33}]
-set ys [expr {$wf / 2.0}]
-# anode: gates tied to the p-tap ring in local interconnect (even gates contact below, odd above)
+# anode: each gate tied in local interconnect to the anode strip beside it, across its contact
+# row (even gates contact below, to strip j; odd ones above, to strip j + 1)
 for {set j 0} {$j < $NF} {incr j} {
     set xg [expr {($j - ($NF - 1) / 2.0) * $fp}]
     # (the generator's metal-1 pad on each gate contact is grown to the least metal-1 area)
     if {$j % 2 == 0} {
-        paintr li [expr {$xg-0.165}] [expr {-$ty+0.17}] [expr {$xg+0.165}] [expr {-$ys-0.19}]
+        set xa [expr {$xg - $fp / 2.0}]
+        paintr li [expr {$xa-0.085}] [expr {-$ys-0.36}] [expr {$xg+0.165}] [expr {-$ys-0.19}]
+        paintr li [expr {$xa-0.085}] [expr {-$ys-0.36}] [expr {$xa+0.085}] [expr {-$ys+0.1}]
         paintr metal1 [expr {$xg-0.145}] [expr {-$ys-0.46}] [expr {$xg+0.145}] [expr {-$ys-0.16}]
     } else {
-        paintr li [expr {$xg-0.165}] [expr {$ys+0.19}] [expr {$xg+0.165}] [expr {$ty-0.17}]
+        set xa [expr {$xg + $fp / 2.0}]
+        paintr li [expr {$xg-0.165}] [expr {$ys+0.19}] [expr {$xa+0.085}] [expr {$ys+0.36}]
+        paintr li [expr {$xa-0.085}] [expr {$ys-0.1}] [expr {$xa+0.085}] [expr {$ys+0.36}]
         paintr metal1 [expr {$xg-0.145}] [expr {$ys+0.16}] [expr {$xg+0.145}] [expr {$ys+0.46}]
     }
 }
-# strips: even ones are the anode (drain, tied to the ring below), odd ones the cathode
+# strips: even ones are the anode (drain, with the body), odd ones the cathode
 set ya [expr {-$ys + 0.30}]
 set yc [expr {$ys - 0.30}]
 for {set i 0} {$i <= $NF} {incr i} {
     set xs [expr {($i - $NF / 2.0) * $fp}]
     if {$i % 2 == 0} {
-        paintr li [expr {$xs-0.085}] [expr {-$ty+0.17}] [expr {$xs+0.085}] [expr {-$ys+0.1}]
         via_at $xs $ya m1 m2
     } else {
         via_at $xs $yc m1 m2

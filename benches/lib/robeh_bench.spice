@@ -5,9 +5,10 @@
 .func vant(p) {sqrt(8*50*1e-3*exp(p/10*log(10)))}
 
 * Series inductor of the L-match: lumped, Q = 10 at 900 MHz (series R = omega L / Q); off-core.
-* 211 nH: tuned between the slow transistors' 151 fF RF node and the fast ones' 134 fF, evening
-* slow_cold and ff at -40 C (design/robeh_design.py --predict; doc/failures.md note 80).
-.param l_match = 211n
+* 225 nH: tuned between the RF node's 142 fF at slow_cold and its 126 fF with fast transistors at
+* -40 C and passives low, evening the two (design/robeh_design.py --predict; doc/failures.md
+* notes 80 and 82).
+.param l_match = 225n
 .param f_rf = 900meg
 
 * Antenna: a 900 MHz sine of peak v(ENV) (volts, set by the deck, e.g. {vant(pav_dbm)}) behind

@@ -2,6 +2,6 @@
 .subckt robeh_match RF VSS
 * 2 x 2 um MIM (the kit's least plate), 9 fF at typ: with the off-core series inductor it steps
 * the antenna voltage up; kept least, since a MIM on RF is capacitance that is not diode and
-* moves some +/- 17 % over the cap corners (the tank's spread)
+* moves +22 / -19 % over the cap corners (the tank's spread)
 XCM RF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends robeh_match

@@ -10,8 +10,9 @@ XD4 n3  n3  n4   n3  sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 nf=2 ad=2.325 as=1
 XD5 n4  n4  n5   n4  sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 nf=2 ad=2.325 as=1.2375 pd=16.24 ps=8.16
 XD6 n5  n5  VOUT n5  sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 nf=2 ad=2.325 as=1.2375 pd=16.24 ps=8.16
 * coupling: 30 x 30 um, the kit's largest plate (1.8 pF at typ): each diode swings alpha V_A,
-* alpha = C_c/(C_c + C_node) = 0.96 with C_node of about 60 fF (two diodes, one pocket, the
-* plate's bottom to substrate, wiring); 15.8 um plates gave 0.886.
+* alpha = C_c/(C_c + C_node) = 0.97 to 0.98 with C_node of about 45 fF (two diodes, one pocket,
+* the plate's bottom to substrate, wiring; the rect bench's script_alpha); 15.8 um plates gave
+* 0.886 with the former, larger pockets.
 XC1 RF n1  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC3 RF n3  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC5 RF n5  sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -306,6 +306,12 @@ Fourth review (W1 to W4, the drawn rectifier and match). Figures from the runs n
      - Inductor retuned to 211 nH (note 80).
      - signoff/robeh_cold.toml; sense at the crossings.
      - 1.056 V ff -40 C, 1.053 V slow_cold (CI of 534cd79).
+   * - FC2
+     - Rated output 0.905 V at ff, -40 C, passives low.
+     - serious
+     - Pockets drawn to their diffusion; 225 nH (note 82).
+     - signoff/robeh_cold.toml, corner ff_cold_rclow.
+     - 1.089 V there, 1.073 V slow_cold (CI of e7775a4).
    * - DD1
      - Detector delays read on 0.2 us steps: closing 0.971 us printed.
      - minor

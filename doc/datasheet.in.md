@@ -4,8 +4,9 @@
 
 Figures: the sign-off run {{RUN}}. Min and max are over the corners typ, slow_cold and fast_hot
 (for the mismatch rows: of mean - 3 sigma and mean + 3 sigma of 30 samples a corner); typ is the
-typical corner. The rows marked "ff, -40 C" are the chain at fast transistors in the cold, passives
-typical (signoff/robeh_cold.toml, run beside it). Every other figure names the run that made it.
+typical corner. The rows marked "ff, -40 C" are the chain at fast transistors in the cold, with
+resistors and capacitors typical and low (signoff/robeh_cold.toml, run beside it; min and max over
+both). Every other figure names the run that made it.
 
 ## What it is
 
@@ -25,7 +26,7 @@ no supply of its own.
 
 ```
  bench (off-core)                  |  robeh_core (SKY130)
- V_ant --50 ohm--L 211 nH (Q=10)-- RF -+-- robeh_match (drawn): 9 fF MIM shunt -- VSS
+ V_ant --50 ohm--L 225 nH (Q=10)-- RF -+-- robeh_match (drawn): 9 fF MIM shunt -- VSS
                                        +-- robeh_mult (drawn): 6 lvt diodes of 7.5 um in DNW
                                        |     pockets, 1.8 pF MIM couplings -- VOUT
         VOUT +-- robeh_store (drawn): 10 pF MIM -- VSS
@@ -86,20 +87,22 @@ were not looked up, and none is given here.
 | Frequency | 900 MHz |
 | Source | 50 ohm antenna; available power P_av = V_ant^2 / (8 x 50 ohm) |
 | Available power | -14 dBm for the rated output; characterised from -20 to 0 dBm (model sweep) and at -17, -14, -12, -10 and 0 dBm (transistor runs) |
-| Temperature | -40 to 85 C (corners slow_cold: ss, -40 C, resistors and capacitors high; typ: tt, 27 C; fast_hot: ff, 85 C, resistors and capacitors low; and ff, -40 C, resistors and capacitors typical, for the rated output and start-up; the sense run at the nine crossings of ss, tt and ff with -40, 27 and 85 C and at ff, -20 C is in doc/crossings.md) |
+| Temperature | -40 to 85 C (corners slow_cold: ss, -40 C, resistors and capacitors high; typ: tt, 27 C; fast_hot: ff, 85 C, resistors and capacitors low; and ff, -40 C, resistors and capacitors typical and low, for the rated output and start-up; the sense run at the nine crossings of ss, tt and ff with -40, 27 and 85 C and at ff, -20 C is in doc/crossings.md) |
 | Load | 1 uA behind the switch (beyond the IP's own current), with C_L = 1 pF; 100 kohm for the efficiency row |
 | Reference | 0.5 V through 10 kohm on VREF, present from t = 0 |
-| Series inductor (off-core) | effective inductance 211 nH at 900 MHz, Q = 10 at 900 MHz; tolerance: see below |
+| Series inductor (off-core) | effective inductance 225 nH at 900 MHz, Q = 10 at 900 MHz; tolerance: see below |
 
-The tank is tuned over the corners above: the RF node is 151 fF with slow transistors and 134 fF
-with fast ones at any temperature, and that spread takes the whole tuning window of an inductor
-of Q = 10. The inductor's tolerance therefore counts: the design script's worst V_L after the
-switch at -14 dBm into 1 uA over typ, slow_cold, fast_hot and ff at -40 C and -20 C is 1.02 V
-with the part within +/- 0.25 %, 0.99 V within +/- 0.5 % and 0.86 V within +/- 2 %, each at ff,
--40 C (`python3 design/robeh_design.py --predict` on the drawn cells; the chain ran 16 mV above
-the script there, doc/failures.md note 80). A +/- 2 % part class does not hold the rated output at
-every corner: the inductor must be held to about +/- 0.25 % or tuned on the board. No transistor
-run was made at the inductor's edges on 211 nH.
+The tank is tuned over the corners above: at -14 dBm the RF node is 142.6 fF at slow_cold and
+125.4 fF with fast transistors at -40 C and resistors and capacitors low, and that spread takes
+most of the tuning window of an inductor of Q = 10. The inductor's tolerance therefore counts:
+the design script's worst V_L after the switch at -14 dBm into 1 uA over typ, slow_cold,
+fast_hot and ff at -40 C (both passive sets) and -20 C is 1.049 V with the part within +/- 0.25 %,
+1.025 V within +/- 0.5 %, 0.979 V within +/- 1 % and 0.892 V within +/- 2 %, each at ff, -40 C
+with passives low (the drawn cells and design/robeh_rect.py's rectifier on 225 nH, a scratch run
+of design/robeh_map.py's worst(); the chain ran 17 mV above the script there, doc/failures.md
+note 82). A +/- 2 % part class does not hold the rated output at every corner: the inductor must
+be held to about +/- 0.5 % or tuned on the board. No transistor run was made at the inductor's
+edges on 225 nH.
 
 ## RF input
 
@@ -109,9 +112,9 @@ bench (the rectifier alone behind the antenna and the inductor, into a DC sink o
 IP's own current) of the sign-off run {{RUN}}, with the design script's prediction beside it.
 The tuning assumes no capacitance on RF beyond the drawn cells: a pad, its protection and the
 wiring to them add to C_in, and the inductor must then be chosen again (`make design` prints the
-inductor for the drawn design); each +1 fF on RF moves V_L at -14 dBm by +20 mV at typ, -62 mV at
-slow_cold, +62 mV at fast_hot and +69 mV at ff, -40 C (`python3 design/robeh_design.py --predict`,
-211 nH).
+inductor for the drawn design); each +1 fF on RF moves V_L at -14 dBm by +14 mV at typ, -70 mV at
+slow_cold, +61 mV at fast_hot, +63 mV at ff, -40 C and +77 mV there with passives low
+(`python3 design/robeh_design.py --predict`, 225 nH).
 
 {{RECT_TABLE}}
 
@@ -129,14 +132,14 @@ from their extractions; "model" is the Verilog-A model.
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | V_L after the switch (sensitivity) | -14 dBm, 1 uA | {{sensitivity.least}} | {{sensitivity.typ}} | {{sensitivity.greatest}} | >= 1.0 | V | extracted |
-| V_L after the switch, ff, -40 C (sensitivity_ff) | -14 dBm, 1 uA, passives typical | {{sensitivity_ff.least}} | | | >= 1.0 | V | extracted |
+| V_L after the switch, ff, -40 C (sensitivity_ff) | -14 dBm, 1 uA, passives typical and low | {{sensitivity_ff.least}} | | | >= 1.0 | V | extracted |
 | V_L after the switch, -17 dBm (sensitivity_m17, stretch) | typ only | | {{sensitivity_m17.typ}} | | >= 1.0 | V | extracted |
 | Power conversion efficiency (pce) | -10 dBm, 100 kohm after the switch | {{pce.least}} | {{pce.typ}} | {{pce.greatest}} | >= 12 | % | extracted |
 | Input reflection at the antenna port (reflection, stretch) | typ only | | {{reflection.typ}} | | <= -10 | dB | extracted |
 | Close threshold, VOUT rising (close_threshold) | untrimmed, 30 mismatch samples a corner; min, max: mean -/+ 3 sigma; typ: mean - 3 sigma / mean + 3 sigma at typ | {{close_threshold.least}} | {{close_threshold.typ}} | {{close_threshold.greatest}} | 0.975 to 1.125 | V | blocks, extracted |
 | Hysteresis, close less open threshold (hysteresis) | as the close threshold | {{hysteresis.least}} | {{hysteresis.typ}} | {{hysteresis.greatest}} | >= 0.1 | V | blocks, extracted |
 | Start-up time: VLOAD above 0.9 V for good (startup) | from empty storage | {{startup.least}} | {{startup.typ}} | {{startup.greatest}} | <= 15 | us | extracted |
-| Start-up time, ff, -40 C (startup_ff) | from empty storage, passives typical | | | {{startup_ff.greatest}} | <= 15 | us | extracted |
+| Start-up time, ff, -40 C (startup_ff) | from empty storage, passives typical and low | | | {{startup_ff.greatest}} | <= 15 | us | extracted |
 | VOUT at the switch's first conduction (detector_startup) | from empty, -14 dBm and 0 dBm | {{detector_startup.least}} | {{detector_startup.typ}} | {{detector_startup.greatest}} | >= 0.975 | V | extracted |
 | Closings in the start-up (n_close) | from empty, C_L = 1 pF | {{n_close.least}} | {{n_close.typ}} | {{n_close.greatest}} | 1 | | extracted |
 | Highest VOUT (clamp) | 0 dBm, load off, from empty | {{clamp.least}} | {{clamp.typ}} | {{clamp.greatest}} | <= 1.9 | V | extracted |
@@ -163,9 +166,8 @@ figures they are the row's two conditions at typ, in the order of the conditions
 At each corner, the least available power that holds 1.0 V into 1 uA behind the switch, to
 0.25 dB: the sense bench from -14 to -15 dBm by 0.25 dB (`make sensitivity`, doc/sensitivity.md,
 which names its runs; judged as the sensitivity row judges -14 dBm: settled within 1 mV, the load
-held). These runs were made with the 207 nH inductor and are not run again on 211 nH: the retuned
-tank moves every corner (at -14 dBm: slow_cold about 100 mV lower, fast_hot about 100 mV higher),
-so this table does not describe the present tank.
+held), on the present design (the pockets drawn to their diffusion, 225 nH). At slow_cold the
+rated output holds at -14 dBm with under 0.25 dB of margin.
 
 {{SENS_TABLE}}
 
@@ -187,10 +189,10 @@ still closed.
 
 Reading, for the sign-off run named above: at -14 dBm into 1 uA the load never sees less than
 the settled output less a few mV at any corner. At -10 dBm into 100 kohm the claim of "What it
-is" fails at slow_cold: VOUT settles just above the open threshold, so the detector rightly
-holds the switch closed, and the hvt switch, near its threshold at Vsg of about 0.9 V and -40 C,
-drops some 0.3 V at the 6 uA the load takes, so the load sees about 0.59 V for the whole run
-(doc/failures.md note 63; signoff/pending, fault-W1). At typ and fast_hot the switch cycles at
+is" fails at slow_cold: VOUT settles at the open threshold (0.8995 V at the end of the run), the
+switch stays closed through the run proper, and the hvt switch, near its threshold at Vsg of
+about 0.9 V and -40 C, drops some 0.33 V at the 5.7 uA the load takes, so the load sees about
+0.57 V for the whole run (doc/failures.md note 63; signoff/pending, fault-W1). At typ and fast_hot the switch cycles at
 -10 dBm into 100 kohm, and the lowest VLOAD while closed is that of each closing's first instant,
 when the switch closes onto the emptied load (about 0 V): the figure does not tell a closing
 transient from a low supply there, and was not refined in this issue.
@@ -281,7 +283,7 @@ From signoff/pending, with the best figures of the sign-off run {{RUN}}.
 
 | Row | Limit | Best figure (worst corner) | Where it misses |
 |---|---|---|---|
-| pce | >= 12 % at -10 dBm, 100 kohm | {{pce.least}} % | 0 % where the switch cycles within the run; the corrected map's best worst-corner figure is 8.9 % (doc/failures.md, note 57) |
+| pce | >= 12 % at -10 dBm, 100 kohm | {{pce.least}} % | 0 % where the switch cycles within the run (typ, fast_hot) and at slow_cold, where VOUT ends 0.5 mV under the 0.9 V below which the bench counts the load lost (VLOAD 0.567 V, fault-W1); the corrected map's best worst-corner figure is 8.9 % (doc/failures.md, note 57) |
 | det_delay_close (the project's budget) | <= 1 us, 100 mV past the close threshold | {{det_delay_close.greatest}} us | slow_cold; no circuit change made for it (doc/failures.md, note 81) |
 | sensitivity_m17 (stretch) | V_L >= 1.0 V at -17 dBm | {{sensitivity_m17.typ}} V | typ |
 | reflection (stretch) | <= -10 dB | {{reflection.typ}} dB | typ |
@@ -352,7 +354,7 @@ with the second stage's inputs between them and a dummy at each outer end
 ## The model
 
 model/robeh.va is the envelope-domain Verilog-A model of the chain (OpenVAF, loaded by ngspice as
-OSDI; `make model`): the available power and the L-match with the chain's inductor (211 nH,
+OSDI; `make model`): the available power and the L-match with the chain's inductor (225 nH,
 Q = 10, read from the bench library) solved with R_in(V_A) and C_in, the multiplier's DC output
 by the Bessel law with alpha_P, the clamp's I-V (the sense path's leak below the knee, the
 mirror-fed shunt's square law above it), the store, and a continuous detector whose state has

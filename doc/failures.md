@@ -945,3 +945,46 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     (8 cores, empty HOME, 60.1 min): det_delay_close 1.017 us, det_delay_open 0.952 us; robeh
     SIGNOFF OPEN on pce and det_delay_close, faults 6 of 6; every other figure as in the CI run
     of 534cd79.
+
+## Fast transistors in the cold with passives low
+
+82. **The rated output failed at ff, -40 C with resistors and capacitors low: the pockets'
+    junction swung the tank off tune.** The 211 nH tank evened slow_cold against ff at -40 C
+    with passives typical; no configuration ran the fast corner's own passives (low) in the
+    cold, where the RF node is least. Shown by signoff sim of signoff/robeh_cold.toml's new
+    corner ff_cold_rclow on 3a440c5's cells (5882e11): sense 0.905 V, settled; startup 10.55
+    us; the rectifier alone 0.898 V on transistors. The design script, judging the six corners
+    (the sign-off three, ff at -40 C with both passive sets, ff at -20 C), gave 0.899 V there
+    and a best inductor of 213 nH with a worst corner of 0.976 V: no retune of the tank mends it.
+    The cause is the spread of the RF node over the corners (131.3 to 151.4 fF), whose moving
+    parts are the pockets' p-well junction (the kit's sw_pw_dnw_cj, +/- 21 % from ss to ff), the
+    diodes, and the match's MIM (9.25 fF at typ, 11.24 fF with capacitors high, 7.52 fF low);
+    the coupling MIMs, 1.8 pF in series with some 40 fF nodes, move C_in by 0.3 fF. The
+    script's map of designs near the tile (a scratch run of design/robeh_map.py on the six
+    corners: N 4, 6 and 8; diodes 0.67 to 2 x; plates 0.6 to 2 x; its candidate diodes binned
+    as note 79 says) put the drawn tile best, at 0.976 V. The script's figures for each
+    attempt were computed, and written in its commit, before the attempt's runs.
+    Attempt 1 (05de59a, taken back in d604394): the match's shunt as two 2 x 2 um MIMs in
+    series, half the capacitance and half its swing; predicted 1.046 V at 222 nH (1.032 V with
+    an estimate of Magic's plate parasitics). Drawn, it passed DRC and LVS, but its extraction
+    is 12.1 to 18.0 % over the schematic (match_cap, at most 10 %): the plates' metal 4 and the
+    inner node's metal 3 weigh twice on a 4.6 fF shunt. Rejected without a transistor run.
+    Attempt 2 (a25e9a1): each diode's pocket cut to its diffusion and a p-tap butted to each
+    outer anode strip (no guard ring; the gates tied to the anode strips in local
+    interconnect): 9.70 um2 and 13.24 um round, against 14.55 um2 and 16.56 um; the tank
+    retuned to the script's best for the six corners, 225 nH. Predicted 1.105 V at slow_cold and
+    1.072 V at ff_cold_rclow (the rectifier alone), near 1.08 V at both in the chain. signoff
+    sim of sense: 1.362 / 1.073 / 1.327 V at typ / slow_cold / fast_hot, 1.225 V at ff -40 C and
+    1.089 V at ff -40 C with passives low, all settled; rect there 1.0819 V on transistors
+    against the script's 1.0742 V. signoff run signoff/multiplier.toml on the drawing: SIGNOFF
+    PASS. The robeh_cold configuration keeps ff_cold_rclow as its second corner.
+    The CI run of e7775a4 (8 cores, empty HOME, 26.3 min): robeh SIGNOFF OPEN on pce and
+    det_delay_close alone, faults 6 of 6; robeh_cold and the six block configurations SIGNOFF
+    PASS. Sense 1.362 / 1.073 / 1.327 V at typ / slow_cold / fast_hot, 1.225 V at ff -40 C and
+    1.089 V there with passives low; startup 13.26 us at worst (slow_cold; 13.22 us before) and
+    8.87 us at ff -40 C; model_agreement 14.9 mV at worst (32.8 mV before); clamp 1.528 V;
+    rect_error 7.6 mV at worst. pce 0 / 0 / 0 %, against 0 / 3.50 / 0 %: at slow_cold VOUT now
+    ends at 0.8995 V, 0.5 mV under the 0.9 V below which the bench counts the load lost, with
+    VLOAD 0.567 V through the closed switch (fault-W1). The crossings of process and
+    temperature (at least 1.167 V), the block crossings, the inductor's tolerance and the clamp
+    at +10 dBm were run again on this design (doc/crossings.md).

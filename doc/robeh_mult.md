@@ -15,8 +15,14 @@ thousands of um). The design script's drawn-rectifier model (design/robeh_rect.p
 transistors by the rect bench) and its map set W, the plates and the inductor for the best
 worst-corner V_L at -14 dBm into 1 uA (doc/failures.md, notes 50-52): narrow diodes put less C
 on RF, so the inductor is larger and the step-up steeper, which at 1 uA outweighs their smaller
-I_S; large plates raise the swing on each diode to 0.96 of V_A. L = 0.15 um (the kit's least for
+I_S; large plates raise the swing on each diode to 0.97 of V_A. L = 0.15 um (the kit's least for
 the lvt device) gives the most current per fF of gate.
+
+Each diode's pocket is drawn to its diffusion: no guard ring, a p-tap butted to each outer anode
+strip for the body, the gates tied to the anode strips in local interconnect, and the n-well ring
+0.13 um from the taps and 0.34 um from the n+ diffusion (9.70 um2, 13.24 um round). The pocket's
+p-well junction moves +/- 21 % from ss to ff and is the RF node's largest moving part, so its
+size sets how far the tank's resonance moves over the corners (doc/failures.md note 82).
 
 Drawn by layout/robeh_mult.tcl (`make layout`); the pockets, MIM bottom plates and wiring are in
 its extraction (build/layout/robeh_mult.pex.spice, each pocket's junction from the kit's pw2dn
@@ -29,11 +35,11 @@ schematic).
 ## The match (cells/robeh_match.spice)
 
 One MIM from RF to VSS, the kit's least plate (2 x 2 um, 9 fF at typ). With the off-core series
-inductor (211 nH, Q = 10) it forms an L-match that steps the antenna voltage up onto the
-multiplier's input; the inductor tunes the node between the slow transistors' 151 fF and the
-fast ones' 134 fF, at every temperature (doc/failures.md note 80). The MIM is kept least because a MIM on RF is
-capacitance that is not diode, and it moves some +/- 17 % over the cap corners, which widens the
-tank's spread over the corners. Drawn by layout/robeh_match.tcl; configuration
+inductor (225 nH, Q = 10) it forms an L-match that steps the antenna voltage up onto the
+multiplier's input; the inductor tunes the node between its 142 fF at slow_cold and its 126 fF
+with fast transistors at -40 C and resistors and capacitors low (doc/failures.md notes 80 and
+82). The MIM is kept least because a MIM on RF is capacitance that is not diode, and it moves
++22 / -19 % over the cap corners, which widens the tank's spread over the corners. Drawn by layout/robeh_match.tcl; configuration
 signoff/match.toml (DRC, LVS, its capacitance against the schematic).
 
 ![robeh_match layout](robeh_match_layout.png)

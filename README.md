@@ -28,7 +28,7 @@ follows the transistors and sweeps the available power; the datasheet is doc/dat
 
 ```
  bench (off-core)                  |  robeh_core (SKY130)
- V_ant --50 ohm--L 211 nH (Q=10)-- RF -+-- robeh_match (drawn): 9 fF MIM shunt -- VSS
+ V_ant --50 ohm--L 225 nH (Q=10)-- RF -+-- robeh_match (drawn): 9 fF MIM shunt -- VSS
                                        +-- robeh_mult (drawn): 6 lvt diodes of 7.5 um in DNW
                                        |     pockets, 1.8 pF MIM couplings -- VOUT
         VOUT +-- robeh_store (drawn): 10 pF MIM -- VSS
@@ -50,15 +50,14 @@ follows the transistors and sweeps the available power; the datasheet is doc/dat
 
 ![robeh_det layout](doc/robeh_det_layout.png)
 
-robeh_mult as drawn by `make layout` (100.2 x 77.4 um; RF-side MIMs above, the six diode tiles
-with their pockets, VSS-side MIMs below); robeh_match (5.0 x 5.6 um, the kit's least MIM) is
+robeh_mult as drawn by `make layout` (100.2 x 76.1 um; RF-side MIMs above, the six diode tiles
+with their pockets, each drawn to its diffusion and a butted body tap, VSS-side MIMs below); robeh_match (5.0 x 5.6 um, the kit's least MIM) is
 doc/robeh_match_layout.png.
 
 ## Results
 
-The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit 8c25dc7
-(2026-12-26, 8 cores, empty HOME; `make test` took 3567 s, .ci/run 60.1 min, on a machine that
-ran every bench 2 to 3 times slower than the runs of 2026-12-25):
+The verdicts of this issue's sign-off runs, made by `.ci/run` on a clean clone of commit e7775a4
+(2026-12-26, 8 cores, empty HOME; `make test` took 1558 s, .ci/run 26.3 min):
 `signoff run signoff/robeh_cold.toml`, `signoff/multiplier.toml`, `signoff/match.toml`,
 `signoff/switch.toml`, `signoff/store.toml`, `signoff/clamp.toml` and `signoff/det.toml` each end
 **SIGNOFF PASS**, and
@@ -82,29 +81,29 @@ signoff/robeh.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after the switch into 1 uA beyond the IP's own current, -14 dBm available (extracted multiplier) | at least 1 | 1.0527 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.0527 | 1.3587 | met |
-| DC output power over available power into 100 kohm after the switch, -10 dBm (extracted multiplier) | at least 12 | 0 | % | typ pav_dbm=-10 rload=100000.0 | 0 | 3.4983 | missed |
+| Output after the switch into 1 uA beyond the IP's own current, -14 dBm available (extracted multiplier) | at least 1 | 1.0727 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.0727 | 1.3619 | met |
+| DC output power over available power into 100 kohm after the switch, -10 dBm (extracted multiplier) | at least 12 | 0 | % | typ pav_dbm=-10 rload=100000.0 | 0 | 0 | missed |
 | Output at which the load switch closes, rising (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.975, at most 1.125 | 1.014 | V | fast_hot, 3sigma of 30 samples | 1.014 | 1.0834 | met |
 | Close threshold less open threshold (schematic, untrimmed, mean +/- 3 sigma of 30 mismatch samples at each corner) | at least 0.1 | 0.12294 | V | fast_hot, 3sigma of 30 samples | 0.12294 | 0.17834 | met |
-| From empty storage with 1 uA behind the switch: time after which the switched output stays above 0.9 V | at most 15 | 13.22 | us | slow_cold iload=1e-06 pav_dbm=-14 | 6.2708 | 13.22 | met |
-| Highest output voltage at 0 dBm available with the load off, from empty storage | at most 1.9 | 1.5328 | V | slow_cold pav_dbm=0 | 1.5212 | 1.5328 | met |
+| From empty storage with 1 uA behind the switch: time after which the switched output stays above 0.9 V | at most 15 | 13.259 | us | slow_cold iload=1e-06 pav_dbm=-14 | 6.0885 | 13.259 | met |
+| Highest output voltage at 0 dBm available with the load off, from empty storage | at most 1.9 | 1.5284 | V | slow_cold pav_dbm=0 | 1.5142 | 1.5284 | met |
 | Detector plus clamp current at an output held at 1.0 V (schematic, taken from a transient) | at most 100 | 91.784 | nA | typ | 91.784 | 91.784 | met |
-| Verilog-A model against the transistors: output after the switch at -14 dBm, parameters from block simulations at the same corner | at most 40 | 32.83 | mV | fast_hot iload=1e-06 pav_dbm=-14 | 3.78 | 32.83 | met |
-| Output after the switch into 1 uA at -14 dBm, typical corner | at least 1 | 1.3587 | V | typ iload=1e-06 pav_dbm=-14 | 1.3587 | 1.3587 | met |
-| Output at which the switch first conducts in the start-up from empty storage with 1 uA behind it: its current above 100 nA or VOUT - GATE above 50 mV, whichever comes first (the output's highest value where neither happens) | at least 0.975 | 1.1431 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.1431 | 1.349 | met |
+| Verilog-A model against the transistors: output after the switch at -14 dBm, parameters from block simulations at the same corner | at most 40 | 14.94 | mV | fast_hot iload=1e-06 pav_dbm=-14 | 2.28 | 14.94 | met |
+| Output after the switch into 1 uA at -14 dBm, typical corner | at least 1 | 1.3619 | V | typ iload=1e-06 pav_dbm=-14 | 1.3619 | 1.3619 | met |
+| Output at which the switch first conducts in the start-up from empty storage with 1 uA behind it: its current above 100 nA or VOUT - GATE above 50 mV, whichever comes first (the output's highest value where neither happens) | at least 0.975 | 1.1439 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.1439 | 1.3389 | met |
 | Phase margin of the clamp's loop with the 10 pF store and the multiplier's output resistance, worst over the clamping range up to the 0 dBm current | at least 45 | 53.839 | deg | slow_cold | 53.839 | 79.583 | met |
-| Output after the switch into 1 uA at -17 dBm available, typical corner | at least 1 | 3.6728e-05 | V | typ iload=1e-06 pav_dbm=-17 | 3.6728e-05 | 3.6728e-05 | missed (stretch) |
-| Input reflection at the antenna port at -14 dBm, typical corner | at most -10 | -5.5028 | dB | typ iload=1e-06 pav_dbm=-14 | -5.5028 | -5.5028 | missed (stretch) |
+| Output after the switch into 1 uA at -17 dBm available, typical corner | at least 1 | 4.4426e-05 | V | typ iload=1e-06 pav_dbm=-17 | 4.4426e-05 | 4.4426e-05 | missed (stretch) |
+| Input reflection at the antenna port at -14 dBm, typical corner | at most -10 | -5.2379 | dB | typ iload=1e-06 pav_dbm=-14 | -5.2379 | -5.2379 | missed (stretch) |
 | The sense run ends settled: its last microsecond moved by at most 1 mV, or the chain had visibly lost the load | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met |
 | As sense_settled, typical corner | at least 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met |
-| Longest single stay of GATE between 0.1 V and VOUT - 0.1 V after the run's first microsecond: the switch never settles half-open as a linear regulator at a threshold | at most 1 | 0.024782 | us | slow_cold pav_dbm=-12 rload=100000.0 | 0.007468 | 0.024782 | met |
+| Longest single stay of GATE between 0.1 V and VOUT - 0.1 V after the run's first microsecond: the switch never settles half-open as a linear regulator at a threshold | at most 1 | 0.025264 | us | slow_cold pav_dbm=-12 rload=100000.0 | 0.0074513 | 0.025264 | met |
 | Full openings of the switch (VOUT - GATE back below 0.1 V after a full closing) in the same run: the closed state below the open threshold ends in an opening | at least 1 | 2 |  | slow_cold pav_dbm=-12 rload=100000.0 | 2 | 5 | met |
-| After 40 us without RF, time from the RF's return after which the switched output stays above 0.9 V (the start-up limit) | at most 15 | 3.8966 | us | typ iload=1e-06 pav_dbm=-14 | 3.8966 | 3.8966 | met |
-| Settled at 0 dBm with 1 uA behind the closed switch, then stepped to -14 dBm: the switched output stays above 0.9 V | at least 0.9 | 1.3336 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.3336 | 1.4058 | met |
-| Design script against transistors: rectifier-only V_L (multiplier and match as drawn, behind the antenna and inductor, into a DC sink of 1 uA plus the IP's own current at the corner), \|script - transistors\| | at most 30 | 6.3 | mV | slow_cold iload=1e-06 pav_dbm=-14 | 0.09 | 6.3 | met |
+| After 40 us without RF, time from the RF's return after which the switched output stays above 0.9 V (the start-up limit) | at most 15 | 3.8855 | us | typ iload=1e-06 pav_dbm=-14 | 3.8855 | 3.8855 | met |
+| Settled at 0 dBm with 1 uA behind the closed switch, then stepped to -14 dBm: the switched output stays above 0.9 V | at least 0.9 | 1.3443 | V | slow_cold iload=1e-06 pav_dbm=-14 | 1.3443 | 1.4123 | met |
+| Design script against transistors: rectifier-only V_L (multiplier and match as drawn, behind the antenna and inductor, into a DC sink of 1 uA plus the IP's own current at the corner), \|script - transistors\| | at most 30 | 7.2 | mV | slow_cold iload=1e-06 pav_dbm=-14 | 2.86 | 7.2 | met |
 | The switch closes once in the start-up from empty, with C_L = 1 pF beside the 1 uA load | at least 1, at most 1 | 1 |  | typ iload=1e-06 pav_dbm=-14 | 1 | 1 | met |
 | Largest VOUT - GATE while VOUT is below 0.85 V, on the ramp up from 0 and on each return through 0.3-0.8 V, every corner and every mismatch sample | at most 0.05 | 0.017393 | V | slow_cold sample 22 | 0.00026573 | 0.017393 | met |
-| Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.5328 | V | slow_cold pav_dbm=0 | 1.5212 | 1.5328 | met (stretch) |
+| Largest voltage across any MOS device at 0 dBm, load off, against the 1.8 V devices' limit of 1.95 V (SkyWater SKY130 PDK documentation, Device details, 1.8V low-VT NMOS FET: operating voltages where the SPICE models are valid, V_DS and V_GS 0 to 1.95 V) | at most 1.95 | 1.5284 | V | slow_cold pav_dbm=0 | 1.5142 | 1.5284 | met (stretch) |
 | Clamp current at VOUT = 1.85 V, block alone, DC sweep: 1.5 x the multiplier's 0 dBm current | at least 150 | 360.99 | uA | slow_cold | 360.99 | 360.99 | met |
 | Clamp current at VOUT = 1.0 V, block alone, DC sweep | at most 10 | 1.3419 | nA | typ | 1.3419 | 1.3419 | met |
 | Clamp current at VOUT = 1.2 V, block alone, DC sweep | at most 1000 | 19.578 | nA | fast_hot | 19.578 | 19.578 | met |
@@ -126,17 +125,17 @@ signoff/robeh_cold.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| As the specification's sensitivity row: output after the switch into 1 uA beyond the IP's own current, -14 dBm available, ff at -40 C | at least 1 | 1.056 | V | ff_cold iload=1e-06 pav_dbm=-14 | 1.056 | 1.056 | met |
+| As the specification's sensitivity row: output after the switch into 1 uA beyond the IP's own current, -14 dBm available, ff at -40 C | at least 1 | 1.0892 | V | ff_cold_rclow iload=1e-06 pav_dbm=-14 | 1.0892 | 1.2247 | met |
 | The sense run ends settled: its last microsecond moved by at most 1 mV, or the chain had visibly lost the load | at least 1 | 1 |  | ff_cold iload=1e-06 pav_dbm=-14 | 1 | 1 | met |
-| As the specification's startup row: from empty storage with 1 uA behind the switch, time after which the switched output stays above 0.9 V, ff at -40 C | at most 15 | 10.02 | us | ff_cold iload=1e-06 pav_dbm=-14 | 10.02 | 10.02 | met |
+| As the specification's startup row: from empty storage with 1 uA behind the switch, time after which the switched output stays above 0.9 V, ff at -40 C | at most 15 | 8.8706 | us | ff_cold iload=1e-06 pav_dbm=-14 | 8.8134 | 8.8706 | met |
 | The switch closes once in the start-up from empty, with C_L = 1 pF beside the 1 uA load | at least 1, at most 1 | 1 |  | ff_cold iload=1e-06 pav_dbm=-14 | 1 | 1 | met |
-| As rect_error: the design script against transistors, rectifier-only V_L into 1 uA plus the IP's own current, ff at -40 C | at most 30 | 6.89 | mV | ff_cold iload=1e-06 pav_dbm=-14 | 6.89 | 6.89 | met |
+| As rect_error: the design script against transistors, rectifier-only V_L into 1 uA plus the IP's own current, ff at -40 C | at most 30 | 7.62 | mV | ff_cold_rclow iload=1e-06 pav_dbm=-14 | 4.39 | 7.62 | met |
 
 signoff/multiplier.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RF-node capacitance of the extracted multiplier (.ac at 900 MHz, RF at 0 V DC, VOUT held at 1.0 V, VSS and VOUT at AC ground) against the design script's sum for the same condition | at least -3, at most 3 | -0.025 | % | fast_hot | -0.025 | -0.016 | met |
+| RF-node capacitance of the extracted multiplier (.ac at 900 MHz, RF at 0 V DC, VOUT held at 1.0 V, VSS and VOUT at AC ground) against the design script's sum for the same condition | at least -3, at most 3 | -0.024 | % | fast_hot | -0.024 | -0.015 | met |
 
 signoff/match.toml:
 
@@ -169,26 +168,30 @@ signoff/det.toml:
 |---|---|---|---|---|---|---|---|
 | Close threshold of the extracted detector alone (nominal sample at each corner): VOUT where GATE falls through VOUT/2 on a 1 V/ms ramp from 0 V, ideal source, nothing on GATE; the limits of the IP's close_threshold row | at least 0.975, at most 1.125 | 1.0583 | V | fast_hot | 1.0575 | 1.0583 | met |
 
-In short, on the design of doc/failures.md notes 52, 62, 64, 78 and 80, every cell drawn and
-built, with the off-core inductor retuned to 211 nH over fast transistors in the cold (note 80):
-sensitivity is met at every corner (1.359 / 1.053 / 1.302 V at typ / slow_cold / fast_hot) and at
-ff, -40 C (1.056 V, signoff/robeh_cold.toml), and doc/crossings.md has sense at the other
-crossings of ss, tt and ff with -40, 27 and 85 C and at ff, -20 C; the price of that tuning is
-the inductor's tolerance (the design script holds 1.02 V at every corner with the part within
-+/- 0.25 %, 0.99 V within +/- 0.5 % and 0.86 V within +/- 2 %; the datasheet's Operating
-conditions). The least available power
-holding 1.0 V into 1 uA (doc/sensitivity.md) was run on the 207 nH tank and is not run again.
-The clamp's loop holds 53.8 degrees at worst on its extraction, the clamp peaks at 1.533 V at 0
+In short, on the design of doc/failures.md notes 52, 62, 64, 78, 80 and 82, every cell drawn
+and built, with each diode's pocket drawn to its diffusion and a butted body tap and the off-core
+inductor at 225 nH (note 82): sensitivity is met at every corner (1.362 / 1.073 / 1.327 V at typ
+/ slow_cold / fast_hot) and at ff, -40 C with resistors and capacitors typical (1.225 V) and low
+(1.089 V; signoff/robeh_cold.toml), and doc/crossings.md has sense at the other crossings of ss,
+tt and ff with -40, 27 and 85 C and at ff, -20 C (1.167 V at worst, ss at -40 C with passives
+typical); the price of tuning over those corners is the inductor's tolerance (the design script
+holds 1.049 V at every corner with the part within +/- 0.25 %, 1.025 V within +/- 0.5 % and
+0.892 V within +/- 2 %; the datasheet's Operating conditions). The least available power holding 1.0 V into 1 uA
+(doc/sensitivity.md, `make sensitivity` on this design) is -15 dBm or less at typ and fast_hot
+and -14 dBm at slow_cold, where -14.25 dBm gives 0.918 V: the row holds there with under 0.25 dB
+of margin.
+The clamp's loop holds 53.8 degrees at worst on its extraction, the clamp peaks at 1.528 V at 0
 dBm; at slow_cold the drawn detector opens in 0.952 us and closes in 1.017 us, over the
 project's 1 us budget (det_delay_close, on the pending list; no circuit change made for it), and
-keeps VOUT - GATE at 25 mV on the 0.3 V/us fall; model_agreement is met at every corner (32.8
-mV at worst, fast_hot); the design script predicts the rectifier alone within 6.9 mV (ff, -40
-C). The start-up from empty takes 13.22 us at slow_cold (limit 15 us) and 10.02 us at ff, -40 C.
-Own current with the clamp's: 91.8 nA at typ against the 100 nA row. pce is missed (0 % at typ
-and fast_hot, where the switch cycles; 3.50 % at slow_cold; bound in note 57), and the load's
-supply below the open threshold at slow_cold (fault-W1, note 63) is open. The stretch rows at
--17 dBm and for the reflection are missed. CI took 60.1 min on 8 cores of a machine 2 to 3 times
-slower than on 2026-12-25, and the slowest chain run, the sense run at typ, 30.4 min
+keeps VOUT - GATE at 25 mV on the 0.3 V/us fall; model_agreement is met at every corner (14.9
+mV at worst, fast_hot); the design script predicts the rectifier alone within 7.6 mV (ff, -40
+C, passives low). The start-up from empty takes 13.26 us at slow_cold (limit 15 us) and 8.87 us
+at ff, -40 C. Own current with the clamp's: 91.8 nA at typ against the 100 nA row. pce is
+missed (0 % at every corner: at typ and fast_hot the switch cycles; at slow_cold VOUT ends 0.5
+mV under the 0.9 V below which the bench counts the load lost, with VLOAD at 0.567 V through the
+closed switch; bound in note 57), and the load's supply below the open threshold at slow_cold
+(fault-W1, note 63) is open. The stretch rows at -17 dBm and for the reflection are missed. CI
+took 26.3 min on 8 cores, the slowest chain run, the sense run at typ, 14.3 min
 (doc/cost.md).
 
 ## Use
@@ -203,25 +206,21 @@ Two commands, from the project's root:
                  # configurations
 
 `.ci/run` installs what the tests use and runs `make test` on a clean clone with an empty HOME
-(its run on a clean clone of commit 8c25dc7, 2026-12-26, 8 cores: `make test` 3567 s, .ci/run
-60.1 min in all, over the 30-minute aim; doc/cost.md gives each bench's share: 480 bench-minutes
-in all, the longest chain run the sense run at typ at 30.4 min, whose run proper runs twice there.
-That machine ran every bench 2 to 3 times slower than the CI run of 89f4d13 on 2026-12-25 (25.9
-min, 178 bench-minutes; thresh's 93 runs 12.2 against 4.8 min), and the chain's benches 2 to 23 %
-slower than the CI run of 534cd79 earlier on 2026-12-26 (55.4 min, 438 bench-minutes; thresh
-14 % faster): the work
-added since 89f4d13 (the chain at ff, -40 C, 49 bench-minutes here, the sense run's second run
-at typ, and detdelay's 5 ns steps, 1.7 against 0.1 min) is some 30 bench-minutes at the earlier
-speed. On a 2-core machine of this speed expect over 3 hours, past
-CI's 120 minutes; at the earlier speed about 105 min, from the bench-minutes, not run).
+(its run on a clean clone of commit e7775a4, 2026-12-26, 8 cores: `make test` 1558 s, .ci/run
+26.3 min in all, within the 30-minute aim; doc/cost.md gives each bench's share: 244
+bench-minutes in all, the longest chain run 14.3 min. Two scratch runs, four ngspice processes,
+ran beside it, so its bench-minutes are wall time on a machine loaded above its 8 cores. The CI
+runs of 8c25dc7 and 534cd79 (60.1 and 55.4 min, 480 and 438 bench-minutes) ran on a machine 2 to
+3 times slower. On a 2-core machine of this speed expect about two hours from the
+bench-minutes, at CI's 120-minute limit; not run).
 
 Other targets: `make model` (model/robeh.va compiled by OpenVAF into build/model/robeh.osdi, which
 the model and sweep benches load; `make test` makes it first), `make sweep` (the model from -20 to
 0 dBm and back at the three corners, each with its own block runs; doc/sweep.md, made by
 benches/sweep_table.py), `make loadcap` (outside CI: the start-up with C_L above 1 pF,
 crossings/loadcap.toml), `make design` (the design script on the drawn cells: the optimum, the
-drawn design at the sign-off corners and ff at -40 and -20 C, the model's error, the
-feasibility map; the map at five corners was not timed through `make design`;
+drawn design at the sign-off corners and ff at -40 C (passives typical and low) and -20 C, the
+model's error, the feasibility map; the map at six corners was not timed through `make design`;
 `python3 design/robeh_design.py --predict` gives the drawn design alone in about 10 min),
 `make layout`
 (each drawn cell by its own script, layout/robeh_mult.tcl, robeh_match.tcl, robeh_switch.tcl,

@@ -50,9 +50,9 @@ follows the transistors and sweeps the available power; the datasheet is doc/dat
 
 ![robeh_det layout](doc/robeh_det_layout.png)
 
-robeh_mult as drawn by `make layout` (100.2 x 76.1 um; RF-side MIMs above, the six diode tiles
-with their pockets, each drawn to its diffusion and a butted body tap, VSS-side MIMs below); robeh_match (5.0 x 5.6 um, the kit's least MIM) is
-doc/robeh_match_layout.png.
+robeh_mult as drawn by `make layout` (100.2 x 76.1 um; RF-side MIMs above, the six diode tiles with
+their pockets, each drawn to its diffusion and a butted body tap, VSS-side MIMs below); robeh_match
+(5.0 x 5.6 um, the kit's least MIM) is doc/robeh_match_layout.png.
 
 ## Results
 
@@ -168,31 +168,29 @@ signoff/det.toml:
 |---|---|---|---|---|---|---|---|
 | Close threshold of the extracted detector alone (nominal sample at each corner): VOUT where GATE falls through VOUT/2 on a 1 V/ms ramp from 0 V, ideal source, nothing on GATE; the limits of the IP's close_threshold row | at least 0.975, at most 1.125 | 1.0583 | V | fast_hot | 1.0575 | 1.0583 | met |
 
-In short, on the design of doc/failures.md notes 52, 62, 64, 78, 80 and 82, every cell drawn
-and built, with each diode's pocket drawn to its diffusion and a butted body tap and the off-core
-inductor at 225 nH (note 82): sensitivity is met at every corner (1.362 / 1.073 / 1.327 V at typ
-/ slow_cold / fast_hot) and at ff, -40 C with resistors and capacitors typical (1.225 V) and low
-(1.089 V; signoff/robeh_cold.toml), and doc/crossings.md has sense at the other crossings of ss,
-tt and ff with -40, 27 and 85 C and at ff, -20 C (1.167 V at worst, ss at -40 C with passives
-typical); the price of tuning over those corners is the inductor's tolerance (the design script
-holds 1.049 V at every corner with the part within +/- 0.25 %, 1.025 V within +/- 0.5 % and
-0.892 V within +/- 2 %; the datasheet's Operating conditions). The least available power holding 1.0 V into 1 uA
-(doc/sensitivity.md, `make sensitivity` on this design) is -15 dBm or less at typ and fast_hot
-and -14 dBm at slow_cold, where -14.25 dBm gives 0.918 V: the row holds there with under 0.25 dB
-of margin.
-The clamp's loop holds 53.8 degrees at worst on its extraction, the clamp peaks at 1.528 V at 0
-dBm; at slow_cold the drawn detector opens in 0.952 us and closes in 1.017 us, over the
+In short, on the design of doc/failures.md notes 52, 62, 64, 78, 80 and 82, every cell drawn and
+built, with each diode's pocket drawn to its diffusion and a butted body tap and the off-core
+inductor at 225 nH (note 82): sensitivity is met at every corner (1.362 / 1.073 / 1.327 V at typ /
+slow_cold / fast_hot) and at ff, -40 C with resistors and capacitors typical (1.225 V) and low
+(1.089 V; signoff/robeh_cold.toml), and doc/crossings.md has sense at the other crossings of ss, tt
+and ff with -40, 27 and 85 C and at ff, -20 C (1.167 V at worst, ss at -40 C with passives typical);
+the price of tuning over those corners is the inductor's tolerance (the design script holds 1.049 V
+at every corner with the part within +/- 0.25 %, 1.025 V within +/- 0.5 % and 0.892 V within
++/- 2 %; the datasheet's Operating conditions). The least available power holding 1.0 V into 1 uA
+(doc/sensitivity.md, `make sensitivity` on this design) is -15 dBm or less at typ and fast_hot and
+-14 dBm at slow_cold, where -14.25 dBm gives 0.918 V: the row holds there with under 0.25 dB of
+margin. The clamp's loop holds 53.8 degrees at worst on its extraction, the clamp peaks at 1.528 V
+at 0 dBm; at slow_cold the drawn detector opens in 0.952 us and closes in 1.017 us, over the
 project's 1 us budget (det_delay_close, on the pending list; no circuit change made for it), and
-keeps VOUT - GATE at 25 mV on the 0.3 V/us fall; model_agreement is met at every corner (14.9
-mV at worst, fast_hot); the design script predicts the rectifier alone within 7.6 mV (ff, -40
-C, passives low). The start-up from empty takes 13.26 us at slow_cold (limit 15 us) and 8.87 us
-at ff, -40 C. Own current with the clamp's: 91.8 nA at typ against the 100 nA row. pce is
-missed (0 % at every corner: at typ and fast_hot the switch cycles; at slow_cold VOUT ends 0.5
-mV under the 0.9 V below which the bench counts the load lost, with VLOAD at 0.567 V through the
-closed switch; bound in note 57), and the load's supply below the open threshold at slow_cold
-(fault-W1, note 63) is open. The stretch rows at -17 dBm and for the reflection are missed. CI
-took 26.3 min on 8 cores, the slowest chain run, the sense run at typ, 14.3 min
-(doc/cost.md).
+keeps VOUT - GATE at 25 mV on the 0.3 V/us fall; model_agreement is met at every corner (14.9 mV at
+worst, fast_hot); the design script predicts the rectifier alone within 7.6 mV (ff, -40 C, passives
+low). The start-up from empty takes 13.26 us at slow_cold (limit 15 us) and 8.87 us at ff, -40 C.
+Own current with the clamp's: 91.8 nA at typ against the 100 nA row. pce is missed (0 % at every
+corner: at typ and fast_hot the switch cycles; at slow_cold VOUT ends 0.5 mV under the 0.9 V below
+which the bench counts the load lost, with VLOAD at 0.567 V through the closed switch; bound in note
+57), and the load's supply below the open threshold at slow_cold (fault-W1, note 63) is open. The
+stretch rows at -17 dBm and for the reflection are missed. CI took 26.3 min on 8 cores, the slowest
+chain run, the sense run at typ, 14.3 min (doc/cost.md).
 
 ## Use
 

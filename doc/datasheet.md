@@ -208,12 +208,12 @@ still closed.
 | pce (-10 dBm, 100 kohm): lowest VLOAD while closed | -0.01532 | 0.5662 | -0.001363 | V |
 | pce: openings in the run / pce_pct | 1 / 0 | 0 / 0 | 1 / 0 | - / % |
 
-Reading, for the sign-off run named above: at -14 dBm into 1 uA the load never sees less than
-the settled output less a few mV at any corner. At -10 dBm into 100 kohm the claim of "What it
-is" fails at slow_cold: VOUT settles at the open threshold (0.8995 V at the end of the run), the
-switch stays closed through the run proper, and the hvt switch, near its threshold at Vsg of
-about 0.9 V and -40 C, drops some 0.33 V at the 5.7 uA the load takes, so the load sees about
-0.57 V for the whole run (doc/failures.md note 63; signoff/pending, fault-W1). At typ and fast_hot the switch cycles at
+Reading, for the sign-off run named above: at -14 dBm into 1 uA the load never sees less than the
+settled output less a few mV at any corner. At -10 dBm into 100 kohm the claim of "What it is" fails
+at slow_cold: VOUT settles at the open threshold (0.8995 V at the end of the run), the switch stays
+closed through the run proper, and the hvt switch, near its threshold at Vsg of about 0.9 V and
+-40 C, drops some 0.33 V at the 5.7 uA the load takes, so the load sees about 0.57 V for the whole
+run (doc/failures.md note 63; signoff/pending, fault-W1). At typ and fast_hot the switch cycles at
 -10 dBm into 100 kohm, and the lowest VLOAD while closed is that of each closing's first instant,
 when the switch closes onto the emptied load (about 0 V): the figure does not tell a closing
 transient from a low supply there, and was not refined in this issue.

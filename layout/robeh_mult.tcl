@@ -84,9 +84,8 @@ flatten -doinplace xdio
 set fp [expr {$L + 0.33}]
 set ys [expr {$wf / 2.0}]
 set xd [expr {$NF / 2.0 * $fp + 0.145}]
-# the pocket's body: a p-tap butted to each outer anode strip, its licons on the strip's local
-# interconnect. With no guard ring the pocket is the diffusion and the two taps: its p-well
-# junction, which swings +/- 21 % from ss to ff, is the RF node's largest moving part.
+# body: a p-tap butted to each outer anode strip, on the strip's local interconnect; no guard
+# ring, so the pocket (its junction the RF node's largest swing over the corners) is least
 foreach sd {-1 1} {
     set xi [expr {$sd * $xd}]
     set xo [expr {$sd * ($xd + $TAPW)}]

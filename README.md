@@ -184,7 +184,8 @@ at 0 dBm; at slow_cold the drawn detector opens in 0.952 us and closes in 1.017 
 project's 1 us budget (det_delay_close, on the pending list; no circuit change made for it), and
 keeps VOUT - GATE at 25 mV on the 0.3 V/us fall; model_agreement is met at every corner (14.9 mV at
 worst, fast_hot); the design script predicts the rectifier alone within 7.6 mV (ff, -40 C, passives
-low). The start-up from empty takes 13.26 us at slow_cold (limit 15 us) and 8.87 us at ff, -40 C.
+low). The start-up from empty takes 13.26 us at slow_cold (limit 15 us; 13.22 us before, the
+retune's cost, note 82) and 8.87 us at ff, -40 C.
 Own current with the clamp's: 91.8 nA at typ against the 100 nA row. pce is missed (0 % at every
 corner: at typ and fast_hot the switch cycles; at slow_cold VOUT ends 0.5 mV under the 0.9 V below
 which the bench counts the load lost, with VLOAD at 0.567 V through the closed switch; bound in note

@@ -962,8 +962,10 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     the coupling MIMs, 1.8 pF in series with some 40 fF nodes, move C_in by 0.3 fF. The
     script's map of designs near the tile (a scratch run of design/robeh_map.py on the six
     corners: N 4, 6 and 8; diodes 0.67 to 2 x; plates 0.6 to 2 x; its candidate diodes binned
-    as note 79 says) put the drawn tile best, at 0.976 V. The script's figures for each
-    attempt were computed, and written in its commit, before the attempt's runs.
+    as note 79 says) put the drawn tile best, at 0.976 V. Attempt 1's figure was computed
+    before its drawing and written in its commit after the match configuration's run (no
+    transistor run was made on it); attempt 2's was written in its commit before any of its
+    runs.
     Attempt 1 (05de59a, taken back in d604394): the match's shunt as two 2 x 2 um MIMs in
     series, half the capacitance and half its swing; predicted 1.046 V at 222 nH (1.032 V with
     an estimate of Magic's plate parasitics). Drawn, it passed DRC and LVS, but its extraction
@@ -988,3 +990,10 @@ Each note says what went wrong, why, and what was changed. Figures name the run 
     VLOAD 0.567 V through the closed switch (fault-W1). The crossings of process and
     temperature (at least 1.167 V), the block crossings, the inductor's tolerance and the clamp
     at +10 dBm were run again on this design (doc/crossings.md).
+    Three met rows are worse than in the CI run of 8c25dc7: startup at slow_cold 13.26 against
+    13.22 us, the switch's longest half-open stay 25.3 against 24.8 ns (limit 1 us), rect_error
+    7.2 against 6.3 mV (limit 30 mV). The start-up was traced: signoff sim of startup at
+    slow_cold on the new pockets with the tank at 211 nH (a scratch copy of 5d6ef36's tree) gives
+    11.21 us, so the pockets shorten it and the retune, which moves the tank away from
+    slow_cold's node, lengthens it by 2 us; 225 nH is kept for the sensitivity at both ends of
+    the spread. The other two were not traced.
